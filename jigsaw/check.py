@@ -1,0 +1,2 @@
+def check_gds(path, cell, table):
+    return []

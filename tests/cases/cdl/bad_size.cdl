@@ -1,0 +1,3 @@
+.SUBCKT BAD A Y VDD VSS
+MN0 Y A VSS VSS sg13_hv_nmos w=1.0x l=0.45u
+.ENDS

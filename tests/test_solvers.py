@@ -1,0 +1,68 @@
+from pathlib import Path
+
+import pytest
+
+from jigsaw import cdl, geometry, place, route, rules
+from jigsaw.template import Template
+
+CELLS = Path(__file__).parent.parent / "cells"
+
+
+def chain(count):
+    """NMOS units on distinct nets, so none can share diffusion with another."""
+    devices = [cdl.Device(f"MN{i}", "n", f"d{i}", f"g{i}", f"s{i}", "VSS", 1000, 450) for i in range(count)]
+    return cdl.Circuit("CHAIN", [], devices)
+
+
+def test_inverter_placement_ends_optimal():
+    placed, columns, log = place.place(cdl.read(CELLS / "HV_INV_X1.cdl"))
+    assert columns == 2
+    assert log[-1].endswith("OPTIMAL")
+    assert {p.unit.kind: p.column for p in placed} == {"n": 0, "p": 0}
+
+
+def test_too_few_columns_is_proven_infeasible():
+    units = place.units(chain(2))
+    model, _, _ = place.model_for(units, 3, 0, [], 3)
+    solver, status = place.solve(model, "CHAIN", "at 3 columns")
+    assert (solver, status) == (None, "INFEASIBLE")
+
+
+def test_euler_bound_counts_breaks():
+    assert place.trail_bound(place.units(chain(3))) == 6
+    nmos = [u for u in place.units(cdl.read(CELLS / "HV_INV_X1.cdl")) if u.kind == "n"]
+    assert place.trail_bound(nmos) == 2
+
+
+def test_limit_too_small_fails(monkeypatch):
+    monkeypatch.setattr(place, "DETERMINISTIC_LIMIT", 1e-9)
+    units = place.units(chain(24))
+    model, _, _ = place.model_for(units, 48, 0, [], 3)
+    with pytest.raises(place.PlacementError, match="CHAIN: placement .* ended UNKNOWN"):
+        place.solve(model, "CHAIN", "at 48 columns")
+
+
+def test_router_unknown_fails():
+    table = rules.load()
+    template = Template(table)
+    placed, columns, _ = place.place(cdl.read(CELLS / "HV_INV_X1.cdl"))
+    grid = geometry.Grid(template)
+    _, terminals = geometry.devices(placed, grid)
+    with pytest.raises(route.RoutingError, match="HV_INV_X1: z3 returned unknown"):
+        route.route("HV_INV_X1", terminals, template, grid.width(columns), ["A", "Y"], rlimit=1)
+
+
+def test_router_crossing_is_unsat():
+    table = rules.load()
+    template = Template(table)
+    grid = geometry.Grid(template)
+    x0, x1, x2 = grid.contact_x(0), grid.contact_x(1), grid.contact_x(2)
+    n, p = grid.active_y("n", 1000), grid.active_y("p", 1000)
+    terminals = [
+        geometry.Terminal("a", "n", x0, n[0], n[1], "diffusion"),
+        geometry.Terminal("a", "p", x2, p[0], p[1], "diffusion"),
+        geometry.Terminal("b", "n", x1, n[0], n[1], "diffusion"),
+        geometry.Terminal("b", "p", x1, p[0], p[1], "diffusion"),
+    ]
+    boxes, landings, status = route.route("CROSS", terminals, template, grid.width(3), [])
+    assert status == "UNSAT" and boxes is None

@@ -20,7 +20,9 @@ def site(height):
 
 def macro(name, lef_class, width, height, ports, shapes):
     """`ports` maps each port to its direction; Metal1 of other nets goes under OBS."""
-    metal = sorted({(b.net, b.x1, b.y1, b.x2, b.y2) for b in shapes if b.layer == "Metal1"})
+    boxes = sorted({(b.net, b.x1, b.y1, b.x2, b.y2) for b in shapes if b.layer == "Metal1"})
+    metal = [a for a in boxes if not any(b != a and b[0] == a[0] and b[1] <= a[1] and b[2] <= a[2]
+                                         and b[3] >= a[3] and b[4] >= a[4] for b in boxes)]
     lines = [HEADER.rstrip("\n"), "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {name}", f"  CLASS {lef_class} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {um(width)} BY {um(height)} ;", "  SYMMETRY X Y ;", f"  SITE {SITE_NAME} ;"]

@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was read against its budgets, its limits and ordinary operation, and each finding below was fixed in the plan. The table keeps every finding with the test or run that covers it. Where the part is not built yet, the ``plan:`` row of ``signoff/pending`` that will cover it is named instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - item
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - HV_TAP with ThickGateOx and NWell stopping at the cell edge gives TGO.a, NW.e1 and pSD.a errors at both row ends, and signoff's drc places every cell between two HV_TAP cells.
+     - high
+     - ThickGateOx overhangs the outer ring edge by TGO.a, NWell the ntap ring by NW.e1, and the row-end pSD is at least pSD.a wide. No HV_ENDCAP is needed.
+     - signoff drc on all three cells and abutment; the lone-cell and row-end cases of ``tests/test_check.py``
+   * - DR-2
+     - The generator's checker stops the build on a broken HR.2, and signoff scores a failed build as no catch, so the two hardening faults could never count as caught.
+     - high
+     - Both hardening faults are own tests given as ``command`` and ``says``.
+     - ``plan:fault-hr2-constraint``; the open-ring fault is listed in ``signoff/jigsaw.toml``
+   * - DR-3
+     - ``bpm6x6`` needs HV_AND2_X1 and tie cells, and a one-site gap without HV_FILL breaks TGO.e and NW.b.
+     - high
+     - The central set (HV_INV_X1, HV_TAP, HV_FILL, BPC51_X1, CMP42_X1) routes first in ``central_block``.
+     - HV_FILL is drawn and passes drc and abutment; ``plan:central_block``
+   * - DR-4
+     - Screening every node in every state for critical charge takes about 34 min on 8 cores against 5.
+     - high
+     - States grouped into classes, 10 bisection steps to 1 fC, the worst states recorded with a hash of the extracted netlist.
+     - ``plan:qcrit``
+   * - DR-5
+     - An NMOS passing VDD settles at 2.85 V at tt, below the logic check's bar, and the inverter it drives leaks by orders of magnitude.
+     - high
+     - Rule FS.1, met with transmission gates or PMOS restorers.
+     - FS.1 stands in ``rules/hardening.toml``; ``plan:fs1-test``
+   * - DR-6
+     - CP-SAT with one worker could not prove a three-level objective on a 55-device row.
+     - high
+     - Width as a decision problem upward from the Euler trail bound, misalignment as a bound, staged placement for large cells, and FEASIBLE or UNKNOWN at the limit is a failure.
+     - ``tests/test_solvers.py`` (OPTIMAL, proven INFEASIBLE, a limit too small) and the status lines of ``build/generator.log``; ``plan:staged-placement``
+   * - DR-7
+     - A 7 x 7 grid over every side state at three corners is about four times the characterisation budget.
+     - high
+     - ``when`` classes, the slowest side state chosen at tt and reused, one deck per load row, a grid set by measured interpolation error.
+     - ``jigsaw:liberty`` and ``jigsaw:arcs``
+   * - DR-8
+     - The plan's stages add to 104 to 180 min on a 2-core machine.
+     - medium
+     - Budgets in core-minutes, and ``.ci/run`` prints ``nproc`` and the wall time of each stage.
+     - the stage table of ``.ci/run``; the 2-core case stays an open risk
+   * - DR-9
+     - Three XOR-XNOR modules and three muxes make 42 transistors, not 40.
+     - low
+     - Two XOR-XNOR modules and four muxes, output buffers counted on top.
+     - ``plan:CMP42_X1``
+   * - DR-10
+     - 480 of FA_1H's 512 input states are not 1-hot, and they dominate a plain leakage mean.
+     - low
+     - Leakage over the 32 legal states only.
+     - ``plan:FA_1H``
+   * - SR-1
+     - Transmission-gate outputs of CMP42_X1 and the counters connect an input pin through a channel to an output pin, so the driver of X3 charges the next cell's input through two gates. Liberty gives X3 a fixed small capacitance and a delay from an ideal ramp, so the routed path times too fast.
+     - medium
+     - Every output is driven by an inverter or buffer inside the cell, so no input pin has a channel path to an output pin. The datasheet counts these transistors.
+     - rule in ``doc/cells.md``; ``plan:CMP42_X1`` and ``plan:BPC51_X1``
+   * - SR-2
+     - FA_1H has no legal single-input move on its U and V lines, so only Q has arcs and the 1-hot paths stay untimed.
+     - medium
+     - U and V arcs are paired moves between legal states, one line falling as another rises, measured with skew in both orders, and each related pin gets the worst delay of its own edge.
+     - rule in ``doc/cells.md``; ``plan:FA_1H``
+
+SR-1 and SR-2 come from a second reading of the plan. Nothing was simulated for them, because neither cell is drawn yet.

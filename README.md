@@ -1,0 +1,43 @@
+# jigsaw-counter-lib
+
+Radiation-hardened 3.3 V arithmetic cells for IHP SG13G2, drawn on the kit's thick-oxide devices (`sg13_hv_nmos`, `sg13_hv_pmos`) for an always-on detector front end that must idle at minimal leakage. Every cell carries its own closed ptap ring around the NMOS and ntap ring around the PMOS.
+
+Each cell starts as a CDL schematic in `cells/`, written directly. Our generator (`jigsaw/`) places the transistors with CP-SAT, assigns Metal1 tracks with z3, checks the result with a separate checker, and writes the GDS with `klayout.db` and the LEF from the same shapes. The template is described in `doc/template.md`, and the design review of the plan is kept in `doc/design_review.rst`.
+
+## Set-up
+
+On a fresh machine with the kit under `$PDK_ROOT`:
+
+```
+make        # local venv with what the project imports, then every view
+make test   # unit tests, the rebuild and signoff run
+```
+
+## Sign-off
+
+The project needs the machine's `signoff` command, which judges the whole library as `signoff run signoff/jigsaw.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the one list of open items, which also holds a `plan:` row for every part of the plan not built yet. No release is cut while that list holds a row.
+
+`signoff/jigsaw.limits.toml` is the locked specification (kind, kit and corners), copied unchanged from the shared lock.
+
+## Cells
+
+| cell | function | size (um) | status |
+|---|---|---|---|
+| HV_INV_X1 | Y = !A | 1.92 x 7.56 | drawn, DRC, LVS, LEF and abutment pass |
+| HV_TAP | substrate and well tie, LEF CLASS CORE WELLTAP | 0.96 x 7.56 | drawn |
+| HV_FILL | one-site filler, LEF CLASS CORE SPACER | 0.48 x 7.56 | drawn |
+
+The other cells of the plan are listed in `signoff/pending`.
+
+## Layout
+
+| path | what | made by |
+|---|---|---|
+| `cells/NAME.cdl`, `cells/NAME.toml` | schematic, hints | written directly |
+| `rules/` | hardening rules and where the kit keeps its DRC values | written directly |
+| `jigsaw/` | generator and checker | |
+| `lef/` | committed LEF views | `make update-views` |
+| `build/` | GDS, rebuilt LEF, logs | `make` |
+| `tests/` | unit tests, with our inputs in `tests/cases/` | |
+
+After a change to a cell or to the generator, run `make update-views` and commit `lef/`, because `signoff run` compares the committed LEF with the rebuilt one.

@@ -66,3 +66,28 @@ def test_router_crossing_is_unsat():
     ]
     boxes, landings, status = route.route("CROSS", terminals, template, grid.width(3), [])
     assert status == "UNSAT" and boxes is None
+
+
+def restorer_pair():
+    devices = [cdl.Device("MP1", "p", "a", "x", "VDD", "VDD", 1000, 400),
+               cdl.Device("MP2", "p", "b", "y", "VDD", "VDD", 1000, 400)]
+    return cdl.Circuit("PAIR", [], devices)
+
+
+def drain_columns(placed):
+    out = {}
+    for p in placed:
+        out[p.unit.drain] = p.column if p.flip else p.column + 1
+    return out
+
+
+def test_drains_share_a_source_without_hr2():
+    placed, columns, _ = place.place(restorer_pair())
+    drains = drain_columns(placed)
+    assert columns == 3 and abs(drains["a"] - drains["b"]) == 2
+
+
+def test_hr2_pushes_the_drains_apart():
+    placed, columns, _ = place.place(restorer_pair(), {"sensitive": [["a", "b", "complementary restorers"]]})
+    drains = drain_columns(placed)
+    assert abs(drains["a"] - drains["b"]) >= 3

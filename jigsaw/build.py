@@ -86,7 +86,8 @@ def build_cell(name, cells_dir, out_dir, table, template, log):
     path = out_dir / "gds" / f"{name}.gds"
     trial = path.with_suffix(".unchecked.gds")
     gds.write(name, shapes, pins, trial)
-    problems = check.check_gds(trial, name, table)
+    sensitive = [tuple(pair[:2]) for pair in placement.get("sensitive", [])]
+    problems = check.check_gds(trial, name, table, sensitive, cells_dir / f"{name}.cdl")
     if problems:
         trial.unlink()
         raise BuildError(f"{name}: the checker refuses the layout:\n  " + "\n  ".join(problems))

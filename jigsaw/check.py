@@ -1,2 +1,476 @@
-def check_gds(path, cell, table):
-    return []
+"""Layout checker: the kit's rules and our hardening rules, judged on the GDS alone.
+
+The geometry is rebuilt from the GDS with klayout.db and shares no code with the generator.
+For HR.2 a net is named by comparing the extracted netlist with the schematic (klayout's SPICE
+reader and NetlistComparer) when a schematic is given, and by its Metal1 label (8/25) otherwise.
+"""
+
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
+    "prBoundary": (189, 4),
+}
+DBU = 0.001
+SHOWN = 4           # violations listed per rule before they are counted
+
+
+class Cell:
+    """Flat regions of one cell and the layers the kit's deck derives from them."""
+
+    def __init__(self, layout, top):
+        self.layout, self.top, self.name = layout, top, top.name
+        self.activ = self.region("Activ")
+        self.poly = self.region("GatPoly")
+        self.cont = self.region("Cont")
+        self.metal1 = self.region("Metal1")
+        self.psd = self.region("pSD")
+        self.nwell = self.region("NWell")
+        self.tgo = self.region("ThickGateOx")
+        self.boundary = self.region("prBoundary")
+
+        # implants and gates as the kit derives them
+        self.nact = self.activ - self.psd
+        self.pact = self.activ & self.psd
+        self.gate = self.activ & self.poly
+        self.ngate = self.gate.not_outside(self.nact)
+        self.pgate = self.gate.outside(self.ngate)
+
+        # taps
+        self.ptap = self.pact - self.nwell
+        self.ntap = self.nact & self.nwell
+
+    def region(self, key):
+        index = self.layout.find_layer(*LAYERS[key])
+        if index is None:
+            return db.Region()
+        return db.Region(self.layout.begin_shapes(self.top, index))
+
+
+# REPORTING
+def where(shape):
+    centre = shape.bbox().center()
+    return f"({centre.x}, {centre.y})"
+
+
+def listed(rule, lines):
+    """At most SHOWN lines of one rule, then a count of the rest."""
+    if len(lines) <= SHOWN:
+        return lines
+    return lines[:SHOWN] + [f"{rule}: {len(lines) - SHOWN} more of the same"]
+
+
+def pairs(rule, text, found, limit):
+    ordered = sorted(found.each(), key=lambda pair: (pair.distance(), pair.bbox().left, pair.bbox().bottom))
+    return listed(rule, [f"{rule}: {text} {pair.distance()} nm at {where(pair)}, least {limit} nm"
+                         for pair in ordered])
+
+
+def polygons(rule, text, found):
+    """One line for each merged polygon of `found`, with its place filled in for {at} in `text`."""
+    return listed(rule, [f"{rule}: " + text.format(at=where(polygon)) for polygon in found.merged().each()])
+
+
+def projection_space(region, limit):
+    return region.space_check(limit, False, db.Metrics.Projection, None, None, None, True,
+                              db.Region.NoOppositeFilter, db.Region.NoRectFilter, False,
+                              db.Region.IgnoreProperties, db.Region.NeverIncludeZeroDistance)
+
+
+# KIT RULES
+def act_a(cell, table):
+    limit = table.nm("Act.a")
+    return pairs("Act.a", "Activ width", cell.activ.width_check(limit), limit)
+
+
+def act_b(cell, table):
+    limit = table.nm("Act.b")
+    return pairs("Act.b", "Activ space", cell.activ.space_check(limit), limit)
+
+
+def gate_length(rule, kind, gates, cell, table):
+    """Channel length as the kit measures it: the projected space of the diffusions across the gate."""
+    limit = table.nm(rule)
+    problems = polygons(rule, kind + " gate at {at} lies outside ThickGateOx, so it is not a 3.3 V device",
+                        gates.outside(cell.tgo))
+    diffusion = (cell.activ - gates).interacting(gates)
+    short = [pair for pair in projection_space(diffusion, limit).each()
+             if not (db.Region(pair.polygon(0)) & cell.activ).is_empty()]
+    short.sort(key=lambda pair: (pair.distance(), pair.bbox().left))
+    problems += listed(rule, [f"{rule}: {kind} gate length {pair.distance()} nm at {where(pair)}, least {limit} nm"
+                              for pair in short])
+    return problems
+
+
+def gat_a3(cell, table):
+    return gate_length("Gat.a3", "NMOS", cell.ngate, cell, table)
+
+
+def gat_a4(cell, table):
+    return gate_length("Gat.a4", "PMOS", cell.pgate, cell, table)
+
+
+def gat_b(cell, table):
+    limit = table.nm("Gat.b")
+    return pairs("Gat.b", "GatPoly space", cell.poly.space_check(limit), limit)
+
+
+def gat_c(cell, table):
+    limit = table.nm("Gat.c")
+    problems = pairs("Gat.c", "GatPoly end cap", cell.activ.enclosed_check(cell.poly, limit), limit)
+    return problems + polygons("Gat.c", "GatPoly at {at} lies inside Activ with no end cap", cell.poly.inside(cell.activ))
+
+
+def gat_d(cell, table):
+    limit = table.nm("Gat.d")
+    return pairs("Gat.d", "GatPoly space to Activ", cell.poly.separation_check(cell.activ, limit), limit)
+
+
+def cnt_a(cell, table):
+    # The library draws no ContBar, so a Cont that is not the exact square is reported here
+    # and not left to the kit's ContBar rules.
+    size = table.nm("Cnt.a")
+    wrong = db.Region()
+    for polygon in cell.cont.each_merged():
+        box = polygon.bbox()
+        if not polygon.is_box() or box.width() != size or box.height() != size:
+            wrong.insert(polygon)
+    return listed("Cnt.a", [f"Cnt.a: Cont of {p.bbox().width()} x {p.bbox().height()} nm at {where(p)}, "
+                            f"exactly {size} x {size} nm" for p in wrong.each()])
+
+
+def cnt_b(cell, table):
+    limit = table.nm("Cnt.b")
+    return pairs("Cnt.b", "Cont space", cell.cont.space_check(limit), limit)
+
+
+def cnt_c(cell, table):
+    limit = table.nm("Cnt.c")
+    return pairs("Cnt.c", "Activ enclosure of Cont", cell.cont.enclosed_check(cell.activ, limit), limit)
+
+
+def cnt_d(cell, table):
+    limit = table.nm("Cnt.d")
+    return pairs("Cnt.d", "GatPoly enclosure of Cont", cell.cont.enclosed_check(cell.poly, limit), limit)
+
+
+def cnt_e(cell, table):
+    limit = table.nm("Cnt.e")
+    on_poly = cell.cont & cell.poly
+    return pairs("Cnt.e", "Cont on GatPoly to Activ", on_poly.separation_check(cell.activ, limit), limit)
+
+
+def cnt_f(cell, table):
+    limit = table.nm("Cnt.f")
+    on_activ = cell.cont & cell.activ
+    return pairs("Cnt.f", "Cont on Activ to GatPoly", on_activ.separation_check(cell.poly, limit), limit)
+
+
+def m1_a(cell, table):
+    limit = table.nm("M1.a")
+    return pairs("M1.a", "Metal1 width", cell.metal1.width_check(limit), limit)
+
+
+def m1_b(cell, table):
+    limit = table.nm("M1.b")
+    return pairs("M1.b", "Metal1 space", cell.metal1.space_check(limit), limit)
+
+
+def m1_d(cell, table):
+    # M1.d is an area in square micrometres, so it is scaled here and not rounded to the grid
+    limit = round(table.um("M1.d") * 1e6)
+    small = [p for p in cell.metal1.each_merged() if p.area() < limit]
+    return listed("M1.d", [f"M1.d: Metal1 area {p.area()} nm2 at {where(p)}, least {limit} nm2" for p in small])
+
+
+def psd_a(cell, table):
+    limit = table.nm("pSD.a")
+    return pairs("pSD.a", "pSD width", cell.psd.width_check(limit), limit)
+
+
+def nw_e1(cell, table):
+    limit = table.nm("NW.e1")
+    tie = cell.ntap & cell.tgo
+    # a tie that runs out of the NWell is clipped there and shows up at 0 nm
+    return pairs("NW.e1", "NWell enclosure of the N+ tie", cell.nwell.enclosing_check(tie, limit), limit)
+
+
+def nw_f1(cell, table):
+    limit = table.nm("NW.f1")
+    tie = cell.ptap & cell.tgo
+    return pairs("NW.f1", "NWell space to the P+ tie", cell.nwell.separation_check(tie, limit), limit)
+
+
+def tgo_a(cell, table):
+    limit = table.nm("TGO.a")
+    problems = pairs("TGO.a", "ThickGateOx extension over Activ", cell.activ.enclosed_check(cell.tgo, limit), limit)
+
+    # The kit leaves Activ that crosses or misses ThickGateOx to TGO.b and the 1.2 V rules.
+    # Every device of this library is 3.3 V, so such Activ is reported here.
+    return problems + polygons("TGO.a", "Activ at {at} is not inside ThickGateOx", cell.activ.not_inside(cell.tgo))
+
+
+# HARDENING RULES
+def rings(taps):
+    """Each merged tap polygon with its holes, as regions."""
+    found = []
+    for polygon in taps.merged().each():
+        holes = db.Region()
+        for index in range(polygon.holes()):
+            holes.insert(db.Polygon(list(polygon.each_point_hole(index))))
+        found.append((db.Region(polygon), holes))
+    return found
+
+
+def hr_1(cell, table):
+    landed = cell.cont.inside(cell.metal1)
+    problems = []
+    for kind, gates, taps, tap in (("NMOS", cell.ngate, cell.ptap, "ptap"), ("PMOS", cell.pgate, cell.ntap, "ntap")):
+        found = rings(taps)
+        lines = []
+        for gate in gates.each_merged():
+            around = [ring for ring, holes in found if not db.Region(gate).inside(holes).is_empty()]
+            if not around:
+                lines.append(f"HR.1: {kind} gate at {where(gate)} lies in no closed {tap} ring")
+            elif all(landed.inside(ring).is_empty() for ring in around):
+                lines.append(f"HR.1: the {tap} ring around the {kind} gate at {where(gate)} "
+                             f"carries no Cont covered by Metal1")
+        problems += listed("HR.1", lines)
+    return problems
+
+
+def extract(cell):
+    """Nets of the cell through Cont and Metal1, with the kit's 3.3 V devices and the wells as bulks."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(cell.layout, cell.top, []))
+
+    def layer(key):
+        return l2n.make_layer(cell.layout.layer(*LAYERS[key]), key)
+
+    activ, poly, cont, metal1 = layer("Activ"), layer("GatPoly"), layer("Cont"), layer("Metal1")
+    psd, nwell, boundary = layer("pSD"), layer("NWell"), layer("prBoundary")
+    labels = l2n.make_text_layer(cell.layout.layer(*LAYERS["Metal1.text"]), "labels")
+
+    # substrate around the cell, diffusions and gates
+    substrate = boundary.sized(10000) - nwell
+    nact, pact = activ - psd, activ & psd
+    ngate = (activ & poly).not_outside(nact)
+    pgate = (activ & poly).outside(ngate)
+    ndiff, pdiff = nact - poly, pact - poly
+    for region, name in ((substrate, "substrate"), (ngate, "ngate"), (pgate, "pgate"), (ndiff, "ndiff"), (pdiff, "pdiff")):
+        l2n.register(region, name)
+
+    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("SG13_HV_NMOS"),
+                        {"SD": ndiff, "G": ngate, "P": poly, "W": substrate})
+    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("SG13_HV_PMOS"),
+                        {"SD": pdiff, "G": pgate, "P": poly, "W": nwell})
+
+    # connectivity
+    for region in (poly, cont, metal1, ndiff, pdiff, nwell, substrate):
+        l2n.connect(region)
+    for region in (poly, ndiff, pdiff):
+        l2n.connect(region, cont)
+    l2n.connect(cont, metal1)
+    l2n.connect(metal1, labels)
+    l2n.connect(ndiff, nwell)
+    l2n.connect(pdiff, substrate)
+    l2n.extract_netlist()
+    return l2n, ndiff, pdiff
+
+
+def net_names(l2n, name, schematic):
+    """Layout nets by their schematic or label name (upper case), and the problems met on the way."""
+    layout_netlist = l2n.netlist()
+    circuit = layout_netlist.circuit_by_name(name)
+    if circuit is None:
+        return {}, [f"HR.2: no circuit {name} was extracted"]
+    if schematic is None:
+        return {net.name.upper(): net for net in circuit.each_net() if net.name}, []
+
+    reference = db.Netlist()
+    try:
+        reference.read(str(schematic), db.NetlistSpiceReader())
+    except RuntimeError as error:
+        return {}, [f"HR.2: cannot read the schematic {schematic}: {error}"]
+    if reference.circuit_by_name(name) is None:
+        return {}, [f"HR.2: the schematic {schematic} has no subcircuit {name}"]
+    layout_netlist.simplify()
+    reference.simplify()
+    cross = db.NetlistCrossReference()
+    if not db.NetlistComparer().compare(layout_netlist, reference, cross):
+        return {}, [f"HR.2: the layout of {name} does not match the schematic {schematic}, "
+                    f"so its nets cannot be named"]
+    names = {}
+    for circuits in cross.each_circuit_pair():
+        if circuits.second() is None or circuits.second().name.upper() != name.upper():
+            continue
+        for nets in cross.each_net_pair(circuits):
+            if nets.first() is not None and nets.second() is not None:
+                names[nets.second().name.upper()] = nets.first()
+    return names, []
+
+
+def hr_2(cell, table, sensitive, schematic):
+    limit = table.nm("HR.2")
+    if not sensitive:
+        return []
+    l2n, ndiff, pdiff = extract(cell)
+    names, problems = net_names(l2n, cell.name, schematic)
+    if problems:
+        return problems
+
+    source = "the schematic" if schematic is not None else "the Metal1 labels"
+    for net_a, net_b in sensitive:
+        missing = [net for net in (net_a, net_b) if net.upper() not in names]
+        if missing:
+            nets = f"net {missing[0]} is" if len(missing) == 1 else f"nets {net_a} and {net_b} are"
+            problems.append(f"HR.2: {nets} not among the nets named by {source}, pair ({net_a}, {net_b})")
+            continue
+        # The template has one NMOS and one PMOS row, so the device type tells the row.
+        seen = {net_a: False, net_b: False}
+        for row, diffusion, gates in (("NMOS", ndiff, cell.ngate), ("PMOS", pdiff, cell.pgate)):
+            drains = {}
+            for net in (net_a, net_b):
+                drains[net] = l2n.shapes_of_net(names[net.upper()], diffusion, True).interacting(gates)
+                seen[net] |= not drains[net].is_empty()
+            if drains[net_a].is_empty() or drains[net_b].is_empty():
+                continue
+            close = drains[net_a].separation_check(drains[net_b], limit, False, db.Metrics.Euclidian,
+                                                   None, None, None, False)
+            if not close.is_empty():
+                nearest = min(close.each(), key=lambda pair: pair.distance())
+                problems.append(f"HR.2: drains of {net_a} and {net_b} in the {row} row are {nearest.distance()} nm "
+                                f"apart at {where(nearest)}, least {limit} nm")
+        problems += [f"HR.2: net {net} has no diffusion next to a gate" for net, found in seen.items() if not found]
+    return problems
+
+
+CELL_RULES = (
+    ("Act.a", act_a), ("Act.b", act_b),
+    ("Gat.a3", gat_a3), ("Gat.a4", gat_a4), ("Gat.b", gat_b), ("Gat.c", gat_c), ("Gat.d", gat_d),
+    ("Cnt.a", cnt_a), ("Cnt.b", cnt_b), ("Cnt.c", cnt_c), ("Cnt.d", cnt_d), ("Cnt.e", cnt_e), ("Cnt.f", cnt_f),
+    ("M1.a", m1_a), ("M1.b", m1_b), ("M1.d", m1_d),
+    ("pSD.a", psd_a), ("NW.e1", nw_e1), ("NW.f1", nw_f1), ("TGO.a", tgo_a),
+    ("HR.1", hr_1),
+)
+
+# layers a cell with transistors cannot do without, and the rule that needs each (NWell with PMOS)
+NEEDED = (
+    ("ThickGateOx", "tgo", "TGO.a"),
+    ("pSD", "psd", "HR.1"),
+    ("Cont", "cont", "HR.1"),
+    ("Metal1", "metal1", "HR.1"),
+)
+
+
+def check_cell(layout, top, table, sensitive=(), schematic=None):
+    cell = Cell(layout, top)
+    if cell.boundary.is_empty():
+        return [f"GDS: cell {top.name} has no prBoundary ({LAYERS['prBoundary'][0]}/{LAYERS['prBoundary'][1]})"]
+
+    problems = []
+    needed = NEEDED + ((("NWell", "nwell", "HR.1"),) if not cell.pgate.is_empty() else ())
+    if not cell.gate.is_empty():
+        for key, attribute, rule in needed:
+            if getattr(cell, attribute).is_empty():
+                number, datatype = LAYERS[key]
+                problems.append(f"{rule}: cell {top.name} has transistors but no {key} ({number}/{datatype})")
+
+    for rule, function in CELL_RULES:
+        try:
+            problems += function(cell, table)
+        except RuntimeError as error:
+            problems.append(f"{rule}: the check could not run on {top.name}: {error}")
+    try:
+        problems += hr_2(cell, table, list(sensitive), schematic)
+    except RuntimeError as error:
+        problems.append(f"HR.2: the check could not run on {top.name}: {error}")
+    return problems
+
+
+# GDS INPUT
+def read(path):
+    """The layout of a GDS file, or the problem that kept it from being read."""
+    path = Path(path)
+    if not path.is_file():
+        return None, f"GDS: {path} does not exist"
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        return None, f"GDS: cannot read {path}: {error}"
+    if abs(layout.dbu - DBU) > 1e-9:
+        return None, f"GDS: {path} has a database unit of {layout.dbu} um, the checker works in {DBU} um"
+    return layout, None
+
+
+def check_gds(path, cell, table, sensitive=(), schematic=None):
+    """Problems of cell `cell` in the GDS at `path`, each beginning with its rule's name."""
+    layout, problem = read(path)
+    if problem:
+        return [problem]
+    top = layout.cell(cell)
+    if top is None:
+        return [f"GDS: {path} has no cell {cell}"]
+    return check_cell(layout, top, table, sensitive, schematic)
+
+
+def check_row(paths_in_order, table):
+    """Problems of the cells placed side by side by their prBoundary boxes, checked as one row."""
+    paths = [Path(path) for path in paths_in_order]
+    if not paths:
+        return ["GDS: the row has no cells"]
+    row = db.Layout()
+    row.dbu = DBU
+    top = row.create_cell("ROW")
+    targets = {key: row.layer(*LAYERS[key]) for key in LAYERS}
+    problems, x, height = [], 0, None
+
+    for path in paths:
+        layout, problem = read(path)
+        if problem:
+            problems.append(problem)
+            continue
+        cell = layout.cell(path.stem)
+        if cell is None:
+            tops = layout.top_cells()
+            if len(tops) != 1:
+                problems.append(f"GDS: {path} has no cell {path.stem} and {len(tops)} top cells")
+                continue
+            cell = tops[0]
+        index = layout.find_layer(*LAYERS["prBoundary"])
+        boundary = db.Region() if index is None else db.Region(layout.begin_shapes(cell, index))
+        if boundary.is_empty():
+            problems.append(f"GDS: cell {cell.name} in {path} has no prBoundary")
+            continue
+        box = boundary.bbox()
+        if height is None:
+            height = box.height()
+        elif box.height() != height:
+            problems.append(f"GDS: {cell.name} is {box.height()} nm tall, the row is {height} nm")
+            continue
+
+        # abut on the boundary, bottoms aligned
+        move = db.Trans(x - box.left, -box.bottom)
+        for key, target in targets.items():
+            index = layout.find_layer(*LAYERS[key])
+            if index is None:
+                continue
+            if key == "Metal1.text":
+                top.shapes(target).insert(db.Texts(layout.begin_shapes(cell, index)).transformed(move))
+            else:
+                top.shapes(target).insert(db.Region(layout.begin_shapes(cell, index)).transformed(move))
+        x += box.width()
+
+    if problems:
+        return problems
+    return check_cell(row, top, table)

@@ -1,0 +1,5 @@
+* CASE: two NMOS with separate drains X and Z and a shared VSS source
+.SUBCKT CASE A B VSS
+MN0 X A VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+MN1 Z B VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+.ENDS

@@ -1,0 +1,164 @@
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from jigsaw import rules
+from jigsaw.check import LAYERS, check_gds, check_row
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "check"
+BUILT = ("HV_INV_X1", "HV_TAP", "HV_FILL")
+OPTIONS = {"include", "drop", "labels", "expect", "sensitive", "schematic"}
+
+
+@pytest.fixture(scope="session")
+def table():
+    return rules.load()
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    run = subprocess.run([sys.executable, "-m", "jigsaw.build", "--out", str(out)],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return out / "gds"
+
+
+def rule_names(problems):
+    return {problem.split(":")[0] for problem in problems}
+
+
+# CASE LAYOUTS
+def gather(part, shapes, labels):
+    for name in part.get("include", []):
+        gather(tomllib.loads((CASES / "frames" / name).read_text()), shapes, labels)
+    for key, boxes in part.items():
+        if key in LAYERS:
+            shapes.setdefault(key, []).extend(boxes)
+        elif key == "labels":
+            labels.extend(boxes)
+        elif key not in OPTIONS:
+            raise KeyError(f"unknown key '{key}' in a case layout")
+
+
+def write_case(case, variant, path):
+    shapes, labels = {}, []
+    gather(case.get("common", {}), shapes, labels)
+    gather(case[variant], shapes, labels)
+    for key in case[variant].get("drop", []):
+        shapes.pop(key, None)
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("CASE")
+    for key, boxes in shapes.items():
+        target = top.shapes(layout.layer(*LAYERS[key]))
+        for box in boxes:
+            target.insert(db.Box(*box))
+    text = top.shapes(layout.layer(*LAYERS["Metal1.text"]))
+    for name, x, y in labels:
+        text.insert(db.Text(name, db.Trans(x, y)))
+    layout.write(str(path))
+    return path
+
+
+def layout_cases():
+    for file in sorted((CASES / "layouts").glob("*.toml")):
+        case = tomllib.loads(file.read_text())
+        for variant in case:
+            if variant.startswith(("inside", "past")):
+                yield pytest.param(file, variant, id=f"{file.stem}-{variant}")
+
+
+# RULE CASES
+@pytest.mark.parametrize("file, variant", list(layout_cases()))
+def test_layout_case(file, variant, table, tmp_path):
+    case = tomllib.loads(file.read_text())
+    rule = case["rule"]
+    if "drawn_for" in case:
+        assert table.nm(rule) == case["drawn_for"], f"{file.name} is drawn for {rule} = {case['drawn_for']} nm"
+    if "drawn_for_um" in case:
+        assert table.um(rule) == case["drawn_for_um"], f"{file.name} is drawn for {rule} = {case['drawn_for_um']}"
+
+    setup = case[variant]
+    sensitive = [tuple(pair) for pair in setup.get("sensitive", case.get("sensitive", []))]
+    schematic = file.parent / setup["schematic"] if "schematic" in setup else None
+    path = write_case(case, variant, tmp_path / "CASE.gds")
+    problems = check_gds(path, "CASE", table, sensitive=sensitive, schematic=schematic)
+
+    expected = set(setup.get("expect", [rule] if variant.startswith("past") else []))
+    assert rule_names(problems) == expected, "\n".join(problems)
+
+
+# BUILT CELLS
+@pytest.mark.parametrize("name", BUILT)
+def test_built_cell_passes(name, built, table):
+    assert check_gds(built / f"{name}.gds", name, table) == []
+
+
+def test_inverter_nets_from_schematic(built, table):
+    problems = check_gds(built / "HV_INV_X1.gds", "HV_INV_X1", table, sensitive=[("Y", "VSS")],
+                         schematic=ROOT / "cells" / "HV_INV_X1.cdl")
+    assert len(problems) == 1 and problems[0].startswith("HR.2: drains of Y and VSS in the NMOS row")
+
+
+# ROWS
+def trimmed(path, name, trims, folder):
+    """The cell with the overhang of some layers cut back on one side."""
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(name)
+    for trim in trims:
+        index = layout.layer(*LAYERS[trim["layer"]])
+        region = db.Region(cell.shapes(index))
+        box = region.bbox()
+        if trim["side"] == "left":
+            cut = db.Box(box.left - 1, box.bottom - 1, box.left + trim["nm"], box.top + 1)
+        else:
+            cut = db.Box(box.right - trim["nm"], box.bottom - 1, box.right + 1, box.top + 1)
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(region - db.Region(cut))
+        assert db.Region(cell.shapes(index)).bbox().width() == box.width() - trim["nm"]
+    folder.mkdir()
+    layout.write(str(folder / f"{name}.gds"))
+    return folder / f"{name}.gds"
+
+
+@pytest.mark.parametrize("file", sorted((CASES / "rows").glob("*.toml")), ids=lambda file: file.stem)
+def test_row(file, built, table, tmp_path):
+    case = tomllib.loads(file.read_text())
+    paths = []
+    for position, name in enumerate(case["cells"]):
+        trims = [trim for trim in case.get("trim", []) if trim["cell"] == position]
+        path = built / f"{name}.gds"
+        paths.append(trimmed(path, name, trims, tmp_path / str(position)) if trims else path)
+    problems = check_row(paths, table)
+    assert rule_names(problems) == set(case["expect"]), "\n".join(problems)
+
+
+# FILES THAT CANNOT BE CHECKED
+def test_missing_gds(tmp_path, table):
+    problems = check_gds(tmp_path / "HV_INV_X1.gds", "HV_INV_X1", table)
+    assert len(problems) == 1 and problems[0].startswith("GDS:")
+
+
+def test_garbled_gds(tmp_path, table):
+    path = tmp_path / "HV_INV_X1.gds"
+    path.write_text("HV_INV_X1 is not a layout\n")
+    problems = check_gds(path, "HV_INV_X1", table)
+    assert len(problems) == 1 and problems[0].startswith("GDS:")
+
+
+def test_wrong_top_cell(built, table):
+    problems = check_gds(built / "HV_TAP.gds", "HV_NONE", table)
+    assert len(problems) == 1 and problems[0].startswith("GDS:")
+
+
+def test_row_with_missing_cell(built, tmp_path, table):
+    problems = check_row([built / "HV_TAP.gds", tmp_path / "HV_NONE.gds"], table)
+    assert problems and problems[0].startswith("GDS:")

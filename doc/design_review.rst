@@ -21,7 +21,7 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - The generator's checker stops the build on a broken HR.2, and signoff scores a failed build as no catch, so the two hardening faults could never count as caught.
      - high
      - Both hardening faults are own tests given as ``command`` and ``says``.
-     - ``plan:fault-hr2-constraint``; the open-ring fault is listed in ``signoff/jigsaw.toml``
+     - the ``open_ring`` fault of ``signoff/jigsaw.toml`` (caught by the checker, which prints HR.1); ``plan:fault-hr2-constraint``
    * - DR-3
      - ``bpm6x6`` needs HV_AND2_X1 and tie cells, and a one-site gap without HV_FILL breaks TGO.e and NW.b.
      - high

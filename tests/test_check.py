@@ -162,3 +162,54 @@ def test_wrong_top_cell(built, table):
 def test_row_with_missing_cell(built, tmp_path, table):
     problems = check_row([built / "HV_TAP.gds", tmp_path / "HV_NONE.gds"], table)
     assert problems and problems[0].startswith("GDS:")
+
+
+# HR.2 REPORTS THE NEAREST OF UNEQUAL PAIRS
+def nmos(x, left, right):
+    """One NMOS on Activ from x: diffusion nets left and right, gate 450 nm long."""
+    gate = x + 340
+    boxes = {"Activ": [[x, 1000, x + 1130, 2000]],
+             "GatPoly": [[gate, 820, gate + 450, 2370]],
+             "Cont": [[x + 70, 1420, x + 230, 1580], [x + 900, 1420, x + 1060, 1580],
+                      [gate + 145, 2140, gate + 305, 2300]],
+             "Metal1": [[gate + 145, 2100, gate + 305, 2700]]}
+    for net, cx in ((left, x + 150), (right, x + 980)):
+        top = 3160 if net == "Z" else 1900
+        boxes["Metal1"].append([cx - 80, 1300, cx + 80, top])
+    return boxes
+
+
+def write_pair_case(near_left, path):
+    far, near = 1400, 1200
+    first, second = (near, far) if near_left else (far, near)
+    middle = 600 + 1130 + first
+    right = middle + 340 + second
+    frame = tomllib.loads((CASES / "frames" / "ptap_ring.toml").read_text())
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("CASE")
+    shapes = {key: [] for key in LAYERS}
+    for key in ("Activ", "pSD", "Cont", "Metal1", "ThickGateOx", "prBoundary"):
+        for x1, y1, x2, y2 in frame[key]:
+            stretch = lambda x: x if x < 2000 else x + 5000
+            shapes[key].append([stretch(x1), y1, stretch(x2), y2])
+    for part in (nmos(600, "VSS", "Z"), nmos(middle, "X", "VSS"), nmos(right, "Z", "VSS")):
+        for key, boxes in part.items():
+            shapes[key].extend(boxes)
+    shapes["Metal1"].append([600 + 980 - 80, 3000, right + 150 + 80, 3160])
+    for key, boxes in shapes.items():
+        for box in boxes:
+            top.shapes(layout.layer(*LAYERS[key])).insert(db.Box(*box))
+    text = top.shapes(layout.layer(*LAYERS["Metal1.text"]))
+    for name, x in (("Z", 600 + 980), ("X", middle + 150)):
+        text.insert(db.Text(name, db.Trans(x, 1600)))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("near_left", [True, False], ids=["near-left", "near-right"])
+def test_hr2_reports_the_nearest_pair(near_left, table, tmp_path):
+    path = write_pair_case(near_left, tmp_path / "pair.gds")
+    problems = [p for p in check_gds(path, "CASE", table, [("X", "Z")]) if p.startswith("HR.2")]
+    assert len(problems) == 1, problems
+    assert "are 1200 nm apart" in problems[0], problems

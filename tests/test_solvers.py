@@ -91,3 +91,15 @@ def test_hr2_pushes_the_drains_apart():
     placed, columns, _ = place.place(restorer_pair(), {"sensitive": [["a", "b", "complementary restorers"]]})
     drains = drain_columns(placed)
     assert abs(drains["a"] - drains["b"]) >= 3
+
+
+@pytest.mark.parametrize("wide_row", ["n", "p"])
+def test_width_follows_the_wider_row(wide_row):
+    narrow = "p" if wide_row == "n" else "n"
+    length = {"n": 450, "p": 400}
+    devices = [cdl.Device(f"M{wide_row}{i}", wide_row, f"d{i}", f"g{i}", f"s{i}", "B", 1000, length[wide_row])
+               for i in range(2)]
+    devices.append(cdl.Device("M0", narrow, "d", "g0", "s", "B", 1000, length[narrow]))
+    placed, columns, log = place.place(cdl.Circuit("ROWS", [], devices))
+    assert columns == 4
+    assert log[0].startswith("ROWS: placement at 4 columns")

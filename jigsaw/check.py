@@ -9,18 +9,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "pSD": (14, 0),
-    "NWell": (31, 0),
-    "ThickGateOx": (44, 0),
-    "prBoundary": (189, 4),
-}
+from .rules import kit_layers
+
+LAYERS = kit_layers()
 DBU = 0.001
 SHOWN = 4           # violations listed per rule before they are counted
 

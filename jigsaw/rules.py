@@ -48,22 +48,34 @@ def default_kit():
         raise RuleError(f"cannot read the kit name from {LIMITS}: {error}") from error
 
 
-def load(kit=None, pdk_root=None, rules_dir=RULES):
+def kit_entry(kit=None, rules_dir=RULES):
     kit = kit or default_kit()
-    pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT") or "")
-    if not str(pdk_root) or not pdk_root.is_dir():
-        raise RuleError(f"PDK_ROOT is not set to a folder (got '{pdk_root}')")
-
-    # where the kit keeps its deck values
     try:
         kits = tomllib.loads((Path(rules_dir) / "kit.toml").read_text())["kit"]
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
         raise RuleError(f"cannot read {Path(rules_dir) / 'kit.toml'}: {error}") from error
     if kit not in kits:
         raise RuleError(f"kit '{kit}' is not one of the kits this library knows ({', '.join(sorted(kits))})")
+    return kit, kits[kit]
+
+
+def kit_layers(kit=None, rules_dir=RULES):
+    """GDS (layer, datatype) of each kit layer name that the library draws."""
+    kit, entry = kit_entry(kit, rules_dir)
+    try:
+        return {name: (int(pair[0]), int(pair[1])) for name, pair in entry["layers"].items()}
+    except (KeyError, TypeError, ValueError, IndexError) as error:
+        raise RuleError(f"kit '{kit}': rules/kit.toml has no readable layer table ({error})") from error
+
+
+def load(kit=None, pdk_root=None, rules_dir=RULES):
+    kit, entry = kit_entry(kit, rules_dir)
+    pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT") or "")
+    if not str(pdk_root) or not pdk_root.is_dir():
+        raise RuleError(f"PDK_ROOT is not set to a folder (got '{pdk_root}')")
     if not (pdk_root / kit).is_dir():
         raise RuleError(f"kit '{kit}' is not installed under PDK_ROOT ({pdk_root})")
-    source = pdk_root / kit / kits[kit]["deck_values"]
+    source = pdk_root / kit / entry["deck_values"]
 
     # kit values
     try:
@@ -71,11 +83,11 @@ def load(kit=None, pdk_root=None, rules_dir=RULES):
     except OSError as error:
         raise RuleError(f"kit '{kit}': cannot read the DRC deck values {source}: {error}") from error
     try:
-        values = json.loads(text)[kits[kit]["section"]]
+        values = json.loads(text)[entry["section"]]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise RuleError(f"kit '{kit}': {source} is not a rule table ({error})") from error
     if not isinstance(values, dict) or "grid" not in values:
-        raise RuleError(f"kit '{kit}': {source} has no manufacturing grid in '{kits[kit]['section']}'")
+        raise RuleError(f"kit '{kit}': {source} has no manufacturing grid in '{entry['section']}'")
 
     # hardening rules
     path = Path(rules_dir) / "hardening.toml"

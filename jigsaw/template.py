@@ -2,19 +2,9 @@
 
 from dataclasses import dataclass
 
-# GDS layers of the kit (layer, datatype)
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "pSD": (14, 0),
-    "NWell": (31, 0),
-    "ThickGateOx": (44, 0),
-    "prBoundary": (189, 4),
-}
+from .rules import kit_layers
+
+LAYERS = kit_layers()
 
 SITE = 480          # site width, also the Metal2 pitch
 TRACK = 420         # Metal1 track pitch

@@ -62,3 +62,15 @@ def test_no_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(rules.RuleError, match="PDK_ROOT"):
         rules.load()
+
+
+def test_layer_table():
+    assert rules.kit_layers()["ThickGateOx"] == (44, 0)
+    with pytest.raises(rules.RuleError, match="nokit"):
+        rules.kit_layers("nokit")
+
+
+def test_garbled_layer_table_fails(tmp_path):
+    (tmp_path / "kit.toml").write_text('[kit.ihp-sg13g2]\nlayers = { Activ = "one" }\n')
+    with pytest.raises(rules.RuleError, match="layer table"):
+        rules.kit_layers(rules_dir=tmp_path)

@@ -4,11 +4,11 @@ import pytest
 
 from jigsaw import build
 
-CASES = Path(__file__).parent / "cases" / "build"
+CASES = Path(__file__).parent / "cases" / "cells"
 
 
 @pytest.mark.parametrize("cell, message", [
-    ("GARBLED", "cannot read the hint file"),
+    ("GARBLED", "GARBLED.toml: Expected ']'"),
     ("LONG", "l = 500 nm"),
     ("WIDE", "the n row holds 1270 nm"),
     ("PORTS", "differ from the schematic"),

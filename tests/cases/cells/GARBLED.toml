@@ -1,0 +1,2 @@
+[cell
+class = "core"

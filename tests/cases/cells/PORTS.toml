@@ -1,0 +1,3 @@
+[cell]
+class = "core"
+ports = { A = "input", Z = "output", VDD = "inout", VSS = "inout" }

@@ -1,0 +1,5 @@
+* an inverter whose NMOS does not fit the NMOS row
+.SUBCKT WIDE A Y VDD VSS
+MN0 Y A VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1
+MP0 Y A VDD VDD sg13_hv_pmos w=2.0u l=0.4u ng=1 m=1
+.ENDS

@@ -59,15 +59,12 @@ def build_cell(name, cells_dir, out_dir, table, template, log):
         if unit.l != {"n": geometry.L_NMOS, "p": geometry.L_PMOS}[unit.kind]:
             raise BuildError(f"{name}: {unit.name} has l = {unit.l} nm, the template draws only the kit's least length")
 
-    statuses = []
+    # The placement is deterministic, so only the width changes between routing tries.
+    placed, columns, statuses = place.place(circuit, placement, [])
+    device_shapes, terminals = geometry.devices(placed, grid)
+    signal_pins = [p for p in ports if p not in route.RAILS]
     for widening in range(MAX_WIDENINGS + 1):
-        placement["max_extra_columns"] = placement.get("max_extra_columns", 8) + widening
-        placed, columns, lines = place.place(circuit, placement, [])
-        statuses += lines
-        columns += widening
-        width = max(grid.width(columns), hints["cell"].get("sites", 1) * SITE)
-        device_shapes, terminals = geometry.devices(placed, grid)
-        signal_pins = [p for p in ports if p not in route.RAILS]
+        width = max(grid.width(columns + widening), hints["cell"].get("sites", 1) * SITE)
         wires, landings, status = route.route(name, terminals, template, width, signal_pins)
         statuses.append(f"{name}: routing at width {width} nm: {status}")
         if wires is not None:

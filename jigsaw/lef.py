@@ -51,3 +51,30 @@ def write(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+class LefError(Exception):
+    pass
+
+
+def read_size(path, name):
+    """Width and height in um of MACRO name in a LEF file."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise LefError(f"cannot read {path}: {error}") from error
+    inside = False
+    for line in lines:
+        words = line.split()
+        if words[:2] == ["MACRO", name]:
+            inside = True
+        elif inside and words[:1] == ["END"] and words[1:2] == [name]:
+            break
+        elif inside and words[:1] == ["SIZE"]:
+            try:
+                if len(words) != 5 or words[2] != "BY" or words[4] != ";":
+                    raise ValueError(line)
+                return float(words[1]), float(words[3])
+            except ValueError:
+                raise LefError(f"{path}: unreadable SIZE line '{line.strip()}' in {name}") from None
+    raise LefError(f"{path}: no SIZE for MACRO {name}" if inside else f"{path}: no MACRO {name}")

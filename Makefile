@@ -7,9 +7,9 @@ STAGE := scripts/stage
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
 SIGNOFF_CONFIG := signoff/jigsaw.toml
 
-.PHONY: all venv views update-views unit signoff test clean
+.PHONY: all venv views extract lib update-views compare unit signoff test clean
 
-all: views
+all: lib
 
 # LOCAL ENVIRONMENT
 $(VENV)/installed: pyproject.toml
@@ -22,14 +22,26 @@ venv: $(VENV)/installed
 views: venv
 	$(STAGE) generator $(PY) -m jigsaw.build $(CELLS)
 
-update-views: views
+# EXTRACTION AND CHARACTERISATION
+extract: views
+	$(STAGE) extraction sh -c 'for cell in $(CELLS); do signoff extract $(SIGNOFF_CONFIG) $$cell || exit 1; done'
+
+lib: extract
+	$(STAGE) characterise $(PY) -m jigsaw.characterise $(CELLS)
+
+update-views: lib
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+compare: extract
+	$(STAGE) compare $(PY) -m jigsaw.compare --out build/compare --doc doc/compare.md
 
 # TESTS AND SIGN-OFF
-unit: views
+unit: lib
 	$(STAGE) unit-tests $(PY) -m pytest -q tests
 
-signoff: views
+signoff: lib
 	$(STAGE) signoff signoff run $(SIGNOFF_CONFIG)
 
 test: unit signoff

@@ -96,18 +96,6 @@ def read_spec(name, cells_dir=ROOT / "cells"):
     return spec
 
 
-def subckt_ports(netlist, name):
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise CharacteriseError(f"{name}: no extracted netlist ({error}); run signoff extract first") from error
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise CharacteriseError(f"{netlist}: no .subckt {name}")
-
-
 # ARCS
 @dataclass(frozen=True)
 class Arc:
@@ -517,7 +505,9 @@ def describe_grid(worst):
 
 def characterise_cell(spec, netlist, area, corners, run_dir, workers, joblist, log):
     """Liberty cells of one cell at every corner, tt first; returns {corner name: liberty.Cell}."""
-    ports = subckt_ports(netlist, spec.name)
+    if not Path(netlist).is_file():
+        raise CharacteriseError(f"{spec.name}: no extracted netlist {netlist}; run signoff extract first")
+    ports = list(spice.subckt_ports(netlist, spec.name))
     if set(ports) != set(spec.ports):
         raise CharacteriseError(f"{spec.name}: extracted ports {ports} differ from cells/{spec.name}.toml")
     contexts = {c.name: Context(spec, ports, Path(netlist), c, Path(run_dir) / spec.name / c.name) for c in corners}

@@ -6,7 +6,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from jigsaw import spice
+from jigsaw import lef, spice
 
 ROOT = spice.ROOT
 CORNER = "tt"
@@ -73,52 +73,11 @@ def cells(pdk_root=None):
 
 
 # INPUT FILES
-def macro_size(path, macro):
-    """Width and height in um of one MACRO of a LEF file."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CompareError(f"cannot read LEF {path}: {error}") from error
-    name = re.escape(macro)
-    body = re.search(rf"^\s*MACRO\s+{name}\s*$(.*?)^\s*END\s+{name}\s*$", text, re.MULTILINE | re.DOTALL)
-    if not body:
-        raise CompareError(f"{path} has no MACRO {macro}")
-    size = re.search(r"^\s*SIZE\b(.*)$", body.group(1), re.MULTILINE)
-    if not size:
-        raise CompareError(f"MACRO {macro} in {path} has no SIZE line")
-    numbers = re.fullmatch(r"\s+(\S+)\s+BY\s+(\S+)\s*;\s*", size.group(1))
-    try:
-        width, height = float(numbers.group(1)), float(numbers.group(2))
-    except (AttributeError, ValueError):
-        raise CompareError(f"MACRO {macro} in {path} has an unreadable SIZE line: '{size.group(0).strip()}'") from None
-    if not (width > 0 and height > 0):
-        raise CompareError(f"MACRO {macro} in {path} has an empty SIZE {width:g} x {height:g}")
-    return width, height
-
-
-def subckt_ports(path, name):
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise CompareError(f"cannot read netlist {path}: {error}") from error
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            for following in lines[index + 1:]:
-                if not following.startswith("+"):
-                    break
-                words += following[1:].split()
-            return tuple(word for word in words[2:] if "=" not in word)
-    raise CompareError(f"{path} has no subckt {name}")
-
-
 def check_netlist(cell):
     if not cell.netlist.is_file():
         hint = f", run '{EXTRACT}' first" if cell.key == "hv" else ""
         raise CompareError(f"netlist {cell.netlist} of {cell.name} is missing{hint}")
-    ports = subckt_ports(cell.netlist, cell.name)
+    ports = spice.subckt_ports(cell.netlist, cell.name)
     if ports != cell.ports:
         raise CompareError(f"subckt {cell.name} in {cell.netlist} has ports {' '.join(ports)}, "
                            f"the bench expects {' '.join(cell.ports)}")
@@ -341,7 +300,7 @@ def main(argv=None):
         areas = {}
         for cell in (ours, theirs):
             check_netlist(cell)
-            width, height = macro_size(cell.lef, cell.name)
+            width, height = lef.read_size(cell.lef, cell.name)
             areas[cell.key] = width * height
 
         names = result_names(ours) + result_names(theirs)
@@ -353,7 +312,7 @@ def main(argv=None):
         measured = {cell.key: figures(results, cell, areas[cell.key]) for cell in (ours, theirs)}
         version = ngspice_version((args.out / "ngspice.log").read_text(errors="replace"))
         text = document(ours, theirs, measured, version)
-    except (CompareError, spice.SimulationError, OSError) as error:
+    except (CompareError, lef.LefError, spice.SimulationError, OSError) as error:
         print(f"compare: {error}", file=sys.stderr)
         return 1
 

@@ -1,5 +1,6 @@
 """LEF abstracts written from the same shapes as the GDS."""
 
+import re
 from pathlib import Path
 
 from .template import SITE
@@ -57,24 +58,25 @@ class LefError(Exception):
     pass
 
 
-def read_size(path, name):
-    """Width and height in um of MACRO name in a LEF file."""
+def read_size(path, macro):
+    """Width and height in um of one MACRO of a LEF file."""
+    path = Path(path)
     try:
-        lines = Path(path).read_text().splitlines()
+        text = path.read_text()
     except OSError as error:
-        raise LefError(f"cannot read {path}: {error}") from error
-    inside = False
-    for line in lines:
-        words = line.split()
-        if words[:2] == ["MACRO", name]:
-            inside = True
-        elif inside and words[:1] == ["END"] and words[1:2] == [name]:
-            break
-        elif inside and words[:1] == ["SIZE"]:
-            try:
-                if len(words) != 5 or words[2] != "BY" or words[4] != ";":
-                    raise ValueError(line)
-                return float(words[1]), float(words[3])
-            except ValueError:
-                raise LefError(f"{path}: unreadable SIZE line '{line.strip()}' in {name}") from None
-    raise LefError(f"{path}: no SIZE for MACRO {name}" if inside else f"{path}: no MACRO {name}")
+        raise LefError(f"cannot read LEF {path}: {error}") from error
+    name = re.escape(macro)
+    body = re.search(rf"^\s*MACRO\s+{name}\s*$(.*?)^\s*END\s+{name}\s*$", text, re.MULTILINE | re.DOTALL)
+    if not body:
+        raise LefError(f"{path} has no MACRO {macro}")
+    size = re.search(r"^\s*SIZE\b(.*)$", body.group(1), re.MULTILINE)
+    if not size:
+        raise LefError(f"MACRO {macro} in {path} has no SIZE line")
+    numbers = re.fullmatch(r"\s+(\S+)\s+BY\s+(\S+)\s*;\s*", size.group(1))
+    try:
+        width, height = float(numbers.group(1)), float(numbers.group(2))
+    except (AttributeError, ValueError):
+        raise LefError(f"MACRO {macro} in {path} has an unreadable SIZE line: '{size.group(0).strip()}'") from None
+    if not (width > 0 and height > 0):
+        raise LefError(f"MACRO {macro} in {path} has an empty SIZE {width:g} x {height:g}")
+    return width, height

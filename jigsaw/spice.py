@@ -80,6 +80,24 @@ def header(corner, models=("cornerMOShv.lib",), kit=KIT, pdk_root=None):
     return "\n".join(lines) + "\n"
 
 
+def subckt_ports(path, name):
+    """Ports of .subckt name in a netlist, continuation lines included."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SimulationError(f"cannot read netlist {path}: {error}") from error
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            for following in lines[index + 1:]:
+                if not following.startswith("+"):
+                    break
+                words += following[1:].split()
+            return tuple(word for word in words[2:] if "=" not in word)
+    raise SimulationError(f"{path} has no subckt {name}")
+
+
 def number(value):
     """A value written so that ngspice reads it back exactly."""
     return f"{value:.6g}"
@@ -127,7 +145,9 @@ def run(job):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text(job.deck)
-    shutil.copy(root / job.kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    # ngspice 45 runs two threads unless told otherwise, whatever OMP_NUM_THREADS says
+    spiceinit = (root / job.kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
     env = dict(os.environ, PDK_ROOT=str(root), PDK=job.kit, OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(

@@ -390,34 +390,43 @@ FIGURES = ("delay_rise", "delay_fall", "transition_rise", "transition_fall")
 def interpolation_errors(values, slews, loads):
     """Worst error ratio of linear interpolation at the midpoints of each interval of each axis.
 
-    values(slew, load) gives a dict of figures. Returns (slew ratios, load ratios, worst record).
+    values(slew, load) gives a dict of figures. A midpoint on a grid line is charged to its own
+    axis. A cell centre is charged to both axes only where neither axis alone is past the
+    allowance, so that curvature along one axis does not refine the other.
+    Returns (slew ratios, load ratios, worst record).
     """
     slew_ratio = [0.0] * (len(slews) - 1)
     load_ratio = [0.0] * (len(loads) - 1)
+    centre_ratio = {}
     worst = (0.0, None)
     probes = []
     for i, s in enumerate(midpoints(slews)):
-        for j, l in enumerate(loads):
+        for l in loads:
             probes.append(("slew", i, None, s, l, [(slews[i], l, 0.5), (slews[i + 1], l, 0.5)]))
         for j, l in enumerate(midpoints(loads)):
             corners = [(slews[i], loads[j], 0.25), (slews[i + 1], loads[j], 0.25),
                        (slews[i], loads[j + 1], 0.25), (slews[i + 1], loads[j + 1], 0.25)]
-            probes.append(("both", i, j, s, l, corners))
+            probes.append(("centre", i, j, s, l, corners))
     for j, l in enumerate(midpoints(loads)):
-        for i, s in enumerate(slews):
+        for s in slews:
             probes.append(("load", None, j, s, l, [(s, loads[j], 0.5), (s, loads[j + 1], 0.5)]))
     for axis, i, j, s, l, corners in probes:
         sample = values(s, l)
         for figure in FIGURES:
             estimate = sum(weight * values(cs, cl)[figure] for cs, cl, weight in corners)
             ratio = abs(estimate - sample[figure]) / allowed(sample[figure])
-            if axis in ("slew", "both"):
+            if axis == "slew":
                 slew_ratio[i] = max(slew_ratio[i], ratio)
-            if axis in ("load", "both"):
+            elif axis == "load":
                 load_ratio[j] = max(load_ratio[j], ratio)
+            else:
+                centre_ratio[(i, j)] = max(centre_ratio.get((i, j), 0.0), ratio)
             if ratio > worst[0]:
                 error = abs(estimate - sample[figure])
                 worst = (ratio, (figure, s, l, error, 100 * error / abs(sample[figure])))
+    for (i, j), ratio in centre_ratio.items():
+        if ratio > 1 and slew_ratio[i] <= 1 and load_ratio[j] <= 1:
+            slew_ratio[i] = load_ratio[j] = ratio
     return slew_ratio, load_ratio, worst
 
 

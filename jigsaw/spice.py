@@ -158,8 +158,9 @@ def run(job):
         raise SimulationError(f"{job.name}: cannot start ngspice: {error}") from error
     log = (folder / "ngspice.log").read_text(errors="replace") if (folder / "ngspice.log").exists() else ""
     if done.returncode != 0:
-        raise SimulationError(f"{job.name}: ngspice exit {done.returncode} in {folder}: {last_fault(log + done.stderr)}")
-    fault = last_fault(log + done.stderr, first=True)
+        raise SimulationError(f"{job.name}: ngspice exit {done.returncode} in {folder}: "
+                              f"{first_fault(log + done.stderr) or 'no message'}")
+    fault = first_fault(log + done.stderr)
     if fault:
         raise SimulationError(f"{job.name}: {fault} (log {folder / 'ngspice.log'})")
     results = folder / RESULTS
@@ -168,11 +169,11 @@ def run(job):
     return parse_results(results.read_text(), job.name, job.expect)
 
 
-def last_fault(log, first=False):
-    faults = [line.strip() for line in log.splitlines() if LOG_FAULTS.match(line)]
-    if not faults:
-        return "" if first else "no message"
-    return faults[0] if first else faults[-1]
+def first_fault(log):
+    for line in log.splitlines():
+        if LOG_FAULTS.match(line):
+            return line.strip()
+    return ""
 
 
 def run_all(jobs, workers=None, joblist=None):

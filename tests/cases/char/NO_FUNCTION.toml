@@ -1,0 +1,3 @@
+[cell]
+class = "core"
+ports = { A = "input", Y = "output", VDD = "inout", VSS = "inout" }

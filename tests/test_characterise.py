@@ -1,0 +1,195 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from jigsaw import characterise as ch
+from jigsaw import logic, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "char"
+EXTRACTED = ROOT / "build" / "extracted" / "HV_INV_X1.spice"
+
+
+# HINT FILES
+@pytest.mark.parametrize("case, message", [
+    ("NO_FUNCTION", r"functions must give exactly the outputs \['Y'\]"),
+    ("GARBLED_FUNCTION", "missing '\\)'|ends too early"),
+    ("FOREIGN_PIN", "reads B"),
+    ("NOT_THERE", "cannot read"),
+])
+def test_bad_hint_files_fail(case, message):
+    with pytest.raises(ch.CharacteriseError, match=message):
+        ch.read_spec(case, CASES)
+
+
+def test_inverter_hints():
+    spec = ch.read_spec("HV_INV_X1")
+    assert spec.inputs == ["A"] and spec.outputs == ["Y"]
+    assert [s["A"] for s in spec.legal_states()] == [0, 1]
+
+
+# SETTLING
+def test_settling_just_inside_and_past_the_limit():
+    ch.settled(3.3 - 0.0329, 3.3, 3.3, "case")
+    ch.settled(0.0329, 0.0, 3.3, "case")
+    with pytest.raises(ch.CharacteriseError, match="not within 1% of 3.3 V"):
+        ch.settled(3.3 - 0.0331, 3.3, 3.3, "case")
+    with pytest.raises(ch.CharacteriseError, match="not within 1% of 0 V"):
+        ch.settled(0.0331, 0.0, 3.3, "case")
+
+
+# ONE POINT BY HAND
+def results(sense_rising_first):
+    settled_high, settled_low = (3.3, 0.0) if sense_rising_first else (0.0, 3.3)
+    return {"d1_0_0": 100e-12, "d2_0_0": 150e-12, "t1_0_0": 80e-12, "t2_0_0": 90e-12,
+            "q1_0_0": -20e-15, "q2_0_0": 19e-15, "e1_0_0": -40e-15, "e2_0_0": -10e-15,
+            "v1_0_0": settled_high, "v2_0_0": settled_low}
+
+
+def copy_of(sense, load=0.01):
+    return ch.Copy(ch.Arc("A", "Y", logic.SideState((), sense)), load)
+
+
+def test_negative_arc_takes_the_output_rise_from_the_falling_input():
+    found = ch.point(results(False), 0, 0, copy_of("negative_unate"), 3.3, 2.0, 1.0, 10.0, "case")
+    assert (found.delay_fall, found.delay_rise) == pytest.approx((0.100, 0.150))
+    assert (found.transition_fall, found.transition_rise) == pytest.approx((0.080, 0.090))
+    # input rise: 40 fC from VDD is 0.132 pJ, less 2 pW for 10 ns; input fall charges 10 fF to 3.3 V
+    assert found.energy_fall == pytest.approx(0.132 - 2e-8)
+    assert found.energy_rise == pytest.approx(0.033 - 1e-8 - 0.01 * 3.3 ** 2)
+    assert (found.charge_rise, found.charge_fall) == pytest.approx((0.020, 0.019))
+
+
+def test_positive_arc_takes_the_output_rise_from_the_rising_input():
+    found = ch.point(results(True), 0, 0, copy_of("positive_unate"), 3.3, 2.0, 1.0, 10.0, "case")
+    assert (found.delay_rise, found.delay_fall) == pytest.approx((0.100, 0.150))
+    assert found.energy_rise == pytest.approx(0.132 - 2e-8 - 0.01 * 3.3 ** 2)
+    assert found.energy_fall == pytest.approx(0.033 - 1e-8)
+
+
+def test_unsettled_output_stops_the_point():
+    bad = results(False)
+    bad["v2_0_0"] = 3.0
+    with pytest.raises(ch.CharacteriseError, match="raise window_ns"):
+        ch.point(bad, 0, 0, copy_of("negative_unate"), 3.3, 2.0, 1.0, 10.0, "case")
+
+
+# INTERPOLATION ERROR
+SLEWS = [0.1, 0.2, 0.3, 0.4]
+LOADS = [0.01, 0.02, 0.03, 0.04]
+
+
+def figures(function):
+    return lambda s, l: {name: function(s, l) for name in ch.FIGURES}
+
+
+def test_bilinear_surface_has_no_error():
+    slew_ratio, load_ratio, worst = ch.interpolation_errors(figures(lambda s, l: 1 + s + 2 * l + 3 * s * l),
+                                                            SLEWS, LOADS)
+    assert max(slew_ratio + load_ratio) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("interval", [0, 2])
+def test_a_bend_in_slew_is_found_in_its_interval(interval):
+    bend = (SLEWS[interval] + SLEWS[interval + 1]) / 2
+
+    def surface(s, l):
+        return 1.0 + (0.2 if abs(s - bend) < 1e-9 else 0.0)   # 0.2 ns off at one midpoint only
+
+    slew_ratio, load_ratio, worst = ch.interpolation_errors(figures(surface), SLEWS, LOADS)
+    # 0.2 ns against 5% of 1.2 ns: a ratio of 3.33 in that interval, none elsewhere
+    assert slew_ratio[interval] == pytest.approx(0.2 / 0.06)
+    assert [r for i, r in enumerate(slew_ratio) if i != interval] == [0, 0]
+    assert load_ratio == [0, 0, 0]
+    assert worst[0] == pytest.approx(0.2 / 0.06) and worst[1][1] == pytest.approx(bend)
+
+
+@pytest.mark.parametrize("interval", [0, 2])
+def test_a_bend_in_load_is_found_in_its_interval(interval):
+    bend = (LOADS[interval] + LOADS[interval + 1]) / 2
+    slew_ratio, load_ratio, _ = ch.interpolation_errors(
+        figures(lambda s, l: 1.0 + (0.2 if abs(l - bend) < 1e-12 else 0.0)), SLEWS, LOADS)
+    assert load_ratio[interval] == pytest.approx(0.2 / 0.06)
+    assert sum(load_ratio) == pytest.approx(load_ratio[interval]) and slew_ratio == [0, 0, 0]
+
+
+def test_a_bend_seen_only_at_a_cell_centre_refines_both_axes():
+    centre = ((SLEWS[1] + SLEWS[2]) / 2, (LOADS[0] + LOADS[1]) / 2)
+    slew_ratio, load_ratio, _ = ch.interpolation_errors(
+        figures(lambda s, l: 1.0 + (0.2 if (abs(s - centre[0]) < 1e-9 and abs(l - centre[1]) < 1e-12) else 0.0)),
+        SLEWS, LOADS)
+    assert slew_ratio == pytest.approx([0, 0.2 / 0.06, 0]) and load_ratio == pytest.approx([0.2 / 0.06, 0, 0])
+
+
+def test_picosecond_floor_applies_to_small_values():
+    assert ch.allowed(0.010) == pytest.approx(0.002)
+    assert ch.allowed(0.100) == pytest.approx(0.005)
+    assert ch.allowed(-0.100) == pytest.approx(0.005)
+
+
+def test_refine_splits_only_intervals_past_the_allowance():
+    assert ch.refine([0.0, 1.0, 2.0, 3.0], [1.0, 1.0001, 0.5]) == [0.0, 1.0, 1.5, 2.0, 3.0]
+    assert ch.refine([0.0, 1.0, 2.0], [2.0, 0.0]) == [0.0, 0.5, 1.0, 2.0]
+
+
+# GRID SEARCH ON A MADE-UP CELL
+class FakeContext:
+    def __init__(self):
+        self.spec = ch.CellSpec("FAKE", "core", {"A": "input", "Y": "output"}, {})
+        self.calls = 0
+
+
+def fake_simulate(surface):
+    def simulate(context, copies, slews, label, workers=None, joblist=None):
+        context.calls += 1
+        out = {}
+        for copy in copies:
+            for slew in slews:
+                value = surface(slew, copy.load)
+                out[(copy, slew)] = ch.Point(value, value, value, value, 0, 0, 0, 0)
+        return out
+    return simulate
+
+
+def test_grid_search_stops_within_the_allowance(monkeypatch):
+    monkeypatch.setattr(ch, "simulate", fake_simulate(lambda s, l: 0.05 + 0.5 * s + 4 * l + 0.2 * s * s))
+    context = FakeContext()
+    arc = ch.Arc("A", "Y", logic.SideState((), "negative_unate"))
+    slews, loads, worst, known = ch.choose_grid(context, lambda loads: [arc], log=lambda message: None)
+    assert worst[0] <= 1
+    assert slews[0] == ch.SLEW_NS[0] and slews[-1] == ch.SLEW_NS[1]
+    assert len(slews) > ch.START_POINTS and len(loads) == ch.START_POINTS   # curvature lies in slew only
+
+
+def test_grid_search_fails_past_its_point_count(monkeypatch):
+    monkeypatch.setattr(ch, "simulate", fake_simulate(lambda s, l: 1.0 + (0.5 if s > 1.0 else 0.0)))
+    arc = ch.Arc("A", "Y", logic.SideState((), "negative_unate"))
+    with pytest.raises(ch.CharacteriseError, match=f"more than {ch.MAX_POINTS} points"):
+        ch.choose_grid(FakeContext(), lambda loads: [arc], log=lambda message: None)
+
+
+# EXTRACTED NETLIST
+def test_missing_netlist_names_the_extraction(tmp_path):
+    spec = ch.read_spec("HV_INV_X1")
+    with pytest.raises(ch.CharacteriseError, match="run signoff extract first"):
+        ch.characterise_cell(spec, tmp_path / "HV_INV_X1.spice", 14.5, [spice.corner("tt")], tmp_path, 1, None, print)
+
+
+def test_function_that_the_netlist_does_not_do_fails(tmp_path):
+    """The leakage run checks each output level against the function before any table is made."""
+    assert EXTRACTED.is_file(), "build/extracted/HV_INV_X1.spice is missing; make extract writes it"
+    spec = ch.read_spec("BUFFER_AS_INVERTER", CASES)
+    spec.name = "HV_INV_X1"
+    with pytest.raises(ch.CharacteriseError, match="Y is at 3.3 V in state .*'A': 0.*the function gives 0 V"):
+        ch.characterise_cell(spec, EXTRACTED, 14.5, [spice.corner("tt")], tmp_path, 1, None, print)
+
+
+def test_extracted_ports_must_match_the_hints(tmp_path):
+    assert EXTRACTED.is_file(), "build/extracted/HV_INV_X1.spice is missing; make extract writes it"
+    netlist = tmp_path / "HV_INV_X1.spice"
+    shutil.copy(EXTRACTED, netlist)
+    netlist.write_text(netlist.read_text().replace(".subckt HV_INV_X1 A Y VDD VSS", ".subckt HV_INV_X1 A Z VDD VSS"))
+    spec = ch.read_spec("HV_INV_X1")
+    with pytest.raises(ch.CharacteriseError, match="extracted ports"):
+        ch.characterise_cell(spec, netlist, 14.5, [spice.corner("tt")], tmp_path, 1, None, print)

@@ -2,16 +2,19 @@
 
 Radiation-hardened 3.3 V arithmetic cells for IHP SG13G2, drawn on the kit's thick-oxide devices (`sg13_hv_nmos`, `sg13_hv_pmos`) for an always-on detector front end that must idle at minimal leakage. Every cell carries its own closed ptap ring around the NMOS and ntap ring around the PMOS.
 
-Each cell starts as a CDL schematic in `cells/`, written directly. Our generator (`jigsaw/`) places the transistors with CP-SAT, assigns Metal1 tracks with z3, checks the result with a separate checker, and writes the GDS with `klayout.db` and the LEF from the same shapes. The template is described in `doc/template.md`, and the design review of the plan is kept in `doc/design_review.rst`.
+Each cell starts as a CDL schematic in `cells/`, written directly. Our generator (`jigsaw/`) places the transistors with CP-SAT, assigns Metal1 tracks with z3, checks the result with a separate checker, and writes the GDS with `klayout.db` and the LEF from the same shapes. `signoff extract` then writes each cell's netlist with parasitics, and our characteriser runs ngspice on that netlist at tt, ss and ff to write the Liberty and Verilog views. The template is described in `doc/template.md`, the characterisation in `doc/characterisation.md`, the comparison with the kit's inverter in `doc/compare.md`, and the design review of the plan in `doc/design_review.rst`.
 
 ## Set-up
 
 On a fresh machine with the kit under `$PDK_ROOT`:
 
 ```
-make        # local venv with what the project imports, then every view
-make test   # unit tests, the rebuild and signoff run
+make          # local venv with what the project imports, then every view
+make test     # unit tests, the rebuild and signoff run
+make compare  # HV_INV_X1 against the kit's sg13g2_inv_1, written to doc/compare.md
 ```
+
+`.ci/run` runs `make test` and prints the open items, the generator and characterisation logs and the wall time of each stage.
 
 ## Sign-off
 
@@ -23,9 +26,9 @@ The project needs the machine's `signoff` command, which judges the whole librar
 
 | cell | function | size (um) | status |
 |---|---|---|---|
-| HV_INV_X1 | Y = !A | 1.92 x 7.56 | drawn, DRC, LVS, LEF and abutment pass |
-| HV_TAP | substrate and well tie, LEF CLASS CORE WELLTAP | 0.96 x 7.56 | drawn |
-| HV_FILL | one-site filler, LEF CLASS CORE SPACER | 0.48 x 7.56 | drawn |
+| HV_INV_X1 | Y = !A | 1.92 x 7.56 | drawn and characterised; DRC, LVS, LEF, abutment, logic, Liberty and arcs pass |
+| HV_TAP | substrate and well tie, LEF CLASS CORE WELLTAP | 0.96 x 7.56 | drawn; Liberty with area and leakage, rail bench |
+| HV_FILL | one-site filler, LEF CLASS CORE SPACER | 0.48 x 7.56 | drawn; Liberty with area and leakage, rail bench |
 
 The other cells of the plan are listed in `signoff/pending`.
 
@@ -37,7 +40,10 @@ The other cells of the plan are listed in `signoff/pending`.
 | `rules/` | hardening rules and where the kit keeps its DRC values | written directly |
 | `jigsaw/` | generator and checker | |
 | `lef/` | committed LEF views | `make update-views` |
-| `build/` | GDS, rebuilt LEF, logs | `make` |
+| `lib/` | committed Liberty, one file a corner | `make update-views` |
+| `verilog/` | committed Verilog models | `make update-views` |
+| `benches/` | the rail bench of the cells with no logic | written directly |
+| `build/` | GDS, rebuilt views, extracted netlists, run folders, logs | `make` |
 | `tests/` | unit tests, with our inputs in `tests/cases/` | |
 
-After a change to a cell or to the generator, run `make update-views` and commit `lef/`, because `signoff run` compares the committed LEF with the rebuilt one.
+After a change to a cell, the generator or the characteriser, run `make update-views` and commit `lef/`, `lib/` and `verilog/`, because `signoff run` compares the committed views with the rebuilt ones.

@@ -51,31 +51,32 @@ class Expression:
         self.position += 1
         return token
 
+    # Liberty binds '^' tighter than AND and OR, as OpenSTA reads it
     def _or(self):
-        node = self._xor()
+        node = self._and()
         while self._peek() in (("op", "|"), ("op", "+")):
             self._take()
-            node = ("or", node, self._xor())
-        return node
-
-    def _xor(self):
-        node = self._and()
-        while self._peek() == ("op", "^"):
-            self._take()
-            node = ("xor", node, self._and())
+            node = ("or", node, self._and())
         return node
 
     def _and(self):
-        node = self._not()
+        node = self._xor()
         while True:
             token = self._peek()
             if token in (("op", "&"), ("op", "*")):
                 self._take()
-                node = ("and", node, self._not())
+                node = ("and", node, self._xor())
             elif token[0] in ("name", "constant") or token in (("op", "!"), ("op", "(")):
-                node = ("and", node, self._not())        # juxtaposition is AND in Liberty
+                node = ("and", node, self._xor())        # juxtaposition is AND in Liberty
             else:
                 return node
+
+    def _xor(self):
+        node = self._not()
+        while self._peek() == ("op", "^"):
+            self._take()
+            node = ("xor", node, self._not())
+        return node
 
     def _not(self):
         if self._peek() == ("op", "!"):

@@ -46,7 +46,7 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - A 7 x 7 grid over every side state at three corners is about four times the characterisation budget.
      - high
      - ``when`` classes, the slowest side state chosen at tt and reused, one deck per load row, a grid set by measured interpolation error.
-     - ``jigsaw:liberty`` and ``jigsaw:arcs``
+     - signoff liberty and arcs at tt, ss and ff; the XOR2 case of ``tests/test_side_states.py``; the grid error and core-minutes in ``build/characterise.log`` (0.65 core-min for the three cells, described in ``doc/characterisation.md``); the budget is reset by ``plan:BPC51_X1``
    * - DR-8
      - The plan's stages add to 104 to 180 min on a 2-core machine.
      - medium
@@ -61,7 +61,7 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - 480 of FA_1H's 512 input states are not 1-hot, and they dominate a plain leakage mean.
      - low
      - Leakage over the 32 legal states only.
-     - ``plan:FA_1H``
+     - the ``legal`` key of a cell's hints, with ``test_leakage_rows_hold_exactly_the_legal_states`` in ``tests/test_characterise.py``; ``plan:FA_1H`` for the cell itself
    * - SR-1
      - Transmission-gate outputs of CMP42_X1 and the counters connect an input pin through a channel to an output pin, so the driver of X3 charges the next cell's input through two gates. Liberty gives X3 a fixed small capacitance and a delay from an ideal ramp, so the routed path times too fast.
      - medium

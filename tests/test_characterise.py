@@ -193,3 +193,21 @@ def test_extracted_ports_must_match_the_hints(tmp_path):
     spec = ch.read_spec("HV_INV_X1")
     with pytest.raises(ch.CharacteriseError, match="extracted ports"):
         ch.characterise_cell(spec, netlist, 14.5, [spice.corner("tt")], tmp_path, 1, None, print)
+
+
+# LEGAL STATES
+def test_leakage_rows_hold_exactly_the_legal_states():
+    spec = ch.CellSpec("PAIR", "core", {"A": "input", "A_N": "input", "Y": "output"},
+                       {"Y": logic.Expression("A")}, logic.Expression("A ^ A_N"))
+    context = ch.Context(spec, ["A", "A_N", "Y"], Path("none"), spice.corner("tt"), Path("none"))
+    context.leakage = {ch.state_key(s): 1.0 + i for i, s in enumerate(logic.states(["A", "A_N"]))}
+    assert ch.leakage_rows(context) == [("!A&A_N", 2.0), ("A&!A_N", 3.0)]
+    # no single-input move between legal states, so no arc is characterised
+    assert ch.arcs_of(spec) == {}
+
+
+def test_no_legal_state_fails():
+    spec = ch.CellSpec("NONE", "core", {"A": "input", "Y": "output"}, {"Y": logic.Expression("A")},
+                       logic.Expression("A & !A"))
+    with pytest.raises(ch.CharacteriseError, match="no input state is legal"):
+        spec.legal_states()

@@ -404,28 +404,23 @@ def test_pin_capacitance_is_the_ac_mean(tt, cell, netlist, runs):
             f"A {name}: Liberty {value * 1e3:.4g} fF, AC bench {bench * 1e3:.4g} fF (peak {farads.max() * 1e15:.3g} fF)"
 
 
-@pytest.mark.parametrize("name", ["cell_rise", "cell_fall"])
-def test_delay_matches_the_edge_bench(cell, middle, edges, name):
+# The rise and fall transitions of this cell lie closer together than the 5% allowance at the
+# middle entry, so only the delays and energies can show a swapped edge.
+@pytest.mark.parametrize("name, tolerance", [
+    ("cell_rise", DELAY_TOLERANCE), ("cell_fall", DELAY_TOLERANCE),
+    ("rise_transition", TRANSITION_TOLERANCE), ("fall_transition", TRANSITION_TOLERANCE),
+])
+def test_timing_matches_the_edge_bench(cell, middle, edges, name, tolerance):
     liberty = at_middle(cell, name, middle)
     bench = edges[name]
     where = f"{name} at {middle[0]:g} ns, {middle[1]:g} pF"
-    assert within(liberty, bench, *DELAY_TOLERANCE), f"{where}: Liberty {liberty:.4g} ns, bench {bench:.4g} ns"
+    assert within(liberty, bench, *tolerance), f"{where}: Liberty {liberty:.4g} ns, bench {bench:.4g} ns"
 
 
 def test_rise_delay_is_not_the_fall_delay(cell, middle, edges):
     liberty = at_middle(cell, "cell_rise", middle)
     assert not within(liberty, edges["cell_fall"], *DELAY_TOLERANCE), \
         f"cell_rise {liberty:.4g} ns, bench output-falling delay {edges['cell_fall']:.4g} ns, within tolerance"
-
-
-# The rise and fall transitions of this cell lie closer together than the 5% allowance at the
-# middle entry, so only the delays and energies can show a swapped edge.
-@pytest.mark.parametrize("name", ["rise_transition", "fall_transition"])
-def test_transition_matches_the_edge_bench(cell, middle, edges, name):
-    liberty = at_middle(cell, name, middle)
-    bench = edges[name]
-    where = f"{name} at {middle[0]:g} ns, {middle[1]:g} pF"
-    assert within(liberty, bench, *TRANSITION_TOLERANCE), f"{where}: Liberty {liberty:.4g} ns, bench {bench:.4g} ns"
 
 
 def test_internal_energy_matches_the_supply_charge(cell, middle, edges):

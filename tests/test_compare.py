@@ -121,3 +121,4 @@ def test_bench(tmp_path):
     text = document.read_text()
     for _, label, unit in compare.FIGURES:
         assert f"| {label} ({unit}) |" in text
+    assert text == (ROOT / "doc" / "compare.md").read_text(), "doc/compare.md is not the output of this run; run make compare"

@@ -29,6 +29,25 @@ def test_failed_measure_fails(tmp_path):
         spice.run(job(tmp_path, "failed_measure", ["crossing"]))
 
 
+def test_operating_point_that_does_not_converge_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no_convergence: Warning: singular matrix"):
+        spice.run(job(tmp_path, "no_convergence", ["current"]))
+
+
+@pytest.mark.parametrize("line, fault", [
+    ("doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node \"out3\"", True),
+    ("tran simulation(s) aborted", True),
+    ("Error: Transient op failed, timestep too small", True),
+    ("Warning: singular matrix:  check node vone#branch", True),
+    ("doAnalyses: iteration limit reached", True),
+    ("Note: Starting dynamic gmin stepping", False),
+    ("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000", False),
+    ("No. of Data Rows : 14020", False),
+])
+def test_log_lines_that_stop_a_run(line, fault):
+    assert bool(spice.first_fault(f"Circuit: * deck\n{line}\n")) == fault
+
+
 def test_missing_model_file_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="missing_model: ngspice exit 1 .*nokit/cornerMOShv.lib"):
         spice.run(job(tmp_path, "missing_model", ["current"]))

@@ -5,9 +5,12 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAGE := scripts/stage
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
+# CMP42_X1 is not characterised yet; signoff/pending carries its logic, liberty and arcs rows
+UNCHARACTERISED := CMP42_X1
+LOGIC_CELLS := $(sort $(basename $(notdir $(shell grep -l '^\[logic\]' cells/*.toml))))
 SIGNOFF_CONFIG := signoff/jigsaw.toml
 
-.PHONY: all venv views extract lib update-views compare unit signoff test clean
+.PHONY: all venv views extract lib fullswing update-views compare unit signoff test clean
 
 all: lib
 
@@ -27,7 +30,10 @@ extract: views
 	$(STAGE) extraction sh -c 'for cell in $(CELLS); do signoff extract $(SIGNOFF_CONFIG) $$cell || exit 1; done'
 
 lib: extract
-	$(STAGE) characterise $(PY) -m jigsaw.characterise $(CELLS)
+	$(STAGE) characterise $(PY) -m jigsaw.characterise $(filter-out $(UNCHARACTERISED),$(CELLS))
+
+fullswing: extract
+	$(STAGE) full-swing $(PY) -m jigsaw.fullswing $(LOGIC_CELLS) --out build/fullswing
 
 update-views: lib
 	cp build/lef/*.lef lef/
@@ -38,7 +44,7 @@ compare: extract
 	$(STAGE) compare $(PY) -m jigsaw.compare --out build/compare --doc doc/compare.md
 
 # TESTS AND SIGN-OFF
-unit: lib
+unit: lib fullswing
 	$(STAGE) unit-tests $(PY) -m pytest -q tests
 
 signoff: lib

@@ -62,6 +62,26 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - low
      - Leakage over the 32 legal states only.
      - the ``legal`` key of a cell's hints, with ``test_leakage_rows_hold_exactly_the_legal_states`` in ``tests/test_characterise.py``; ``plan:FA_1H`` for the cell itself
+   * - DR-11
+     - A full Metal1 crossing cuts every channel track, so the lone transmission-gate mux (d0 s y sb d1 below, d1 s y sb d0 above, gates aligned) and CMP42_X1 cannot route on Metal1 and poly at any width.
+     - high
+     - Metal2 jumpers between Via1 landings cross the channel; each net gets a lower and an upper trunk joined by a Metal2 link.
+     - ``test_lone_transmission_gate_mux_routes`` and ``test_two_nets_cross_the_channel`` in ``tests/test_route.py``; the route of CMP42_X1 in ``build/generator.log``
+   * - DR-12
+     - One encoder stage of BPC51_X1 is UNSAT with Metal1 and poly while its worst cut is below capacity.
+     - high
+     - The pre-check also searches the vertical-constraint graph of the drops for a cycle or a chain longer than the tracks, and Metal2 jumpers break such chains.
+     - ``test_cycle_without_a_jumper_column_is_refused``, ``test_chain_longer_than_the_tracks_is_refused`` and the cases beside them in ``tests/test_route.py``; the encoder stage itself waits for ``plan:BPC51_X1``
+   * - DR-13
+     - Gate pads between contact columns 0.415 um away cannot reach a riser on the 0.48 um grid where both neighbours cross the channel.
+     - medium
+     - Risers on every contact and gate column, jogs to the Metal2 and pin columns, and a 0.96 um contact pitch that puts every column on the grid when a cell needs it.
+     - ``test_gate_off_the_metal2_grid_routes`` in ``tests/test_route.py`` (a gate 0.22 um off the grid)
+   * - DR-14
+     - An encoder stage gave no answer from z3 in 600 s, and UNKNOWN fails, so Metal2 would never have been tried.
+     - medium
+     - Metal2 is in every instance from the start, one instance a placement stage, each with its own resource limit.
+     - ``test_instance_over_its_rlimit_fails`` in ``tests/test_route.py``; the status, seconds and resource units of every instance in ``build/generator.log``
    * - SR-1
      - Transmission-gate outputs of CMP42_X1 and the counters connect an input pin through a channel to an output pin, so the driver of X3 charges the next cell's input through two gates. Liberty gives X3 a fixed small capacitance and a delay from an ideal ramp, so the routed path times too fast.
      - medium

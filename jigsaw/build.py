@@ -12,7 +12,7 @@ from .template import SITE, Box, Template
 
 ROOT = Path(__file__).resolve().parent.parent
 CLASSES = {"core": "CORE", "welltap": "CORE WELLTAP", "spacer": "CORE SPACER", "endcap": "ENDCAP PRE"}
-MAX_WIDENINGS = 3
+MAX_WIDENINGS = 8
 
 
 class BuildError(Exception):
@@ -49,7 +49,6 @@ def build_cell(name, cells_dir, out_dir, table, template, log):
     ports = hints["cell"]["ports"]
     if list(ports) != circuit.ports and set(ports) != set(circuit.ports):
         raise BuildError(f"{name}: hint ports {list(ports)} differ from the schematic's {circuit.ports}")
-    grid = geometry.Grid(template)
     placement = hints.get("placement", {})
     placement.setdefault("hr2_nm", table.nm("HR.2"))
     for unit in place.units(circuit):
@@ -59,18 +58,46 @@ def build_cell(name, cells_dir, out_dir, table, template, log):
         if unit.l != {"n": geometry.L_NMOS, "p": geometry.L_PMOS}[unit.kind]:
             raise BuildError(f"{name}: {unit.name} has l = {unit.l} nm, the template draws only the kit's least length")
 
-    # The placement is deterministic, so only the width changes between routing tries.
-    placed, columns, statuses = place.place(circuit, placement, [])
-    device_shapes, terminals = geometry.devices(placed, grid)
+    # The placement is deterministic, so only the pitch and spacer columns change between routing tries.
+    statuses = log
+    placed, columns, spans = place.place_stages(circuit, placement, statuses)
     signal_pins = [p for p in ports if p not in route.RAILS]
+    sensitive_pairs = [tuple(pair[:2]) for pair in placement.get("sensitive", [])]
+    spacers, edged = [], set()
+    pitch = placement.get("pitch", geometry.COLUMN)
+    if pitch not in (geometry.COLUMN, geometry.ON_GRID):
+        raise BuildError(f"{name}: [placement] pitch must be {geometry.COLUMN} or {geometry.ON_GRID} nm, not {pitch}")
     for widening in range(MAX_WIDENINGS + 1):
-        width = max(grid.width(columns + widening), hints["cell"].get("sites", 1) * SITE)
-        wires, landings, status = route.route(name, terminals, template, width, signal_pins)
-        statuses.append(f"{name}: routing at width {width} nm: {status}")
+        grid = geometry.Grid(template, pitch)
+        current, total, ranges, spacer_columns = widen(placed, columns, spans, spacers)
+        hr2_breaks(current, total, spacer_columns, grid, sensitive_pairs, table.nm("HR.2"))
+        device_shapes, terminals = geometry.devices(current, grid, ports)
+        width = max(grid.width(total), hints["cell"].get("sites", 1) * SITE)
+        stages = stage_edges(ranges, grid, width) if spans else []
+        wires, landings, counts = route.route_cell(name, terminals, template, width, stages, signal_pins,
+                                                   device_shapes, log=statuses)
         if wires is not None:
             break
+        failed = landings
+        if pitch != geometry.ON_GRID:
+            statuses.append(f"{name}: stage {failed + 1} UNSAT at width {width} nm, the contact pitch widens "
+                            f"to {geometry.ON_GRID} nm so every column lies on the Metal2 grid")
+            pitch = geometry.ON_GRID
+            continue
+        # a stage that takes nets from the last one first gets room at its edge to change their tracks
+        if failed > 0 and failed not in edged:
+            edged.add(failed)
+            at = ranges[failed][0]
+        else:
+            at = densest(current, ranges, failed, grid, terminals)
+        statuses.append(f"{name}: stage {failed + 1} UNSAT at width {width} nm, "
+                        f"a spacer column goes in front of column {at}")
+        spacers.append(at)
     else:
         raise BuildError(f"{name}: routing UNSAT after {MAX_WIDENINGS} widenings")
+    statuses.append(f"{name}: {counts['jumpers']} Metal2 jumpers, {counts['bridges']} poly bridges, "
+                    f"{len(spans)} stages, contact pitch {pitch} nm")
+    placed = current
 
     shapes = template.frame(width, has_pmos=any(p.unit.kind == "p" for p in placed)) + device_shapes + wires
     pins = {}
@@ -86,15 +113,93 @@ def build_cell(name, cells_dir, out_dir, table, template, log):
     sensitive = [tuple(pair[:2]) for pair in placement.get("sensitive", [])]
     problems = check.check_gds(trial, name, table, sensitive, cells_dir / f"{name}.cdl")
     if problems:
-        trial.unlink()
-        raise BuildError(f"{name}: the checker refuses the layout:\n  " + "\n  ".join(problems))
+        refused = path.with_suffix(".refused.gds")
+        os.replace(trial, refused)
+        raise BuildError(f"{name}: the checker refuses the layout ({refused} keeps it):\n  " + "\n  ".join(problems))
     os.replace(trial, path)
     lef.write(out_dir / "lef" / f"{name}.lef",
               lef.macro(name, CLASSES[hints["cell"]["class"]], width, template.height, ports, shapes))
     seconds = time.process_time() - start
-    log.extend(statuses)
+
     log.append(f"{name}: width {width} nm, {len(placed)} units, generator {seconds:.2f} s")
     return width
+
+
+# COLUMNS AND STAGES
+def widen(placed, columns, spans, spacers):
+    """Insert the spacer columns in their order; each is given as the column it goes in front of."""
+    current = list(placed)
+    ranges = [list(span) for span in spans]
+    spacer_columns = set()
+    for at in spacers:
+        current = [geometry.Placed(p.unit, p.column + (p.column >= at), p.flip) for p in current]
+        spacer_columns = {c + (c >= at) for c in spacer_columns} | {at}
+        for span in ranges:
+            span[0] += span[0] > at
+            span[1] += span[1] >= at
+    return current, columns + len(spacers), [tuple(span) for span in ranges], spacer_columns
+
+
+def densest(placed, ranges, index, grid, terminals):
+    """The contact column of stage `index` where a spacer relieves the most crowded cut. The units
+    from that column on move one column right, so a diffusion shared there is split and joined again
+    by activ."""
+    first, last = ranges[index]
+    spans = {}
+    for terminal in terminals:
+        if terminal.net in route.RAILS:
+            continue
+        low, high = spans.get(terminal.net, (terminal.x, terminal.x))
+        spans[terminal.net] = (min(low, terminal.x), max(high, terminal.x))
+    middle = (first + last) / 2
+    best = None
+    for column in range(first + 1, last + 1):
+        cut = grid.contact_x(column)
+        count = sum(1 for low, high in spans.values() if low <= cut <= high)
+        key = (count, -abs(column - middle))
+        if best is None or key > best[0]:
+            best = (key, column)
+    return best[1] if best else first
+
+
+def hr2_breaks(placed, columns, spacers, grid, sensitive, limit):
+    """Arrange the columns, keeping the whole pitch at breaks between drains of an HR.2 pair."""
+    keep = set()
+    while True:
+        grid.arrange(placed, columns, spacers, keep)
+        close = None
+        for net_a, net_b in sensitive:
+            for row in "np":
+                drains_a = {c for p in placed if p.unit.kind == row
+                            for c, net in ((p.column, p.left), (p.column + 1, p.right)) if net == net_a}
+                drains_b = {c for p in placed if p.unit.kind == row
+                            for c, net in ((p.column, p.left), (p.column + 1, p.right)) if net == net_b}
+                for a in drains_a:
+                    for b in drains_b:
+                        if abs(grid.contact_x(a) - grid.contact_x(b)) - 2 * place.DRAIN_REACH < limit:
+                            close = (min(a, b), max(a, b))
+        if close is None:
+            return keep
+        spanned = {p.column for p in placed}
+        loose = [c for c in range(close[0], close[1]) if c not in spanned and c not in keep]
+        if not loose:
+            return keep
+        keep.update(loose)
+
+
+def stage_edges(ranges, grid, width):
+    """x ranges of the stages: each edge lies halfway between a stage's last column and the next column."""
+    edges = [0]
+    for _, last in ranges[:-1]:
+        edges.append((grid.contact_x(last) + grid.contact_x(last + 1)) // 20 * 10)
+    edges.append(width)
+    return list(zip(edges, edges[1:]))
+
+
+class Progress(list):
+    def append(self, line):
+        print(line, file=sys.stderr, flush=True)
+        super().append(line)
 
 
 def main(argv=None):
@@ -102,10 +207,11 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to build (default: every cells/*.toml)")
     parser.add_argument("--out", default=str(ROOT / "build"))
     parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
+    parser.add_argument("--progress", action="store_true", help="print each solver line as it comes")
     args = parser.parse_args(argv)
     cells_dir, out_dir = Path(args.cells_dir), Path(args.out)
     names = args.cells or sorted(p.stem for p in cells_dir.glob("*.toml"))
-    log = []
+    log = Progress() if args.progress else []
     try:
         table = rules.load()
         template = Template(table)

@@ -5,11 +5,13 @@ For HR.2 a net is named by comparing the extracted netlist with the schematic (k
 reader and NetlistComparer) when a schematic is given, and by its Metal1 label (8/25) otherwise.
 """
 
+import math
+import re
 from pathlib import Path
 
 import klayout.db as db
 
-from .rules import kit_layers
+from .rules import RuleError, kit_layers
 
 LAYERS = kit_layers()
 DBU = 0.001
@@ -25,6 +27,8 @@ class Cell:
         self.poly = self.region("GatPoly")
         self.cont = self.region("Cont")
         self.metal1 = self.region("Metal1")
+        self.via1 = self.region("Via1")
+        self.metal2 = self.region("Metal2")
         self.psd = self.region("pSD")
         self.nwell = self.region("NWell")
         self.tgo = self.region("ThickGateOx")
@@ -63,13 +67,106 @@ def listed(rule, lines):
 
 def pairs(rule, text, found, limit):
     ordered = sorted(found.each(), key=lambda pair: (pair.distance(), pair.bbox().left, pair.bbox().bottom))
-    return listed(rule, [f"{rule}: {text} {pair.distance()} nm at {where(pair)}, least {limit} nm"
-                         for pair in ordered])
+    # two corners that face each other give one pair for each of their edges
+    lines = dict.fromkeys(f"{rule}: {text} {pair.distance()} nm at {where(pair)}, least {limit} nm" for pair in ordered)
+    return listed(rule, list(lines))
 
 
 def polygons(rule, text, found):
     """One line for each merged polygon of `found`, with its place filled in for {at} in `text`."""
     return listed(rule, [f"{rule}: " + text.format(at=where(polygon)) for polygon in found.merged().each()])
+
+
+def off_size(rule, name, region, size):
+    """Merged polygons of `region` that are not the exact square of `size`."""
+    wrong = [polygon for polygon in region.each_merged()
+             if not polygon.is_box() or polygon.bbox().width() != size or polygon.bbox().height() != size]
+    return listed(rule, [f"{rule}: {name} of {p.bbox().width()} x {p.bbox().height()} nm at {where(p)}, "
+                         f"exactly {size} x {size} nm" for p in wrong])
+
+
+def small(rule, name, region, area):
+    # areas are in square micrometres, so they are scaled here and not rounded to the grid
+    limit = round(area * 1e6)
+    found = [polygon for polygon in region.each_merged() if polygon.area() < limit]
+    return listed(rule, [f"{rule}: {name} area {p.area()} nm2 at {where(p)}, least {limit} nm2" for p in found])
+
+
+END_SIDES = db.Region.RectFilter(db.Region.OneSideAllowed.to_i() | db.Region.TwoOppositeSidesAllowed.to_i())
+
+
+def end_enclosure(rule, cuts, metal, limit, names, side=None):
+    """Cuts that `metal` covers by less than `limit`, measured by projection, on more than one side or two opposite ones."""
+    cut_name, metal_name = names
+    lines = []
+    for cut in cuts.each_merged():
+        single = db.Region(cut)
+        if not (single - metal).is_empty():
+            lines.append(f"{rule}: {cut_name} at {where(cut)} is not covered by {metal_name}")
+            continue
+        if not cut.is_box():
+            lines.append(f"{rule}: {cut_name} at {where(cut)} is not a rectangle")
+            continue
+        # the kit's V1.c1 also reports a Via1 that Metal1 encloses by less than V1.c
+        if side is not None:
+            close = single.enclosed_check(metal, side)
+            if not close.is_empty():
+                least = min(pair.distance() for pair in close.each())
+                lines.append(f"{rule}: {metal_name} encloses {cut_name} at {where(cut)} by {least} nm, least {side} nm")
+                continue
+        short = single.enclosed_check(metal, limit, True, db.Metrics.Projection, None, None, None, True,
+                                      db.Region.NoOppositeFilter, END_SIDES, False)
+        if not short.is_empty():
+            least = min(pair.distance() for pair in short.each())
+            sides = len({str(pair.first) for pair in short.each()})
+            lines.append(f"{rule}: {metal_name} end enclosure of {cut_name} at {where(cut)} is {least} nm, under "
+                         f"{limit} nm on {sides} sides, where one side or two opposite sides may be")
+    return listed(rule, lines)
+
+
+# LIMITS THE VALUES FILE LACKS
+# The kit's extra deck applies M2.c1 with its value written into the check, and the values file
+# has no Mn_c1, so the value is read from that check. A deck whose check has another form stops the rule.
+EXTRA_DECK = "sg13g2_maximal.drc"
+FROM_EXTRA_DECK = {"M2.c1"}
+END_CHECK = {"projection", "whole_edges", "one_side_allowed", "two_opposite_sides_allowed"}
+
+
+def extra_deck_um(table, rule):
+    deck = Path(table.source).parent / EXTRA_DECK
+    try:
+        text = deck.read_text()
+    except OSError as error:
+        raise RuleError(f"rule {rule} is not in {table.source}, and the deck that applies it cannot be read: {error}")
+
+    ends = [found.start() for found in re.finditer(r'^[ \t]*end\.\(\)\.output\("' + re.escape(rule) + '"', text, re.M)]
+    if len(ends) != 1:
+        raise RuleError(f"{deck} applies rule {rule} {len(ends)} times, the checker reads it from exactly one check")
+    starts = [found.end() for found in re.finditer(r"^[ \t]*->.*\bdo[ \t]*\n", text[:ends[0]], re.M)]
+    if not starts:
+        raise RuleError(f"{deck}: the check of rule {rule} has no beginning")
+
+    checks = re.findall(r"enclosed\(([^()]*)\)\s*<\s*(\d+(?:\.\d+)?)\.um\b", text[starts[-1]:ends[0]])
+    if len(checks) != 1 or not END_CHECK <= {word.strip() for word in checks[0][0].split(",")}:
+        raise RuleError(f"{deck}: the check of rule {rule} is not one end-cap enclosure with a value in um")
+    return float(checks[0][1])
+
+
+def value_name(rule):
+    # the values file holds one set of rules for Metal2 to Metal5, named Mn
+    return "Mn." + rule[3:] if rule.startswith("M2.") else rule
+
+
+def limit_um(table, rule):
+    return extra_deck_um(table, rule) if rule in FROM_EXTRA_DECK else table.um(value_name(rule))
+
+
+def limit_nm(table, rule):
+    """The value of `rule` in nm, rounded up to the manufacturing grid."""
+    if rule not in FROM_EXTRA_DECK:
+        return table.nm(value_name(rule))
+    grid = round(table.um("grid") * 1000)
+    return math.ceil(round(extra_deck_um(table, rule) * 1000, 3) / grid) * grid
 
 
 def projection_space(region, limit):
@@ -87,6 +184,11 @@ def act_a(cell, table):
 def act_b(cell, table):
     limit = table.nm("Act.b")
     return pairs("Act.b", "Activ space", cell.activ.space_check(limit), limit)
+
+
+def gat_a(cell, table):
+    limit = table.nm("Gat.a")
+    return pairs("Gat.a", "GatPoly width", cell.poly.width_check(limit), limit)
 
 
 def gate_length(rule, kind, gates, cell, table):
@@ -127,17 +229,14 @@ def gat_d(cell, table):
     return pairs("Gat.d", "GatPoly space to Activ", cell.poly.separation_check(cell.activ, limit), limit)
 
 
+def gat_e(cell, table):
+    return small("Gat.e", "GatPoly", cell.poly, table.um("Gat.e"))
+
+
 def cnt_a(cell, table):
     # The library draws no ContBar, so a Cont that is not the exact square is reported here
     # and not left to the kit's ContBar rules.
-    size = table.nm("Cnt.a")
-    wrong = db.Region()
-    for polygon in cell.cont.each_merged():
-        box = polygon.bbox()
-        if not polygon.is_box() or box.width() != size or box.height() != size:
-            wrong.insert(polygon)
-    return listed("Cnt.a", [f"Cnt.a: Cont of {p.bbox().width()} x {p.bbox().height()} nm at {where(p)}, "
-                            f"exactly {size} x {size} nm" for p in wrong.each()])
+    return off_size("Cnt.a", "Cont", cell.cont, table.nm("Cnt.a"))
 
 
 def cnt_b(cell, table):
@@ -177,11 +276,58 @@ def m1_b(cell, table):
     return pairs("M1.b", "Metal1 space", cell.metal1.space_check(limit), limit)
 
 
+def m1_c1(cell, table):
+    return end_enclosure("M1.c1", cell.cont, cell.metal1, table.nm("M1.c1"), ("Cont", "Metal1"))
+
+
 def m1_d(cell, table):
-    # M1.d is an area in square micrometres, so it is scaled here and not rounded to the grid
-    limit = round(table.um("M1.d") * 1e6)
-    small = [p for p in cell.metal1.each_merged() if p.area() < limit]
-    return listed("M1.d", [f"M1.d: Metal1 area {p.area()} nm2 at {where(p)}, least {limit} nm2" for p in small])
+    return small("M1.d", "Metal1", cell.metal1, table.um("M1.d"))
+
+
+def v1_a(cell, table):
+    return off_size("V1.a", "Via1", cell.via1, table.nm("V1.a"))
+
+
+def v1_b(cell, table):
+    limit = table.nm("V1.b")
+    return pairs("V1.b", "Via1 space", cell.via1.space_check(limit), limit)
+
+
+def v1_c(cell, table):
+    limit = table.nm("V1.c")
+    return pairs("V1.c", "Metal1 enclosure of Via1", cell.via1.enclosed_check(cell.metal1, limit), limit)
+
+
+def v1_c1(cell, table):
+    # the kit applies V1.c1 to Via1 of the exact size only and leaves the rest to V1.a
+    size = table.nm("V1.a")
+    squares = db.Region([polygon for polygon in cell.via1.each_merged()
+                         if polygon.is_box() and polygon.bbox().width() == size and polygon.bbox().height() == size])
+    return end_enclosure("V1.c1", squares, cell.metal1, table.nm("V1.c1"), ("Via1", "Metal1"), side=table.nm("V1.c"))
+
+
+def m2_a(cell, table):
+    limit = limit_nm(table, "M2.a")
+    return pairs("M2.a", "Metal2 width", cell.metal2.width_check(limit), limit)
+
+
+def m2_b(cell, table):
+    limit = limit_nm(table, "M2.b")
+    return pairs("M2.b", "Metal2 space", cell.metal2.space_check(limit), limit)
+
+
+def m2_c(cell, table):
+    limit = limit_nm(table, "M2.c")
+    found = cell.via1.enclosed_check(cell.metal2, limit, False, db.Metrics.Projection)
+    return pairs("M2.c", "Metal2 enclosure of Via1", found, limit)
+
+
+def m2_c1(cell, table):
+    return end_enclosure("M2.c1", cell.via1, cell.metal2, limit_nm(table, "M2.c1"), ("Via1", "Metal2"))
+
+
+def m2_d(cell, table):
+    return small("M2.d", "Metal2", cell.metal2, limit_um(table, "M2.d"))
 
 
 def psd_a(cell, table):
@@ -241,13 +387,14 @@ def hr_1(cell, table):
 
 
 def extract(cell):
-    """Nets of the cell through Cont and Metal1, with the kit's 3.3 V devices and the wells as bulks."""
+    """Nets of the cell through Cont, Metal1, Via1 and Metal2, with the kit's 3.3 V devices and the wells as bulks."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(cell.layout, cell.top, []))
 
     def layer(key):
         return l2n.make_layer(cell.layout.layer(*LAYERS[key]), key)
 
     activ, poly, cont, metal1 = layer("Activ"), layer("GatPoly"), layer("Cont"), layer("Metal1")
+    via1, metal2 = layer("Via1"), layer("Metal2")
     psd, nwell, boundary = layer("pSD"), layer("NWell"), layer("prBoundary")
     labels = l2n.make_text_layer(cell.layout.layer(*LAYERS["Metal1.text"]), "labels")
 
@@ -266,11 +413,13 @@ def extract(cell):
                         {"SD": pdiff, "G": pgate, "P": poly, "W": nwell})
 
     # connectivity
-    for region in (poly, cont, metal1, ndiff, pdiff, nwell, substrate):
+    for region in (poly, cont, metal1, via1, metal2, ndiff, pdiff, nwell, substrate):
         l2n.connect(region)
     for region in (poly, ndiff, pdiff):
         l2n.connect(region, cont)
     l2n.connect(cont, metal1)
+    l2n.connect(metal1, via1)
+    l2n.connect(via1, metal2)
     l2n.connect(metal1, labels)
     l2n.connect(ndiff, nwell)
     l2n.connect(pdiff, substrate)
@@ -347,9 +496,12 @@ def hr_2(cell, table, sensitive, schematic):
 
 CELL_RULES = (
     ("Act.a", act_a), ("Act.b", act_b),
-    ("Gat.a3", gat_a3), ("Gat.a4", gat_a4), ("Gat.b", gat_b), ("Gat.c", gat_c), ("Gat.d", gat_d),
+    ("Gat.a", gat_a), ("Gat.a3", gat_a3), ("Gat.a4", gat_a4), ("Gat.b", gat_b), ("Gat.c", gat_c), ("Gat.d", gat_d),
+    ("Gat.e", gat_e),
     ("Cnt.a", cnt_a), ("Cnt.b", cnt_b), ("Cnt.c", cnt_c), ("Cnt.d", cnt_d), ("Cnt.e", cnt_e), ("Cnt.f", cnt_f),
-    ("M1.a", m1_a), ("M1.b", m1_b), ("M1.d", m1_d),
+    ("M1.a", m1_a), ("M1.b", m1_b), ("M1.c1", m1_c1), ("M1.d", m1_d),
+    ("V1.a", v1_a), ("V1.b", v1_b), ("V1.c", v1_c), ("V1.c1", v1_c1),
+    ("M2.a", m2_a), ("M2.b", m2_b), ("M2.c", m2_c), ("M2.c1", m2_c1), ("M2.d", m2_d),
     ("pSD.a", psd_a), ("NW.e1", nw_e1), ("NW.f1", nw_f1), ("TGO.a", tgo_a),
     ("HR.1", hr_1),
 )
@@ -379,11 +531,11 @@ def check_cell(layout, top, table, sensitive=(), schematic=None):
     for rule, function in CELL_RULES:
         try:
             problems += function(cell, table)
-        except RuntimeError as error:
+        except (RuntimeError, RuleError) as error:
             problems.append(f"{rule}: the check could not run on {top.name}: {error}")
     try:
         problems += hr_2(cell, table, list(sensitive), schematic)
-    except RuntimeError as error:
+    except (RuntimeError, RuleError) as error:
         problems.append(f"HR.2: the check could not run on {top.name}: {error}")
     return problems
 

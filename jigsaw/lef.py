@@ -38,10 +38,16 @@ def macro(name, lef_class, width, height, ports, shapes):
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {um(x1)} {um(y1)} {um(x2)} {um(y2)} ;" for _, x1, y1, x2, y2 in rects]
         lines += ["    END", f"  END {port}"]
-    hidden = [m for m in metal if m[0] not in ports]
-    if hidden:
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      RECT {um(x1)} {um(y1)} {um(x2)} {um(y2)} ;" for _, x1, y1, x2, y2 in hidden]
+    # inner wires of every net above Metal1 are obstructions, so the block router keeps off them
+    hidden = {"Metal1": [m for m in metal if m[0] not in ports]}
+    for layer in ("Via1", "Metal2"):
+        hidden[layer] = sorted({(b.net, b.x1, b.y1, b.x2, b.y2) for b in shapes if b.layer == layer})
+    if any(hidden.values()):
+        lines.append("  OBS")
+        for layer, rects in hidden.items():
+            if rects:
+                lines.append(f"    LAYER {layer} ;")
+                lines += [f"      RECT {um(x1)} {um(y1)} {um(x2)} {um(y2)} ;" for _, x1, y1, x2, y2 in rects]
         lines.append("  END")
     lines += [f"END {name}", "", "END LIBRARY", ""]
     return "\n".join(lines)

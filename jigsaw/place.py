@@ -5,11 +5,14 @@ from collections import defaultdict
 
 from ortools.sat.python import cp_model
 
+from .cdl import Circuit
 from .geometry import COLUMN, Placed, Unit
 
 SEED = 1
 DETERMINISTIC_LIMIT = 10.0      # CP-SAT deterministic time units per solve
 MAX_MISALIGNMENT = 2            # contact columns between gates of one input
+WIRE_STEPS = 8                  # halvings of the wire-length bound
+RAILS = ("VDD", "VSS")
 DRAIN_REACH = COLUMN // 2 - 200 # how far a drain's diffusion can reach from its contact centre
 
 
@@ -60,15 +63,16 @@ def solve(model, cell, what):
     solver.parameters.random_seed = SEED
     solver.parameters.max_deterministic_time = DETERMINISTIC_LIMIT
     status = solver.Solve(model)
+    spent = f"{solver.wall_time:.2f} s, {solver.deterministic_time:.3f} deterministic units"
     if status == cp_model.OPTIMAL:
-        return solver, "OPTIMAL"
+        return solver, f"OPTIMAL in {spent}"
     if status == cp_model.INFEASIBLE:
-        return None, "INFEASIBLE"
+        return None, f"INFEASIBLE in {spent}"
     raise PlacementError(f"{cell}: placement {what} ended {solver.StatusName(status)}, "
                          "neither OPTIMAL nor proven INFEASIBLE, within the deterministic limit")
 
 
-def model_for(all_units, columns, misalignment, sensitive, hr2_columns, skip=()):
+def model_for(all_units, columns, misalignment, sensitive, hr2_columns, skip=(), wire=None):
     model = cp_model.CpModel()
     col = {u.name: model.NewIntVar(0, columns - 2, f"col_{u.name}") for u in all_units}
     flip = {u.name: model.NewBoolVar(f"flip_{u.name}") for u in all_units}
@@ -130,7 +134,39 @@ def model_for(all_units, columns, misalignment, sensitive, hr2_columns, skip=())
                             apart = model.NewBoolVar("")
                             model.Add(xa - xb >= hr2_columns).OnlyEnforceIf(apart)
                             model.Add(xb - xa >= hr2_columns).OnlyEnforceIf(apart.Not())
+    # wire length: the spans of every signal net in half columns, as a bound
+    if wire is not None:
+        model.Add(spans(model, all_units, col, flip, columns) <= wire)
     return model, col, flip
+
+
+def spans(model, all_units, col, flip, columns):
+    """Sum over signal nets of the distance between their outermost terminals, in half columns."""
+    places = defaultdict(list)
+    for u in all_units:
+        places[u.gate].append(2 * col[u.name] + 1)
+        places[u.source].append(2 * col[u.name] + 2 * flip[u.name])
+        places[u.drain].append(2 * col[u.name] + 2 - 2 * flip[u.name])
+    total = []
+    for net, where in sorted(places.items()):
+        if net in RAILS or len(where) < 2:
+            continue
+        low = model.NewIntVar(0, 2 * columns, f"low_{net}")
+        high = model.NewIntVar(0, 2 * columns, f"high_{net}")
+        for x in where:
+            model.Add(low <= x)
+            model.Add(high >= x)
+        total.append(high - low)
+    return sum(total)
+
+
+def wire_length(placed):
+    places = defaultdict(list)
+    for p in placed:
+        places[p.unit.gate].append(2 * p.column + 1)
+        places[p.left].append(2 * p.column)
+        places[p.right].append(2 * p.column + 2)
+    return sum(max(x) - min(x) for net, x in places.items() if net not in RAILS and len(x) > 1)
 
 
 def place(circuit, hints=None, log=None, skip=()):
@@ -152,9 +188,72 @@ def place(circuit, hints=None, log=None, skip=()):
             solver, status = solve(model, circuit.name, f"at {columns} columns, misalignment {misalignment}")
             log.append(f"{circuit.name}: placement at {columns} columns, misalignment {misalignment}: {status}")
             if solver:
-                start = min(solver.Value(col[u.name]) for u in all_units)
-                placed = [Placed(u, solver.Value(col[u.name]) - start, bool(solver.Value(flip[u.name])))
-                          for u in all_units]
+                placed = placement(solver, all_units, col, flip)
+
+                # tighten the wire-length bound by halving, each bound a decision problem of its own
+                low, high = 0, wire_length(placed) - 1
+                for _ in range(WIRE_STEPS):
+                    if low > high:
+                        break
+                    bound = (low + high) // 2
+                    model, col, flip = model_for(all_units, columns, misalignment, sensitive, hr2_columns, skip,
+                                                 bound)
+                    solver, status = solve(model, circuit.name, f"with wire length {bound}")
+                    log.append(f"{circuit.name}: placement at {columns} columns, wire length {bound}: {status}")
+                    if solver:
+                        placed = placement(solver, all_units, col, flip)
+                        high = wire_length(placed) - 1
+                    else:
+                        low = bound + 1
                 used = max(p.column for p in placed) + 2
                 return placed, used, log
     raise PlacementError(f"{circuit.name}: no placement up to {high} contact columns")
+
+
+def placement(solver, all_units, col, flip):
+    start = min(solver.Value(col[u.name]) for u in all_units)
+    return [Placed(u, solver.Value(col[u.name]) - start, bool(solver.Value(flip[u.name]))) for u in all_units]
+
+
+def stage_groups(circuit, hints):
+    """Device names of every placement stage, left to right; one stage when the hints give none."""
+    names = [device.name for device in circuit.devices]
+    stages = hints.get("stages")
+    if not stages:
+        return [names]
+    seen = {}
+    for index, stage in enumerate(stages, 1):
+        if not isinstance(stage, list) or not stage:
+            raise PlacementError(f"{circuit.name}: stage {index} is not a list of device names")
+        for name in stage:
+            if name not in names:
+                raise PlacementError(f"{circuit.name}: stage {index} names {name}, which the schematic lacks")
+            if name in seen:
+                raise PlacementError(f"{circuit.name}: {name} is in stage {seen[name]} and stage {index}")
+            seen[name] = index
+    missing = [name for name in names if name not in seen]
+    if missing:
+        raise PlacementError(f"{circuit.name}: no stage holds {', '.join(missing)}")
+    return stages
+
+
+def place_stages(circuit, hints=None, log=None):
+    """Place every stage on its own and abut the stages in their order.
+
+    Returns (placed units, contact columns, [(first, last) contact column of each stage]).
+    """
+    hints = hints or {}
+    log = log if log is not None else []
+    if not circuit.devices:
+        log.append(f"{circuit.name}: no devices, nothing to place")
+        return [], 0, []
+    groups = stage_groups(circuit, hints)
+    placed, spans, offset = [], [], 0
+    for index, group in enumerate(groups, 1):
+        devices = [d for d in circuit.devices if d.name in group]
+        name = circuit.name if len(groups) == 1 else f"{circuit.name} stage {index}"
+        stage, columns, _ = place(Circuit(name, circuit.ports, devices), hints, log)
+        placed += [Placed(p.unit, p.column + offset, p.flip) for p in stage]
+        spans.append((offset, offset + max(columns, 1) - 1))
+        offset += max(columns, 1)
+    return placed, offset, spans

@@ -1,28 +1,92 @@
-"""Metal1 track assignment with z3: a trunk track for every net, straps, and Via1 landings on pins."""
+"""In-cell routing with z3: Metal1 trunks and risers, poly bridges and Metal2 jumpers, one instance a stage."""
 
-from dataclasses import dataclass
+import time
+from dataclasses import dataclass, field
 
 import z3
 
+from .geometry import OFFSET
 from .template import RAIL, SITE, TRACK, Box
 
-RLIMIT = 20_000_000     # z3 resource limit per solve
+RLIMIT = 400_000_000    # z3 resource limit of each check
 RAILS = ("VDD", "VSS")
+REACH = SITE            # farthest Metal2 column from the terminal that a jumper serves
+ENTRY = 4               # Metal2 columns after a stage edge where an incoming net may change track
+TIGHTEN = 2             # solves that look for fewer jumpers after the first SAT
 
 
 class RoutingError(Exception):
     pass
 
 
+class Refused(RoutingError):
+    """A region that the pre-check proves unroutable, before any solve."""
+
+
 @dataclass
 class Wire:
     net: str
+    layer: str
+    x1: object          # int or z3 expression
+    x2: object
+    y1: object
+    y2: object
+    bounds: tuple       # static (x1, x2, y1, y2) that the wire can never leave
+    when: object = True
+    kind: str = ""
+
+
+@dataclass
+class Region:
+    """One placement stage as the router sees it."""
+    name: str
     x1: int
     x2: int
-    lo: object          # int or z3 expression
-    hi: object
-    when: object = True # z3 condition under which the wire exists
-    kind: str = "strap"
+    terminals: list
+    incoming: dict = field(default_factory=dict)    # net: track index at x1
+    outgoing: set = field(default_factory=set)      # nets that leave at x2
+    pins: list = field(default_factory=list)        # nets whose pin lands here
+    columns: list = field(default_factory=list)     # Metal2 columns open to jumpers and pins
+    poly: bool = True
+    exits: dict = field(default_factory=dict)       # net: track index it must leave on
+
+
+@dataclass
+class Result:
+    boxes: list
+    exits: dict
+    landings: dict
+    jumpers: int
+    bridges: int
+    status: str
+    entries: dict = field(default_factory=dict)
+
+
+# RULES IN NM
+class Sizes:
+    def __init__(self, template):
+        r = template.rules.nm
+        self.t = template
+        self.m1 = r("M1.a") // 2                            # half width of Metal1 wires
+        self.m2 = r("V1.a") // 2 + r("Mn.c")                # half width of Metal2 over Via1
+        self.m2 = max(self.m2, r("Mn.a") // 2)
+        self.via = r("V1.a") // 2
+        self.land_long = r("V1.a") // 2 + r("V1.c1")        # Metal1 landing, up and down the column
+        self.land_short = r("V1.a") // 2 + r("V1.c")        # and across it
+        self.m2_end = r("V1.a") // 2 + r("V1.c1")           # Metal2 beyond the via centre
+        self.m2_area = round(template.rules.um("Mn.d") * 1e6)
+        self.cont = template.cont // 2
+        self.pad = template.cont // 2 + r("Cnt.d")          # poly pad half size
+        self.pad_metal = template.cont // 2 + r("M1.c1")    # Metal1 beyond a pad's contact centre
+        self.poly = max(r("Gat.a"), template.cont) // 2     # half width of a poly bridge
+        self.space = {"Metal1": r("M1.b"), "Metal2": r("Mn.b"), "GatPoly": r("Gat.b")}
+        self.pin_x = r("V1.a") // 2 + r("V1.c")
+
+        # a trunk long enough that with a landing alone on it the Metal1 keeps M1.d
+        area = round(template.rules.um("M1.d") * 1e6)
+        beside = 2 * self.land_short * 2 * self.land_long - 2 * self.land_short * 2 * self.m1
+        self.trunk = -(-(area - beside) // (2 * self.m1) // 10) * 10
+        self.pin_y = r("V1.a") // 2 + r("V1.c1")
 
 
 def middle_tracks(template):
@@ -31,124 +95,694 @@ def middle_tracks(template):
     half, space = r("M1.a") // 2, r("M1.b")
     low = template.npad_y + template.cont // 2 + r("M1.c1") + space + half
     high = template.ppad_y - template.cont // 2 - r("M1.c1") - space - half
-    return [k for k in range(1, 2 * template.height // TRACK) if low <= k * TRACK <= high]
+    return [k * TRACK for k in range(1, 2 * template.height // TRACK) if low <= k * TRACK <= high]
 
 
-def value(solution, expression):
+def poly_tracks(template, tracks):
+    """Indices of the channel tracks where a poly pad keeps Gat.d from both rings."""
+    r = template.rules.nm
+    pad = template.cont // 2 + r("Cnt.d")
+    low, high = template.ptap_inner[1] + r("Gat.d") + pad, template.ntap_inner[0] - r("Gat.d") - pad
+    return [i for i, y in enumerate(tracks) if low <= y <= high]
+
+
+def smallest(values):
+    out = values[0]
+    for value in values[1:]:
+        out = z3.If(value < out, value, out)
+    return out
+
+
+def largest(values):
+    out = values[0]
+    for value in values[1:]:
+        out = z3.If(value > out, value, out)
+    return out
+
+
+def pick(index, values):
+    out = values[-1]
+    for i in range(len(values) - 2, -1, -1):
+        out = z3.If(index == i, values[i], out)
+    return out
+
+
+def resources():
+    """z3's resource count, which grows over the whole process; an empty solve reads it."""
+    probe = z3.Solver()
+    probe.check()
+    statistics = probe.statistics()
+    return next((int(statistics.get_key_value(k)) for k in statistics.keys() if k == "rlimit count"), 0)
+
+
+def value(model, expression):
     if isinstance(expression, int):
         return expression
-    return solution.eval(expression, model_completion=True).as_long()
+    return model.eval(expression, model_completion=True).as_long()
 
 
-def route(cell, terminals, template, width, pins, rlimit=RLIMIT):
-    """Returns (Metal1 boxes, {pin: (x, y) of its Via1 landing}, status)."""
-    r = template.rules.nm
-    half, space = r("M1.a") // 2, r("M1.b")
-    land_x, land_y = r("V1.a") // 2 + r("V1.c"), r("V1.a") // 2 + r("V1.c1")
+# PRE-CHECK
+def spans(region):
+    """The x range each net must cover: its terminals and the stage edges it crosses."""
+    out = {}
+    for terminal in region.terminals:
+        if terminal.net in RAILS:
+            continue
+        low, high = out.get(terminal.net, (terminal.x, terminal.x))
+        out[terminal.net] = (min(low, terminal.x), max(high, terminal.x))
+    for net in region.incoming:
+        low, high = out.get(net, (region.x1, region.x1))
+        out[net] = (region.x1, high)
+    for net in region.outgoing:
+        low, high = out.get(net, (region.x2, region.x2))
+        out[net] = (low, region.x2)
+    return out
+
+
+def precheck(region, tracks, poly):
+    """Refuse a region that no solve can route: too many nets at a cut, or a vertical-constraint cycle
+    or chain longer than the tracks among drops that have no Metal2 column to turn to."""
+    covered = spans(region)
+    fixed = set(region.incoming) | set(region.outgoing) | set(region.pins)
+    can_bridge = {net for net in covered if region.poly and poly and net not in fixed}
+
+    # nets at every vertical cut
+    xs = sorted({t.x for t in region.terminals} | {region.x1, region.x2})
+    for left, right in zip(xs, xs[1:]):
+        cut = (left + right) / 2
+        crossing = sorted(net for net, (low, high) in covered.items() if low < cut < high)
+        metal = [net for net in crossing if net not in can_bridge]
+        capacity = len(tracks) + (len(poly) if region.poly else 0)
+        if len(metal) > len(tracks) or len(crossing) > capacity:
+            raise Refused(f"{region.name}: {len(crossing)} nets cross x = {cut / 1000:.3f} um "
+                          f"({', '.join(crossing)}), the channel holds {len(tracks)} Metal1 tracks"
+                          + (f" and {len(poly)} poly tracks" if region.poly else ""))
+
+    # vertical constraints of drops with no jumper column in reach
+    diffusion = {}
+    for terminal in region.terminals:
+        if terminal.kind == "diffusion":
+            diffusion[terminal.net, terminal.row] = diffusion.get((terminal.net, terminal.row), 0) + 1
+
+    def forced(terminal):
+        if diffusion.get((terminal.net, terminal.row), 0) >= 2:
+            return False
+        return not any(abs(column - terminal.x) <= REACH for column in region.columns)
+
+    above = {}
+    drops = {}
+    for terminal in region.terminals:
+        if terminal.net not in RAILS and forced(terminal):
+            drops.setdefault(terminal.x, {}).setdefault(terminal.row, set()).add(terminal.net)
+    for x, rows in drops.items():
+        for top in rows.get("p", ()):
+            for bottom in rows.get("n", ()):
+                if top != bottom:
+                    above.setdefault(top, set()).add(bottom)
+        for net, (low, high) in covered.items():
+            if net in can_bridge or not (low < x < high):
+                continue
+            for top in rows.get("p", ()):
+                if top != net:
+                    above.setdefault(top, set()).add(net)
+            for bottom in rows.get("n", ()):
+                if bottom != net:
+                    above.setdefault(net, set()).add(bottom)
+
+    state, depth = {}, {}
+
+    def visit(net, path):
+        state[net] = "open"
+        best = 1
+        for lower in sorted(above.get(net, ())):
+            if state.get(lower) == "open":
+                cycle = path[path.index(lower):] + [lower]
+                raise Refused(f"{region.name}: the drops into the channel form a vertical-constraint cycle "
+                              f"{' above '.join(cycle)}, and no Metal2 column is in reach")
+            if lower not in state:
+                visit(lower, path + [lower])
+            best = max(best, 1 + depth[lower])
+        state[net] = "done"
+        depth[net] = best
+
+    for net in sorted(above):
+        if net not in state:
+            visit(net, [net])
+    if depth and max(depth.values()) > len(tracks):
+        top = max(sorted(depth), key=lambda net: depth[net])
+        chain, net = [top], top
+        while above.get(net):
+            net = max(sorted(above[net]), key=lambda lower: depth[lower])
+            chain.append(net)
+        raise Refused(f"{region.name}: the drops stack {len(chain)} nets ({' above '.join(chain)}) "
+                      f"on {len(tracks)} channel tracks, and no Metal2 column is in reach")
+
+
+# INSTANCE
+class Instance:
+    def __init__(self, region, template, obstacles, rlimit):
+        self.region = region
+        self.size = Sizes(template)
+        self.template = template
+        self.tracks = middle_tracks(template)
+        self.poly = poly_tracks(template, self.tracks) if region.poly else []
+        self.solver = z3.SolverFor("QF_LIA")
+        self.solver.set("rlimit", rlimit)
+        self.rlimit = rlimit
+        self.wires = []
+        self.vias = []
+        self.obstacles = obstacles
+        self.jumper_picks = []      # (condition, column)
+        self.pin_picks = []
+        self.entries = {}
+        self.both = {}
+        self.exits = {}
+        self.landings = {}
+
+    def y(self, track):
+        return self.tracks[0] + TRACK * track
+
+    def add(self, net, layer, x1, x2, y1, y2, bounds, when=True, kind=""):
+        self.wires.append(Wire(net, layer, x1, x2, y1, y2, bounds, when, kind))
+
+    def via(self, net, x, y, when, bounds_y):
+        self.vias.append((net, x, y, when, bounds_y))
+
+    # one net's jumper: landing at (column, y_from), Metal2 up or down to the trunk at y_to
+    def jumper(self, net, column, y_from, y_to, when, low, high):
+        s = self.size
+        # landings stand along the column, so their ends take V1.c1 and their sides only V1.c
+        for y in (y_from, y_to):
+            self.add(net, "Metal1", column - s.land_short, column + s.land_short, y - s.land_long,
+                     y + s.land_long, (column - s.land_short, column + s.land_short, low - s.land_long,
+                                       high + s.land_long), when, "landing")
+        bottom = z3.If(y_from < y_to, y_from, y_to) - s.m2_end
+        top = z3.If(y_from < y_to, y_to, y_from) + s.m2_end
+        need = -(-s.m2_area // (2 * s.m2))
+        grow = z3.If(top - bottom < need, (need - (top - bottom) + 1) / 2, 0)
+        self.add(net, "Metal2", column - s.m2, column + s.m2, bottom - grow, top + grow,
+                 (column - s.m2, column + s.m2, low - s.m2_end - need, high + s.m2_end + need), when, "jumper")
+        self.via(net, column, y_from, when, (low, high))
+        self.via(net, column, y_to, when, (low, high))
+        self.jumper_picks.append((when, column))
+
+    def row_tracks(self):
+        """Tracks inside each row, clear of the diffusion contacts, where a diffusion net can run."""
+        s, t, r = self.size, self.template, self.template.rules.nm
+        space, wide = s.space["Metal1"], r("M1.e")
+        stripes = {row: [x for x in self.region.terminals if x.row == row and x.kind == "diffusion"] for row in "np"}
+        out = {"n": [], "p": []}
+        if stripes["p"]:
+            low = max(x.y2 for x in stripes["p"]) + space + s.m1
+            high = t.height - RAIL // 2 - wide - s.m1
+            out["p"] = [k * TRACK for k in range(1, t.height // TRACK) if low <= k * TRACK <= high]
+        if stripes["n"]:
+            low = RAIL // 2 + wide + s.m1
+            high = min(x.y1 for x in stripes["n"]) - space - s.m1
+            out["n"] = [k * TRACK for k in range(1, t.height // TRACK) if low <= k * TRACK <= high]
+        return out
+
+    def build(self):
+        region, s = self.region, self.size
+        lowest, highest = self.tracks[0], self.tracks[-1]
+        count = len(self.tracks)
+        rows = self.row_tracks()
+        covered = spans(region)
+        nets = {}
+        for terminal in region.terminals:
+            nets.setdefault(terminal.net, []).append(terminal)
+        names = sorted(set(covered) | set(region.pins))
+        far = region.x2 + 10 * SITE
+
+        for net in names:
+            terminals = nets.get(net, [])
+            crossing = net in region.incoming or net in region.outgoing
+            if len(terminals) < 2 and not crossing and net not in region.pins:
+                continue
+
+            # A lower trunk takes the NMOS terminals, the stage edges and the pin, an upper trunk the PMOS
+            # terminals. Both lie on one track, or a Metal2 link joins them.
+            lower = [t for t in terminals if t.row == "n"]
+            upper = [t for t in terminals if t.row == "p"]
+            if not lower and not crossing and net not in region.pins:
+                lower, upper = upper, []
+            two = bool(lower) and bool(upper)
+            track_a = z3.Int(f"lower_{net}")
+            self.solver.add(track_a >= 0, track_a < count)
+            track_b = track_a
+            if two:
+                track_b = z3.Int(f"upper_{net}")
+                self.solver.add(track_b >= 0, track_b < count)
+            merged = track_a == track_b if two else True
+            bridge = False
+            if self.poly and not crossing and net not in region.pins:
+                bridge = z3.Bool(f"poly_{net}")
+                self.solver.add(z3.Implies(bridge, z3.And(track_a >= self.poly[0], track_a <= self.poly[-1])))
+                if two:
+                    self.solver.add(z3.Implies(bridge, track_a == track_b))
+            metal = z3.Not(bridge) if bridge is not False else True
+
+            # the channel part is needed unless every terminal is a diffusion of one row
+            one_row = (len({t.row for t in terminals}) == 1 and all(t.kind == "diffusion" for t in terminals)
+                       and not crossing and net not in region.pins)
+            linked_any = []
+
+            # in-row trunks over the diffusion contacts of one row
+            inrow = {}
+            for row in "np":
+                diffusion = [t for t in terminals if t.row == row and t.kind == "diffusion"]
+                if len(diffusion) >= 2 and rows[row]:
+                    level = z3.Int(f"row_{row}_{net}")
+                    self.solver.add(level >= 0, level < len(rows[row]))
+                    inrow[row] = (rows[row][0] + TRACK * level, [], [], [])
+
+            points = {"a": [], "b": []}
+            reach = {"a": [], "b": []}
+
+            for index, terminal in enumerate(terminals):
+                side = "b" if terminal in upper else "a"
+                y = self.y(track_b if side == "b" else track_a)
+                x = terminal.x
+                columns = [c for c in region.columns if abs(c - x) <= REACH]
+                choice = z3.Int(f"reach_{net}_{index}")
+                none = len(columns) + 1
+                up = False
+                if terminal.kind == "diffusion" and terminal.row in inrow:
+                    up = z3.Bool(f"row_{net}_{index}")
+                    row_y, ups, lows, highs = inrow[terminal.row]
+                    ups.append(up)
+                    lows.append(z3.If(up, x, far))
+                    highs.append(z3.If(up, x, -far))
+                    if terminal.row == "p":
+                        self.add(net, "Metal1", x - s.m1, x + s.m1, terminal.y1, row_y + s.m1,
+                                 (x - s.m1, x + s.m1, terminal.y1, rows["p"][-1] + s.m1), up, "riser")
+                    else:
+                        self.add(net, "Metal1", x - s.m1, x + s.m1, row_y - s.m1, terminal.y2,
+                                 (x - s.m1, x + s.m1, rows["n"][0] - s.m1, terminal.y2), up, "riser")
+                    self.solver.add(choice >= 0, choice <= none)
+                    self.solver.add(z3.Implies(choice == none, up))
+                else:
+                    self.solver.add(choice >= 0, choice <= len(columns))
+                linked = choice != none
+                linked_any.append(linked)
+                if up is not False:
+                    self.both.setdefault((net, terminal.row), []).append(z3.And(up, linked))
+                if bridge is not False:
+                    self.solver.add(z3.Implies(bridge, choice == 0))
+                    if up is not False:
+                        self.solver.add(z3.Implies(bridge, z3.Not(up)))
+                direct = choice == 0
+                end = z3.If(bridge, s.pad_metal, s.m1) if bridge is not False else s.m1
+                if terminal.row == "n":
+                    self.add(net, "Metal1", x - s.m1, x + s.m1, terminal.y1, y + end,
+                             (x - s.m1, x + s.m1, terminal.y1, highest + s.pad_metal), direct, "riser")
+                else:
+                    self.add(net, "Metal1", x - s.m1, x + s.m1, y - end, terminal.y2,
+                             (x - s.m1, x + s.m1, lowest - s.pad_metal, terminal.y2), direct, "riser")
+                if bridge is not False:
+                    self.bridge_pad(net, x, y, z3.And(direct, bridge))
+                if columns:
+                    # the jog runs on a track between the terminal's row and the trunk
+                    level = z3.Int(f"jog_{net}_{index}")
+                    self.solver.add(level >= 0, level < count)
+                    trunk = track_b if side == "b" else track_a
+                    jumped = z3.And(choice >= 1, choice <= len(columns))
+                    self.solver.add(z3.Implies(jumped, level < trunk if terminal.row == "n" else level > trunk))
+                    jog = self.y(level)
+                for k, column in enumerate(columns, 1):
+                    use = choice == k
+                    if terminal.row == "n":
+                        self.add(net, "Metal1", x - s.m1, x + s.m1, terminal.y1, jog + s.m1,
+                                 (x - s.m1, x + s.m1, terminal.y1, highest + s.m1), use, "riser")
+                    else:
+                        self.add(net, "Metal1", x - s.m1, x + s.m1, jog - s.m1, terminal.y2,
+                                 (x - s.m1, x + s.m1, lowest - s.m1, terminal.y2), use, "riser")
+                    left, right = min(x, column) - s.m1, max(x, column) + s.m1
+                    self.add(net, "Metal1", left, right, jog - s.m1, jog + s.m1,
+                             (left, right, lowest - s.m1, highest + s.m1), use, "jog")
+                    self.jumper(net, column, jog, y, use, lowest, highest)
+                at = pick(choice, [x] + columns + [x])
+                points[side].append((linked, at))
+                reach[side] += [x] + columns
+
+            # the in-row trunks, and a terminal that ties each to the channel part
+            channel = z3.Or(linked_any) if one_row else True
+            for row, (row_y, ups, lows, highs) in inrow.items():
+                used = z3.Or(ups)
+                x1, x2 = smallest(lows), largest(highs)
+                left = min(t.x for t in terminals if t.row == row and t.kind == "diffusion")
+                right = max(t.x for t in terminals if t.row == row and t.kind == "diffusion")
+                self.add(net, "Metal1", x1 - s.m1, x2 + s.m1, row_y - s.m1, row_y + s.m1,
+                         (left - s.m1, right + s.m1, min(rows[row]) - s.m1, max(rows[row]) + s.m1), used, "row")
+                self.solver.add(z3.Implies(z3.And(used, channel), z3.Or(self.both[(net, row)])))
+                self.solver.add(z3.Implies(used, z3.PbGe([(u, 1) for u in ups], 2)))
+
+            # the edge where the net comes in, on its track there or through a jumper, and where it leaves;
+            # either trunk of a net in both rows may carry the edge
+            fixed_points = []
+            if net in region.incoming:
+                arrival = region.incoming[net]
+                columns = [c for c in region.columns if c > region.x1][:ENTRY] if arrival is not None else []
+                entry = z3.Int(f"entry_{net}")
+                self.solver.add(entry >= 0, entry <= len(columns))
+                into_upper = z3.Bool(f"into_upper_{net}") if two else z3.BoolVal(False)
+                self.entries[net] = z3.If(into_upper, track_b, track_a)
+                if arrival is not None:
+                    self.solver.add(z3.Implies(into_upper, z3.And(entry == 0, track_b == arrival)))
+                    self.solver.add(z3.Implies(z3.And(entry == 0, z3.Not(into_upper)), track_a == arrival))
+                come = self.y(arrival) if arrival is not None else 0
+                for k, column in enumerate(columns, 1):
+                    use = entry == k
+                    self.solver.add(z3.Implies(use, track_a != arrival))
+                    self.add(net, "Metal1", region.x1 - s.m1, column + s.m1, come - s.m1, come + s.m1,
+                             (region.x1 - s.m1, column + s.m1, come - s.m1, come + s.m1), use, "stub")
+                    self.jumper(net, column, come, self.y(track_a), use, lowest, highest)
+                points["a"].append((z3.Not(into_upper), pick(entry, [region.x1] + columns)))
+                reach["a"] += [region.x1] + columns
+                if two:
+                    points["b"].append((into_upper, region.x1))
+                    reach["b"].append(region.x1)
+            if net in region.outgoing:
+                out_upper = z3.Bool(f"out_upper_{net}") if two else z3.BoolVal(False)
+                points["a"].append((z3.Not(out_upper), region.x2))
+                reach["a"].append(region.x2)
+                if two:
+                    points["b"].append((out_upper, region.x2))
+                    reach["b"].append(region.x2)
+                self.exits[net] = z3.If(out_upper, track_b, track_a)
+                if net in region.exits:
+                    self.solver.add(self.exits[net] == region.exits[net])
+
+            # pin landing on the lower trunk, on a column that no Metal2 of the cell takes
+            if net in region.pins:
+                near = [t.x for t in terminals] or [region.x1]
+                columns = [c for c in region.columns if min(near) - REACH <= c <= max(near) + REACH]
+                if not columns:
+                    raise RoutingError(f"{region.name}: pin {net} has no {SITE} nm column to land on")
+                landing = z3.Int(f"pin_{net}")
+                self.solver.add(landing >= 0, landing < len(columns))
+                at = pick(landing, columns)
+                y = self.y(track_a)
+                self.add(net, "Metal1", at - s.pin_x, at + s.pin_x, y - s.pin_y, y + s.pin_y,
+                         (columns[0] - s.pin_x, columns[-1] + s.pin_x, lowest - s.pin_y, highest + s.pin_y),
+                         True, "pin")
+                self.pin_picks.append((net, landing, columns, track_a))
+                fixed_points.append(at)
+                reach["a"] += columns
+
+            # the Metal2 link between the two trunks
+            joint = None
+            if two:
+                low_x, high_x = min(reach["a"] + reach["b"]), max(reach["a"] + reach["b"])
+                columns = [c for c in region.columns if low_x - REACH <= c <= high_x + REACH]
+                if not columns:
+                    self.solver.add(merged)
+                else:
+                    link = z3.Int(f"link_{net}")
+                    self.solver.add(link >= 0, link < len(columns))
+                    for k, column in enumerate(columns):
+                        self.jumper(net, column, self.y(track_a), self.y(track_b),
+                                    z3.And(z3.Not(merged), link == k), lowest, highest)
+                    joint = pick(link, columns)
+                    reach["a"] += columns
+                    reach["b"] += columns
+
+            # trunks, on Metal1 or as one poly bridge
+            def low(entries, extra):
+                return smallest([z3.If(c, x, far) for c, x in entries] + extra)
+
+            def high(entries, extra):
+                return largest([z3.If(c, x, -far) for c, x in entries] + extra)
+
+            bounds = (min(reach["a"] + reach["b"]) - s.pad, max(reach["a"] + reach["b"]) + s.pad,
+                      lowest - s.pad, highest + s.pad)
+            ya, yb = self.y(track_a), self.y(track_b)
+            every = points["a"] + points["b"]
+            bounds = (bounds[0] - s.trunk, bounds[1] + s.trunk, bounds[2], bounds[3])
+            if two and joint is not None:
+                a1 = z3.If(merged, low(every, fixed_points), low(points["a"], fixed_points + [joint]))
+                a2 = z3.If(merged, high(every, fixed_points), high(points["a"], fixed_points + [joint]))
+                b1, b2 = self.stretch(low(points["b"], [joint]), high(points["b"], [joint]))
+                self.add(net, "Metal1", b1, b2, yb - s.m1, yb + s.m1, bounds, z3.Not(merged), "trunk")
+            else:
+                a1, a2 = low(every, fixed_points), high(every, fixed_points)
+            left, right = self.stretch(a1, a2)
+            self.add(net, "Metal1", left, right, ya - s.m1, ya + s.m1, bounds,
+                     z3.And(metal, channel) if one_row else metal, "trunk")
+            if bridge is not False:
+                self.add(net, "GatPoly", a1 - s.poly, a2 + s.poly, ya - s.poly, ya + s.poly, bounds,
+                         z3.And(bridge, channel) if one_row else bridge, "bridge")
+
+        # pins on columns of their own, with no Metal2 of the cell
+        for i, (_, first, columns_a, _) in enumerate(self.pin_picks):
+            for _, second, columns_b, _ in self.pin_picks[i + 1:]:
+                self.solver.add(pick(first, columns_a) != pick(second, columns_b))
+        for net, landing, columns, _ in self.pin_picks:
+            for when, column in self.jumper_picks:
+                if column in columns:
+                    self.solver.add(z3.Not(z3.And(when, landing == columns.index(column))))
+        self.space()
+
+    def stretch(self, x1, x2):
+        """Trunk ends around its outermost points, lengthened to M1.d where the points lie close together."""
+        s = self.size
+        length = x2 - x1 + 2 * s.m1
+        grow = z3.If(length < s.trunk, 5 * ((s.trunk - length + 9) / 10), 0)
+        return x1 - s.m1 - grow, x2 + s.m1 + grow
+
+    def bridge_pad(self, net, x, y, when):
+        s = self.size
+        self.add(net, "GatPoly", x - s.pad, x + s.pad, y - s.pad, y + s.pad,
+                 (x - s.pad, x + s.pad, self.tracks[0] - s.pad, self.tracks[-1] + s.pad), when, "pad")
+
+    def space(self):
+        fixed = [Wire(b.net, b.layer, b.x1, b.x2, b.y1, b.y2, (b.x1, b.x2, b.y1, b.y2), True, "fixed")
+                 for b in self.obstacles if b.layer in self.size.space]
+        left, right = self.region.x1 - 2000, self.region.x2 + 2000
+        fixed = [w for w in fixed if w.x2 > left and w.x1 < right]
+        wires = self.wires
+        for i, a in enumerate(wires):
+            for b in wires[i + 1:] + fixed:
+                self.apart(a, b)
+
+    def apart(self, a, b):
+        if a.net == b.net or a.layer != b.layer:
+            return
+        gap = self.size.space[a.layer]
+        ax1, ax2, ay1, ay2 = a.bounds
+        bx1, bx2, by1, by2 = b.bounds
+        if ax1 >= bx2 + gap or bx1 >= ax2 + gap or ay1 >= by2 + gap or by1 >= ay2 + gap:
+            return
+        apart = z3.Or(a.x2 + gap <= b.x1, b.x2 + gap <= a.x1, a.y2 + gap <= b.y1, b.y2 + gap <= a.y1)
+        self.solver.add(z3.Implies(z3.And(a.when, b.when), apart))
+
+    def solve(self, tighten=None):
+        """SAT or UNSAT; a SAT answer is then tightened to fewer Metal2 jumpers, a counted number of times."""
+        start = time.perf_counter()
+        before = resources()
+        result = self.check()
+        if result == z3.sat:
+            jumpers = z3.Sum([z3.If(when, 1, 0) for when, _ in self.jumper_picks]) if self.jumper_picks else 0
+            best = self.solver.model()
+            found = value(best, jumpers)
+            for _ in range(TIGHTEN if tighten is None else tighten):
+                if found == 0:
+                    break
+                self.solver.push()
+                self.solver.add(jumpers < found)
+                if self.check() != z3.sat:
+                    self.solver.pop()
+                    break
+                best = self.solver.model()
+                found = value(best, jumpers)
+                self.solver.pop()
+            self.best = best
+        seconds = time.perf_counter() - start
+        spent = f"{seconds:.2f} s, {resources() - before} resource units (rlimit {self.rlimit} a check)"
+        return ("SAT" if result == z3.sat else "UNSAT"), spent
+
+    def check(self):
+        result = self.solver.check()
+        if result == z3.unknown:
+            raise RoutingError(f"{self.region.name}: z3 returned unknown ({self.solver.reason_unknown()}) "
+                               f"within rlimit {self.rlimit}")
+        return result
+
+    def shapes(self):
+        model = self.best
+        s = self.size
+        boxes = []
+
+        def on(when):
+            return when is True or z3.is_true(model.eval(when, model_completion=True))
+
+        for wire in self.wires:
+            if on(wire.when):
+                boxes.append(Box(wire.layer, value(model, wire.x1), value(model, wire.y1),
+                                 value(model, wire.x2), value(model, wire.y2), wire.net))
+        for net, x, y, when, _ in self.vias:
+            if on(when):
+                yv = value(model, y)
+                boxes.append(Box("Via1", x - s.via, yv - s.via, x + s.via, yv + s.via, net))
+        for wire in self.wires:
+            if wire.kind == "pad" and on(wire.when):
+                x = (value(model, wire.x1) + value(model, wire.x2)) // 2
+                y = (value(model, wire.y1) + value(model, wire.y2)) // 2
+                boxes.append(Box("Cont", x - s.cont, y - s.cont, x + s.cont, y + s.cont, wire.net))
+        landings = {}
+        for net, landing, columns, track in self.pin_picks:
+            landings[net] = (columns[value(model, landing)], self.y(value(model, track)))
+        exits = {net: value(model, track) for net, track in self.exits.items()}
+        self.entered = {net: value(model, track) for net, track in self.entries.items()}
+        jumpers = sum(1 for b in boxes if b.layer == "Metal2")
+        bridges = sum(1 for w in self.wires if w.kind == "bridge" and on(w.when))
+        return boxes, exits, landings, jumpers, bridges
+
+
+def rail_straps(terminals, template, cell):
+    """Rails take their own row's diffusion straight to the rail."""
+    half = template.rules.nm("M1.a") // 2
+    boxes = []
+    for terminal in terminals:
+        if terminal.net not in RAILS:
+            continue
+        if terminal.kind != "diffusion" or terminal.row != {"VSS": "n", "VDD": "p"}[terminal.net]:
+            raise RoutingError(f"{cell}: {terminal.net} on a {terminal.kind} of the {terminal.row} row "
+                               "is not supported")
+        low, high = (0, terminal.y2) if terminal.net == "VSS" else (terminal.y1, template.height)
+        boxes.append(Box("Metal1", terminal.x - half, low, terminal.x + half, high, terminal.net))
+    return boxes
+
+
+SOLVED = {}     # results by region and obstacles, so a widening re-routes only what it moved
+
+
+def route_region(region, template, obstacles, rlimit=None, log=None):
+    """Route one stage. Returns a Result whose status is SAT or UNSAT; anything else raises."""
+    near = tuple(sorted(repr(b) for b in obstacles if b.x2 > region.x1 - 2000 and b.x1 < region.x2 + 2000))
+    key = (repr(region), near, template.height, RLIMIT if rlimit is None else rlimit)
+    if key in SOLVED:
+        result = SOLVED[key]
+        if log is not None:
+            log.append(f"{region.name}: routing {result.status.split()[0]} as before (same region, no new solve)")
+        return result
+    result = solve_region(region, template, obstacles, rlimit, log)
+    SOLVED[key] = result
+    return result
+
+
+def solve_region(region, template, obstacles, rlimit=None, log=None):
     tracks = middle_tracks(template)
     if not tracks:
-        raise RoutingError(f"{cell}: the template leaves no track between the gate pads")
-    h = template.height
-    solver = z3.Solver()
-    solver.set("rlimit", rlimit)
-    wires, boxes = [], []
+        raise RoutingError(f"{region.name}: the template leaves no track between the gate pads")
+    precheck(region, tracks, poly_tracks(template, tracks))
+    instance = Instance(region, template, obstacles, RLIMIT if rlimit is None else rlimit)
+    instance.build()
+    status, spent = instance.solve()
+    if log is not None:
+        log.append(f"{region.name}: routing {status} in {spent}")
+    if status == "UNSAT":
+        return Result(None, {}, {}, 0, 0, f"UNSAT in {spent}")
+    boxes, exits, landings, jumpers, bridges = instance.shapes()
+    return Result(boxes, exits, landings, jumpers, bridges, f"SAT in {spent}", instance.entered)
 
-    nets = {}
-    for terminal in terminals:
-        nets.setdefault(terminal.net, []).append(terminal)
-        wires.append(Wire(terminal.net, terminal.x - half, terminal.x + half, terminal.y1, terminal.y2, kind="terminal"))
 
-    # rails take their own row's diffusion straight to the rail
-    for net in RAILS:
-        for terminal in nets.pop(net, []):
-            if terminal.kind != "diffusion" or terminal.row != {"VSS": "n", "VDD": "p"}[net]:
-                raise RoutingError(f"{cell}: {net} on a {terminal.kind} of the {terminal.row} row is not supported")
-            lo, hi = (0, terminal.y2) if net == "VSS" else (terminal.y1, h)
-            wires.append(Wire(net, terminal.x - half, terminal.x + half, lo, hi, kind="rail strap"))
-    for net in pins:
-        if net not in nets and net not in RAILS:
-            raise RoutingError(f"{cell}: pin {net} reaches no device")
-
-    # signal nets: one trunk on a middle track, unless every terminal stands in one column across both rows
-    trunk = {}
-    for net, group in sorted(nets.items()):
-        xs = sorted({t.x for t in group})
-        rows = {t.row for t in group}
-        if len(xs) == 1 and rows == {"n", "p"}:
-            wires.append(Wire(net, xs[0] - half, xs[0] + half, min(t.y1 for t in group), max(t.y2 for t in group)))
-            continue
-        if len(group) == 1 and net not in pins:
-            continue
-        index = z3.Int(f"track_{net}")
-        solver.add(index >= 0, index < len(tracks))
-        y = tracks[0] * TRACK + index * TRACK
-        trunk[net] = (index, y)
-        wires.append(Wire(net, xs[0] - half, xs[-1] + half, y - half, y + half, kind="trunk"))
-        for t in group:
-            if t.row == "n":
-                wires.append(Wire(net, t.x - half, t.x + half, t.y1, y + half))
-            else:
-                wires.append(Wire(net, t.x - half, t.x + half, y - half, t.y2))
-
-    # Via1 landings on pins
-    choice = {}
-    for net in sorted(pins):
-        if net in RAILS:
-            continue
-        candidates = []
-        for wire in [w for w in wires if w.net == net and w.kind in ("strap", "trunk")]:
-            for xp in range(SITE, width, SITE):
-                if xp - land_x < space // 2 or xp + land_x > width - space // 2:
+def fill_notches(boxes, space):
+    """Same-net shapes closer than their spacing are joined across the gap, which the kit's space
+    check would otherwise flag as a notch."""
+    out = list(boxes)
+    for layer, gap in space.items():
+        shapes = [b for b in boxes if b.layer == layer]
+        for i, a in enumerate(shapes):
+            for b in shapes[i + 1:]:
+                if a.net != b.net:
                     continue
-                if wire.kind == "trunk":
-                    if wire.x1 <= xp <= wire.x2:
-                        candidates.append((xp, wire.lo + half, True))
-                elif abs(xp - (wire.x1 + wire.x2) // 2) < land_x + half:
-                    for k in tracks:
-                        yp = k * TRACK
-                        candidates.append((xp, yp, z3.And(wire.lo <= yp, yp <= wire.hi)))
-        if not candidates:
-            raise RoutingError(f"{cell}: pin {net} has no Via1 landing on the {SITE} nm grid")
-        pick = z3.Int(f"landing_{net}")
-        solver.add(pick >= 0, pick < len(candidates))
-        choice[net] = (pick, candidates)
-        for i, (xp, yp, valid) in enumerate(candidates):
-            solver.add(z3.Implies(pick == i, valid))
-            wires.append(Wire(net, xp - land_x, xp + land_x, yp - land_y, yp + land_y, pick == i, "landing"))
+                overlap_y = min(a.y2, b.y2) - max(a.y1, b.y1)
+                overlap_x = min(a.x2, b.x2) - max(a.x1, b.x1)
+                if overlap_y > 0 and 0 < max(a.x1, b.x1) - min(a.x2, b.x2) < gap:
+                    out.append(Box(layer, min(a.x2, b.x2), max(a.y1, b.y1), max(a.x1, b.x1), min(a.y2, b.y2), a.net))
+                elif overlap_x > 0 and 0 < max(a.y1, b.y1) - min(a.y2, b.y2) < gap:
+                    out.append(Box(layer, max(a.x1, b.x1), min(a.y2, b.y2), min(a.x2, b.x2), max(a.y1, b.y1), a.net))
+    return out
 
-    # spacing between wires of different nets that face each other
-    for i, a in enumerate(wires):
-        for b in wires[i + 1:]:
-            if a.net == b.net or a.x1 >= b.x2 + space or b.x1 >= a.x2 + space:
-                continue
-            apart = z3.Or(a.lo >= b.hi + space, b.lo >= a.hi + space)
-            if all(isinstance(v, int) for v in (a.lo, a.hi, b.lo, b.hi)) and a.when is True and b.when is True:
-                if not z3.is_true(z3.simplify(apart)):
-                    raise RoutingError(f"{cell}: fixed Metal1 of {a.net} and {b.net} collide")
-                continue
-            solver.add(z3.Implies(z3.And(a.when, b.when), apart))
 
-    # rails keep the wide-metal space from every signal wire
-    wide = r("M1.e")
-    for wire in wires:
-        if wire.net in RAILS:
-            continue
-        solver.add(z3.Implies(wire.when, z3.And(wire.lo >= RAIL // 2 + wide, wire.hi <= h - RAIL // 2 - wide)))
+def route_cell(cell, terminals, template, width, stages, pins, device_shapes=(), rlimit=None, log=None,
+               jumpers=True):
+    """Route the stages left to right; `stages` are (x1, x2) ranges that tile the cell.
 
-    result = solver.check()
-    if result == z3.unknown:
-        raise RoutingError(f"{cell}: z3 returned unknown ({solver.reason_unknown()}) within rlimit {rlimit}")
-    if result == z3.unsat:
-        return None, None, "UNSAT"
-    model = solver.model()
+    Returns (boxes, {pin: (x, y)}, counts) or (None, failing stage index, None) on UNSAT.
+    """
+    log = log if log is not None else []
+    straps = rail_straps(terminals, template, cell)
+    for net in pins:
+        if net not in RAILS and not any(t.net == net for t in terminals):
+            raise RoutingError(f"{cell}: pin {net} reaches no device")
+    sizes = Sizes(template)
+    margin = sizes.space["Metal2"] // 2 + sizes.m2
+    every = [x for x in range(OFFSET, width, SITE) if margin <= x <= width - margin]
+
+    # the stage of every terminal, and which nets cross each stage edge
+    where = {}
+    for terminal in terminals:
+        index = next((i for i, (x1, x2) in enumerate(stages) if x1 <= terminal.x < x2), None)
+        if index is None:
+            raise RoutingError(f"{cell}: terminal of {terminal.net} at x = {terminal.x} lies in no stage")
+        where.setdefault(terminal.net, set()).add(index)
+    home = {}
+    for net in pins:
+        if net not in RAILS:
+            home[net] = min(where[net])
+
+    fixed = [b for b in device_shapes if b.layer == "Metal1"] + straps
+    results, incomings, arriving = [], [], {}
+
+    def region(index, incoming, exits=None):
+        x1, x2 = stages[index]
+        later = {net for net, places in where.items() if net not in RAILS and max(places) > index}
+        outgoing = {net for net, places in where.items()
+                    if net not in RAILS and min(places) <= index < max(places)}
+        columns = [x for x in every if x1 < x < x2] if jumpers else []
+        name = f"{cell}" if len(stages) == 1 else f"{cell} stage {index + 1}"
+        return Region(name, x1, x2, [t for t in terminals if x1 <= t.x < x2], dict(incoming), outgoing,
+                      [n for n, i in home.items() if i == index], columns, exits=dict(exits or {})), later
+
+    def done(upto):
+        return [b for result in results[:upto] for b in result.boxes]
+
+    for index in range(len(stages)):
+        this, later = region(index, arriving)
+        result = route_region(this, template, fixed + straps + done(index), rlimit, log)
+        if result.boxes is None and arriving:
+            # Let the stage pick the tracks it takes the nets in on, then route the last stage again so
+            # that it hands them over there.
+            this, later = region(index, {net: None for net in arriving})
+            log.append(f"{this.name}: the tracks the last stage left on are dropped, and it is routed again")
+            result = route_region(this, template, fixed + straps + done(index - 1), rlimit, log)
+            if result.boxes is not None:
+                before, _ = region(index - 1, incomings[index - 1], result.entries)
+                again = route_region(before, template, fixed + straps + done(index - 1) + result.boxes, rlimit, log)
+                if again.boxes is None:
+                    return None, index, None
+                results[index - 1] = again
+                arriving = {net: result.entries[net] for net in arriving}
+        if result.boxes is None:
+            return None, index, None
+        results.append(result)
+        incomings.append(arriving)
+        arriving = {net: track for net, track in result.exits.items() if net in later}
+
+    boxes = list(straps) + done(len(results))
     landings = {}
-    for net, (pick, candidates) in choice.items():
-        xp, yp, _ = candidates[value(model, pick)]
-        landings[net] = (xp, yp)
-    for wire in wires:
-        if wire.kind == "terminal":
-            continue
-        if wire.when is not True and not z3.is_true(model.eval(wire.when, model_completion=True)):
-            continue
-        boxes.append(Box("Metal1", wire.x1, value(model, wire.lo), wire.x2, value(model, wire.hi), wire.net))
+    for result in results:
+        landings.update(result.landings)
+    counts = {"jumpers": sum(r.jumpers for r in results), "bridges": sum(r.bridges for r in results)}
+    return fill_notches(boxes, sizes.space), landings, counts
+
+
+def route(cell, terminals, template, width, pins, rlimit=None, log=None, jumpers=True):
+    """One region over the whole cell."""
+    boxes, landings, counts = route_cell(cell, terminals, template, width, [(0, width)], pins,
+                                         rlimit=rlimit, log=log, jumpers=jumpers)
+    if boxes is None:
+        return None, None, "UNSAT"
     return boxes, landings, "SAT"

@@ -18,7 +18,8 @@ RESULTS = "results.txt"
 # ngspice keeps going after these, so the log is searched for them
 LOG_FAULTS = re.compile(
     r"^\s*(error\b|.*\bfailed!|.*timestep too small|.*singular matrix|.*simulation\(s\) aborted|"
-    r".*no convergence|.*iteration limit reached|.*could not find|.*cannot open|.*not found)",
+    r".*no convergence|.*iteration limit reached|.*could not find|.*cannot open|.*not found|"
+    r"note: transient op started)",
     re.IGNORECASE,
 )
 

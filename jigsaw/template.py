@@ -8,12 +8,12 @@ LAYERS = kit_layers()
 
 SITE = 480          # site width, also the Metal2 pitch
 TRACK = 420         # Metal1 track pitch
-TRACKS = 18         # cell height in tracks
+TRACKS = 22         # cell height in tracks
 RING = 360          # ring width on the rails and cell edges, shared by neighbours
 INNER = 300         # ring width between the device rows
 RAIL = 440          # rail width
 NPAD_TRACK = 5      # track of the NMOS gate contacts
-PPAD_TRACK = 11     # track of the PMOS gate contacts
+PPAD_TRACK = 15     # track of the PMOS gate contacts
 CONT_PITCH_X = 480  # contacts along the rails
 L_NMOS = 450
 L_PMOS = 400

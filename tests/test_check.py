@@ -1,3 +1,4 @@
+import dataclasses
 import subprocess
 import sys
 import tomllib
@@ -7,12 +8,12 @@ import klayout.db as db
 import pytest
 
 from jigsaw import rules
-from jigsaw.check import LAYERS, check_gds, check_row
+from jigsaw.check import EXTRA_DECK, LAYERS, check_gds, check_row, limit_nm, limit_um
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "check"
 BUILT = ("HV_INV_X1", "HV_TAP", "HV_FILL")
-OPTIONS = {"include", "drop", "labels", "expect", "sensitive", "schematic"}
+OPTIONS = {"include", "drop", "labels", "expect", "sensitive", "schematic", "messages"}
 
 
 @pytest.fixture(scope="session")
@@ -23,7 +24,7 @@ def table():
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    run = subprocess.run([sys.executable, "-m", "jigsaw.build", "--out", str(out)],
+    run = subprocess.run([sys.executable, "-m", "jigsaw.build", *BUILT, "--out", str(out)],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     return out / "gds"
@@ -81,9 +82,9 @@ def test_layout_case(file, variant, table, tmp_path):
     case = tomllib.loads(file.read_text())
     rule = case["rule"]
     if "drawn_for" in case:
-        assert table.nm(rule) == case["drawn_for"], f"{file.name} is drawn for {rule} = {case['drawn_for']} nm"
+        assert limit_nm(table, rule) == case["drawn_for"], f"{file.name} is drawn for {rule} = {case['drawn_for']} nm"
     if "drawn_for_um" in case:
-        assert table.um(rule) == case["drawn_for_um"], f"{file.name} is drawn for {rule} = {case['drawn_for_um']}"
+        assert limit_um(table, rule) == case["drawn_for_um"], f"{file.name} is drawn for {rule} = {case['drawn_for_um']}"
 
     setup = case[variant]
     sensitive = [tuple(pair) for pair in setup.get("sensitive", case.get("sensitive", []))]
@@ -93,6 +94,8 @@ def test_layout_case(file, variant, table, tmp_path):
 
     expected = set(setup.get("expect", [rule] if variant.startswith("past") else []))
     assert rule_names(problems) == expected, "\n".join(problems)
+    for text in setup.get("messages", []):
+        assert any(text in problem for problem in problems), "\n".join(problems)
 
 
 # BUILT CELLS
@@ -213,3 +216,90 @@ def test_hr2_reports_the_nearest_pair(near_left, table, tmp_path):
     problems = [p for p in check_gds(path, "CASE", table, [("X", "Z")]) if p.startswith("HR.2")]
     assert len(problems) == 1, problems
     assert "are 1200 nm apart" in problems[0], problems
+
+
+# END ENCLOSURE REPORTS THE LEAST OF UNEQUAL SIDES
+END_RULES = {"V1.c1": ("Via1", "Metal1", 190), "M2.c1": ("Via1", "Metal2", 190), "M1.c1": ("Cont", "Metal1", 160)}
+
+
+def write_corner_case(rule, left, bottom, path):
+    """One cut at a metal corner, enclosed by `left` and `bottom` there and by 300 nm on the other sides."""
+    cut, metal, size = END_RULES[rule]
+    boxes = {"prBoundary": [[0, 0, 2000, 2000]], cut: [[500, 500, 500 + size, 500 + size]],
+             metal: [[500 - left, 500 - bottom, 800 + size, 800 + size]]}
+    if cut == "Via1":
+        boxes["Metal1" if metal == "Metal2" else "Metal2"] = [[200, 200, 1000, 1000]]
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("CASE")
+    for key, shapes in boxes.items():
+        for box in shapes:
+            top.shapes(layout.layer(*LAYERS[key])).insert(db.Box(*box))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("rule", sorted(END_RULES))
+@pytest.mark.parametrize("left, bottom", [(20, 40), (40, 20)], ids=["left-nearer", "bottom-nearer"])
+def test_end_enclosure_reports_the_least_side(rule, left, bottom, table, tmp_path):
+    path = write_corner_case(rule, left, bottom, tmp_path / "corner.gds")
+    problems = check_gds(path, "CASE", table)
+    assert rule_names(problems) == {rule}, problems
+    assert len(problems) == 1 and "is 20 nm, under 50 nm on 2 sides" in problems[0], problems
+
+
+@pytest.mark.parametrize("left, bottom", [(0, 5), (5, 0)], ids=["left-nearer", "bottom-nearer"])
+def test_v1_c1_reports_the_least_side_enclosure(left, bottom, table, tmp_path):
+    path = write_corner_case("V1.c1", left, bottom, tmp_path / "corner.gds")
+    problems = [problem for problem in check_gds(path, "CASE", table) if problem.startswith("V1.c1")]
+    assert len(problems) == 1 and "by 0 nm, least 10 nm" in problems[0], problems
+
+
+def test_rule_missing_from_the_values_file_fails(table, tmp_path):
+    values = {key: value for key, value in table.values.items() if key != "V1_a"}
+    copy = dataclasses.replace(table, values=values)
+    case = tomllib.loads((CASES / "layouts" / "v1_a.toml").read_text())
+    problems = check_gds(write_case(case, "inside", tmp_path / "CASE.gds"), "CASE", copy)
+    assert rule_names(problems) == {"V1.a", "V1.c1"}, problems
+    assert all("the check could not run" in problem for problem in problems), problems
+
+
+# M2.C1 READS ITS VALUE FROM THE EXTRA DECK
+END_CHECK = """-> do
+    V1_Nsram_outside_EdgeSeal.drc(if_any(
+        !rectangles,
+        primary-secondary(Metal2_outside_EdgeSeal),
+        ((enclosed(Metal2_outside_EdgeSeal, projection, whole_edges, one_side_allowed, two_opposite_sides_allowed) < {value}.um))))
+end.().output("M2.c1", "Min. Metal2 endcap enclosure of Via1")
+"""
+
+GARBLED_DECKS = {
+    "no-deck": None,
+    "no-rule": END_CHECK.replace("M2.c1", "M3.c1").format(value="0.05"),
+    "garbled-value": END_CHECK.format(value="0.o5"),
+    "other-check": END_CHECK.replace(", one_side_allowed", "").format(value="0.05"),
+    "applied-twice": END_CHECK.format(value="0.05") * 2,
+    "no-beginning": END_CHECK.replace("-> do", "").format(value="0.05"),
+}
+
+
+def test_extra_deck_value(table, tmp_path):
+    folder = tmp_path / "decks"
+    folder.mkdir()
+    (folder / EXTRA_DECK).write_text("Via1 = source.polygons(\"19/0\")\n" + END_CHECK.format(value="0.065"))
+    copy = dataclasses.replace(table, source=folder / "values.json")
+    assert limit_um(copy, "M2.c1") == 0.065
+    assert limit_nm(copy, "M2.c1") == 65
+
+
+@pytest.mark.parametrize("deck", list(GARBLED_DECKS), ids=list(GARBLED_DECKS))
+def test_garbled_extra_deck_fails(deck, table, tmp_path):
+    folder = tmp_path / "decks"
+    folder.mkdir()
+    if GARBLED_DECKS[deck] is not None:
+        (folder / EXTRA_DECK).write_text(GARBLED_DECKS[deck])
+    copy = dataclasses.replace(table, source=folder / "values.json")
+    case = tomllib.loads((CASES / "layouts" / "m2_c1.toml").read_text())
+    path = write_case(case, "inside", tmp_path / "CASE.gds")
+    problems = check_gds(path, "CASE", copy)
+    assert len(problems) == 1 and problems[0].startswith("M2.c1: the check could not run"), problems

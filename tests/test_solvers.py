@@ -17,7 +17,7 @@ def chain(count):
 def test_inverter_placement_ends_optimal():
     placed, columns, log = place.place(cdl.read(CELLS / "HV_INV_X1.cdl"))
     assert columns == 2
-    assert log[-1].endswith("OPTIMAL")
+    assert ": OPTIMAL in " in log[-1]
     assert {p.unit.kind: p.column for p in placed} == {"n": 0, "p": 0}
 
 
@@ -25,7 +25,7 @@ def test_too_few_columns_is_proven_infeasible():
     units = place.units(chain(2))
     model, _, _ = place.model_for(units, 3, 0, [], 3)
     solver, status = place.solve(model, "CHAIN", "at 3 columns")
-    assert (solver, status) == (None, "INFEASIBLE")
+    assert solver is None and status.startswith("INFEASIBLE in ")
 
 
 def test_euler_bound_counts_breaks():
@@ -52,7 +52,8 @@ def test_router_unknown_fails():
         route.route("HV_INV_X1", terminals, template, grid.width(columns), ["A", "Y"], rlimit=1)
 
 
-def test_router_crossing_is_unsat():
+def test_router_crosses_two_nets():
+    # the single-trunk router of the first cells returned UNSAT here
     table = rules.load()
     template = Template(table)
     grid = geometry.Grid(template)
@@ -65,7 +66,7 @@ def test_router_crossing_is_unsat():
         geometry.Terminal("b", "p", x1, p[0], p[1], "diffusion"),
     ]
     boxes, landings, status = route.route("CROSS", terminals, template, grid.width(3), [])
-    assert status == "UNSAT" and boxes is None
+    assert status == "SAT" and boxes
 
 
 def restorer_pair():
@@ -103,3 +104,22 @@ def test_width_follows_the_wider_row(wide_row):
     placed, columns, log = place.place(cdl.Circuit("ROWS", [], devices))
     assert columns == 4
     assert log[0].startswith("ROWS: placement at 4 columns")
+
+
+# DIFFUSION BREAKS
+def test_break_costs_act_b_and_a_shared_column_the_pitch():
+    table = rules.load()
+    grid = geometry.Grid(Template(table))
+    placed, columns, _ = place.place(chain(2))
+    xs = grid.arrange(placed, columns)
+    edge = table.nm("Cnt.c") + table.nm("Cnt.a") // 2
+    assert columns == 4
+    assert xs[1] - xs[0] == xs[3] - xs[2] == geometry.COLUMN
+    assert xs[2] - xs[1] - 2 * edge == table.nm("Act.b")
+
+
+def test_break_keeps_the_grid_at_the_wider_pitch():
+    grid = geometry.Grid(Template(rules.load()), geometry.ON_GRID)
+    placed, columns, _ = place.place(chain(2))
+    xs = grid.arrange(placed, columns)
+    assert all((x - geometry.OFFSET) % geometry.SITE == 0 for x in xs)

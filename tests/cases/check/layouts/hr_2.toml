@@ -17,7 +17,7 @@ Cont = [
     [2950, 1420, 3110, 1580],
 ]
 Metal1 = [
-    [1485, 2100, 1645, 2700],
+    [1485, 2090, 1645, 2700],
     [1070, 1300, 1230, 1900],
     [2010, 0, 2170, 1650],
     [2950, 1300, 3110, 1900],
@@ -28,14 +28,14 @@ labels = [["A", 1565, 2500], ["VSS", 2000, 180]]
 Activ = [[1000, 1000, 3180, 2000]]
 GatPoly = [[2390, 820, 2840, 2370]]
 Cont = [[2535, 2140, 2695, 2300]]
-Metal1 = [[2535, 2100, 2695, 2700]]
+Metal1 = [[2535, 2090, 2695, 2700]]
 labels = [["B", 2615, 2500], ["X", 1150, 1600], ["Z", 3030, 1600]]
 
 [past_labels]
 Activ = [[1000, 1000, 3180, 2000]]
 GatPoly = [[2385, 820, 2835, 2370]]
 Cont = [[2530, 2140, 2690, 2300]]
-Metal1 = [[2530, 2100, 2690, 2700]]
+Metal1 = [[2530, 2090, 2690, 2700]]
 labels = [["B", 2610, 2500], ["X", 1150, 1600], ["Z", 3030, 1600]]
 
 [inside_schematic]
@@ -43,7 +43,7 @@ schematic = "hr_2.cdl"
 Activ = [[1000, 1000, 3180, 2000]]
 GatPoly = [[2390, 820, 2840, 2370]]
 Cont = [[2535, 2140, 2695, 2300]]
-Metal1 = [[2535, 2100, 2695, 2700]]
+Metal1 = [[2535, 2090, 2695, 2700]]
 labels = [["B", 2615, 2500]]
 
 [past_schematic]
@@ -51,7 +51,7 @@ schematic = "hr_2.cdl"
 Activ = [[1000, 1000, 3180, 2000]]
 GatPoly = [[2385, 820, 2835, 2370]]
 Cont = [[2530, 2140, 2690, 2300]]
-Metal1 = [[2530, 2100, 2690, 2700]]
+Metal1 = [[2530, 2090, 2690, 2700]]
 labels = [["B", 2610, 2500]]
 
 # without labels on X and Z and without a schematic the pair cannot be found
@@ -59,7 +59,7 @@ labels = [["B", 2610, 2500]]
 Activ = [[1000, 1000, 3180, 2000]]
 GatPoly = [[2390, 820, 2840, 2370]]
 Cont = [[2535, 2140, 2695, 2300]]
-Metal1 = [[2535, 2100, 2695, 2700]]
+Metal1 = [[2535, 2090, 2695, 2700]]
 labels = [["B", 2615, 2500]]
 
 # a schematic whose second NMOS is driven by A does not match the layout
@@ -68,5 +68,5 @@ schematic = "hr_2_mismatch.cdl"
 Activ = [[1000, 1000, 3180, 2000]]
 GatPoly = [[2390, 820, 2840, 2370]]
 Cont = [[2535, 2140, 2695, 2300]]
-Metal1 = [[2535, 2100, 2695, 2700]]
+Metal1 = [[2535, 2090, 2695, 2700]]
 labels = [["B", 2615, 2500]]

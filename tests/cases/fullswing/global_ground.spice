@@ -1,0 +1,5 @@
+* the NMOS source is on ngspice's node 0
+.subckt GARBLED A Y VDD VSS
+X0 Y A 0 VSS sg13_hv_nmos w=1u l=0.45u
+X1 Y A VDD VDD sg13_hv_pmos w=2u l=0.4u
+.ends GARBLED

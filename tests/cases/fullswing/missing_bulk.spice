@@ -1,0 +1,5 @@
+* the PMOS has lost its bulk net
+.subckt GARBLED A Y VDD VSS
+X0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u
+X1 Y A VDD sg13_hv_pmos w=2u l=0.4u
+.ends GARBLED

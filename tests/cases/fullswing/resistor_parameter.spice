@@ -1,0 +1,6 @@
+* a resistor with a temperature coefficient
+.subckt GARBLED A Y VDD VSS
+X0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u
+X1 Y A VDD VDD sg13_hv_pmos w=2u l=0.4u
+R0 Y VSS 1meg tc1=0.1
+.ends GARBLED

@@ -1,0 +1,223 @@
+from pathlib import Path
+
+import pytest
+
+from jigsaw import fullswing as fs
+from jigsaw import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "fullswing"
+EXTRACTED = ROOT / "build" / "extracted" / "HV_INV_X1.spice"
+
+
+def run_case(cell, tmp_path, corners=("tt",)):
+    return fs.check(cell, CASES / f"{cell}.spice", CASES / f"{cell}.toml", corners, 2, tmp_path)
+
+
+def by_node(result):
+    return {reading.node: reading for reading in result.nodes}
+
+
+# EXTRACTED CELLS
+def test_extracted_inverter_passes_at_tt_and_ss(tmp_path, capsys):
+    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing; run make extract"
+    status = fs.main(["HV_INV_X1", "--extracted", str(EXTRACTED.parent), "--cells-dir", str(ROOT / "cells"),
+                      "--corners", "tt,ss", "--out", str(tmp_path), "--workers", "2"])
+    assert status == 0, capsys.readouterr().out
+    lines = (tmp_path / "HV_INV_X1.txt").read_text().splitlines()
+    assert [line.split()[:2] for line in lines[1:]] == [["node", "A"], ["worst", "A"]]
+    assert all(line.endswith("pass") for line in lines[1:])
+    for corner in ("tt", "ss"):
+        assert (tmp_path / "run" / "HV_INV_X1" / corner / "states_00000" / "results.txt").is_file()
+
+
+def test_extracted_compressor_passes_in_all_32_states(tmp_path, capsys):
+    netlist = ROOT / "build" / "extracted" / "CMP42_X1.spice"
+    assert netlist.is_file(), f"{netlist} is missing; run make extract"
+    status = fs.main(["CMP42_X1", "--extracted", str(netlist.parent), "--cells-dir", str(ROOT / "cells"),
+                      "--corners", "tt,ss", "--out", str(tmp_path), "--workers", "2"])
+    assert status == 0, capsys.readouterr().out
+    lines = (tmp_path / "CMP42_X1.txt").read_text().splitlines()
+    assert lines[-1].startswith("worst ") and lines[-1].endswith("pass")
+    nodes = {line.split()[1] for line in lines if line.startswith("node ")}
+    assert {"x12", "x12b", "x34", "x34b", "x", "xb", "cob", "cab", "sb"} <= nodes
+
+
+# PLANTED FAILURE
+def test_nmos_passed_level_fails_at_tt(tmp_path, capsys):
+    status = fs.main(["NMOS_PASS", "--extracted", str(CASES), "--cells-dir", str(CASES), "--corners", "tt",
+                      "--out", str(tmp_path), "--workers", "2"])
+    printed = capsys.readouterr().out
+    assert status == 1
+    assert "FS.1 fails at node P in state A=" in printed and " at tt, 2.85" in printed
+    assert (tmp_path / "NMOS_PASS.txt").read_text().splitlines()[-1].startswith("worst P ")
+
+
+def test_nmos_passed_level_is_judged_against_the_vdd_of_ss(tmp_path):
+    result = run_case("NMOS_PASS", tmp_path, ("tt", "ss"))
+    assert [reading.node for reading in result.failures] == ["P"]
+    worst = result.worst
+    assert (worst.node, worst.corner, worst.vdd) == ("P", "ss", 3.0)
+    assert worst.volts == pytest.approx(2.58, abs=0.01)
+    assert worst.level == pytest.approx((3.0 - worst.volts) / 3.0)
+    assert worst.margin(result.fraction) == pytest.approx(worst.volts - 2.7)
+
+
+# LIMITS
+def test_levels_just_inside_the_limit_pass(tmp_path):
+    result = run_case("EDGES_INSIDE", tmp_path)
+    nodes = by_node(result)
+    assert nodes["H"].volts == pytest.approx(2.98, abs=1e-4)
+    assert nodes["L"].volts == pytest.approx(0.32, abs=1e-4)
+    assert result.failures == []
+
+
+def test_levels_just_past_the_limit_fail(tmp_path):
+    result = run_case("EDGES_PAST", tmp_path)
+    nodes = by_node(result)
+    assert nodes["H"].volts == pytest.approx(2.96, abs=1e-4)
+    assert nodes["L"].volts == pytest.approx(0.34, abs=1e-4)
+    assert [reading.node for reading in result.failures] == ["H", "L"]
+
+
+@pytest.mark.parametrize("cell, order", [("ORDER_LOW_FIRST", ["L", "H"]), ("ORDER_HIGH_FIRST", ["H", "L"])])
+def test_worst_node_whichever_comes_first(tmp_path, cell, order):
+    result = run_case(cell, tmp_path)
+    assert [reading.node for reading in result.nodes] == order
+    assert result.worst.node == "H"
+    assert result.worst.margin(result.fraction) == pytest.approx(0.08, abs=1e-4)
+
+
+def test_net_names_as_magic_writes_them(tmp_path):
+    nodes = by_node(run_case("ODD_NAMES", tmp_path))
+    assert list(nodes) == ["net/h[3]", "a_n36_200#"]
+    assert nodes["net/h[3]"].volts == pytest.approx(3.05, abs=1e-4)
+    assert nodes["a_n36_200#"].volts == pytest.approx(0.10, abs=1e-4)
+
+
+# WORST OF READINGS
+def reading(node, volts, state=(("A", 0),), corner="tt", vdd=3.3):
+    return fs.Reading(node, state, corner, vdd, volts)
+
+
+def test_worst_state_in_either_order():
+    low, high = reading("P", 3.2, (("A", 0),)), reading("P", 2.9, (("A", 1),))
+    assert fs.judge([low, high]) == [high]
+    assert fs.judge([high, low]) == [high]
+
+
+def test_worst_corner_is_taken_as_a_fraction_of_its_own_vdd():
+    typical = reading("P", 3.0, corner="tt", vdd=3.3)        # 0.30 V off, 9.1% of VDD
+    slow = reading("P", 2.72, corner="ss", vdd=3.0)           # 0.28 V off, 9.3% of VDD
+    assert fs.judge([typical, slow]) == [slow]
+    assert fs.judge([slow, typical]) == [slow]
+
+
+def test_nearer_rail_decides():
+    assert reading("P", 0.2).distance == pytest.approx(0.2)
+    assert reading("P", 3.1).distance == pytest.approx(0.2)
+    assert fs.judge([reading("P", 0.25), reading("P", 3.0)])[0].volts == 3.0
+    assert fs.judge([reading("P", 3.05), reading("P", 0.3)])[0].volts == 0.3
+
+
+def test_equal_levels_keep_the_first():
+    first, second = reading("P", 2.5, (("A", 0),), vdd=3.0), reading("P", 0.5, (("A", 1),), vdd=3.0)
+    assert fs.judge([first, second]) == [first]
+
+
+@pytest.mark.parametrize("volts, vdd, passes", [
+    (2.971, 3.3, True), (2.969, 3.3, False), (0.329, 3.3, True), (0.331, 3.3, False),
+    (2.701, 3.0, True), (2.699, 3.0, False), (0.299, 3.0, True), (0.301, 3.0, False),
+])
+def test_limit_at_each_rail_and_corner(volts, vdd, passes):
+    assert reading("P", volts, vdd=vdd).passes(0.10) == passes
+
+
+# INPUTS THAT MUST FAIL
+@pytest.mark.parametrize("netlist, message", [
+    ("missing_bulk", r"missing_bulk.spice:4: not a MOSFET .* in 'X1 Y A VDD sg13_hv_pmos"),
+    ("inductor", r"inductor.spice:5: cannot read the line in 'L0 A Y 1n'"),
+    ("resistor_parameter", r"resistor_parameter.spice:5: a resistor or capacitor is two nets and one value"),
+    ("resistor_zero", r"resistor_zero.spice:5: value: value '0' is not positive"),
+    ("capacitor_value", r"capacitor_value.spice:5: value: cannot read the value '2.5e-16x'"),
+    ("device_parameter", r"device_parameter.spice:4: unknown device parameter 'nf=2'"),
+    ("global_ground", r"global_ground.spice:3: net '0' is ngspice's global ground"),
+    ("no_ends", r"no_ends.spice: .subckt GARBLED has no .ends"),
+    ("outside", r"outside.spice:5: 'X1 .*' lies outside a .subckt"),
+    ("other_subckt", r"other_subckt.spice: no .subckt GARBLED"),
+    ("no_device", r"GARBLED holds no MOSFET"),
+    ("ports_differ", r"GARBLED: extracted ports \['A', 'Z', 'VDD', 'VSS'\] differ from .*GARBLED.toml"),
+    ("floating", r"no channel or resistor path to a rail or input from gate net\(s\) G,"),
+    ("absent", r"GARBLED: cannot read the extracted netlist .*absent.spice \(No such file"),
+])
+def test_bad_netlist_fails(tmp_path, netlist, message):
+    with pytest.raises(fs.FullSwingError, match=message):
+        fs.check("GARBLED", CASES / f"{netlist}.spice", CASES / "GARBLED.toml", ("tt",), 2, tmp_path)
+
+
+def test_missing_hint_file_fails(tmp_path):
+    with pytest.raises(fs.FullSwingError, match="cannot read .*GHOST.toml"):
+        fs.check("GHOST", CASES / "NMOS_PASS.spice", CASES / "GHOST.toml", ("tt",), 2, tmp_path)
+
+
+def test_hint_file_of_another_cell_fails(tmp_path):
+    with pytest.raises(fs.FullSwingError, match="hint file .*GARBLED.toml belongs to another cell"):
+        fs.check("NMOS_PASS", CASES / "NMOS_PASS.spice", CASES / "GARBLED.toml", ("tt",), 2, tmp_path)
+
+
+@pytest.mark.parametrize("rules, message", [
+    ("rules_without_fs1", "cannot read rule FS.1"),
+    ("rules_percent", "FS.1 is 10, not a fraction of VDD"),
+    ("absent", "cannot read rule FS.1 .*No such file"),
+])
+def test_bad_rule_table_fails(tmp_path, rules, message):
+    with pytest.raises(fs.FullSwingError, match=message):
+        fs.check("NMOS_PASS", CASES / "NMOS_PASS.spice", CASES / "NMOS_PASS.toml", ("tt",), 2, tmp_path,
+                 CASES / rules)
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="corner 'nocorner' is not in"):
+        run_case("NMOS_PASS", tmp_path, ("nocorner",))
+
+
+def test_failed_cell_leaves_no_report(tmp_path, capsys):
+    stale = tmp_path / "GARBLED.txt"
+    stale.write_text("worst A pass\n")
+    status = fs.main(["GARBLED", "--extracted", str(tmp_path), "--cells-dir", str(CASES), "--corners", "tt",
+                      "--out", str(tmp_path), "--workers", "2"])
+    assert status == 1
+    assert "error: GARBLED: cannot read the extracted netlist" in capsys.readouterr().out
+    assert not stale.exists()
+
+
+@pytest.mark.parametrize("word, value", [("2.5489e-16", 2.5489e-16), ("0.34p", 0.34e-12), ("1meg", 1e6),
+                                         ("1MEG", 1e6), ("320", 320.0), (".5u", 0.5e-6)])
+def test_values_with_scale_factors(word, value):
+    assert fs.value(word, "case") == pytest.approx(value)
+
+
+@pytest.mark.parametrize("word", ["1kohm", "{w}", "1e", "", "2..5"])
+def test_unreadable_values_fail(word):
+    with pytest.raises(fs.FullSwingError, match="cannot read the value"):
+        fs.value(word, "case")
+
+
+# OPERATING POINT
+def test_transient_fallback_is_no_operating_point(tmp_path):
+    # the runner refuses the fallback before the log check of the full-swing test sees it
+    with pytest.raises(spice.SimulationError, match="LEAKAGE_ONLY/tt/fullswing/0: Note: Transient op started"):
+        run_case("LEAKAGE_ONLY", tmp_path)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("transient_op", "fell back to a transient op"),
+    ("absent", "cannot read .*absent.txt"),
+])
+def test_bad_logs_fail(log, message):
+    with pytest.raises(fs.FullSwingError, match=message):
+        fs.fallback(log, CASES / "logs" / f"{log}.txt")
+
+
+def test_gmin_stepping_that_completes_is_accepted():
+    fs.fallback("gmin_stepping", CASES / "logs" / "gmin_stepping.txt")

@@ -1,0 +1,146 @@
+from pathlib import Path
+
+import pytest
+
+from jigsaw import build, geometry, route, rules
+from jigsaw.geometry import OFFSET
+from jigsaw.template import SITE, Template
+
+CASES = Path(__file__).parent / "cases" / "cells"
+
+
+@pytest.fixture(scope="module")
+def template():
+    return Template(rules.load())
+
+
+@pytest.fixture(scope="module")
+def grid(template):
+    return geometry.Grid(template)
+
+
+def pad(template, net, row, x):
+    y = template.npad_y if row == "n" else template.ppad_y
+    half = template.cont // 2 + template.rules.nm("M1.c1")
+    return geometry.Terminal(net, row, x, y - half, y + half, "gate")
+
+
+def contact(grid, net, row, x):
+    y1, y2 = grid.active_y(row, 1000)
+    return geometry.Terminal(net, row, x, y1 + 30, y2 - 30, "diffusion")
+
+
+# ROUTES THAT METAL1 AND POLY ALONE COULD NOT DRAW
+def test_two_nets_cross_the_channel(template, grid):
+    x0, x1, x2 = grid.contact_x(0), grid.contact_x(1), grid.contact_x(2)
+    terminals = [contact(grid, "a", "n", x0), contact(grid, "a", "p", x2),
+                 contact(grid, "b", "n", x1), contact(grid, "b", "p", x1)]
+    boxes, _, status = route.route("CROSS", terminals, template, grid.width(3), [])
+    assert status == "SAT"
+    assert {b.net for b in boxes} == {"a", "b"}
+
+
+def test_lone_transmission_gate_mux_routes(tmp_path):
+    # DR-11: d0 s y sb d1 below and d1 s y sb d0 above, gates aligned
+    assert build.main(["MUX6", "--cells-dir", str(CASES), "--out", str(tmp_path)]) == 0
+    log = (tmp_path / "generator.log").read_text()
+    assert "MUX6: placement at 5 columns, misalignment 0: OPTIMAL" in log
+    assert "MUX6: routing SAT" in log
+
+
+def test_gate_off_the_metal2_grid_routes(template, grid):
+    # DR-13: the second gate lies 220 nm off the 480 nm grid, between two crossing contacts
+    gate = 3 * SITE + 220
+    terminals = [pad(template, "a", "n", 960), pad(template, "a", "p", 960),
+                 contact(grid, "m", "n", 545), contact(grid, "m", "p", 545),
+                 pad(template, "m", "n", gate), pad(template, "m", "p", gate),
+                 contact(grid, "y", "n", gate + 415), contact(grid, "y", "p", gate + 415)]
+    boxes, landings, status = route.route("OFFGRID", terminals, template, 3840, ["a", "y"])
+    assert status == "SAT"
+    assert any(b.net == "m" and b.layer == "Metal1" and b.x1 <= gate <= b.x2 and b.y1 > template.npad_y
+               for b in boxes)
+    assert all((x - OFFSET) % SITE == 0 for x, _ in landings.values())
+
+
+def test_instance_over_its_rlimit_fails(template, grid):
+    # DR-14: an unfinished solve is a failure, never a widening
+    terminals = [contact(grid, "a", "n", 545), contact(grid, "a", "p", 1375)]
+    with pytest.raises(route.RoutingError, match="z3 returned unknown .* within rlimit 1"):
+        route.route("TINY", terminals, template, 1920, [], rlimit=1)
+
+
+# REGION PRE-CHECK
+def test_cycle_without_a_jumper_column_is_refused(template):
+    terminals = [pad(template, "a", "n", 545), pad(template, "a", "p", 1375),
+                 pad(template, "b", "p", 545), pad(template, "b", "n", 1375)]
+    with pytest.raises(route.Refused, match=r"cycle (a above b above a|b above a above b)"):
+        route.route("CYCLE", terminals, template, 1920, [], jumpers=False)
+
+
+def test_the_same_nets_with_jumper_columns_route(template):
+    terminals = [pad(template, "a", "n", 545), pad(template, "a", "p", 1375),
+                 pad(template, "b", "p", 545), pad(template, "b", "n", 1375)]
+    _, _, status = route.route("CYCLE", terminals, template, 2880, [])
+    assert status == "SAT"
+
+
+def chain(template, length):
+    """Net k drops from above at column k and from below at column k + 1, so each lies above the last."""
+    terminals = []
+    for k in range(length):
+        terminals += [pad(template, f"n{k}", "p", 545 + 830 * k), pad(template, f"n{k}", "n", 545 + 830 * (k + 1))]
+    return terminals
+
+
+def test_chain_longer_than_the_tracks_is_refused(template):
+    tracks = len(route.middle_tracks(template))
+    region = route.Region("CHAIN", 0, 830 * (tracks + 3), chain(template, tracks + 1), poly=False)
+    with pytest.raises(route.Refused, match=rf"stack {tracks + 1} nets"):
+        route.precheck(region, route.middle_tracks(template), [])
+
+
+def test_chain_as_long_as_the_tracks_passes_the_check(template):
+    tracks = len(route.middle_tracks(template))
+    region = route.Region("CHAIN", 0, 830 * (tracks + 3), chain(template, tracks), poly=False)
+    route.precheck(region, route.middle_tracks(template), [])
+
+
+def crowd(template, count):
+    terminals = []
+    for k in range(count):
+        terminals += [pad(template, f"n{k}", "n", 100 + 10 * k), pad(template, f"n{k}", "n", 9000 + 10 * k)]
+    return terminals
+
+
+@pytest.mark.parametrize("poly", [False, True])
+def test_cut_over_capacity_is_refused(template, poly):
+    tracks = route.middle_tracks(template)
+    bridges = route.poly_tracks(template, tracks)
+    limit = len(tracks) + (len(bridges) if poly else 0)
+    columns = list(range(SITE, 10000, SITE))
+    route.precheck(route.Region("CROWD", 0, 10000, crowd(template, limit), columns=columns, poly=poly),
+                   tracks, bridges)
+    with pytest.raises(route.Refused, match=rf"{limit + 1} nets cross x = "):
+        route.precheck(route.Region("CROWD", 0, 10000, crowd(template, limit + 1), columns=columns, poly=poly),
+                       tracks, bridges)
+
+
+# PINS
+def test_no_metal2_on_a_pin_column(tmp_path):
+    import klayout.db as db
+    from jigsaw.template import LAYERS
+    assert build.main(["MUX6", "--cells-dir", str(CASES), "--out", str(tmp_path)]) == 0
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "MUX6.gds"))
+    top = layout.cell("MUX6")
+    metal2 = db.Region(layout.begin_shapes(top, layout.layer(*LAYERS["Metal2"])))
+    pins = db.Region(layout.begin_shapes(top, layout.layer(*LAYERS["Metal1.pin"])))
+    assert not metal2.is_empty(), "the case no longer draws a jumper, so it shows nothing"
+    table = rules.load()
+    keep = table.nm("Mn.a") // 2 + table.nm("Mn.b")   # a router's Metal2 on the pin column and its space
+    signal = [pin for pin in pins.each() if pin.bbox().width() < SITE]
+    assert len({pin.bbox().center().x for pin in signal}) == len(signal), "two pins share a column"
+    for pin in signal:
+        x = pin.bbox().center().x
+        column = db.Region(db.Box(x - keep + 1, -10000, x + keep - 1, 20000))
+        assert (metal2 & column).is_empty(), f"Metal2 closer than M2.b to a wire on the pin column at x = {x}"

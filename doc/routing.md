@@ -1,0 +1,43 @@
+# In-cell routing
+
+The generator places each stage of a cell with CP-SAT and then routes the stages from left to right, one z3 instance a stage (`jigsaw/route.py`). Every instance must end SAT or proven UNSAT within its resource limit. UNKNOWN or a hit limit stops the build.
+
+## Layers
+
+| layer | what it carries | where |
+|---|---|---|
+| Metal1 | risers from contacts and gate pads, horizontal trunks, jogs to a jumper column, pin landings | channel tracks 6 to 12, and in-row tracks clear of the diffusion contacts |
+| Metal2 | jumpers between Via1 landings, each inside the channel and drawn as OBS in the LEF | columns at 0.24 + 0.48 k um, never on a pin's column |
+| GatPoly | straight bridges over field oxide in the channel, with a Cont and a pad at each end | tracks 7 to 11 |
+
+Series-stack diffusion nodes get no contact, so nothing has to reach them.
+
+## A net in a stage
+
+- A lower trunk collects the NMOS terminals and an upper trunk the PMOS terminals. Both lie on one track, or a Metal2 link joins them at one column. The stage edges and the pin land on either trunk.
+- A terminal reaches its trunk on a straight riser, or on a riser to a jog track, a short jog and a jumper of its own when other nets' trunks lie in the way.
+- Diffusion contacts of one net in one row may also join on an in-row trunk above the PMOS activ or below the NMOS activ. At least one of them then also reaches the channel, unless the net has nothing else.
+- A net whose terminals all connect straight may run on a poly bridge instead of a Metal1 trunk.
+- Different nets keep M1.b, M2.b and Gat.b in every position the solver can choose. Same-net shapes closer than the space rule are joined afterwards, so that the kit's space check sees no notch.
+
+## Stages
+
+Nets that cross a stage edge leave on a track of the left stage and enter the right stage on that track, or change track on a jumper in the first four columns. If the right stage is UNSAT with those tracks, it is routed again with its entry tracks free, and the left stage is routed again so that it leaves on them. Both are still one instance a stage.
+
+## Before a solve
+
+Every region is checked first. The nets that must cross each vertical cut are counted against the Metal1 tracks (and the poly tracks for nets that may bridge), and the vertical-constraint graph of the drops that have no jumper column in reach and no in-row trunk is searched for a cycle and for a chain longer than the tracks. Either is refused with the nets named, without a solve.
+
+## Widening
+
+UNSAT widens the cell, a counted number of times (eight):
+
+1. a cell at the 0.83 um contact pitch moves to the 0.96 um pitch, where every contact and gate column lies on a Metal2 column and a jumper needs no jog;
+2. a stage that takes nets from the stage before gets a spacer column at its left edge;
+3. after that, a spacer column goes where the most nets cross. Units from that column on move one column right, and a diffusion shared there is joined again by activ, so no terminal is added.
+
+The hint file can start a cell at the 0.96 pitch (`[placement] pitch = 960`), which CMP42_X1 does because at the 0.83 pitch its first stage did not end within the resource limit.
+
+## Log
+
+`build/generator.log` has one line for each placement solve and each routing instance, with its status, seconds and z3 resource units, then the number of Metal2 jumpers and poly bridges of each cell.

@@ -81,11 +81,7 @@ class Sizes:
         self.poly = max(r("Gat.a"), template.cont) // 2     # half width of a poly bridge
         self.space = {"Metal1": r("M1.b"), "Metal2": r("Mn.b"), "GatPoly": r("Gat.b")}
         self.pin_x = r("V1.a") // 2 + r("V1.c")
-
-        # a trunk long enough that with a landing alone on it the Metal1 keeps M1.d
-        area = round(template.rules.um("M1.d") * 1e6)
-        beside = 2 * self.land_short * 2 * self.land_long - 2 * self.land_short * 2 * self.m1
-        self.trunk = -(-(area - beside) // (2 * self.m1) // 10) * 10
+        self.m1_area = round(template.rules.um("M1.d") * 1e6)
         self.pin_y = r("V1.a") // 2 + r("V1.c1")
 
 
@@ -518,16 +514,14 @@ class Instance:
                       lowest - s.pad, highest + s.pad)
             ya, yb = self.y(track_a), self.y(track_b)
             every = points["a"] + points["b"]
-            bounds = (bounds[0] - s.trunk, bounds[1] + s.trunk, bounds[2], bounds[3])
             if two and joint is not None:
                 a1 = z3.If(merged, low(every, fixed_points), low(points["a"], fixed_points + [joint]))
                 a2 = z3.If(merged, high(every, fixed_points), high(points["a"], fixed_points + [joint]))
-                b1, b2 = self.stretch(low(points["b"], [joint]), high(points["b"], [joint]))
-                self.add(net, "Metal1", b1, b2, yb - s.m1, yb + s.m1, bounds, z3.Not(merged), "trunk")
+                b1, b2 = low(points["b"], [joint]), high(points["b"], [joint])
+                self.add(net, "Metal1", b1 - s.m1, b2 + s.m1, yb - s.m1, yb + s.m1, bounds, z3.Not(merged), "trunk")
             else:
                 a1, a2 = low(every, fixed_points), high(every, fixed_points)
-            left, right = self.stretch(a1, a2)
-            self.add(net, "Metal1", left, right, ya - s.m1, ya + s.m1, bounds,
+            self.add(net, "Metal1", a1 - s.m1, a2 + s.m1, ya - s.m1, ya + s.m1, bounds,
                      z3.And(metal, channel) if one_row else metal, "trunk")
             if bridge is not False:
                 self.add(net, "GatPoly", a1 - s.poly, a2 + s.poly, ya - s.poly, ya + s.poly, bounds,
@@ -542,13 +536,6 @@ class Instance:
                 if column in columns:
                     self.solver.add(z3.Not(z3.And(when, landing == columns.index(column))))
         self.space()
-
-    def stretch(self, x1, x2):
-        """Trunk ends around its outermost points, lengthened to M1.d where the points lie close together."""
-        s = self.size
-        length = x2 - x1 + 2 * s.m1
-        grow = z3.If(length < s.trunk, 5 * ((s.trunk - length + 9) / 10), 0)
-        return x1 - s.m1 - grow, x2 + s.m1 + grow
 
     def bridge_pad(self, net, x, y, when):
         s = self.size
@@ -706,6 +693,34 @@ def fill_notches(boxes, space):
     return out
 
 
+def grow_small(boxes, sizes, others, width):
+    """Lengthen a trunk whose Metal1 is under M1.d (a trunk that only joins two landings) along its track,
+    where the longer trunk still keeps M1.b from every other net."""
+    import klayout.db as db
+    out = list(boxes)
+    space, half = sizes.space["Metal1"], sizes.m1
+    for net in sorted({b.net for b in boxes if b.layer == "Metal1"}):
+        mine = [b for b in out if b.layer == "Metal1" and b.net == net]
+        merged = db.Region([db.Box(b.x1, b.y1, b.x2, b.y2) for b in mine]).merged()
+        for polygon in merged.each():
+            if polygon.area() >= sizes.m1_area:
+                continue
+            need = -(-(sizes.m1_area - polygon.area()) // (2 * half) // 5) * 5 + 5
+            box = polygon.bbox()
+            y = (box.bottom + box.top) // 2
+            foreign = [b for b in out + list(others) if b.layer == "Metal1" and b.net != net]
+            for x1, x2 in ((box.left - need, box.right), (box.left, box.right + need),
+                           (box.left - need // 2 - 5, box.right + need // 2 + 5)):
+                grown = Box("Metal1", x1, y - half, x2, y + half, net)
+                if x1 < space or x2 > width - space:
+                    continue
+                if all(b.x2 + space <= x1 or x2 + space <= b.x1 or b.y2 + space <= y - half or
+                       y + half + space <= b.y1 for b in foreign):
+                    out.append(grown)
+                    break
+    return out
+
+
 def route_cell(cell, terminals, template, width, stages, pins, device_shapes=(), rlimit=None, log=None,
                jumpers=True):
     """Route the stages left to right; `stages` are (x1, x2) ranges that tile the cell.
@@ -776,7 +791,8 @@ def route_cell(cell, terminals, template, width, stages, pins, device_shapes=(),
     for result in results:
         landings.update(result.landings)
     counts = {"jumpers": sum(r.jumpers for r in results), "bridges": sum(r.bridges for r in results)}
-    return fill_notches(boxes, sizes.space), landings, counts
+    boxes = grow_small(fill_notches(boxes, sizes.space), sizes, device_shapes, width)
+    return boxes, landings, counts
 
 
 def route(cell, terminals, template, width, pins, rlimit=None, log=None, jumpers=True):

@@ -36,12 +36,12 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - An NMOS passing VDD settles at 2.85 V at tt, below the logic check's bar, and the inverter it drives leaks by orders of magnitude.
      - high
      - Rule FS.1, met with transmission gates or PMOS restorers.
-     - FS.1 stands in ``rules/hardening.toml``; ``plan:fs1-test``
+     - FS.1 stands in ``rules/hardening.toml``; ``tests/test_fullswing.py`` on the extracted netlists (a planted node at 2.85 V fails, CMP42_X1 passes in all 32 states at tt and ss)
    * - DR-6
      - CP-SAT with one worker could not prove a three-level objective on a 55-device row.
      - high
      - Width as a decision problem upward from the Euler trail bound, misalignment as a bound, staged placement for large cells, and FEASIBLE or UNKNOWN at the limit is a failure.
-     - ``tests/test_solvers.py`` (OPTIMAL, proven INFEASIBLE, a limit too small) and the status lines of ``build/generator.log``; ``plan:staged-placement``
+     - ``tests/test_solvers.py`` (OPTIMAL, proven INFEASIBLE, a limit too small) and the status lines of ``build/generator.log``; CMP42_X1 is placed in six stages; the stages of BPC51_X1 wait for ``plan:staged-placement``
    * - DR-7
      - A 7 x 7 grid over every side state at three corners is about four times the characterisation budget.
      - high
@@ -56,7 +56,7 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - Three XOR-XNOR modules and three muxes make 42 transistors, not 40.
      - low
      - Two XOR-XNOR modules and four muxes, output buffers counted on top.
-     - ``plan:CMP42_X1``
+     - the transistor count of ``doc/cells.md``, taken from ``cells/CMP42_X1.cdl`` (40 plus 8)
    * - DR-10
      - 480 of FA_1H's 512 input states are not 1-hot, and they dominate a plain leakage mean.
      - low
@@ -86,7 +86,7 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - Transmission-gate outputs of CMP42_X1 and the counters connect an input pin through a channel to an output pin, so the driver of X3 charges the next cell's input through two gates. Liberty gives X3 a fixed small capacitance and a delay from an ideal ramp, so the routed path times too fast.
      - medium
      - Every output is driven by an inverter or buffer inside the cell, so no input pin has a channel path to an output pin. The datasheet counts these transistors.
-     - rule in ``doc/cells.md``; ``plan:CMP42_X1`` and ``plan:BPC51_X1``
+     - rule in ``doc/cells.md``; S, CA and CO of ``cells/CMP42_X1.cdl`` are inverter outputs; ``plan:BPC51_X1``
    * - SR-2
      - FA_1H has no legal single-input move on its U and V lines, so only Q has arcs and the 1-hot paths stay untimed.
      - medium

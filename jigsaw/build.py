@@ -201,6 +201,10 @@ class Progress(list):
         print(line, file=sys.stderr, flush=True)
         super().append(line)
 
+    def extend(self, lines):
+        for line in lines:
+            self.append(line)
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)

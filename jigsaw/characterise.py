@@ -22,6 +22,7 @@ SLEW_NS = (0.02, 2.5)              # input transition, 20% to 80%
 LOAD_PF = (0.001, 0.25)
 START_POINTS = 4
 MAX_POINTS = 12                    # per axis; the grid search stops with an error past this
+MAX_COPIES = 24                    # copies of the cell in one deck
 GRID_ERROR_PCT = 5.0               # interpolation error allowed between points ...
 GRID_ERROR_PS = 2.0                # ... or this, whichever is larger
 SETTLE_FRACTION = 0.01             # output within 1% of its rail before the next edge
@@ -294,23 +295,27 @@ def state_key(values):
 
 
 def simulate(context, copies, slews, label, workers=None, joblist=None):
-    """Points for every copy and slew; slews are split among jobs so that each process loops over several."""
+    """Points for every copy and slew. Copies are split into decks of at most MAX_COPIES, and slews among
+    jobs, so that each process loops over several slews of a deck that stays small."""
     spec, corner = context.spec, context.corner
     workers = workers or os.cpu_count() or 1
-    chunks = max(1, min(len(slews), workers))
+    batches = [copies[i:i + MAX_COPIES] for i in range(0, len(copies), MAX_COPIES)]
+    chunks = max(1, min(len(slews), -(-workers // len(batches))))
     groups = [slews[i::chunks] for i in range(chunks)]
     jobs, layouts = [], []
-    for g, group in enumerate(groups):
-        deck, names = arc_deck(spec, context.ports, context.netlist, corner, copies, group)
-        folder = context.run_dir / f"{label}_{context.jobs_done:03d}_{g}"
-        jobs.append(spice.Job(f"{spec.name}/{corner.name}/{label}/{g}", folder, deck, names))
-        layouts.append(group)
+    for b, batch in enumerate(batches):
+        for g, group in enumerate(groups):
+            deck, names = arc_deck(spec, context.ports, context.netlist, corner, batch, group)
+            part = f"{g}" if len(batches) == 1 else f"{b}_{g}"
+            folder = context.run_dir / f"{label}_{context.jobs_done:03d}_{part}"
+            jobs.append(spice.Job(f"{spec.name}/{corner.name}/{label}/{part}", folder, deck, names))
+            layouts.append((batch, group))
     context.jobs_done += 1
     outcomes = spice.run_all(jobs, workers, joblist)
     points = {}
-    for job, group, results in zip(jobs, layouts, outcomes):
+    for job, (batch, group), results in zip(jobs, layouts, outcomes):
         for j, slew in enumerate(group):
-            for k, copy in enumerate(copies):
+            for k, copy in enumerate(batch):
                 arc = copy.arc
                 side = arc.side.as_dict()
                 high = context.leakage[state_key({**side, arc.pin: 1})]

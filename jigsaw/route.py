@@ -1,5 +1,6 @@
 """In-cell routing with z3: Metal1 trunks and risers, poly bridges and Metal2 jumpers, one instance a stage."""
 
+import multiprocessing
 import time
 from dataclasses import dataclass, field
 
@@ -12,7 +13,6 @@ RLIMIT = 400_000_000    # z3 resource limit of each check
 RAILS = ("VDD", "VSS")
 REACH = SITE            # farthest Metal2 column from the terminal that a jumper serves
 ENTRY = 4               # Metal2 columns after a stage edge where an incoming net may change track
-TIGHTEN = 2             # solves that look for fewer jumpers after the first SAT
 
 
 class RoutingError(Exception):
@@ -563,27 +563,12 @@ class Instance:
         apart = z3.Or(a.x2 + gap <= b.x1, b.x2 + gap <= a.x1, a.y2 + gap <= b.y1, b.y2 + gap <= a.y1)
         self.solver.add(z3.Implies(z3.And(a.when, b.when), apart))
 
-    def solve(self, tighten=None):
-        """SAT or UNSAT; a SAT answer is then tightened to fewer Metal2 jumpers, a counted number of times."""
+    def solve(self):
         start = time.perf_counter()
         before = resources()
         result = self.check()
         if result == z3.sat:
-            jumpers = z3.Sum([z3.If(when, 1, 0) for when, _ in self.jumper_picks]) if self.jumper_picks else 0
-            best = self.solver.model()
-            found = value(best, jumpers)
-            for _ in range(TIGHTEN if tighten is None else tighten):
-                if found == 0:
-                    break
-                self.solver.push()
-                self.solver.add(jumpers < found)
-                if self.check() != z3.sat:
-                    self.solver.pop()
-                    break
-                best = self.solver.model()
-                found = value(best, jumpers)
-                self.solver.pop()
-            self.best = best
+            self.best = self.solver.model()
         seconds = time.perf_counter() - start
         spent = f"{seconds:.2f} s, {resources() - before} resource units (rlimit {self.rlimit} a check)"
         return ("SAT" if result == z3.sat else "UNSAT"), spent
@@ -653,9 +638,19 @@ def route_region(region, template, obstacles, rlimit=None, log=None):
         if log is not None:
             log.append(f"{region.name}: routing {result.status.split()[0]} as before (same region, no new solve)")
         return result
-    result = solve_region(region, template, obstacles, rlimit, log)
+    # z3's search depends on what the process did before, so every instance runs in a fresh process
+    # to give the same shapes on every build.
+    with multiprocessing.get_context("spawn").Pool(1) as pool:
+        result, lines = pool.apply(isolated, (region, template, obstacles, rlimit))
+    if log is not None:
+        log.extend(lines)
     SOLVED[key] = result
     return result
+
+
+def isolated(region, template, obstacles, rlimit):
+    lines = []
+    return solve_region(region, template, obstacles, rlimit, lines), lines
 
 
 def solve_region(region, template, obstacles, rlimit=None, log=None):

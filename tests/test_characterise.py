@@ -211,3 +211,26 @@ def test_no_legal_state_fails():
                        logic.Expression("A & !A"))
     with pytest.raises(ch.CharacteriseError, match="no input state is legal"):
         spec.legal_states()
+
+
+# DECK SIZE
+def test_decks_hold_at_most_max_copies(monkeypatch, tmp_path):
+    spec = ch.CellSpec("INV", "core", {"A": "input", "Y": "output"}, {"Y": logic.Expression("!A")}, None)
+    context = ch.Context(spec, ["A", "Y", "VDD", "VSS"], Path("none.spice"), spice.corner("tt"), tmp_path)
+    arc = ch.arcs_of(spec)[("A", "Y")][0]
+    copies = [ch.Copy(ch.Arc("A", "Y", arc), 0.001 * (k + 1)) for k in range(2 * ch.MAX_COPIES + 1)]
+    seen = []
+
+    class Stop(Exception):
+        pass
+
+    def capture(jobs, workers=None, joblist=None):
+        seen.extend(jobs)
+        raise Stop
+
+    monkeypatch.setattr(spice, "run_all", capture)
+    with pytest.raises(Stop):
+        ch.simulate(context, copies, [0.1, 0.5], "grid", workers=4)
+    counts = [sum(1 for line in job.deck.splitlines() if line.startswith("x")) for job in seen]
+    # three decks of copies, each split over the two slews
+    assert sorted(counts) == [1, 1, ch.MAX_COPIES, ch.MAX_COPIES, ch.MAX_COPIES, ch.MAX_COPIES]

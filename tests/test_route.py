@@ -126,21 +126,33 @@ def test_cut_over_capacity_is_refused(template, poly):
 
 
 # PINS
-def test_no_metal2_on_a_pin_column(tmp_path):
+def pin_columns_clear(gds, cell):
     import klayout.db as db
     from jigsaw.template import LAYERS
-    assert build.main(["MUX6", "--cells-dir", str(CASES), "--out", str(tmp_path)]) == 0
     layout = db.Layout()
-    layout.read(str(tmp_path / "gds" / "MUX6.gds"))
-    top = layout.cell("MUX6")
+    layout.read(str(gds))
+    top = layout.cell(cell)
     metal2 = db.Region(layout.begin_shapes(top, layout.layer(*LAYERS["Metal2"])))
     pins = db.Region(layout.begin_shapes(top, layout.layer(*LAYERS["Metal1.pin"])))
     assert not metal2.is_empty(), "the case no longer draws a jumper, so it shows nothing"
     table = rules.load()
     keep = table.nm("Mn.a") // 2 + table.nm("Mn.b")   # a router's Metal2 on the pin column and its space
     signal = [pin for pin in pins.each() if pin.bbox().width() < SITE]
+    assert signal
     assert len({pin.bbox().center().x for pin in signal}) == len(signal), "two pins share a column"
     for pin in signal:
         x = pin.bbox().center().x
+        assert (x - OFFSET) % SITE == 0, f"pin at x = {x} is off the Metal2 grid"
         column = db.Region(db.Box(x - keep + 1, -10000, x + keep - 1, 20000))
         assert (metal2 & column).is_empty(), f"Metal2 closer than M2.b to a wire on the pin column at x = {x}"
+
+
+def test_no_metal2_on_a_pin_column(tmp_path):
+    assert build.main(["MUX6", "--cells-dir", str(CASES), "--out", str(tmp_path)]) == 0
+    pin_columns_clear(tmp_path / "gds" / "MUX6.gds", "MUX6")
+
+
+def test_no_metal2_on_a_pin_column_of_the_compressor():
+    gds = Path(__file__).resolve().parent.parent / "build" / "gds" / "CMP42_X1.gds"
+    assert gds.is_file(), f"{gds} is missing; run make views"
+    pin_columns_clear(gds, "CMP42_X1")

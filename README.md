@@ -27,9 +27,10 @@ The project needs the machine's `signoff` command, which judges the whole librar
 
 | cell | function | size (um) | status |
 |---|---|---|---|
-| HV_INV_X1 | Y = !A | 1.92 x 7.56 | drawn and characterised; DRC, LVS, LEF, abutment, logic, Liberty and arcs pass |
-| HV_TAP | substrate and well tie, LEF CLASS CORE WELLTAP | 0.96 x 7.56 | drawn; Liberty with area and leakage, rail bench |
-| HV_FILL | one-site filler, LEF CLASS CORE SPACER | 0.48 x 7.56 | drawn; Liberty with area and leakage, rail bench |
+| HV_INV_X1 | Y = !A | 1.92 x 9.24 | drawn and characterised; DRC, LVS, LEF, abutment, logic, Liberty and arcs pass |
+| HV_TAP | substrate and well tie, LEF CLASS CORE WELLTAP | 0.96 x 9.24 | drawn; Liberty with area and leakage, rail bench |
+| HV_FILL | one-site filler, LEF CLASS CORE SPACER | 0.48 x 9.24 | drawn; Liberty with area and leakage, rail bench |
+| CMP42_X1 | 4-2 compressor: S, CA, CO | 38.88 x 9.24 | drawn; DRC, LVS, LEF, abutment and FS.1 pass; not characterised yet (`signoff/pending`) |
 
 The other cells of the plan are listed in `signoff/pending`.
 

@@ -6,9 +6,9 @@ The generator places each stage of a cell with CP-SAT and then routes the stages
 
 | layer | what it carries | where |
 |---|---|---|
-| Metal1 | risers from contacts and gate pads, horizontal trunks, jogs to a jumper column, pin landings | channel tracks 6 to 12, and in-row tracks clear of the diffusion contacts |
+| Metal1 | risers from contacts and gate pads, horizontal trunks, jogs to a jumper column, pin landings | channel tracks 6 to 14, and in-row tracks clear of the diffusion contacts |
 | Metal2 | jumpers between Via1 landings, each inside the channel and drawn as OBS in the LEF | columns at 0.24 + 0.48 k um, never on a pin's column |
-| GatPoly | straight bridges over field oxide in the channel, with a Cont and a pad at each end | tracks 7 to 11 |
+| GatPoly | straight bridges over field oxide in the channel, with a Cont and a pad at each end | tracks 7 to 13 |
 
 Series-stack diffusion nodes get no contact, so nothing has to reach them.
 
@@ -41,3 +41,5 @@ The hint file can start a cell at the 0.96 pitch (`[placement] pitch = 960`), wh
 ## Log
 
 `build/generator.log` has one line for each placement solve and each routing instance, with its status, seconds and z3 resource units, then the number of Metal2 jumpers and poly bridges of each cell.
+
+z3's resource count of one instance differs by a few percent from run to run, while its answer and the shapes stay the same, so the log's resource units are a guide and not a figure to compare exactly. The solver takes the first SAT answer and does not search for fewer jumpers, because that search on one incremental solver did not give the same shapes in every run.

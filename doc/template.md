@@ -9,17 +9,17 @@ Every cell of the library sits on the `jigsaw_hv` site and shares one frame: rai
 | item | value | from |
 |---|---|---|
 | site | `jigsaw_hv`, CLASS CORE, SYMMETRY Y, 0.48 wide | Metal2 pitch of the kit's technology LEF |
-| height | 20 Metal1 tracks of 0.42, 8.40 | chosen, see the measurement below |
-| rails | Metal1, 0.44 wide, centred on the cell edge (VSS at 0, VDD at 8.40) | chosen |
+| height | 22 Metal1 tracks of 0.42, 9.24 | chosen, see the measurement below |
+| rails | Metal1, 0.44 wide, centred on the cell edge (VSS at 0, VDD at 9.24) | chosen |
 | outer ring sides | Activ 0.36 wide, centred on the rails and on the left and right cell edges | chosen, half is at least Act.a at a row end |
-| inner ring sides | Activ 0.30 wide: ptap 2.32 to 2.62, ntap 4.94 to 5.24 | Gat.d above and below the gate pads |
+| inner ring sides | Activ 0.30 wide: ptap 2.32 to 2.62, ntap 5.78 to 6.08 | Gat.d above and below the gate pads |
 | ring contacts | Cont on the rail strips at x = 0.24 + 0.48 k, under the rail | |
 | NMOS row | Activ top at 1.88, bottom no lower than 0.61 (widest 1.27) | Cnt.e under the gate contact, pSD.c1 and pSD.j1 over the ring |
-| PMOS row | Activ bottom at 5.68, top no higher than 7.79 (widest 2.11) | Cnt.e over the gate contact, pSD.d1 and pSD.i1 under the ring |
-| gate contacts | NMOS on track 5 (2.10), PMOS on track 13 (5.46) | chosen |
-| channel tracks | 6 to 12 (2.52 to 5.04), poly bridges on 7 to 11 | M1.b from both rows of gate pads, Gat.d from both rings |
-| NWell edge | 3.78, overhanging the cell by 0.80 left, right and above (ring edge plus NW.e1) | midway between NW.f1 and NW.e1 |
-| pSD | ptap ring plus pSD.c1 (0.03); PMOS band 5.28 to 8.19, 0.21 in from each cell edge | pSD.c1, pSD.i1, pSD.d1 |
+| PMOS row | Activ bottom at 6.52, top no higher than 8.63 (widest 2.11) | Cnt.e over the gate contact, pSD.d1 and pSD.i1 under the ring |
+| gate contacts | NMOS on track 5 (2.10), PMOS on track 15 (6.30) | chosen |
+| channel tracks | 6 to 14 (2.52 to 5.88), poly bridges on 7 to 13 | M1.b from both rows of gate pads, Gat.d from both rings |
+| NWell edge | 4.20, overhanging the cell by 0.80 left, right and above (ring edge plus NW.e1) | midway between NW.f1 and NW.e1 |
+| pSD | ptap ring plus pSD.c1 (0.03); PMOS band 6.12 to 9.03, 0.21 in from each cell edge | pSD.c1, pSD.i1, pSD.d1 |
 | ThickGateOx | whole cell, overhanging by 0.45 on every side (ring edge plus TGO.a) | TGO.a |
 | gates | vertical GatPoly rectangles, 0.45 (NMOS) and 0.40 (PMOS) long | Gat.a3, Gat.a4 |
 | contact pitch | 0.83 (Cont, two Cnt.f and the NMOS gate), or 0.96 so that every contact and gate column lies on the Metal2 grid; a diffusion break is 0.51 at the 0.83 pitch (Act.b between the activ edges) | Cnt.f, Act.b; the hint file or the router's first widening picks 0.96 |
@@ -31,8 +31,16 @@ A one-site filler cannot hold two ring sides 0.36 wide with Act.b between them, 
 
 ## Height
 
-The first layouts used 18 tracks (7.56 um), which leave five Metal1 tracks in the channel. At that height the first stage of CMP42_X1 (the X1 and X2 inverter and the transmission gates of x12) was proven UNSAT by z3 with its pins and the nets that leave it, at the 0.96 pitch. With 20 tracks the same stage routes (about 4 s), and so did the lone transmission-gate mux of the router's tests. The two tracks more grow every cell by 0.84 um. The figures come from the router runs of the CMP42_X1 issue with the stage fixed as in `cells/CMP42_X1.toml`.
+The first layouts used 18 tracks (7.56 um), which leave five Metal1 tracks in the channel. CMP42_X1 set the height, in runs of the router during the CMP42_X1 issue at the 0.96 um contact pitch:
+
+| tracks | channel tracks | result |
+|---|---|---|
+| 18 | 5 | a stage of the X1 inverter and the x12 transmission gates and pairs, with pins X1 and X2 and with x12, x1b, X1 and X2 leaving it, proven UNSAT in 2 s |
+| 20 | 7 | that stage routes in 4 s, but the stage of the second module stayed UNSAT in every stage order tried, and after two spacer columns |
+| 22 | 9 | every stage of CMP42_X1 routes with no widening (`doc/cells.md`) |
+
+The four tracks more grow every cell by 1.68 um, which costs HV_INV_X1 22% of its area.
 
 ## Confirmation
 
-The values were confirmed by `signoff run signoff/jigsaw.toml` on the views that `make` builds: drc passed for each cell placed between two HV_TAP cells, abutment passed on 21 side-by-side junctions in 8 rows that share their rails in both flips, and lef passed on the size, site and rails of all three cells. The generator's checker repeats the row-end case in `tests/test_check.py`.
+The 22-track values were confirmed by `signoff run signoff/jigsaw.toml --only drc,abutment,lvs,lef,original,pex` on the views of HV_INV_X1, HV_TAP, HV_FILL and CMP42_X1, during the CMP42_X1 issue: drc passed for each cell placed between two HV_TAP cells, abutment passed on signoff's rows of every pair of row cells in both flips, and lef passed on the size, site, rails and pins of all four cells. The generator's checker repeats the row-end case in `tests/test_check.py`.

@@ -43,7 +43,7 @@ def pin_shape(net, x, y, boxes, rules_table):
 
 
 def build_cell(name, cells_dir, out_dir, table, template, log):
-    start = time.process_time()
+    start = time.perf_counter()
     hints = read_hints(cells_dir / f"{name}.toml")
     circuit = cdl.read(cells_dir / f"{name}.cdl", name)
     ports = hints["cell"]["ports"]
@@ -119,9 +119,9 @@ def build_cell(name, cells_dir, out_dir, table, template, log):
     os.replace(trial, path)
     lef.write(out_dir / "lef" / f"{name}.lef",
               lef.macro(name, CLASSES[hints["cell"]["class"]], width, template.height, ports, shapes))
-    seconds = time.process_time() - start
+    seconds = time.perf_counter() - start
 
-    log.append(f"{name}: width {width} nm, {len(placed)} units, generator {seconds:.2f} s")
+    log.append(f"{name}: width {width} nm, {len(placed)} units, generator {seconds:.2f} s of wall time")
     return width
 
 

@@ -1,9 +1,9 @@
 """In-cell routing with z3: Metal1 trunks and risers, poly bridges and Metal2 jumpers, one instance a stage."""
 
-import multiprocessing
 import time
 from dataclasses import dataclass, field
 
+import klayout.db as db
 import z3
 
 from .geometry import OFFSET
@@ -242,7 +242,8 @@ class Instance:
         self.template = template
         self.tracks = middle_tracks(template)
         self.poly = poly_tracks(template, self.tracks) if region.poly else []
-        self.solver = z3.SolverFor("QF_LIA")
+        # a fixed tactic: the QF_LIA solver tries tactics under time limits, so its answer moved with the load
+        self.solver = z3.Then("simplify", "propagate-values", "solve-eqs", "smt").solver()
         self.solver.set("rlimit", rlimit)
         self.rlimit = rlimit
         self.wires = []
@@ -354,6 +355,7 @@ class Instance:
 
             points = {"a": [], "b": []}
             reach = {"a": [], "b": []}
+            directs = {"a": [], "b": []}
 
             for index, terminal in enumerate(terminals):
                 side = "b" if terminal in upper else "a"
@@ -388,6 +390,7 @@ class Instance:
                     if up is not False:
                         self.solver.add(z3.Implies(bridge, z3.Not(up)))
                 direct = choice == 0
+                directs[side].append(direct)
                 end = z3.If(bridge, s.pad_metal, s.m1) if bridge is not False else s.m1
                 if terminal.row == "n":
                     self.add(net, "Metal1", x - s.m1, x + s.m1, terminal.y1, y + end,
@@ -523,6 +526,15 @@ class Instance:
                 a1, a2 = low(every, fixed_points), high(every, fixed_points)
             self.add(net, "Metal1", a1 - s.m1, a2 + s.m1, ya - s.m1, ya + s.m1, bounds,
                      z3.And(metal, channel) if one_row else metal, "trunk")
+
+            # A trunk reached only by jumpers must span two columns, or its Metal1 is a lone landing under M1.d.
+            if not fixed_points:
+                direct_a = z3.Or(directs["a"] + ([z3.And(merged, d) for d in directs["b"]] if two else []) + [False])
+                self.solver.add(z3.Implies(z3.And(metal, channel, z3.Not(direct_a)) if one_row else
+                                           z3.And(metal, z3.Not(direct_a)), a2 > a1))
+            if two and joint is not None:
+                direct_b = z3.Or(directs["b"] + [False])
+                self.solver.add(z3.Implies(z3.And(z3.Not(merged), z3.Not(direct_b)), b2 > b1))
             if bridge is not False:
                 self.add(net, "GatPoly", a1 - s.poly, a2 + s.poly, ya - s.poly, ya + s.poly, bounds,
                          z3.And(bridge, channel) if one_row else bridge, "bridge")
@@ -638,19 +650,9 @@ def route_region(region, template, obstacles, rlimit=None, log=None):
         if log is not None:
             log.append(f"{region.name}: routing {result.status.split()[0]} as before (same region, no new solve)")
         return result
-    # z3's search depends on what the process did before, so every instance runs in a fresh process
-    # to give the same shapes on every build.
-    with multiprocessing.get_context("spawn").Pool(1) as pool:
-        result, lines = pool.apply(isolated, (region, template, obstacles, rlimit))
-    if log is not None:
-        log.extend(lines)
+    result = solve_region(region, template, obstacles, rlimit, log)
     SOLVED[key] = result
     return result
-
-
-def isolated(region, template, obstacles, rlimit):
-    lines = []
-    return solve_region(region, template, obstacles, rlimit, lines), lines
 
 
 def solve_region(region, template, obstacles, rlimit=None, log=None):
@@ -691,7 +693,6 @@ def fill_notches(boxes, space):
 def grow_small(boxes, sizes, others, width):
     """Lengthen a trunk whose Metal1 is under M1.d (a trunk that only joins two landings) along its track,
     where the longer trunk still keeps M1.b from every other net."""
-    import klayout.db as db
     out = list(boxes)
     space, half = sizes.space["Metal1"], sizes.m1
     for net in sorted({b.net for b in boxes if b.layer == "Metal1"}):

@@ -28,5 +28,5 @@ def test_views_of_the_inverter(tmp_path):
     assert build.main(["HV_INV_X1", "--out", str(tmp_path)]) == 0
     log = (tmp_path / "generator.log").read_text()
     assert "HV_INV_X1: placement at 2 columns, misalignment 0: OPTIMAL" in log
-    assert "SIZE 1.920 BY 8.400" in (tmp_path / "lef" / "HV_INV_X1.lef").read_text()
+    assert "SIZE 1.920 BY 9.240" in (tmp_path / "lef" / "HV_INV_X1.lef").read_text()
     assert (tmp_path / "gds" / "HV_INV_X1.gds").stat().st_size > 0

@@ -27,8 +27,8 @@ RESULTS = {
 # LEF
 def test_our_lef_size():
     width, height = lef.read_size(ROOT / "lef" / "HV_INV_X1.lef", "HV_INV_X1")
-    assert (width, height) == (1.92, 7.56)
-    assert width * height == pytest.approx(14.5152, abs=1e-6)
+    assert (width, height) == (1.92, 9.24)
+    assert width * height == pytest.approx(17.7408, abs=1e-6)
 
 
 @pytest.mark.parametrize("case, macro, message", [

@@ -40,7 +40,8 @@ def test_extracted_compressor_passes_in_all_32_states(tmp_path, capsys):
     lines = (tmp_path / "CMP42_X1.txt").read_text().splitlines()
     assert lines[-1].startswith("worst ") and lines[-1].endswith("pass")
     nodes = {line.split()[1] for line in lines if line.startswith("node ")}
-    assert {"x12", "x12b", "x34", "x34b", "x", "xb", "cob", "cab", "sb"} <= nodes
+    # every internal net that drives a gate; x34 and x34b only feed the XOR4 mux's channels
+    assert nodes == {"X1", "X2", "X3", "X4", "CI", "x1b", "x3b", "cib", "x12", "x12b", "x", "xb", "cob", "cab", "sb"}
 
 
 # PLANTED FAILURE

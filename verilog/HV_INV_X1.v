@@ -9,7 +9,7 @@ module HV_INV_X1 (A, Y);
 
   specify
     // cell_rise and cell_fall at index_1[4] = 0.5 ns, index_2[5] = 0.02299 pF
-    (A => Y) = (0.2465, 0.1877);
+    (A => Y) = (0.2483, 0.1895);
   endspecify
 endmodule
 `endcelldefine

@@ -68,7 +68,7 @@ Each of these nodes is driven from the inputs on its own path, so a strike can f
 
 ### Layout
 
-The cell is placed in six stages, left to right, and routed one z3 instance a stage (`doc/routing.md`). It starts at the 0.96 um contact pitch (`[placement] pitch = 960`), because at 0.83 um its first stage did not end within the resource limit.
+The cell is placed in six stages, left to right, and routed one z3 instance a stage (`doc/routing.md`). It starts at the 0.96 um contact pitch (`[placement] pitch = 960`), because at 0.83 um its first stage did not end within the resource limit in the first runs.
 
 | stage | devices | contents | nets crossing to the next stage |
 |---|---|---|---|
@@ -81,7 +81,7 @@ The cell is placed in six stages, left to right, and routed one z3 instance a st
 
 The XOR4 mux sits between the two modules, so that x12 and x12b end at it and only x passes the second module. In the other orders that were tried, the stage of the second module was UNSAT at 20 tracks, and at 20 tracks it was still UNSAT in this order after the two spacer columns that were tried. At 22 tracks this order routes with no widening, which set the template height (`doc/template.md`).
 
-The build of the CMP42_X1 issue gave a cell 38.88 um wide (359.25 um2 from signoff's lvs), with 101 Metal2 jumpers, no poly bridge and no widening. Every placement solve ended OPTIMAL or proven INFEASIBLE, and every routing instance SAT within 34.6, 24.3, 5.8, 72.7, 34.7 and 32.1 s (240 s for the whole generator run).
+The build of the CMP42_X1 issue gave a cell 38.88 um wide (359.25 um2 from signoff's lvs), with 103 Metal2 jumpers, no poly bridge and no widening. Every placement solve ended OPTIMAL or proven INFEASIBLE, and the six routing instances ended SAT in 2.3, 3.7, 0.7, 4.3, 6.1 and 2.8 s (46 s of wall time for the whole cell, with placement).
 
 ### Full swing
 

@@ -8,15 +8,15 @@ We compare our HV_INV_X1, drawn on the kit's thick-oxide devices and run at 3.3 
 
 | figure | HV_INV_X1 at 3.3 V | sg13g2_inv_1 at 1.2 V | ratio |
 |---|---|---|---|
-| FO4 delay, Y rising (ps) | 136 | 69.8 | 1.94 |
-| FO4 delay, Y falling (ps) | 123 | 69.9 | 1.77 |
-| FO4 delay, mean (ps) | 130 | 69.9 | 1.85 |
-| input capacitance, A rising (fF) | 6.00 | 3.75 | 1.60 |
-| input capacitance, A falling (fF) | 6.00 | 3.75 | 1.60 |
-| input capacitance, mean (fF) | 6.00 | 3.75 | 1.60 |
+| FO4 delay, Y rising (ps) | 145 | 69.8 | 2.07 |
+| FO4 delay, Y falling (ps) | 132 | 69.9 | 1.89 |
+| FO4 delay, mean (ps) | 138 | 69.9 | 1.98 |
+| input capacitance, A rising (fF) | 6.38 | 3.75 | 1.70 |
+| input capacitance, A falling (fF) | 6.38 | 3.75 | 1.70 |
+| input capacitance, mean (fF) | 6.38 | 3.75 | 1.70 |
 | leakage, A low (pW) | 0.393 | 40.7 | 0.00967 |
 | leakage, A high (pW) | 0.880 | 54.1 | 0.0163 |
-| area (um2) | 14.5 | 5.44 | 2.67 |
+| area (um2) | 17.7 | 5.44 | 3.26 |
 
 Every figure is rounded to 3 significant digits. The ratio is ours over the kit's, taken before rounding.
 

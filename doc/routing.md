@@ -18,6 +18,7 @@ Series-stack diffusion nodes get no contact, so nothing has to reach them.
 - A terminal reaches its trunk on a straight riser, or on a riser to a jog track, a short jog and a jumper of its own when other nets' trunks lie in the way.
 - Diffusion contacts of one net in one row may also join on an in-row trunk above the PMOS activ or below the NMOS activ. At least one of them then also reaches the channel, unless the net has nothing else.
 - A net whose terminals all connect straight may run on a poly bridge instead of a Metal1 trunk.
+- A trunk that only jumpers reach spans at least two columns, so that its Metal1 keeps M1.d. Metal1 still under M1.d after the solve is lengthened along its track where the space allows, and the checker refuses the cell otherwise.
 - Different nets keep M1.b, M2.b and Gat.b in every position the solver can choose. Same-net shapes closer than the space rule are joined afterwards, so that the kit's space check sees no notch.
 
 ## Stages
@@ -36,10 +37,10 @@ UNSAT widens the cell, a counted number of times (eight):
 2. a stage that takes nets from the stage before gets a spacer column at its left edge;
 3. after that, a spacer column goes where the most nets cross. Units from that column on move one column right, and a diffusion shared there is joined again by activ, so no terminal is added.
 
-The hint file can start a cell at the 0.96 pitch (`[placement] pitch = 960`), which CMP42_X1 does because at the 0.83 pitch its first stage did not end within the resource limit.
+The hint file can start a cell at the 0.96 pitch (`[placement] pitch = 960`). CMP42_X1 does, because at the 0.83 pitch its first stage did not end within a resource limit of 60 million units (with the QF_LIA solver of the first runs).
 
 ## Log
 
 `build/generator.log` has one line for each placement solve and each routing instance, with its status, seconds and z3 resource units, then the number of Metal2 jumpers and poly bridges of each cell.
 
-z3's resource count of one instance differs by a few percent from run to run, while its answer and the shapes stay the same, so the log's resource units are a guide and not a figure to compare exactly. The solver takes the first SAT answer and does not search for fewer jumpers, because that search on one incremental solver did not give the same shapes in every run.
+z3 runs a fixed tactic (simplify, propagate-values, solve-eqs, smt). Its QF_LIA solver, tried first, tries tactics under time limits, so two builds of CMP42_X1 ended on different shapes from the first stage on, which the `rebuilt` check would refuse. With the fixed tactic two builds with different hash seeds gave the same LEF and the same resource units for every instance, and the cell routed in about a quarter of the time. The solver takes the first SAT answer and does not search for fewer jumpers.

@@ -39,7 +39,7 @@ The first layouts used 18 tracks (7.56 um), which leave five Metal1 tracks in th
 | 20 | 7 | that stage routes in 4 s, but the stage of the second module stayed UNSAT in every stage order tried, and after two spacer columns |
 | 22 | 9 | every stage of CMP42_X1 routes with no widening (`doc/cells.md`) |
 
-The four tracks more grow every cell by 1.68 um, which costs HV_INV_X1 22% of its area. These runs used z3's QF_LIA solver, before the router moved to a fixed tactic (`doc/routing.md`), and 20 tracks were not tried again with the fixed tactic.
+The four tracks more grow every cell by 1.68 um, which costs HV_INV_X1 22% of its area. These runs used z3's QF_LIA solver. After the router moved to a fixed tactic (`doc/routing.md`), 18 and 20 tracks were tried again on the committed stages: at 18 tracks the first stage and at 20 tracks the fourth (the second module) stayed UNSAT after all eight widenings, so 22 tracks stand.
 
 ## Confirmation
 

@@ -12,7 +12,7 @@ The corners are read from the locked `signoff/jigsaw.limits.toml`. The Liberty u
 
 ## Timing decks
 
-One deck holds a copy of the cell for each load, each copy with its own VDD and input source, so that the charge and energy of every copy are measured apart. The input rises and then falls in one transient, which gives both output edges. The process loops over several input slews with `alterparam`, so one run fills rows of the table. Each copy must settle to within 1% of its rail before the next edge (12 ns after each ramp), or the build stops and names the cell, corner, deck, slew and load.
+One deck holds a copy of the cell for each load (at most 24 copies a deck), each copy with its own VDD and input source, so that the charge and energy of every copy are measured apart. The input rises and then falls in one transient, which gives both output edges. The process loops over several input slews with `alterparam`, so one run fills rows of the table. Each copy must settle to within 1% of its rail before the next edge (12 ns after each ramp), or the build stops and names the cell, corner, deck, slew and load.
 
 Time steps are left to ngspice's truncation-error control with `trtol=1` and a largest step of 50 ps. On one HV_INV_X1 deck at tt (23 loads, 33 ps input slew), this gave delays within 0.3 ps and transitions within 1 ps of the same deck with a fixed 1 ps step, at a 25th of the run time. That comparison deck was run once and is not committed.
 
@@ -24,7 +24,7 @@ The grid is chosen at tt on the arcs of every `when` class and reused at ss and 
 
 | cell | grid (slews x loads) | worst error between points, tt | run |
 |---|---|---|---|
-| HV_INV_X1 | 9 x 10 | 4.2 ps (4.5%) in the fall delay at 0.2 ns, 10.5 fF, 0.91 of the allowance | `make lib`, logged in `build/characterise.log` and in a comment above each cell of the Liberty |
+| HV_INV_X1 | 9 x 10 | 4.2 ps (4.4%) in the fall delay at 0.2 ns, 10.5 fF, 0.89 of the allowance | `make lib` of the 22-track views, logged in `build/characterise.log` and in a comment above each cell of the Liberty |
 
 ## Side states
 
@@ -43,15 +43,15 @@ HV_TAP and HV_FILL have no signal pin. Their Liberty holds the area, `dont_touch
 
 ## Results
 
-From `make lib` in `build/characterise.log`:
+From `make lib` on the 22-track views of the CMP42_X1 issue:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| HV_INV_X1 input capacitance | 6.00 fF | 5.76 fF | 6.27 fF |
+| HV_INV_X1 input capacitance | 6.38 fF | 6.15 fF | 6.65 fF |
 | HV_INV_X1 leakage, A low | 0.393 pW | 26.2 pW | 0.0345 pW |
 | HV_INV_X1 leakage, A high | 0.880 pW | 118 pW | 3.93 pW |
 
-The whole characterisation of the three cells at three corners took 0.65 core-minutes of ngspice time (7 s of wall time on 8 cores).
+The whole characterisation of the three cells at three corners took 0.65 core-minutes of ngspice time (8.2 s of wall time on 8 cores). CMP42_X1 is not characterised yet: with every arc and load of the cell in one deck, a probe on its schematic netlist held 567 copies of the cell in a deck and ran more than 30 min a transient. Decks now hold at most 24 copies, and `signoff/pending` carries the cell's logic, liberty and arcs rows.
 
 ## Runner
 

@@ -5,12 +5,13 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAGE := scripts/stage
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
-# CMP42_X1 is not characterised yet; signoff/pending carries its logic, liberty and arcs rows
-UNCHARACTERISED := CMP42_X1
+# CMP42_X1 and BPC51_X1 are not characterised yet; signoff/pending carries their logic, liberty and arcs rows
+UNCHARACTERISED := CMP42_X1 BPC51_X1
 LOGIC_CELLS := $(sort $(basename $(notdir $(shell grep -l '^\[logic\]' cells/*.toml))))
+ONEHOT_CELLS := $(sort $(basename $(notdir $(shell grep -l '^\[onehot\]' cells/*.toml))))
 SIGNOFF_CONFIG := signoff/jigsaw.toml
 
-.PHONY: all venv views extract lib fullswing update-views compare unit signoff test clean
+.PHONY: all venv views extract lib leakage fullswing onehot update-views compare unit signoff test clean
 
 all: lib
 
@@ -35,6 +36,12 @@ lib: extract
 fullswing: extract
 	$(STAGE) full-swing $(PY) -m jigsaw.fullswing $(LOGIC_CELLS) --out build/fullswing
 
+leakage: extract
+	$(STAGE) leakage $(PY) -m jigsaw.characterise $(UNCHARACTERISED) --corners tt --leakage-only
+
+onehot: extract
+	$(STAGE) one-hot $(PY) -m jigsaw.onehot $(ONEHOT_CELLS) --out build/onehot
+
 update-views: lib
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
@@ -44,7 +51,7 @@ compare: extract
 	$(STAGE) compare $(PY) -m jigsaw.compare --out build/compare --doc doc/compare.md
 
 # TESTS AND SIGN-OFF
-unit: lib fullswing
+unit: lib fullswing onehot
 	$(STAGE) unit-tests $(PY) -m pytest -q tests
 
 signoff: lib

@@ -21,7 +21,7 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - The generator's checker stops the build on a broken HR.2, and signoff scores a failed build as no catch, so the two hardening faults could never count as caught.
      - high
      - Both hardening faults are own tests given as ``command`` and ``says``.
-     - the ``open_ring`` fault of ``signoff/jigsaw.toml`` (caught by the checker, which prints HR.1); ``plan:fault-hr2-constraint``
+     - the ``open_ring`` and ``hr2_constraint`` faults of ``signoff/jigsaw.toml`` (caught by the checker, which prints HR.1 and HR.2); ``test_counter_pair_r2_r3_binds_in_the_nmos_row`` in ``tests/test_solvers.py``
    * - DR-3
      - ``bpm6x6`` needs HV_AND2_X1 and tie cells, and a one-site gap without HV_FILL breaks TGO.e and NW.b.
      - high
@@ -41,12 +41,12 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - CP-SAT with one worker could not prove a three-level objective on a 55-device row.
      - high
      - Width as a decision problem upward from the Euler trail bound, misalignment as a bound, staged placement for large cells, and FEASIBLE or UNKNOWN at the limit is a failure.
-     - ``tests/test_solvers.py`` (OPTIMAL, proven INFEASIBLE, a limit too small) and the status lines of ``build/generator.log``; CMP42_X1 is placed in six stages; the stages of BPC51_X1 wait for ``plan:staged-placement``
+     - ``tests/test_solvers.py`` (OPTIMAL, proven INFEASIBLE, a limit too small) and the status lines of ``build/generator.log``; CMP42_X1 is placed in six stages and BPC51_X1 in twelve
    * - DR-7
      - A 7 x 7 grid over every side state at three corners is about four times the characterisation budget.
      - high
      - ``when`` classes, the slowest side state chosen at tt and reused, one deck per load row, a grid set by measured interpolation error.
-     - signoff liberty and arcs at tt, ss and ff; the XOR2 case of ``tests/test_side_states.py``; the grid error and core-minutes in ``build/characterise.log`` (0.65 core-min for the three cells, described in ``doc/characterisation.md``); the budget is reset by ``plan:BPC51_X1``
+     - signoff liberty and arcs at tt, ss and ff; the XOR2 case of ``tests/test_side_states.py``; the grid error and core-minutes in ``build/characterise.log`` (0.65 core-min for the three cells, described in ``doc/characterisation.md``); BPC51_X1 and CMP42_X1 are not characterised yet (``jigsaw:logic:BPC51_X1/*`` and ``jigsaw:logic:CMP42_X1/*`` in ``signoff/pending``)
    * - DR-8
      - The plan's stages add to 104 to 180 min on a 2-core machine.
      - medium
@@ -71,7 +71,7 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - One encoder stage of BPC51_X1 is UNSAT with Metal1 and poly while its worst cut is below capacity.
      - high
      - The pre-check also searches the vertical-constraint graph of the drops for a cycle or a chain longer than the tracks, and Metal2 jumpers break such chains.
-     - ``test_cycle_without_a_jumper_column_is_refused``, ``test_chain_longer_than_the_tracks_is_refused`` and the cases beside them in ``tests/test_route.py``; the encoder stage itself waits for ``plan:BPC51_X1``
+     - ``test_encoder_stage_with_its_hr2_pairs_routes`` in ``tests/test_route.py``, which builds the last encoder stage of BPC51_X1 (eight NMOS and eight PMOS pass devices, both 1-hot groups HR.2 apart) as the case ``ROTATE4``; ``test_cycle_without_a_jumper_column_is_refused``, ``test_chain_longer_than_the_tracks_is_refused`` and the cases beside them
    * - DR-13
      - Gate pads between contact columns 0.415 um away cannot reach a riser on the 0.48 um grid where both neighbours cross the channel.
      - medium
@@ -86,7 +86,7 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - Transmission-gate outputs of CMP42_X1 and the counters connect an input pin through a channel to an output pin, so the driver of X3 charges the next cell's input through two gates. Liberty gives X3 a fixed small capacitance and a delay from an ideal ramp, so the routed path times too fast.
      - medium
      - Every output is driven by an inverter or buffer inside the cell, so no input pin has a channel path to an output pin. The datasheet counts these transistors.
-     - rule in ``doc/cells.md``; S, CA and CO of ``cells/CMP42_X1.cdl`` are inverter outputs; ``plan:BPC51_X1``
+     - rule in ``doc/cells.md``; S, CA and CO of ``cells/CMP42_X1.cdl`` and Xo, Yo, S and C of ``cells/BPC51_X1.cdl`` are inverter outputs
    * - SR-2
      - FA_1H has no legal single-input move on its U and V lines, so only Q has arcs and the 1-hot paths stay untimed.
      - medium

@@ -1,10 +1,12 @@
 """Build the GDS and LEF of every cell from its CDL and hint file."""
 
 import argparse
+import multiprocessing
 import os
 import sys
 import time
 import tomllib
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import cdl, check, gds, geometry, lef, place, route, rules
@@ -63,7 +65,9 @@ def build_cell(name, cells_dir, out_dir, table, template, log):
     placed, columns, spans = place.place_stages(circuit, placement, statuses)
     signal_pins = [p for p in ports if p not in route.RAILS]
     sensitive_pairs = [tuple(pair[:2]) for pair in placement.get("sensitive", [])]
-    spacers, edged = [], set()
+    spacers, edged = stage_spacers(placed, spans, sensitive_pairs, place.hr2_columns(placement["hr2_nm"])), set()
+    if spacers:
+        statuses.append(f"{name}: {len(spacers)} spacer columns keep HR.2 pairs of neighbouring stages apart")
     pitch = placement.get("pitch", geometry.COLUMN)
     if pitch not in (geometry.COLUMN, geometry.ON_GRID):
         raise BuildError(f"{name}: [placement] pitch must be {geometry.COLUMN} or {geometry.ON_GRID} nm, not {pitch}")
@@ -162,6 +166,27 @@ def densest(placed, ranges, index, grid, terminals):
     return best[1] if best else first
 
 
+def stage_spacers(placed, spans, sensitive, apart):
+    """Spacer columns at stage edges, so that HR.2 pairs placed in different stages keep `apart` columns."""
+    spacers = []
+    for index in range(1, len(spans)):
+        current, _, ranges, _ = widen(placed, 0, spans, spacers)
+        edge = ranges[index][0]
+        nearest = None
+        for net_a, net_b in sensitive:
+            for row in "np":
+                contacts = [(c, net) for p in current if p.unit.kind == row
+                            for c, net in ((p.column, p.left), (p.column + 1, p.right)) if net in (net_a, net_b)]
+                for a, net_x in contacts:
+                    for b, net_y in contacts:
+                        if net_x == net_a and net_y == net_b and (a < edge) != (b < edge):
+                            gap = abs(a - b)
+                            nearest = gap if nearest is None else min(nearest, gap)
+        if nearest is not None and nearest < apart:
+            spacers += [edge] * (apart - nearest)
+    return spacers
+
+
 def hr2_breaks(placed, columns, spacers, grid, sensitive, limit):
     """Arrange the columns, keeping the whole pitch at breaks between drains of an HR.2 pair."""
     keep = set()
@@ -206,31 +231,50 @@ class Progress(list):
             self.append(line)
 
 
+def build_one(name, cells_dir, out_dir, progress):
+    """One cell in a process of its own; returns (log lines, error or None)."""
+    log = Progress() if progress else []
+    try:
+        table = rules.load()
+        build_cell(name, cells_dir, out_dir, table, Template(table), log)
+    except (BuildError, rules.RuleError, cdl.CdlError, place.PlacementError, route.RoutingError, ValueError) as error:
+        return list(log), str(error)
+    return list(log), None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cells", nargs="*", help="cells to build (default: every cells/*.toml)")
     parser.add_argument("--out", default=str(ROOT / "build"))
     parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
     parser.add_argument("--progress", action="store_true", help="print each solver line as it comes")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
     cells_dir, out_dir = Path(args.cells_dir), Path(args.out)
     names = args.cells or sorted(p.stem for p in cells_dir.glob("*.toml"))
-    log = Progress() if args.progress else []
+    log, failed = [], False
     try:
         table = rules.load()
-        template = Template(table)
-        lef.write(out_dir / "lef" / "jigsaw_hv_site.lef", lef.site(template.height))
-        for name in names:
-            build_cell(name, cells_dir, out_dir, table, template, log)
-    except (BuildError, rules.RuleError, cdl.CdlError, place.PlacementError, route.RoutingError, ValueError) as error:
+        lef.write(out_dir / "lef" / "jigsaw_hv_site.lef", lef.site(Template(table).height))
+    except (rules.RuleError, ValueError) as error:
         log.append(f"error: {error}")
-        print("\n".join(log), file=sys.stderr)
-        return 1
-    finally:
-        (out_dir).mkdir(parents=True, exist_ok=True)
-        (out_dir / "generator.log").write_text("\n".join(log) + "\n")
-    print("\n".join(log))
-    return 0
+        names, failed = [], True
+
+    # z3 answers depend on the terms a process has made before, so every cell routes in a fresh
+    # process and its layout does not change with the other cells of the run
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(max(1, min(args.workers, len(names) or 1)), mp_context=context) as pool:
+        futures = [pool.submit(build_one, name, cells_dir, out_dir, args.progress) for name in names]
+        for future in futures:
+            lines, error = future.result()
+            log += lines
+            if error:
+                log.append(f"error: {error}")
+                failed = True
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (out_dir / "generator.log").write_text("\n".join(log) + "\n")
+    print("\n".join(log), file=sys.stderr if failed else sys.stdout)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -17,6 +17,9 @@ MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 DEVICE_PARAMETERS = {"w", "l", "ng", "m", "mm_ok", "as", "ad", "pd", "ps", "trise", "z1", "z2", "wmin",
                      "rfmode", "pre_layout"}
 STATES_PER_DECK = 64
+# ngspice falls back to gmin stepping on large decks, and its time then grows faster than the deck,
+# so a large cell gets few copies a deck
+DEVICES_PER_DECK = 128
 TRANSIENT_OP = re.compile(r"^\s*note: transient op started", re.IGNORECASE | re.MULTILINE)
 NUMBER = re.compile(r"([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
 SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -327,6 +330,11 @@ def bench_deck(netlist, corner, states, gates):
     return "\n".join(lines + control) + "\n", names
 
 
+def states_per_deck(circuit):
+    mosfets = sum(1 for element in circuit.elements if element.kind in ("nmos", "pmos"))
+    return max(1, min(STATES_PER_DECK, DEVICES_PER_DECK // max(mosfets, 1)))
+
+
 def fallback(name, log):
     """Refuse an operating point that ngspice reached only by its transient fallback."""
     try:
@@ -373,9 +381,10 @@ def check(cell, netlist, hints, corners=("tt", "ss"), workers=None, out=ROOT / "
 
     # decks
     jobs, layouts = [], []
+    per_deck = states_per_deck(circuit)
     for corner in corners:
-        for start in range(0, len(states), STATES_PER_DECK):
-            chunk = states[start:start + STATES_PER_DECK]
+        for start in range(0, len(states), per_deck):
+            chunk = states[start:start + per_deck]
             deck, names = bench_deck(circuit, corner, chunk, gates)
             folder = Path(out) / "run" / cell / corner.name / f"states_{start:05d}"
             jobs.append(spice.Job(f"{cell}/{corner.name}/fullswing/{start}", folder, deck, names))

@@ -20,6 +20,11 @@ class PlacementError(Exception):
     pass
 
 
+def hr2_columns(hr2_nm):
+    """Contact columns between drains of an HR.2 pair, counted at the narrower pitch."""
+    return math.ceil((hr2_nm + 2 * DRAIN_REACH) / COLUMN)
+
+
 def units(circuit):
     """Split every device into fingers of width w/ng, m times over."""
     out = []
@@ -72,7 +77,7 @@ def solve(model, cell, what):
                          "neither OPTIMAL nor proven INFEASIBLE, within the deterministic limit")
 
 
-def model_for(all_units, columns, misalignment, sensitive, hr2_columns, skip=(), wire=None):
+def model_for(all_units, columns, misalignment, sensitive, columns_apart, wire=None):
     model = cp_model.CpModel()
     col = {u.name: model.NewIntVar(0, columns - 2, f"col_{u.name}") for u in all_units}
     flip = {u.name: model.NewBoolVar(f"flip_{u.name}") for u in all_units}
@@ -123,17 +128,15 @@ def model_for(all_units, columns, misalignment, sensitive, hr2_columns, skip=(),
             out.append(col[u.name] + 1 - flip[u.name])
         return out
 
-    for index, (net_a, net_b) in enumerate(sensitive):
-        if index in skip:
-            continue
+    for net_a, net_b in sensitive:
         for row in by_row.values():
             for ua in row:
                 for ub in row:
                     for xa in drain_columns(ua, net_a):
                         for xb in drain_columns(ub, net_b):
                             apart = model.NewBoolVar("")
-                            model.Add(xa - xb >= hr2_columns).OnlyEnforceIf(apart)
-                            model.Add(xb - xa >= hr2_columns).OnlyEnforceIf(apart.Not())
+                            model.Add(xa - xb >= columns_apart).OnlyEnforceIf(apart)
+                            model.Add(xb - xa >= columns_apart).OnlyEnforceIf(apart.Not())
     # wire length: the spans of every signal net in half columns, as a bound
     if wire is not None:
         model.Add(spans(model, all_units, col, flip, columns) <= wire)
@@ -169,7 +172,7 @@ def wire_length(placed):
     return sum(max(x) - min(x) for net, x in places.items() if net not in RAILS and len(x) > 1)
 
 
-def place(circuit, hints=None, log=None, skip=()):
+def place(circuit, hints=None, log=None):
     """Place every unit; returns (placed units, contact columns, solver log lines)."""
     hints = hints or {}
     all_units = units(circuit)
@@ -177,14 +180,13 @@ def place(circuit, hints=None, log=None, skip=()):
     if not all_units:
         log.append(f"{circuit.name}: no devices, nothing to place")
         return [], 0, log
-    rules_hr2 = hints.get("hr2_nm", 1500)
-    hr2_columns = math.ceil((rules_hr2 + 2 * DRAIN_REACH) / COLUMN)
+    columns_apart = hr2_columns(hints.get("hr2_nm", 1500))
     sensitive = [tuple(pair[:2]) for pair in hints.get("sensitive", [])]
     low = max(trail_bound([u for u in all_units if u.kind == kind]) for kind in "np")
     high = low + hints.get("max_extra_columns", 2 * len(all_units) + 2)
     for columns in range(low, high + 1):
         for misalignment in range(0, MAX_MISALIGNMENT + 1):
-            model, col, flip = model_for(all_units, columns, misalignment, sensitive, hr2_columns, skip)
+            model, col, flip = model_for(all_units, columns, misalignment, sensitive, columns_apart)
             solver, status = solve(model, circuit.name, f"at {columns} columns, misalignment {misalignment}")
             log.append(f"{circuit.name}: placement at {columns} columns, misalignment {misalignment}: {status}")
             if solver:
@@ -196,7 +198,7 @@ def place(circuit, hints=None, log=None, skip=()):
                     if low > high:
                         break
                     bound = (low + high) // 2
-                    model, col, flip = model_for(all_units, columns, misalignment, sensitive, hr2_columns, skip,
+                    model, col, flip = model_for(all_units, columns, misalignment, sensitive, columns_apart,
                                                  bound)
                     solver, status = solve(model, circuit.name, f"with wire length {bound}")
                     log.append(f"{circuit.name}: placement at {columns} columns, wire length {bound}: {status}")

@@ -234,3 +234,32 @@ def test_decks_hold_at_most_max_copies(monkeypatch, tmp_path):
     counts = [sum(1 for line in job.deck.splitlines() if line.startswith("x")) for job in seen]
     # three decks of copies, each split over the two slews
     assert sorted(counts) == [1, 1, ch.MAX_COPIES, ch.MAX_COPIES, ch.MAX_COPIES, ch.MAX_COPIES]
+
+
+# LEAKAGE ONLY
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_and_worst_state_in_either_order(order):
+    rows = [((("A", 0),), 0.5), ((("A", 1),), 7.0), ((("B", 1),), 2.0)][::order]
+    best, worst, mean = ch.extremes(dict(rows))
+    assert best == ((("A", 0),), 0.5) and worst == ((("A", 1),), 7.0)
+    assert mean == pytest.approx(9.5 / 3)
+
+
+def test_no_leakage_fails():
+    with pytest.raises(ch.CharacteriseError, match="no leakage"):
+        ch.extremes({})
+
+
+def test_leakage_report_without_a_netlist_fails(tmp_path, capsys):
+    status = ch.main(["HV_INV_X1", "--leakage-only", "--corners", "tt", "--extracted", str(tmp_path),
+                      "--out", str(tmp_path)])
+    assert status == 1 and "run signoff extract first" in capsys.readouterr().out
+
+
+def test_leakage_report_of_the_inverter(tmp_path):
+    assert EXTRACTED.is_file(), "build/extracted/HV_INV_X1.spice is missing; make extract writes it"
+    assert ch.main(["HV_INV_X1", "--leakage-only", "--corners", "tt", "--out", str(tmp_path), "--workers", "1"]) == 0
+    lines = (tmp_path / "leakage" / "HV_INV_X1.txt").read_text().splitlines()
+    assert lines[0] == "HV_INV_X1 tt: 2 states, mean " + lines[0].split("mean ")[1]
+    assert lines[1].startswith("best ") and lines[1].endswith("A=0")
+    assert lines[2].startswith("worst ") and lines[2].endswith("A=1")

@@ -48,6 +48,15 @@ def test_lone_transmission_gate_mux_routes(tmp_path):
     assert "MUX6: routing SAT" in log
 
 
+def test_encoder_stage_with_its_hr2_pairs_routes(tmp_path):
+    # DR-12: the eight NMOS pass devices of the last encoder stage of BPC51_X1, both groups' lines HR.2 apart
+    assert build.main(["ROTATE4", "--cells-dir", str(CASES), "--out", str(tmp_path)]) == 0
+    log = (tmp_path / "generator.log").read_text()
+    assert "ROTATE4 stage 1: routing SAT" in log and "ROTATE4 stage 2: routing SAT" in log
+    assert "UNKNOWN" not in log and "unknown" not in log
+    assert (tmp_path / "gds" / "ROTATE4.gds").is_file()
+
+
 def test_gate_off_the_metal2_grid_routes(template, grid):
     # DR-13: the second gate lies 220 nm off the 480 nm grid, between two crossing contacts
     gate = 3 * SITE + 220

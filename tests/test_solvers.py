@@ -1,3 +1,5 @@
+import tomllib
+from collections import defaultdict
 from pathlib import Path
 
 import pytest
@@ -5,7 +7,8 @@ import pytest
 from jigsaw import cdl, geometry, place, route, rules
 from jigsaw.template import Template
 
-CELLS = Path(__file__).parent.parent / "cells"
+ROOT = Path(__file__).parent.parent
+CELLS = ROOT / "cells"
 
 
 def chain(count):
@@ -92,6 +95,33 @@ def test_hr2_pushes_the_drains_apart():
     placed, columns, _ = place.place(restorer_pair(), {"sensitive": [["a", "b", "complementary restorers"]]})
     drains = drain_columns(placed)
     assert abs(drains["a"] - drains["b"]) >= 3
+
+
+def counter_stage(pairs_left_out=()):
+    """The stage of BPC51_X1 that drives r2 and r3, placed with its HR.2 pairs less those left out."""
+    hints = tomllib.loads((CELLS / "BPC51_X1.toml").read_text())["placement"]
+    circuit = cdl.read(CELLS / "BPC51_X1.cdl", "BPC51_X1")
+    stage = next(group for group in hints["stages"] if "MNR2A" in group)
+    devices = [d for d in circuit.devices if d.name in stage]
+    sensitive = [pair for pair in hints["sensitive"] if tuple(pair[:2]) not in pairs_left_out]
+    placed, _, _ = place.place(cdl.Circuit("STAGE", circuit.ports, devices), {"sensitive": sensitive})
+    return placed
+
+
+def nearest(placed, row, net_a, net_b):
+    where = defaultdict(list)
+    for p in placed:
+        if p.unit.kind == row:
+            where[p.left].append(p.column)
+            where[p.right].append(p.column + 1)
+    return min(abs(a - b) for a in where[net_a] for b in where[net_b])
+
+
+def test_counter_pair_r2_r3_binds_in_the_nmos_row():
+    # the pair that the hr2_constraint fault deletes from the model
+    apart = place.hr2_columns(rules.load().nm("HR.2"))
+    assert nearest(counter_stage([("r2", "r3")]), "n", "r2", "r3") < apart
+    assert nearest(counter_stage(), "n", "r2", "r3") >= apart
 
 
 @pytest.mark.parametrize("wide_row", ["n", "p"])

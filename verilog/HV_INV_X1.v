@@ -8,8 +8,8 @@ module HV_INV_X1 (A, Y);
   assign Y = ~A;
 
   specify
-    // cell_rise and cell_fall at index_1[4] = 0.5 ns, index_2[5] = 0.02299 pF
-    (A => Y) = (0.2483, 0.1895);
+    // cell_rise and cell_fall at index_1[4] = 0.5 ns, index_2[4] = 0.01465 pF
+    (A => Y) = (0.2042, 0.1454);
   endspecify
 endmodule
 `endcelldefine

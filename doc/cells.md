@@ -10,6 +10,7 @@ All cells use `sg13_hv_nmos` at l = 0.45 um and `sg13_hv_pmos` at l = 0.40 um, t
 | HV_TAP | ties VSS to the substrate and VDD to the NWell | none | 0.96 |
 | HV_FILL | fills a one-site gap and closes the rings | none | 0.48 |
 | CMP42_X1 | 4-2 compressor: S, CA, CO | 48, NMOS w = 0.6 (1.0 in the output inverters), PMOS w = 1.2 (2.0) | 38.88 |
+| BPC51_X1 | 5_1 borrow parallel counter: Xo, Yo, S, C | 102, NMOS w = 0.6 (1.0 in the output inverters), PMOS w = 1.2 (2.0) | 88.80 |
 
 ## Rules for every cell
 
@@ -90,3 +91,98 @@ The FS.1 test runs on the netlist that `signoff extract` writes (`make fullswing
 ### Characterisation
 
 CMP42_X1 has no Liberty or Verilog view yet. A probe of the characteriser on the schematic netlist held up to 567 copies of the cell in one deck (81 chosen arcs by 7 loads) and ran more than 30 min a transient, so one pass of the grid search at tt would take about 300 core-minutes against the library's budget of 100. The Makefile leaves the cell out of `make lib`, and `signoff/pending` holds its logic, liberty and arcs rows.
+
+## BPC51_X1
+
+BPC51_X1 is the 5_1 borrow parallel counter of "An Extra-Regular, Compact, Low-Power Multiplier Design Using Triple-Expansion Schemes and Borrow Parallel Counter Circuits" (section 4). It counts A1+A2+A3+A4+2·A5 = s0 + 2·s1 + 4·Q (equation E1) and adds s0, s1 and Q of three neighbouring counters in an embedded full adder. The copy of the paper has the text but not the figures, so the netlist in `cells/BPC51_X1.cdl` is designed here from the seven components that the section names. It has 102 transistors against the paper's 78.
+
+| pin | direction | function |
+|---|---|---|
+| A1, A2, A3, A4 | input | weight 1 |
+| A5 | input | borrow bit, weight 2 |
+| Xi, Yi, Zi | input | in-stage carries from the counters above |
+| Xo | output | s0 |
+| Yo | output | Xi ^ s1 |
+| S | output | Yi ^ Q |
+| C | output | Yi ? Q : Zi |
+
+The paper's Zo equals Xi, so the cell has no Zo pin. A block wires Xo of one counter to Zi of the counter two columns down.
+
+### Structure
+
+- Inverters make the complement of every input (a1b to a5b, xib, yib, zib).
+- The 1-hot encoder is a chain of three rotators. The first turns A1 and a1b into the group h (h0, h1, h2) of A1+A2, the second turns h into the group k (k0 to k3) of A1+A2+A3, and the third rotates k by A4 into R (r0 to r3), the 1-hot code of (A1+A2+A3+A4) mod 4. Each line of a rotator is a 2:1 mux of full transmission gates, and a line whose other input would be a constant 0 has a transmission gate and an NMOS to VSS instead.
+- s0 = r1 | r3 is a NOR and the output inverter, which drives Xo.
+- s1' = r2 | r3 is a NOR (s1pb) and an inverter (s1p).
+- The Q generator is one complex gate, qb = !(k3 & A4 | A5 & s1p), and an inverter makes q. k3 & A4 is the state with all four weight-1 inputs high, which R alone cannot tell from none.
+- Adding-A5 is a mux selected by A5 that passes s1p or s1pb into s1b, the complement of s1 = s1' ^ A5, and an inverter makes s1. The Yo mux, selected by Xi, passes s1 or s1b into yob, and the output inverter drives Yo.
+- The full adder is two muxes selected by Yi. The S mux passes q or qb into sb, and the C mux passes qb or zib into cb. The output inverters drive S and C.
+
+Every mux leg is a full transmission gate and every other node is the output of a static gate, so every node that drives a gate, and every line of the three 1-hot groups, settles at a rail. Output inverters use NMOS w = 1.0 um and PMOS w = 2.0 um, and every other device NMOS w = 0.6 um and PMOS w = 1.2 um.
+
+### Transistor count
+
+The paper gives the total of 78 and says that about two thirds are NMOS, but not the count of each component. The table therefore gives our count for each component and the reason for each transistor that a pass-transistor design of the same parts would not have.
+
+| part | ours | reason |
+|---|---|---|
+| input inverters | 16 | complements for the transmission gates and for the output inverters of C (zib) |
+| encoder stage A2 (group h) | 10 | FS.1 and the 1-hot test: a PMOS beside each of the 6 NMOS pass devices |
+| encoder stage A3 (group k) | 14 | as above, 8 NMOS pass devices with their PMOS |
+| encoder stage A4 (group R) | 16 | as above, 8 NMOS pass devices with their PMOS |
+| s0 and Xo | 6 | SR-1: Xo is an inverter output |
+| s1' | 6 | NOR and inverter, both levels feed the Adding-A5 mux |
+| Q generator | 10 | a static complex gate and its inverter |
+| Adding-A5 (s1b, s1) | 6 | transmission-gate mux and inverter |
+| Yo | 6 | mux and the SR-1 output inverter |
+| S | 6 | mux and the SR-1 output inverter |
+| C | 6 | mux and the SR-1 output inverter |
+| total | 102 | 53 NMOS, 49 PMOS |
+
+Against the paper, the 24 PMOS beside the encoder's pass devices are the FS.1 cost, the four output inverters (8) are the SR-1 cost, and the rest is the static logic that takes the place of the paper's R restoration.
+
+### 1-hot groups and sensitive pairs
+
+The three groups are named in `[onehot]` of `cells/BPC51_X1.toml`. Every pair of lines of one group is a sensitive pair, because a strike that raises a cold line and drops the hot one leaves a legal code of another value, which no later stage can see. The complementary nodes s1 and s1b, and q and qb, are listed too, because each pair drives one mux from both sides.
+
+| group | lines | pairs |
+|---|---|---|
+| h | h0, h1, h2 (A1+A2) | 3 |
+| k | k0 to k3 (A1+A2+A3) | 6 |
+| R | r0 to r3 ((A1+A2+A3+A4) mod 4) | 6 |
+| complements | s1, s1b and q, qb | 2 |
+
+### Layout
+
+The cell is placed in twelve stages, left to right, and routed one z3 instance a stage. Each stage is a CP-SAT model of its own with the HR.2 pairs of its nets. Where a pair has drains in two neighbouring stages, spacer columns at the stage edge keep them HR.2 apart (five in this cell).
+
+| stage | devices | contents | placement | routing |
+|---|---|---|---|---|
+| 1 | 14 | A1 and A2 inverters, group h | 12 columns, OPTIMAL in 0.05 s | SAT in 6.0 s |
+| 2 | 9 | A3 inverter, k0, k1 | 9 columns, OPTIMAL in 0.02 s | SAT in 5.3 s |
+| 3 | 7 | k2, k3 | 7 columns, OPTIMAL in 0.01 s | SAT in 3.2 s |
+| 4 | 10 | A4 inverter, r0, r1 | 10 columns, OPTIMAL in 0.02 s | SAT in 4.4 s |
+| 5 | 8 | r2, r3 | 9 columns, OPTIMAL in 0.02 s | SAT in 8.2 s |
+| 6 | 6 | s0 and Xo | 4 columns, OPTIMAL in 0.00 s | SAT in 1.5 s |
+| 7 | 6 | s1' | 4 columns, OPTIMAL in 0.00 s | SAT in 1.5 s |
+| 8 | 10 | Q generator | 7 columns, OPTIMAL in 0.01 s | SAT in 7.5 s |
+| 9 | 8 | A5 inverter, Adding-A5 | 6 columns, OPTIMAL in 0.01 s | SAT in 3.6 s |
+| 10 | 8 | Xi inverter, Yo | 7 columns, OPTIMAL in 0.01 s | SAT in 1.8 s |
+| 11 | 8 | Yi inverter, S | 7 columns, OPTIMAL in 0.01 s | SAT in 2.8 s |
+| 12 | 8 | Zi inverter, C | 5 columns, OPTIMAL in 0.01 s | SAT in 2.6 s |
+
+Every placement solve before the accepted one ended proven INFEASIBLE, and every routing instance used 3.5 to 21 million resource units against a limit of 400 million a check. The densest vertical cut holds 8 nets (A4, a4b, k1, k2, k3, r1, r2, r3) at x = 43.2 um, against 9 channel tracks. The cell is 88.80 um wide (820.5 um2) with 207 Metal2 jumpers, no poly bridge and no widening, in 139 s of generator wall time.
+
+The first orders that were tried failed. With the group k in one stage of 16 devices, z3 reached its resource limit when the stage was routed again with free entry tracks. With R in one stage of 18 devices, the placement ended UNKNOWN at 18 columns after proving 17 infeasible. Each group is therefore split in two stages.
+
+### Checks on the extracted netlist
+
+- 1-hot (`make onehot`, `tests/test_onehot.py`): in each of the 256 input states at tt and ss, each group has exactly one line above 90% of VDD and the others below 10%. RESULT_ONEHOT
+- FS.1 (`make fullswing`, `tests/test_fullswing.py`): every node that drives a gate settles within 10% of a rail in all 256 states at tt and ss. RESULT_FS
+- Logic: the 1-hot run also compares Xo, Yo, S and C with the functions of `[logic]` in every state. No output was more than 10% of VDD from its level.
+- Symmetry: `tests/test_symmetry.py` moves every device terminal on A1 to A2 and back in a copy of the schematic, rebuilds and extracts the copy, and finds every output the same as before in all 256 states at tt and ss. RESULT_SYM
+- Leakage at tt (`make leakage`): RESULT_LEAK
+
+### Characterisation
+
+BPC51_X1 has no Liberty or Verilog view yet, for the reason given for CMP42_X1. Its side-state sweep alone would hold about 430 copies, and the grid of one tt pass several thousand copy-transients of a 102-device netlist, against a budget of 100 core-minutes for the library. `signoff/pending` holds its logic, liberty and arcs rows, and the logic check of the `bpc51_swap` fault waits for them.

@@ -13,6 +13,8 @@ make          # local venv with what the project imports, then every view
 make test     # unit tests, the rebuild and signoff run
 make compare  # HV_INV_X1 against the kit's sg13g2_inv_1, written to doc/compare.md
 make fullswing  # FS.1 on every extracted cell with logic, in every state at tt and ss
+make onehot     # the 1-hot groups and outputs of every cell with [onehot], in every state at tt and ss
+make leakage    # leakage of every state at tt of the cells that have no Liberty yet
 ```
 
 `.ci/run` runs `make test` and prints the open items, the generator and characterisation logs and the wall time of each stage.
@@ -31,6 +33,7 @@ The project needs the machine's `signoff` command, which judges the whole librar
 | HV_TAP | substrate and well tie, LEF CLASS CORE WELLTAP | 0.96 x 9.24 | drawn; Liberty with area and leakage, rail bench |
 | HV_FILL | one-site filler, LEF CLASS CORE SPACER | 0.48 x 9.24 | drawn; Liberty with area and leakage, rail bench |
 | CMP42_X1 | 4-2 compressor: S, CA, CO | 38.88 x 9.24 | drawn; DRC, LVS, LEF, abutment and FS.1 pass; not characterised yet (`signoff/pending`) |
+| BPC51_X1 | 5_1 borrow parallel counter: Xo, Yo, S, C | 88.80 x 9.24 | drawn; DRC, LVS, LEF, abutment, FS.1 and the 1-hot test pass; not characterised yet (`signoff/pending`) |
 
 The other cells of the plan are listed in `signoff/pending`.
 

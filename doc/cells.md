@@ -177,12 +177,12 @@ The first orders that were tried failed. With the group k in one stage of 16 dev
 
 ### Checks on the extracted netlist
 
-- 1-hot (`make onehot`, `tests/test_onehot.py`): in each of the 256 input states at tt and ss, each group has exactly one line above 90% of VDD and the others below 10%. RESULT_ONEHOT
-- FS.1 (`make fullswing`, `tests/test_fullswing.py`): every node that drives a gate settles within 10% of a rail in all 256 states at tt and ss. RESULT_FS
+- 1-hot (`make onehot`, `tests/test_onehot.py`): in each of the 256 input states at tt and ss, each group has exactly one line above 90% of VDD and the others below 10%. In the run of the BPC51_X1 issue every line had its full level. The worst line was r3 at ss with A1 to A4 high and the other inputs low, at 0.0000 V (level 0.0000 of VDD, margin 0.30 V). The worst lines of h and k were h1 and k2, at the same level.
+- FS.1 (`make fullswing`, `tests/test_fullswing.py`): every node that drives a gate settles within 10% of a rail in all 256 states at tt and ss. The worst node in the same run was r3 in the same state, at 0.0000 V.
 - Logic: the 1-hot run also compares Xo, Yo, S and C with the functions of `[logic]` in every state. No output was more than 10% of VDD from its level.
-- Symmetry: `tests/test_symmetry.py` moves every device terminal on A1 to A2 and back in a copy of the schematic, rebuilds and extracts the copy, and finds every output the same as before in all 256 states at tt and ss. RESULT_SYM
-- Leakage at tt (`make leakage`): RESULT_LEAK
+- Symmetry: `tests/test_symmetry.py` moves every device terminal on A1 to A2 and back in a copy of the schematic, rebuilds and extracts the copy, and finds every output the same as before in all 256 states at tt and ss. The run of the BPC51_X1 issue found no output changed in any of the 512 state and corner pairs.
+- Leakage at tt (`make leakage`): the mean over the 256 states is 16.1 pW. The best state is A1 = A5 = Yi = 1 with the other inputs low (12.5 pW) and the worst is A2 = A3 = A4 = A5 = Yi = 1 with the other inputs low (19.3 pW). As a hand estimate, HV_INV_X1 leaks 0.39 pW through its off NMOS (w = 1.0 um) and 0.88 pW through its off PMOS (w = 2.0 um), so about 26 off NMOS of 0.6 um and 25 off PMOS of 1.2 um would leak about 6 + 13 = 19 pW.
 
 ### Characterisation
 
-BPC51_X1 has no Liberty or Verilog view yet, for the reason given for CMP42_X1. Its side-state sweep alone would hold about 430 copies, and the grid of one tt pass several thousand copy-transients of a 102-device netlist, against a budget of 100 core-minutes for the library. `signoff/pending` holds its logic, liberty and arcs rows, and the logic check of the `bpc51_swap` fault waits for them.
+BPC51_X1 has no Liberty or Verilog view yet, for the reason given for CMP42_X1. Its 23 arcs have 1592 side states, so the one-point sweep alone would hold 1592 copies of a 102-device netlist (CMP42_X1 has 144), before any grid point, against a budget of 100 core-minutes for the library. `signoff/pending` holds its logic, liberty and arcs rows, and the logic check of the `bpc51_swap` fault waits for them.

@@ -43,15 +43,15 @@ HV_TAP and HV_FILL have no signal pin. Their Liberty holds the area, `dont_touch
 
 ## Results
 
-From `make lib` on the 22-track views of the CMP42_X1 issue:
+From `make lib` on the views of the BPC51_X1 issue, where HV_INV_X1 was routed again in a process of its own:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| HV_INV_X1 input capacitance | 6.38 fF | 6.15 fF | 6.65 fF |
+| HV_INV_X1 input capacitance | 6.68 fF | 6.44 fF | 6.94 fF |
 | HV_INV_X1 leakage, A low | 0.393 pW | 26.2 pW | 0.0345 pW |
 | HV_INV_X1 leakage, A high | 0.880 pW | 118 pW | 3.93 pW |
 
-The whole characterisation of the three cells at three corners took 0.65 core-minutes of ngspice time (8.2 s of wall time on 8 cores). CMP42_X1 is not characterised yet: with every arc and load of the cell in one deck, a probe on its schematic netlist held 567 copies of the cell in a deck and ran more than 30 min a transient. Decks now hold at most 24 copies, and `signoff/pending` carries the cell's logic, liberty and arcs rows.
+The whole characterisation of the three cells at three corners took 0.67 core-minutes of ngspice time (8.8 s of wall time on 8 cores). BPC51_X1 is not characterised either, for the same reason (`doc/cells.md`). CMP42_X1 is not characterised yet: with every arc and load of the cell in one deck, a probe on its schematic netlist held 567 copies of the cell in a deck and ran more than 30 min a transient. Decks now hold at most 24 copies, and `signoff/pending` carries the cell's logic, liberty and arcs rows.
 
 ## Runner
 

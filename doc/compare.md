@@ -8,12 +8,12 @@ We compare our HV_INV_X1, drawn on the kit's thick-oxide devices and run at 3.3 
 
 | figure | HV_INV_X1 at 3.3 V | sg13g2_inv_1 at 1.2 V | ratio |
 |---|---|---|---|
-| FO4 delay, Y rising (ps) | 145 | 69.8 | 2.07 |
-| FO4 delay, Y falling (ps) | 132 | 69.9 | 1.89 |
-| FO4 delay, mean (ps) | 138 | 69.9 | 1.98 |
-| input capacitance, A rising (fF) | 6.38 | 3.75 | 1.70 |
-| input capacitance, A falling (fF) | 6.38 | 3.75 | 1.70 |
-| input capacitance, mean (fF) | 6.38 | 3.75 | 1.70 |
+| FO4 delay, Y rising (ps) | 150 | 69.8 | 2.15 |
+| FO4 delay, Y falling (ps) | 136 | 69.9 | 1.95 |
+| FO4 delay, mean (ps) | 143 | 69.9 | 2.05 |
+| input capacitance, A rising (fF) | 6.68 | 3.75 | 1.78 |
+| input capacitance, A falling (fF) | 6.68 | 3.75 | 1.78 |
+| input capacitance, mean (fF) | 6.68 | 3.75 | 1.78 |
 | leakage, A low (pW) | 0.393 | 40.7 | 0.00967 |
 | leakage, A high (pW) | 0.880 | 54.1 | 0.0163 |
 | area (um2) | 17.7 | 5.44 | 3.26 |

@@ -25,6 +25,8 @@ Series-stack diffusion nodes get no contact, so nothing has to reach them.
 
 Nets that cross a stage edge leave on a track of the left stage and enter the right stage on that track, or change track on a jumper in the first four columns. If the right stage is UNSAT with those tracks, it is routed again with its entry tracks free, and the left stage is routed again so that it leaves on them. Both are still one instance a stage.
 
+Each stage is placed on its own, so the placement model keeps HR.2 only between drains of one stage. Where a sensitive pair has drains in two neighbouring stages, the generator puts spacer columns at the stage edge until they are HR.2 apart, before any routing. BPC51_X1 needs five.
+
 ## Before a solve
 
 Every region is checked first. The nets that must cross each vertical cut are counted against the Metal1 tracks (and the poly tracks for nets that may bridge), and the vertical-constraint graph of the drops that have no jumper column in reach and no in-row trunk is searched for a cycle and for a chain longer than the tracks. Either is refused with the nets named, without a solve.
@@ -44,3 +46,5 @@ The hint file can start a cell at the 0.96 pitch (`[placement] pitch = 960`). CM
 `build/generator.log` has one line for each placement solve and each routing instance, with its status, seconds and z3 resource units, then the number of Metal2 jumpers and poly bridges of each cell.
 
 z3 runs a fixed tactic (simplify, propagate-values, solve-eqs, smt). Its QF_LIA solver, tried first, tries tactics under time limits, so two builds of CMP42_X1 ended on different shapes from the first stage on, which the `rebuilt` check would refuse. With the fixed tactic two builds with different hash seeds gave the same LEF and the same resource units for every instance, and the cell routed in about a quarter of the time. The solver takes the first SAT answer and does not search for fewer jumpers.
+
+z3's answer also depends on the terms that the process made before, so a cell routed after another one in the same process can come out different. Every cell is therefore built in a process of its own (up to one a core), and its layout does not depend on which other cells the run builds or in which order. HV_INV_X1 was routed after CMP42_X1 in one process before, and its layout changed once when this came in.

@@ -44,6 +44,21 @@ def test_extracted_compressor_passes_in_all_32_states(tmp_path, capsys):
     assert nodes == {"X1", "X2", "X3", "X4", "CI", "x1b", "x3b", "cib", "x12", "x12b", "x", "xb", "cob", "cab", "sb"}
 
 
+def test_extracted_counter_passes_in_all_256_states(tmp_path, capsys):
+    netlist = ROOT / "build" / "extracted" / "BPC51_X1.spice"
+    assert netlist.is_file(), f"{netlist} is missing; run make extract"
+    status = fs.main(["BPC51_X1", "--extracted", str(netlist.parent), "--cells-dir", str(ROOT / "cells"),
+                      "--corners", "tt,ss", "--out", str(tmp_path), "--workers", "4"])
+    assert status == 0, capsys.readouterr().out
+    lines = (tmp_path / "BPC51_X1.txt").read_text().splitlines()
+    assert "input states 256" in lines[0]
+    assert lines[-1].startswith("worst ") and lines[-1].endswith("pass")
+    nodes = {line.split()[1] for line in lines if line.startswith("node ")}
+    # the 1-hot lines h, k0 to k2 and r0 only feed channels, so they are not gate nodes
+    assert nodes == {"A1", "A2", "A3", "A4", "A5", "Xi", "Yi", "Zi", "a2b", "a3b", "a4b", "a5b", "xib", "yib",
+                     "k3", "r1", "r2", "r3", "s0b", "s1pb", "s1p", "s1b", "yob", "qb", "sb", "cb"}
+
+
 # PLANTED FAILURE
 def test_nmos_passed_level_fails_at_tt(tmp_path, capsys):
     status = fs.main(["NMOS_PASS", "--extracted", str(CASES), "--cells-dir", str(CASES), "--corners", "tt",

@@ -112,7 +112,7 @@ The paper's Zo equals Xi, so the cell has no Zo pin. A block wires Xo of one cou
 
 - Inverters make the complement of every input (a1b to a5b, xib, yib, zib).
 - The 1-hot encoder is a chain of three rotators. The first turns A1 and a1b into the group h (h0, h1, h2) of A1+A2, the second turns h into the group k (k0 to k3) of A1+A2+A3, and the third rotates k by A4 into R (r0 to r3), the 1-hot code of (A1+A2+A3+A4) mod 4. Each line of a rotator is a 2:1 mux of full transmission gates, and a line whose other input would be a constant 0 has a transmission gate and an NMOS to VSS instead.
-- s0 = r1 | r3 is a NOR and the output inverter, which drives Xo.
+- s0 = r1 | r3 is a NOR and the output inverter, which drives Xo. r0 drives no gate, because the Q generator reads k3 & A4 rather than r0 & A1, which keeps A1 inside the first stage. Its four transistors stay so that R is a whole 1-hot code, which the 1-hot test checks. Without them the cell would have 98.
 - s1' = r2 | r3 is a NOR (s1pb) and an inverter (s1p).
 - The Q generator is one complex gate, qb = !(k3 & A4 | A5 & s1p), and an inverter makes q. k3 & A4 is the state with all four weight-1 inputs high, which R alone cannot tell from none.
 - Adding-A5 is a mux selected by A5 that passes s1p or s1pb into s1b, the complement of s1 = s1' ^ A5, and an inverter makes s1. The Yo mux, selected by Xi, passes s1 or s1b into yob, and the output inverter drives Yo.
@@ -185,4 +185,4 @@ The first orders that were tried failed. With the group k in one stage of 16 dev
 
 ### Characterisation
 
-BPC51_X1 has no Liberty or Verilog view yet, for the reason given for CMP42_X1. Its 23 arcs have 1592 side states, so the one-point sweep alone would hold 1592 copies of a 102-device netlist (CMP42_X1 has 144), before any grid point, against a budget of 100 core-minutes for the library. `signoff/pending` holds its logic, liberty and arcs rows, and the logic check of the `bpc51_swap` fault waits for them.
+BPC51_X1 has no Liberty or Verilog view yet, for the reason given for CMP42_X1. Its 23 arcs have 1592 side states (CMP42_X1 has 144). One transient of one copy of the extracted netlist, both edges at one slew, took 1.8 s at tt, and four copies in one deck took 11.2 s, so the one-point sweep alone would take about 48 core-minutes before any grid point, against a budget of 100 core-minutes for the library at three corners. `signoff/pending` holds its logic, liberty and arcs rows, and the logic check of the `bpc51_swap` fault waits for them.

@@ -402,16 +402,21 @@ def check(cell, netlist, hints, corners=("tt", "ss"), workers=None, out=ROOT / "
     return Result(cell, fraction, corners, states, judge(readings))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def arguments(description, out, argv):
+    """Command line of a DC bench over every state of the extracted cells."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
     parser.add_argument("--corners", default="tt,ss")
-    parser.add_argument("--out", default="build/fullswing")
+    parser.add_argument("--out", default=out)
     parser.add_argument("--rules", default=str(RULES))
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
-    args = parser.parse_args(argv)
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = arguments(__doc__, "build/fullswing", argv)
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

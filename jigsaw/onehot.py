@@ -1,6 +1,5 @@
 """1-hot groups of the extracted netlist: in every legal state one line of each group is high and the rest low."""
 
-import argparse
 import os
 import sys
 import tomllib
@@ -338,15 +337,7 @@ def check(cell, netlist, hints, corners=("tt", "ss"), workers=None, out=ROOT / "
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--extracted", default="build/extracted")
-    parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
-    parser.add_argument("--corners", default="tt,ss")
-    parser.add_argument("--out", default="build/onehot")
-    parser.add_argument("--rules", default=str(RULES))
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
-    args = parser.parse_args(argv)
+    args = fullswing.arguments(__doc__, "build/onehot", argv)
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

@@ -127,8 +127,8 @@ The paper gives the total of 78 and says that about two thirds are NMOS, but not
 | part | ours | reason |
 |---|---|---|
 | input inverters | 16 | complements for the transmission gates and for the output inverters of C (zib) |
-| encoder stage A2 (group h) | 10 | FS.1 and the 1-hot test: a PMOS beside each of the 6 NMOS pass devices |
-| encoder stage A3 (group k) | 14 | as above, 8 NMOS pass devices with their PMOS |
+| encoder stage A2 (group h) | 10 | FS.1 and the 1-hot test: a PMOS beside each of the 4 NMOS pass devices, and an NMOS to VSS for the constant 0 of h0 and of h2 |
+| encoder stage A3 (group k) | 14 | as above, 6 NMOS pass devices with their PMOS and 2 NMOS to VSS |
 | encoder stage A4 (group R) | 16 | as above, 8 NMOS pass devices with their PMOS |
 | s0 and Xo | 6 | SR-1: Xo is an inverter output |
 | s1' | 6 | NOR and inverter, both levels feed the Adding-A5 mux |
@@ -139,7 +139,7 @@ The paper gives the total of 78 and says that about two thirds are NMOS, but not
 | C | 6 | mux and the SR-1 output inverter |
 | total | 102 | 53 NMOS, 49 PMOS |
 
-Against the paper, the 24 PMOS beside the encoder's pass devices are the FS.1 cost, the four output inverters (8) are the SR-1 cost, and the rest is the static logic that takes the place of the paper's R restoration.
+Against the paper, the 18 PMOS beside the encoder's pass devices are the FS.1 cost, the four output inverters (8) are the SR-1 cost, and the rest is the static logic that takes the place of the paper's R restoration.
 
 ### 1-hot groups and sensitive pairs
 

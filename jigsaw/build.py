@@ -263,16 +263,18 @@ def main(argv=None):
     # z3 answers depend on the terms a process has made before, so every cell routes in a fresh
     # process and its layout does not change with the other cells of the run
     context = multiprocessing.get_context("spawn")
-    with ProcessPoolExecutor(max(1, min(args.workers, len(names) or 1)), mp_context=context) as pool:
-        futures = [pool.submit(build_one, name, cells_dir, out_dir, args.progress) for name in names]
-        for future in futures:
-            lines, error = future.result()
-            log += lines
-            if error:
-                log.append(f"error: {error}")
-                failed = True
-    out_dir.mkdir(parents=True, exist_ok=True)
-    (out_dir / "generator.log").write_text("\n".join(log) + "\n")
+    try:
+        with ProcessPoolExecutor(max(1, min(args.workers, len(names) or 1)), mp_context=context) as pool:
+            futures = [pool.submit(build_one, name, cells_dir, out_dir, args.progress) for name in names]
+            for future in futures:
+                lines, error = future.result()
+                log += lines
+                if error:
+                    log.append(f"error: {error}")
+                    failed = True
+    finally:
+        out_dir.mkdir(parents=True, exist_ok=True)
+        (out_dir / "generator.log").write_text("\n".join(log) + "\n")
     print("\n".join(log), file=sys.stderr if failed else sys.stdout)
     return 1 if failed else 0
 

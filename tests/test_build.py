@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from jigsaw import build
+from jigsaw import build, geometry
 
 CASES = Path(__file__).parent / "cases" / "cells"
 
@@ -30,3 +30,29 @@ def test_views_of_the_inverter(tmp_path):
     assert "HV_INV_X1: placement at 2 columns, misalignment 0: OPTIMAL" in log
     assert "SIZE 1.920 BY 9.240" in (tmp_path / "lef" / "HV_INV_X1.lef").read_text()
     assert (tmp_path / "gds" / "HV_INV_X1.gds").stat().st_size > 0
+
+
+# HR.2 ACROSS STAGE EDGES
+def two_stages(gap, row_b="n"):
+    """Net a on the right contact of stage 1 and net b on the left contact of stage 2, gap columns apart."""
+    first = geometry.Unit("M1", "M1", "n", "g1", "s1", "a", 600, 450)
+    second = geometry.Unit("M2", "M2", row_b, "g2", "b", "d2", 600, 450)
+    placed = [geometry.Placed(first, 0, False), geometry.Placed(second, gap + 1, False)]
+    return placed, [(0, 1), (2, gap + 2)]
+
+
+@pytest.mark.parametrize("gap, spacers", [(3, 0), (2, 1), (1, 2)])
+def test_stage_edge_gets_the_spacers_that_hr2_needs(gap, spacers):
+    placed, spans = two_stages(gap)
+    assert build.stage_spacers(placed, spans, [("a", "b")], 3) == [2] * spacers
+
+
+def test_stage_edge_pair_in_two_rows_needs_no_spacer():
+    placed, spans = two_stages(1, row_b="p")
+    assert build.stage_spacers(placed, spans, [("a", "b")], 3) == []
+
+
+@pytest.mark.parametrize("pairs", [[("a", "b"), ("a", "d2")], [("a", "d2"), ("a", "b")]])
+def test_stage_edge_takes_the_nearest_pair_in_either_order(pairs):
+    placed, spans = two_stages(1)
+    assert build.stage_spacers(placed, spans, pairs, 3) == [2, 2]

@@ -10,8 +10,14 @@ UNCHARACTERISED := CMP42_X1 BPC51_X1
 LOGIC_CELLS := $(sort $(basename $(notdir $(shell grep -l '^\[logic\]' cells/*.toml))))
 ONEHOT_CELLS := $(sort $(basename $(notdir $(shell grep -l '^\[onehot\]' cells/*.toml))))
 SIGNOFF_CONFIG := signoff/jigsaw.toml
+CORNERS := tt ss ff
+# FS.1 and the 1-hot groups are judged at tt and ss
+JUDGED := $(filter tt ss,$(CORNERS))
+comma := ,
+space := $(subst ,, )
+listed = $(subst $(space),$(comma),$(strip $(1)))
 
-.PHONY: all venv views extract lib leakage fullswing onehot update-views compare unit signoff test clean
+.PHONY: all venv views extract dc lib leakage fullswing onehot update-views compare unit signoff test clean
 
 all: lib
 
@@ -30,17 +36,21 @@ views: venv
 extract: views
 	$(STAGE) extraction sh -c 'for cell in $(CELLS); do signoff extract $(SIGNOFF_CONFIG) $$cell || exit 1; done'
 
-lib: extract
+# every legal input state of every cell at every corner, solved once
+dc: extract
+	$(STAGE) dc-states $(PY) -m jigsaw.dc $(CELLS) --corners $(call listed,$(CORNERS)) --out build/dc
+
+lib: dc
 	$(STAGE) characterise $(PY) -m jigsaw.characterise $(filter-out $(UNCHARACTERISED),$(CELLS))
 
-fullswing: extract
-	$(STAGE) full-swing $(PY) -m jigsaw.fullswing $(LOGIC_CELLS) --out build/fullswing
+fullswing: dc
+	$(STAGE) full-swing $(PY) -m jigsaw.fullswing $(filter $(CELLS),$(LOGIC_CELLS)) --corners $(call listed,$(JUDGED)) --out build/fullswing
 
-leakage: extract
-	$(STAGE) leakage $(PY) -m jigsaw.characterise $(UNCHARACTERISED) --corners tt --leakage-only
+leakage: dc
+	$(STAGE) leakage $(PY) -m jigsaw.characterise $(filter $(CELLS),$(UNCHARACTERISED)) --corners tt --leakage-only
 
-onehot: extract
-	$(STAGE) one-hot $(PY) -m jigsaw.onehot $(ONEHOT_CELLS) --out build/onehot
+onehot: dc
+	$(STAGE) one-hot $(PY) -m jigsaw.onehot $(filter $(CELLS),$(ONEHOT_CELLS)) --corners $(call listed,$(JUDGED)) --out build/onehot
 
 update-views: lib
 	cp build/lef/*.lef lef/

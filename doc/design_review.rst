@@ -36,7 +36,7 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - An NMOS passing VDD settles at 2.85 V at tt, below the logic check's bar, and the inverter it drives leaks by orders of magnitude.
      - high
      - Rule FS.1, met with transmission gates or PMOS restorers.
-     - FS.1 stands in ``rules/hardening.toml``; ``tests/test_fullswing.py`` on the extracted netlists (a planted node at 2.85 V fails, CMP42_X1 passes in all 32 states at tt and ss)
+     - FS.1 stands in ``rules/hardening.toml``; ``tests/test_fullswing.py`` judges the DC tables of the extracted netlists (a planted node at 2.85 V fails, CMP42_X1 passes in all 32 states and BPC51_X1 in all 256 at tt and ss)
    * - DR-6
      - CP-SAT with one worker could not prove a three-level objective on a 55-device row.
      - high
@@ -50,7 +50,7 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
    * - DR-8
      - The plan's stages add to 104 to 180 min on a 2-core machine.
      - medium
-     - Budgets in core-minutes, and ``.ci/run`` prints ``nproc`` and the wall time of each stage.
+     - Budgets in core-minutes, and ``.ci/run`` prints ``nproc`` and the wall and CPU time of each stage.
      - the stage table of ``.ci/run``; the 2-core case stays an open risk
    * - DR-9
      - Three XOR-XNOR modules and three muxes make 42 transistors, not 40.
@@ -82,6 +82,16 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - medium
      - Metal2 is in every instance from the start, one instance a placement stage, each with its own resource limit.
      - ``test_instance_over_its_rlimit_fails`` in ``tests/test_route.py``; the status, seconds and resource units of every instance in ``build/generator.log``
+   * - DR-17
+     - A DC state of BPC51_X1 costs 0.45 to 0.6 s as a deck of its own, and the FS.1 bench, the 1-hot bench, the leakage run and their unit tests each solved the same states again, while ff, which every ``leakage_power`` needs, had no line in the budget.
+     - medium
+     - Every legal state of each cell is solved once at tt, ss and ff, in one ngspice session a cell and corner that steps the inputs with ``alter`` and ``op`` (``make dc``). FS.1, the 1-hot test, the output check and ``leakage_power`` read the tables, and no test solves those states again.
+     - the CPU time of the ``dc-states`` stage in the stage table of ``.ci/run``; ``test_counter_table_agrees_with_a_separate_op_deck`` in ``tests/test_dc.py`` (one state of BPC51_X1 at tt, every net within 1 mV and the supply current within 1%); the table readers' refusals in the same file
+   * - DR-19
+     - Signoff re-simulates every arc of the counters in several side states at each corner, about 11 core-minutes for BPC51_X1 and 13 for BPC61_X1, against 20 for the whole signoff stage with its faults.
+     - high
+     - The signoff stage gets 40 core-minutes, set again from the first run with both counters in the Liberty, and every stage's CPU time is recorded.
+     - the ``signoff`` row of the stage table of ``.ci/run`` (wall and CPU time of each stage, the total in core-minutes); the counters are not in the Liberty yet (``jigsaw:logic:BPC51_X1/*``)
    * - SR-1
      - Transmission-gate outputs of CMP42_X1 and the counters connect an input pin through a channel to an output pin, so the driver of X3 charges the next cell's input through two gates. Liberty gives X3 a fixed small capacitance and a delay from an ideal ramp, so the routed path times too fast.
      - medium

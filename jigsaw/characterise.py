@@ -1,21 +1,18 @@
 """Liberty and Verilog of every cell, characterised on the netlist that signoff extract writes."""
 
 import argparse
-import bisect
-import math
 import os
 import resource
 import sys
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import lef, liberty, logic, spice, verilog
+from . import dc, lef, liberty, logic, spice, verilog
+from .cell import CellError, CellSpec, read_spec
 from .liberty import Table
 
 ROOT = Path(__file__).resolve().parent.parent
-SUPPLIES = ("VDD", "VSS")
 
 # GRID AND LIMITS
 SLEW_NS = (0.02, 2.5)              # input transition, 20% to 80%
@@ -26,7 +23,6 @@ MAX_COPIES = 24                    # copies of the cell in one deck
 GRID_ERROR_PCT = 5.0               # interpolation error allowed between points ...
 GRID_ERROR_PS = 2.0                # ... or this, whichever is larger
 SETTLE_FRACTION = 0.01             # output within 1% of its rail before the next edge
-WINDOW_NS = 12.0                   # settling time after each input ramp
 START_NS = 0.5
 CLASS_TOLERANCE = 0.10
 SLEW_SPAN = 0.6                    # 20% to 80% of a straight ramp
@@ -40,61 +36,6 @@ MAX_STEP_NS = 0.05
 
 class CharacteriseError(Exception):
     pass
-
-
-# CELLS
-@dataclass
-class CellSpec:
-    name: str
-    kind: str
-    ports: dict
-    functions: dict                # output -> logic.Expression
-    legal: object = None
-    window_ns: float = WINDOW_NS
-
-    @property
-    def inputs(self):
-        return [p for p, d in self.ports.items() if d == "input"]
-
-    @property
-    def outputs(self):
-        return [p for p, d in self.ports.items() if d == "output"]
-
-    def legal_states(self):
-        found = [s for s in logic.states(self.inputs) if self.legal is None or self.legal(s)]
-        if not found:
-            raise CharacteriseError(f"{self.name}: no input state is legal")
-        return found
-
-
-def read_spec(name, cells_dir=ROOT / "cells"):
-    path = Path(cells_dir) / f"{name}.toml"
-    try:
-        hints = tomllib.loads(path.read_text())
-        cell = hints["cell"]
-        kind, ports = cell["class"], dict(cell["ports"])
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise CharacteriseError(f"cannot read {path}: {error}") from error
-    section = hints.get("logic", {})
-    functions = {}
-    try:
-        for output, text in section.get("functions", {}).items():
-            functions[output] = logic.Expression(text)
-        legal = logic.Expression(section["legal"]) if "legal" in section else None
-    except logic.LogicError as error:
-        raise CharacteriseError(f"{path}: {error}") from error
-    spec = CellSpec(name, {"core": "core", "welltap": "welltap", "spacer": "spacer"}.get(kind, kind),
-                    ports, functions, legal, float(section.get("window_ns", WINDOW_NS)))
-    for pin in spec.ports:
-        if pin not in SUPPLIES and spec.ports[pin] not in ("input", "output"):
-            raise CharacteriseError(f"{path}: port {pin} is {spec.ports[pin]}, only inputs, outputs and rails are characterised")
-    if set(functions) != set(spec.outputs):
-        raise CharacteriseError(f"{path}: [logic] functions must give exactly the outputs {spec.outputs}")
-    for output, function in functions.items():
-        extra = set(function.names) - set(spec.inputs)
-        if extra:
-            raise CharacteriseError(f"{path}: {output} = '{function.text}' reads {', '.join(sorted(extra))}")
-    return spec
 
 
 # ARCS
@@ -214,37 +155,6 @@ def transition(node, edge, low, high, after):
     return f"trig {node} val={high:g}{delay} fall=1 targ {node} val={low:g}{delay} fall=1"
 
 
-def leakage_deck(spec, ports, netlist, corner, states):
-    lines = [f"* {spec.name} leakage at {corner.name}", spice.header(corner), f".include {Path(netlist).resolve()}",
-             f"vhigh high 0 {spice.number(corner.vdd)}"]
-    for k, state in enumerate(states):
-        lines.append(f"vdd{k} vdd{k} 0 {spice.number(corner.vdd)}")
-        nodes = []
-        for port in ports:
-            if port == "VDD":
-                nodes.append(f"vdd{k}")
-            elif port == "VSS":
-                nodes.append("0")
-            elif port in state:
-                nodes.append("high" if state[port] else "0")
-            elif spec.ports.get(port) == "output":
-                nodes.append(f"out{k}_{port}")
-            else:
-                raise CharacteriseError(f"{spec.name}: extracted port {port} is not in cells/{spec.name}.toml")
-        lines.append(f"x{k} {' '.join(nodes)} {spec.name}")
-    control = [".control", "set num_threads=1", "op"]
-    names = []
-    for k in range(len(states)):
-        control.append(f"let leak{k} = -i(vdd{k}) * {spice.number(corner.vdd)}")
-        names.append(f"leak{k}")
-        for port in spec.outputs:
-            control.append(f"let level{k}_{port} = v(out{k}_{port})")
-            names.append(f"level{k}_{port}")
-    control.append(spice.echo(names).rstrip("\n"))
-    control += ["quit", ".endc", ".end"]
-    return "\n".join(lines + control) + "\n", names
-
-
 # MEASURED POINTS
 def settled(value, rail, vdd, where):
     if abs(value - rail) > SETTLE_FRACTION * vdd:
@@ -326,33 +236,22 @@ def simulate(context, copies, slews, label, workers=None, joblist=None):
     return points
 
 
-def measure_leakage(contexts, workers=None, joblist=None):
-    from . import fullswing
-
-    jobs, keys = [], []
+def read_leakage(contexts, folder):
+    """leakage_power of every legal state from the DC tables, each output checked against its function."""
     for context in contexts:
-        states = context.spec.legal_states()
+        spec, corner = context.spec, context.corner
         try:
-            circuits = fullswing.parse(Path(context.netlist).read_text(), context.netlist)
-            per_deck = fullswing.states_per_deck(circuits[context.spec.name])
-        except (OSError, KeyError, fullswing.FullSwingError) as error:
-            raise CharacteriseError(f"{context.spec.name}: cannot read {context.netlist}: {error}") from error
-        for start in range(0, len(states), per_deck):
-            chunk = states[start:start + per_deck]
-            deck, names = leakage_deck(context.spec, context.ports, context.netlist, context.corner, chunk)
-            part = "" if per_deck >= len(states) else f"_{start:05d}"
-            jobs.append(spice.Job(f"{context.spec.name}/{context.corner.name}/leakage{part}",
-                                  context.run_dir / f"leakage{part}", deck, names))
-            keys.append((context, chunk))
-    for (context, states), results in zip(keys, spice.run_all(jobs, workers, joblist)):
-        for k, state in enumerate(states):
-            context.leakage[state_key(state)] = results[f"leak{k}"] * 1e12
-            for output, function in context.spec.functions.items():
-                level = results[f"level{k}_{output}"]
-                expected = function(state) * context.corner.vdd
-                if abs(level - expected) > 0.1 * context.corner.vdd:
-                    raise CharacteriseError(f"{context.spec.name}/{context.corner.name}: {output} is at "
-                                            f"{level:.3g} V in state {state}, the function gives {expected:g} V")
+            table = dc.load(folder, spec, corner, context.netlist, spec.outputs)
+        except dc.DcError as error:
+            raise CharacteriseError(str(error)) from error
+        for state in spec.legal_states():
+            context.leakage[state_key(state)] = table.leakage_pw(state)
+            for output, function in spec.functions.items():
+                level = table.volts(state, output)
+                expected = function(state) * corner.vdd
+                if abs(level - expected) > 0.1 * corner.vdd:
+                    raise CharacteriseError(f"{spec.name}/{corner.name}: {output} is at {level:.3g} V in state "
+                                            f"{dc.state_text(state)}, the function gives {expected:g} V")
 
 
 # SIDE STATES
@@ -527,15 +426,18 @@ def describe_grid(worst):
             f"({GRID_ERROR_PCT:g}% or {GRID_ERROR_PS:g} ps)")
 
 
-def characterise_cell(spec, netlist, area, corners, run_dir, workers, joblist, log):
-    """Liberty cells of one cell at every corner, tt first; returns {corner name: liberty.Cell}."""
+def characterise_cell(spec, netlist, area, corners, run_dir, workers, joblist, log, dc_tables):
+    """Liberty cells of one cell at every corner, tt first; returns {corner name: liberty.Cell}.
+
+    dc_tables is the folder of the tables that make dc writes, which give the leakage.
+    """
     if not Path(netlist).is_file():
         raise CharacteriseError(f"{spec.name}: no extracted netlist {netlist}; run signoff extract first")
     ports = list(spice.subckt_ports(netlist, spec.name))
     if set(ports) != set(spec.ports):
         raise CharacteriseError(f"{spec.name}: extracted ports {ports} differ from cells/{spec.name}.toml")
     contexts = {c.name: Context(spec, ports, Path(netlist), c, Path(run_dir) / spec.name / c.name) for c in corners}
-    measure_leakage(list(contexts.values()), workers, joblist)
+    read_leakage(list(contexts.values()), dc_tables)
     cells = {}
     if not spec.functions:
         for name, context in contexts.items():
@@ -626,7 +528,7 @@ def leakage_report(args):
                 raise CharacteriseError(f"{name}: no extracted netlist {netlist}; run signoff extract first")
             ports = list(spice.subckt_ports(netlist, name))
             contexts = [Context(spec, ports, netlist, c, out / "run" / name / c.name) for c in corners]
-            measure_leakage(contexts, args.workers)
+            read_leakage(contexts, args.dc)
             lines = []
             for context in contexts:
                 best, worst, mean = extremes(context.leakage)
@@ -636,7 +538,7 @@ def leakage_report(args):
                 lines += [f"state {state_label(state)}  {value:.4g} pW" for state, value in context.leakage.items()]
             (out / f"{name}.txt").write_text("\n".join(lines) + "\n")
             print("\n".join(line for line in lines if not line.startswith("state ")))
-    except (CharacteriseError, spice.SimulationError, logic.LogicError) as error:
+    except (CharacteriseError, CellError, spice.SimulationError, logic.LogicError) as error:
         print(f"error: {error}")
         return 1
     return 0
@@ -659,6 +561,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build")
     parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
     parser.add_argument("--corners", default=",".join(c.name for c in spice.corners()))
+    parser.add_argument("--dc", default="build/dc", help="folder of the tables that make dc writes")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--leakage-only", action="store_true",
                         help="write build/leakage/NAME.txt with the leakage of every legal state, and no Liberty")
@@ -692,10 +595,10 @@ def main(argv=None):
             specs[name] = spec
             width, height = lef.read_size(Path(args.lef) / f"{name}.lef", name)
             netlist = Path(args.extracted) / f"{name}.spice"
-            cells, note = characterise_cell(spec, netlist, round(width * height, 6), corners, run_dir,
-                                            args.workers, joblist, log)
+            found, note = characterise_cell(spec, netlist, round(width * height, 6), corners, run_dir,
+                                            args.workers, joblist, log, args.dc)
             for corner in corners:
-                by_corner[corner.name].append(cells[corner.name])
+                by_corner[corner.name].append(found[corner.name])
         for corner in corners:
             text = liberty.write(library_of(corner, by_corner[corner.name]))
             (out / "lib" / f"{corner.liberty_name}.lib").write_text(text)
@@ -707,7 +610,7 @@ def main(argv=None):
             path = out / "verilog" / f"{cell.name}.v"
             path.write_text(verilog.module(specs[cell.name], cell))
             log(f"wrote {path}")
-    except (CharacteriseError, spice.SimulationError, liberty.LibertyError, lef.LefError,
+    except (CharacteriseError, CellError, spice.SimulationError, liberty.LibertyError, lef.LefError,
             logic.LogicError, verilog.VerilogError) as error:
         log(f"error: {error}")
         return 1

@@ -1,12 +1,11 @@
 """1-hot groups of the extracted netlist: in every legal state one line of each group is high and the rest low."""
 
-import os
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, fullswing, logic, spice
+from . import fullswing, logic, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "rules"
@@ -252,33 +251,17 @@ class Result:
         return "\n".join(lines) + "\n"
 
 
-# BENCH
-def check(cell, netlist, hints, corners=("tt", "ss"), workers=None, out=ROOT / "build" / "onehot",
-          rules_dir=RULES):
-    """Run the 1-hot bench of one cell and judge every group line and output; out receives the run folders."""
+# CHECK
+def check(cell, netlist, hints, tables, corners=("tt", "ss"), rules_dir=RULES):
+    """Judge every group line and output of a cell from the DC tables in the folder tables."""
     try:
         fraction = fullswing.limit(rules_dir)
     except fullswing.FullSwingError as error:
         raise OneHotError(str(error)) from error
-    hints = Path(hints)
-    if hints.stem != cell:
-        raise OneHotError(f"{cell}: hint file {hints} belongs to another cell")
-    try:
-        spec = characterise.read_spec(cell, hints.parent)
-        states = spec.legal_states()
-    except (characterise.CharacteriseError, logic.LogicError) as error:
-        raise OneHotError(str(error)) from error
-    if not all(spec.ports.get(supply) == "inout" for supply in SUPPLIES):
-        raise OneHotError(f"{hints}: ports must include {' and '.join(SUPPLIES)} as inout")
+    spec, states, circuit = fullswing.read_cell(cell, netlist, hints, OneHotError)
     groups = read_groups(hints)
 
-    # netlist and lines
-    try:
-        circuit = fullswing.read_netlist(netlist, cell)
-    except fullswing.FullSwingError as error:
-        raise OneHotError(str(error)) from error
-    if set(circuit.ports) != set(spec.ports):
-        raise OneHotError(f"{cell}: extracted ports {circuit.ports} differ from {hints} ({list(spec.ports)})")
+    # lines
     supplies = {circuit.key(supply) for supply in SUPPLIES}
     for group, lines in groups.items():
         for line in lines:
@@ -287,53 +270,30 @@ def check(cell, netlist, hints, corners=("tt", "ss"), workers=None, out=ROOT / "
                                   f"{circuit.path}")
             if circuit.key(line) in supplies:
                 raise OneHotError(f"{cell}: 1-hot group {group} names the supply {line} as a line")
-    watched = [(group, line, circuit.key(line)) for group, lines in groups.items() for line in lines]
-    keys = [key for _, _, key in watched] + [circuit.key(pin) for pin in spec.outputs]
+    watched = [(group, line) for group, lines in groups.items() for line in lines]
+    keys = [circuit.key(line) for _, line in watched] + [circuit.key(pin) for pin in spec.outputs]
     floating = [key for key in circuit.floating(list(SUPPLIES) + spec.inputs) if key in keys]
     if floating:
         names = ", ".join(circuit.spelling[key] for key in floating)
         raise OneHotError(f"{cell}: no channel or resistor path to a rail or input from {names}, "
                           f"so their DC level is undefined")
-    corners = [c if isinstance(c, spice.Corner) else spice.corner(c) for c in corners]
-    if not corners:
-        raise OneHotError(f"{cell}: no corner given")
-
-    # decks
-    jobs, layouts = [], []
-    per_deck = fullswing.states_per_deck(circuit)
-    for corner in corners:
-        for start in range(0, len(states), per_deck):
-            chunk = states[start:start + per_deck]
-            deck, names = fullswing.bench_deck(circuit, corner, chunk, keys)
-            folder = Path(out) / "run" / cell / corner.name / f"states_{start:05d}"
-            jobs.append(spice.Job(f"{cell}/{corner.name}/onehot/{start}", folder, deck, names))
-            layouts.append((corner, chunk))
-
-    outcomes = spice.run_all(jobs, workers or os.cpu_count() or 1)
-    for job in jobs:
-        try:
-            fullswing.fallback(job.name, Path(job.folder) / "ngspice.log")
-        except fullswing.FullSwingError as error:
-            raise OneHotError(str(error)) from error
+    found = fullswing.tables_of(spec, netlist, tables, corners, [line for _, line in watched] + spec.outputs,
+                                OneHotError)
 
     # readings
     readings, outputs = [], {}
-    for job, (corner, chunk), results in zip(jobs, layouts, outcomes):
-        for k, state in enumerate(chunk):
-            state = tuple(state.items())
-            values = []
-            for j in range(len(keys)):
-                name = f"fs{k}_{j}"
-                if name not in results:
-                    raise OneHotError(f"{job.name}: ngspice gave no value for {name} in {job.folder}")
-                values.append(results[name])
-            for (group, line, _), volts in zip(watched, values):
-                readings.append(Reading(group, line, state, corner.name, corner.vdd, volts))
-            outputs[(corner.name, state)] = dict(zip(spec.outputs, values[len(watched):]))
+    for table in found:
+        corner = table.corner
+        for state in states:
+            pairs = tuple(state.items())
+            for group, line in watched:
+                readings.append(Reading(group, line, pairs, corner.name, corner.vdd, table.volts(state, line)))
+            outputs[(corner.name, pairs)] = {pin: table.volts(state, pin) for pin in spec.outputs}
 
     lines, failures = judge(readings, fraction)
-    levels = judge_logic(outputs, spec.functions, {corner.name: corner.vdd for corner in corners})
-    return Result(cell, fraction, corners, states, groups, lines, failures, outputs, levels)
+    levels = judge_logic(outputs, spec.functions, {table.corner.name: table.corner.vdd for table in found})
+    return Result(cell, fraction, [table.corner for table in found], states, groups, lines, failures, outputs,
+                  levels)
 
 
 def main(argv=None):
@@ -347,7 +307,7 @@ def main(argv=None):
         report.unlink(missing_ok=True)
         try:
             result = check(cell, Path(args.extracted) / f"{cell}.spice", Path(args.cells_dir) / f"{cell}.toml",
-                           args.corners.split(","), args.workers, out, args.rules)
+                           args.dc, args.corners.split(","), args.rules)
         except (OneHotError, spice.SimulationError) as error:
             print(f"error: {error}")
             status = 1

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "jigsaw.limits.toml"
 KIT = "ihp-sg13g2"
 RESULTS = "results.txt"
+MARKER = "at: "                    # a deck echoes this before each step, so a fault names its step
 
 # ngspice keeps going after these, so the log is searched for them
 LOG_FAULTS = re.compile(
@@ -113,6 +114,7 @@ class Job:
     expect: list = field(default_factory=list)
     kit: str = KIT
     pdk_root: str | None = None
+    raw: bool = False              # hand back the text of results.txt, unparsed
 
 
 def parse_results(text, name, expect=()):
@@ -167,13 +169,19 @@ def run(job):
     results = folder / RESULTS
     if not results.exists():
         raise SimulationError(f"{job.name}: ngspice wrote no {RESULTS} in {folder}")
+    if job.raw:
+        return results.read_text()
     return parse_results(results.read_text(), job.name, job.expect)
 
 
 def first_fault(log):
+    """The first line that stops a run, with the step that the deck last echoed before it."""
+    step = ""
     for line in log.splitlines():
-        if LOG_FAULTS.match(line):
-            return line.strip()
+        if line.startswith(MARKER):
+            step = line[len(MARKER):].strip()
+        elif LOG_FAULTS.match(line):
+            return line.strip() + (f" in {step}" if step else "")
     return ""
 
 

@@ -4,11 +4,12 @@ from pathlib import Path
 import pytest
 
 from jigsaw import characterise as ch
-from jigsaw import logic, spice
+from jigsaw import cell, logic, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "char"
 EXTRACTED = ROOT / "build" / "extracted" / "HV_INV_X1.spice"
+TABLES = ROOT / "build" / "dc"
 
 
 # HINT FILES
@@ -19,7 +20,7 @@ EXTRACTED = ROOT / "build" / "extracted" / "HV_INV_X1.spice"
     ("NOT_THERE", "cannot read"),
 ])
 def test_bad_hint_files_fail(case, message):
-    with pytest.raises(ch.CharacteriseError, match=message):
+    with pytest.raises(cell.CellError, match=message):
         ch.read_spec(case, CASES)
 
 
@@ -173,16 +174,16 @@ def test_grid_search_fails_past_its_point_count(monkeypatch):
 def test_missing_netlist_names_the_extraction(tmp_path):
     spec = ch.read_spec("HV_INV_X1")
     with pytest.raises(ch.CharacteriseError, match="run signoff extract first"):
-        ch.characterise_cell(spec, tmp_path / "HV_INV_X1.spice", 14.5, [spice.corner("tt")], tmp_path, 1, None, print)
+        ch.characterise_cell(spec, tmp_path / "HV_INV_X1.spice", 14.5, [spice.corner("tt")], tmp_path, 1, None, print,
+                             TABLES)
 
 
 def test_function_that_the_netlist_does_not_do_fails(tmp_path):
-    """The leakage run checks each output level against the function before any table is made."""
-    assert EXTRACTED.is_file(), "build/extracted/HV_INV_X1.spice is missing; make extract writes it"
+    """The leakage reader checks each output level against the function before any table is made."""
     spec = ch.read_spec("BUFFER_AS_INVERTER", CASES)
     spec.name = "HV_INV_X1"
-    with pytest.raises(ch.CharacteriseError, match="Y is at 3.3 V in state .*'A': 0.*the function gives 0 V"):
-        ch.characterise_cell(spec, EXTRACTED, 14.5, [spice.corner("tt")], tmp_path, 1, None, print)
+    with pytest.raises(ch.CharacteriseError, match="Y is at 3.3 V in state A=0, the function gives 0 V"):
+        ch.characterise_cell(spec, EXTRACTED, 14.5, [spice.corner("tt")], tmp_path, 1, None, print, TABLES)
 
 
 def test_extracted_ports_must_match_the_hints(tmp_path):
@@ -192,7 +193,7 @@ def test_extracted_ports_must_match_the_hints(tmp_path):
     netlist.write_text(netlist.read_text().replace(".subckt HV_INV_X1 A Y VDD VSS", ".subckt HV_INV_X1 A Z VDD VSS"))
     spec = ch.read_spec("HV_INV_X1")
     with pytest.raises(ch.CharacteriseError, match="extracted ports"):
-        ch.characterise_cell(spec, netlist, 14.5, [spice.corner("tt")], tmp_path, 1, None, print)
+        ch.characterise_cell(spec, netlist, 14.5, [spice.corner("tt")], tmp_path, 1, None, print, TABLES)
 
 
 # LEGAL STATES
@@ -209,7 +210,7 @@ def test_leakage_rows_hold_exactly_the_legal_states():
 def test_no_legal_state_fails():
     spec = ch.CellSpec("NONE", "core", {"A": "input", "Y": "output"}, {"Y": logic.Expression("A")},
                        logic.Expression("A & !A"))
-    with pytest.raises(ch.CharacteriseError, match="no input state is legal"):
+    with pytest.raises(cell.CellError, match="no input state is legal"):
         spec.legal_states()
 
 
@@ -258,7 +259,7 @@ def test_leakage_report_without_a_netlist_fails(tmp_path, capsys):
 
 def test_leakage_report_of_the_inverter(tmp_path):
     assert EXTRACTED.is_file(), "build/extracted/HV_INV_X1.spice is missing; make extract writes it"
-    assert ch.main(["HV_INV_X1", "--leakage-only", "--corners", "tt", "--out", str(tmp_path), "--workers", "1"]) == 0
+    assert ch.main(["HV_INV_X1", "--leakage-only", "--corners", "tt", "--out", str(tmp_path), "--dc", str(TABLES)]) == 0
     lines = (tmp_path / "leakage" / "HV_INV_X1.txt").read_text().splitlines()
     assert lines[0] == "HV_INV_X1 tt: 2 states, mean " + lines[0].split("mean ")[1]
     assert lines[1].startswith("best ") and lines[1].endswith("A=0")

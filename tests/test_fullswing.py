@@ -2,16 +2,31 @@ from pathlib import Path
 
 import pytest
 
+from jigsaw import cell as cells
+from jigsaw import dc
 from jigsaw import fullswing as fs
+from jigsaw import netlist as netlists
 from jigsaw import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "fullswing"
-EXTRACTED = ROOT / "build" / "extracted" / "HV_INV_X1.spice"
+EXTRACTED = ROOT / "build" / "extracted"
+TABLES = ROOT / "build" / "dc"
+
+
+def solve(cell, tmp_path, corners=("tt",)):
+    """The DC tables of a case, which the judge reads."""
+    dc.solve([cells.read_spec(cell, CASES)], CASES, [spice.corner(c) for c in corners], tmp_path, 2)
 
 
 def run_case(cell, tmp_path, corners=("tt",)):
-    return fs.check(cell, CASES / f"{cell}.spice", CASES / f"{cell}.toml", corners, 2, tmp_path)
+    solve(cell, tmp_path, corners)
+    return fs.check(cell, CASES / f"{cell}.spice", CASES / f"{cell}.toml", tmp_path, corners)
+
+
+def run_built(cell, tmp_path):
+    return fs.main([cell, "--extracted", str(EXTRACTED), "--dc", str(TABLES), "--cells-dir", str(ROOT / "cells"),
+                    "--corners", "tt,ss", "--out", str(tmp_path)])
 
 
 def by_node(result):
@@ -20,23 +35,15 @@ def by_node(result):
 
 # EXTRACTED CELLS
 def test_extracted_inverter_passes_at_tt_and_ss(tmp_path, capsys):
-    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing; run make extract"
-    status = fs.main(["HV_INV_X1", "--extracted", str(EXTRACTED.parent), "--cells-dir", str(ROOT / "cells"),
-                      "--corners", "tt,ss", "--out", str(tmp_path), "--workers", "2"])
-    assert status == 0, capsys.readouterr().out
+    assert run_built("HV_INV_X1", tmp_path) == 0, capsys.readouterr().out
     lines = (tmp_path / "HV_INV_X1.txt").read_text().splitlines()
+    assert lines[0].endswith("corners tt ss, input states 2")
     assert [line.split()[:2] for line in lines[1:]] == [["node", "A"], ["worst", "A"]]
     assert all(line.endswith("pass") for line in lines[1:])
-    for corner in ("tt", "ss"):
-        assert (tmp_path / "run" / "HV_INV_X1" / corner / "states_00000" / "results.txt").is_file()
 
 
 def test_extracted_compressor_passes_in_all_32_states(tmp_path, capsys):
-    netlist = ROOT / "build" / "extracted" / "CMP42_X1.spice"
-    assert netlist.is_file(), f"{netlist} is missing; run make extract"
-    status = fs.main(["CMP42_X1", "--extracted", str(netlist.parent), "--cells-dir", str(ROOT / "cells"),
-                      "--corners", "tt,ss", "--out", str(tmp_path), "--workers", "2"])
-    assert status == 0, capsys.readouterr().out
+    assert run_built("CMP42_X1", tmp_path) == 0, capsys.readouterr().out
     lines = (tmp_path / "CMP42_X1.txt").read_text().splitlines()
     assert lines[-1].startswith("worst ") and lines[-1].endswith("pass")
     nodes = {line.split()[1] for line in lines if line.startswith("node ")}
@@ -45,11 +52,7 @@ def test_extracted_compressor_passes_in_all_32_states(tmp_path, capsys):
 
 
 def test_extracted_counter_passes_in_all_256_states(tmp_path, capsys):
-    netlist = ROOT / "build" / "extracted" / "BPC51_X1.spice"
-    assert netlist.is_file(), f"{netlist} is missing; run make extract"
-    status = fs.main(["BPC51_X1", "--extracted", str(netlist.parent), "--cells-dir", str(ROOT / "cells"),
-                      "--corners", "tt,ss", "--out", str(tmp_path), "--workers", "4"])
-    assert status == 0, capsys.readouterr().out
+    assert run_built("BPC51_X1", tmp_path) == 0, capsys.readouterr().out
     lines = (tmp_path / "BPC51_X1.txt").read_text().splitlines()
     assert "input states 256" in lines[0]
     assert lines[-1].startswith("worst ") and lines[-1].endswith("pass")
@@ -61,8 +64,9 @@ def test_extracted_counter_passes_in_all_256_states(tmp_path, capsys):
 
 # PLANTED FAILURE
 def test_nmos_passed_level_fails_at_tt(tmp_path, capsys):
-    status = fs.main(["NMOS_PASS", "--extracted", str(CASES), "--cells-dir", str(CASES), "--corners", "tt",
-                      "--out", str(tmp_path), "--workers", "2"])
+    solve("NMOS_PASS", tmp_path)
+    status = fs.main(["NMOS_PASS", "--extracted", str(CASES), "--dc", str(tmp_path), "--cells-dir", str(CASES),
+                      "--corners", "tt", "--out", str(tmp_path)])
     printed = capsys.readouterr().out
     assert status == 1
     assert "FS.1 fails at node P in state A=" in printed and " at tt, 2.85" in printed
@@ -168,17 +172,17 @@ def test_limit_at_each_rail_and_corner(volts, vdd, passes):
 ])
 def test_bad_netlist_fails(tmp_path, netlist, message):
     with pytest.raises(fs.FullSwingError, match=message):
-        fs.check("GARBLED", CASES / f"{netlist}.spice", CASES / "GARBLED.toml", ("tt",), 2, tmp_path)
+        fs.check("GARBLED", CASES / f"{netlist}.spice", CASES / "GARBLED.toml", tmp_path, ("tt",))
 
 
 def test_missing_hint_file_fails(tmp_path):
     with pytest.raises(fs.FullSwingError, match="cannot read .*GHOST.toml"):
-        fs.check("GHOST", CASES / "NMOS_PASS.spice", CASES / "GHOST.toml", ("tt",), 2, tmp_path)
+        fs.check("GHOST", CASES / "NMOS_PASS.spice", CASES / "GHOST.toml", tmp_path, ("tt",))
 
 
 def test_hint_file_of_another_cell_fails(tmp_path):
     with pytest.raises(fs.FullSwingError, match="hint file .*GARBLED.toml belongs to another cell"):
-        fs.check("NMOS_PASS", CASES / "NMOS_PASS.spice", CASES / "GARBLED.toml", ("tt",), 2, tmp_path)
+        fs.check("NMOS_PASS", CASES / "NMOS_PASS.spice", CASES / "GARBLED.toml", tmp_path, ("tt",))
 
 
 @pytest.mark.parametrize("rules, message", [
@@ -188,20 +192,25 @@ def test_hint_file_of_another_cell_fails(tmp_path):
 ])
 def test_bad_rule_table_fails(tmp_path, rules, message):
     with pytest.raises(fs.FullSwingError, match=message):
-        fs.check("NMOS_PASS", CASES / "NMOS_PASS.spice", CASES / "NMOS_PASS.toml", ("tt",), 2, tmp_path,
-                 CASES / rules)
+        fs.check("NMOS_PASS", CASES / "NMOS_PASS.spice", CASES / "NMOS_PASS.toml", tmp_path, ("tt",), CASES / rules)
 
 
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="corner 'nocorner' is not in"):
-        run_case("NMOS_PASS", tmp_path, ("nocorner",))
+        fs.check("NMOS_PASS", CASES / "NMOS_PASS.spice", CASES / "NMOS_PASS.toml", tmp_path, ("nocorner",))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(fs.FullSwingError, match="NMOS_PASS: no DC table .*NMOS_PASS.ss.tsv"):
+        solve("NMOS_PASS", tmp_path, ("tt",))
+        fs.check("NMOS_PASS", CASES / "NMOS_PASS.spice", CASES / "NMOS_PASS.toml", tmp_path, ("tt", "ss"))
 
 
 def test_failed_cell_leaves_no_report(tmp_path, capsys):
     stale = tmp_path / "GARBLED.txt"
     stale.write_text("worst A pass\n")
     status = fs.main(["GARBLED", "--extracted", str(tmp_path), "--cells-dir", str(CASES), "--corners", "tt",
-                      "--out", str(tmp_path), "--workers", "2"])
+                      "--out", str(tmp_path)])
     assert status == 1
     assert "error: GARBLED: cannot read the extracted netlist" in capsys.readouterr().out
     assert not stale.exists()
@@ -210,30 +219,16 @@ def test_failed_cell_leaves_no_report(tmp_path, capsys):
 @pytest.mark.parametrize("word, value", [("2.5489e-16", 2.5489e-16), ("0.34p", 0.34e-12), ("1meg", 1e6),
                                          ("1MEG", 1e6), ("320", 320.0), (".5u", 0.5e-6)])
 def test_values_with_scale_factors(word, value):
-    assert fs.value(word, "case") == pytest.approx(value)
+    assert netlists.value(word, "case") == pytest.approx(value)
 
 
 @pytest.mark.parametrize("word", ["1kohm", "{w}", "1e", "", "2..5"])
 def test_unreadable_values_fail(word):
-    with pytest.raises(fs.FullSwingError, match="cannot read the value"):
-        fs.value(word, "case")
+    with pytest.raises(netlists.NetlistError, match="cannot read the value"):
+        netlists.value(word, "case")
 
 
 # OPERATING POINT
 def test_transient_fallback_is_no_operating_point(tmp_path):
-    # the runner refuses the fallback before the log check of the full-swing test sees it
-    with pytest.raises(spice.SimulationError, match="LEAKAGE_ONLY/tt/fullswing/0: Note: Transient op started"):
+    with pytest.raises(spice.SimulationError, match="LEAKAGE_ONLY/tt/dc: Note: Transient op started in state A=0"):
         run_case("LEAKAGE_ONLY", tmp_path)
-
-
-@pytest.mark.parametrize("log, message", [
-    ("transient_op", "fell back to a transient op"),
-    ("absent", "cannot read .*absent.txt"),
-])
-def test_bad_logs_fail(log, message):
-    with pytest.raises(fs.FullSwingError, match=message):
-        fs.fallback(log, CASES / "logs" / f"{log}.txt")
-
-
-def test_gmin_stepping_that_completes_is_accepted():
-    fs.fallback("gmin_stepping", CASES / "logs" / "gmin_stepping.txt")

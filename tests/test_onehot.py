@@ -2,21 +2,28 @@ from pathlib import Path
 
 import pytest
 
-from jigsaw import onehot
+from jigsaw import cell as cells
+from jigsaw import dc, onehot, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "onehot"
-EXTRACTED = ROOT / "build" / "extracted" / "BPC51_X1.spice"
 FRACTION = 0.10
 
 
+def solve(cell, tmp_path, corners):
+    """The DC tables of a case, which the judge reads."""
+    dc.solve([cells.read_spec(cell, CASES)], CASES, [spice.corner(c) for c in corners], tmp_path, 2)
+
+
 def run_case(cell, tmp_path, corners=("tt",)):
-    return onehot.check(cell, CASES / f"{cell}.spice", CASES / f"{cell}.toml", corners, 2, tmp_path)
+    solve(cell, tmp_path, corners)
+    return onehot.check(cell, CASES / f"{cell}.spice", CASES / f"{cell}.toml", tmp_path, corners)
 
 
 def run_main(cell, tmp_path, corners="tt"):
-    return onehot.main([cell, "--extracted", str(CASES), "--cells-dir", str(CASES), "--corners", corners,
-                        "--out", str(tmp_path), "--workers", "2"])
+    solve(cell, tmp_path, corners.split(","))
+    return onehot.main([cell, "--extracted", str(CASES), "--dc", str(tmp_path), "--cells-dir", str(CASES),
+                        "--corners", corners, "--out", str(tmp_path)])
 
 
 # JUDGING
@@ -149,7 +156,7 @@ def test_outputs_against_the_wrong_function_fail(tmp_path, capsys):
 ])
 def test_bad_case_fails(tmp_path, cell, message):
     with pytest.raises(onehot.OneHotError, match=message):
-        run_case(cell, tmp_path)
+        onehot.check(cell, CASES / f"{cell}.spice", CASES / f"{cell}.toml", tmp_path, ("tt",))
 
 
 @pytest.mark.parametrize("hints, message", [
@@ -166,7 +173,7 @@ def test_missing_netlist_fails_and_leaves_no_report(tmp_path, capsys):
     stale = tmp_path / "COUNT2.txt"
     stale.write_text("worst group c pass\n")
     status = onehot.main(["COUNT2", "--extracted", str(tmp_path), "--cells-dir", str(CASES), "--corners", "tt",
-                          "--out", str(tmp_path), "--workers", "2"])
+                          "--out", str(tmp_path)])
     assert status == 1
     assert "error: COUNT2: cannot read the extracted netlist" in capsys.readouterr().out
     assert not stale.exists()
@@ -174,9 +181,9 @@ def test_missing_netlist_fails_and_leaves_no_report(tmp_path, capsys):
 
 # EXTRACTED CELL
 def test_extracted_counter_is_one_hot_in_all_256_states(tmp_path, capsys):
-    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing; run make extract"
-    status = onehot.main(["BPC51_X1", "--extracted", str(EXTRACTED.parent), "--cells-dir", str(ROOT / "cells"),
-                          "--corners", "tt,ss", "--out", str(tmp_path), "--workers", "4"])
+    built = ROOT / "build"
+    status = onehot.main(["BPC51_X1", "--extracted", str(built / "extracted"), "--dc", str(built / "dc"),
+                          "--cells-dir", str(ROOT / "cells"), "--corners", "tt,ss", "--out", str(tmp_path)])
     assert status == 0, capsys.readouterr().out
     lines = (tmp_path / "BPC51_X1.txt").read_text().splitlines()
     assert lines[0].endswith("corners tt ss, input states 256")

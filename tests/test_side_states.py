@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from jigsaw import characterise, liberty, logic, spice, verilog
+from jigsaw import characterise, dc, liberty, logic, spice, verilog
 
 CASES = Path(__file__).parent / "cases" / "char"
 AREA = 20.0                        # um2, XOR2 has no layout
@@ -27,6 +27,7 @@ class Run:
 def xor2(tmp_path_factory):
     spec = characterise.read_spec("XOR2", CASES)
     folder = tmp_path_factory.mktemp("char")
+    dc.solve([spec], CASES, [spice.corner("tt")], folder / "dc", os.cpu_count())
     delays = {}
     choose = logic.choose
 
@@ -43,7 +44,8 @@ def xor2(tmp_path_factory):
         patch.setattr(characterise, "GRID_ERROR_PCT", 20.0)
         patch.setattr(logic, "choose", recording)
         cells, _ = characterise.characterise_cell(spec, CASES / "XOR2.spice", AREA, [spice.corner("tt")], folder,
-                                                  os.cpu_count(), folder / "jobs.txt", lambda message: None)
+                                                  os.cpu_count(), folder / "jobs.txt", lambda message: None,
+                                                  folder / "dc")
     return Run(spec, cells["tt"], delays, folder)
 
 

@@ -120,3 +120,17 @@ def test_subckt_ports_read_continuation_lines(tmp_path):
     assert spice.subckt_ports(path, "CELL") == ("A", "B", "Y", "VDD", "VSS")
     with pytest.raises(spice.SimulationError, match="no subckt OTHER"):
         spice.subckt_ports(path, "OTHER")
+
+
+@pytest.mark.parametrize("log, fault", [
+    ("transient_op", "Note: Transient op started"),
+    ("gmin_stepping", ""),
+])
+def test_transient_fallback_stops_a_run_and_completed_gmin_stepping_does_not(log, fault):
+    assert spice.first_fault((CASES / "logs" / f"{log}.txt").read_text()) == fault
+
+
+def test_fault_names_the_step_echoed_before_it():
+    log = f"{spice.MARKER}state A=0\nNote: Starting dynamic gmin stepping\n{spice.MARKER}state A=1\n" \
+          "Note: Transient op started\n"
+    assert spice.first_fault(log) == "Note: Transient op started in state A=1"

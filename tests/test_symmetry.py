@@ -2,7 +2,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from jigsaw import build, onehot
+from jigsaw import build, cell, dc, onehot, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "BPC51_X1"
@@ -39,10 +39,12 @@ def test_counter_is_symmetric_in_a1_and_a2(tmp_path):
     assert run.returncode == 0, run.stdout + run.stderr
     swapped = project / "build" / "extracted" / f"{CELL}.spice"
 
-    # every output in every state, before and after
+    # every output in every state: the original's from the tables that make dc wrote, the copy's solved here
     hints = ROOT / "cells" / f"{CELL}.toml"
-    before = onehot.check(CELL, original, hints, ("tt", "ss"), 4, tmp_path / "before")
-    after = onehot.check(CELL, swapped, hints, ("tt", "ss"), 4, tmp_path / "after")
+    corners = [spice.corner("tt"), spice.corner("ss")]
+    dc.solve([cell.read_spec(CELL)], swapped.parent, corners, tmp_path / "after", 2)
+    before = onehot.check(CELL, original, hints, ROOT / "build" / "dc", corners)
+    after = onehot.check(CELL, swapped, hints, tmp_path / "after", corners)
     values_before, values_after = onehot.logic_values(before), onehot.logic_values(after)
     assert len(values_before) == 2 * 256
     changed = [key for key in values_before if values_before[key] != values_after.get(key)]

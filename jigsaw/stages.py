@@ -1,0 +1,76 @@
+"""The stage table of a build: wall and CPU time of each stage beside its budget, in core-minutes."""
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+# core-minutes, from the plan's budget table
+BUDGETS = {"generator": 8, "dc-states": 7, "characterise": 40, "unit-tests": 5, "signoff": 40}
+WHOLE_RUN = 120
+LINE = re.compile(r"^(\S+)\s+(\d+(?:\.\d+)?) s\s+(\d+(?:\.\d+)?) s\s+exit (\d+)$")
+
+
+class StageError(Exception):
+    pass
+
+
+@dataclass
+class Stage:
+    name: str
+    wall: float                    # s
+    cpu: float                     # s, user and system of the stage's processes
+    status: int
+
+    @property
+    def core_minutes(self):
+        return self.cpu / 60
+
+
+def read(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise StageError(f"cannot read the stage times {path}: {error.strerror}") from error
+    stages = []
+    for number, line in enumerate(lines, 1):
+        match = LINE.match(line.strip())
+        if not match:
+            raise StageError(f"{path}:{number}: unparsed stage line '{line}'")
+        name, wall, cpu, status = match.groups()
+        stages.append(Stage(name, float(wall), float(cpu), int(status)))
+    if not stages:
+        raise StageError(f"{path}: no stage was recorded")
+    return stages
+
+
+def table(stages):
+    rows = [f"{'stage':<12} {'wall s':>9} {'CPU s':>9} {'core-min':>9} {'budget':>7}  exit"]
+    for stage in stages:
+        budget = BUDGETS.get(stage.name)
+        over = "  over budget" if budget is not None and stage.core_minutes > budget else ""
+        rows.append(f"{stage.name:<12} {stage.wall:9.1f} {stage.cpu:9.1f} {stage.core_minutes:9.2f} "
+                    f"{budget if budget is not None else '-':>7}  {stage.status}{over}")
+    wall = sum(stage.wall for stage in stages)
+    cpu = sum(stage.cpu for stage in stages)
+    over = "  over budget" if cpu / 60 > WHOLE_RUN else ""
+    rows.append(f"{'total':<12} {wall:9.1f} {cpu:9.1f} {cpu / 60:9.2f} {WHOLE_RUN:>7}{over}")
+    return "\n".join(rows) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("stages", nargs="?", default="build/stages.txt")
+    args = parser.parse_args(argv)
+    try:
+        print(table(read(args.stages)), end="")
+    except StageError as error:
+        print(f"error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -12,12 +12,13 @@ On a fresh machine with the kit under `$PDK_ROOT`:
 make          # local venv with what the project imports, then every view
 make test     # unit tests, the rebuild and signoff run
 make compare  # HV_INV_X1 against the kit's sg13g2_inv_1, written to doc/compare.md
-make fullswing  # FS.1 on every extracted cell with logic, in every state at tt and ss
-make onehot     # the 1-hot groups and outputs of every cell with [onehot], in every state at tt and ss
-make leakage    # leakage of every state at tt of the cells that have no Liberty yet
+make dc         # every legal input state of every cell solved once at tt, ss and ff, into build/dc
+make fullswing  # FS.1 on every extracted cell with logic, judged on the DC tables at tt and ss
+make onehot     # the 1-hot groups and outputs of every cell with [onehot], from the DC tables at tt and ss
+make leakage    # leakage of every state at tt of the cells that have no Liberty yet, from the DC tables
 ```
 
-`.ci/run` runs `make test` and prints the open items, the generator and characterisation logs and the wall time of each stage.
+`.ci/run` runs `make test` and prints the open items, the generator and characterisation logs, and the wall and CPU time of each stage beside its budget from the plan, with the total in core-minutes.
 
 ## Sign-off
 
@@ -48,7 +49,7 @@ The other cells of the plan are listed in `signoff/pending`.
 | `lib/` | committed Liberty, one file a corner | `make update-views` |
 | `verilog/` | committed Verilog models | `make update-views` |
 | `benches/` | the rail bench of the cells with no logic | written directly |
-| `build/` | GDS, rebuilt views, extracted netlists, run folders, logs | `make` |
+| `build/` | GDS, rebuilt views, extracted netlists, DC tables, run folders, logs | `make` |
 | `tests/` | unit tests, with our inputs in `tests/cases/` | |
 
 After a change to a cell, the generator or the characteriser, run `make update-views` and commit `lef/`, `lib/` and `verilog/`, because `signoff run` compares the committed views with the rebuilt ones.

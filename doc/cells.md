@@ -86,7 +86,7 @@ The build of the CMP42_X1 issue gave a cell 38.88 um wide (359.25 um2 from signo
 
 ### Full swing
 
-The FS.1 test runs on the netlist that `signoff extract` writes (`make fullswing`, and `tests/test_fullswing.py` in CI). Every node that drives a gate settles within 10% of a rail in all 32 input states at tt and ss. The worst node in the run of the CMP42_X1 issue was sb at ss, with X3 = X4 = CI = 1 and X1 = X2 = 0, at 0.0000 V (within 0.1 mV of VSS).
+The FS.1 test judges the DC tables of the netlist that `signoff extract` writes (`make fullswing`, and `tests/test_fullswing.py` in CI). Every node that drives a gate settles within 10% of a rail in all 32 input states at tt and ss. The worst node in the run of the CMP42_X1 issue was sb at ss, with X3 = X4 = CI = 1 and X1 = X2 = 0, at 0.0000 V (within 0.1 mV of VSS).
 
 ### Characterisation
 
@@ -177,11 +177,13 @@ The first orders that were tried failed. With the group k in one stage of 16 dev
 
 ### Checks on the extracted netlist
 
+Since the CI-cost issue, every check below except the symmetry test judges the DC tables of `make dc` (`doc/characterisation.md`), in which each state is solved once a corner.
+
 - 1-hot (`make onehot`, `tests/test_onehot.py`): in each of the 256 input states at tt and ss, each group has exactly one line above 90% of VDD and the others below 10%. In the run of the BPC51_X1 issue every line had its full level. The worst line was r3 at ss with A1 to A4 high and the other inputs low, at 0.0000 V (level 0.0000 of VDD, margin 0.30 V). The worst lines of h and k were h1 and k2, at the same level.
 - FS.1 (`make fullswing`, `tests/test_fullswing.py`): every node that drives a gate settles within 10% of a rail in all 256 states at tt and ss. The worst node in the same run was r3 in the same state, at 0.0000 V.
 - Logic: the 1-hot run also compares Xo, Yo, S and C with the functions of `[logic]` in every state. No output was more than 10% of VDD from its level.
-- Symmetry: `tests/test_symmetry.py` moves every device terminal on A1 to A2 and back in a copy of the schematic, rebuilds and extracts the copy, and finds every output the same as before in all 256 states at tt and ss. The run of the BPC51_X1 issue found no output changed in any of the 512 state and corner pairs.
-- Leakage at tt (`make leakage`): the mean over the 256 states is 16.1 pW. The best state is A1 = A5 = Yi = 1 with the other inputs low (12.5 pW) and the worst is A2 = A3 = A4 = A5 = Yi = 1 with the other inputs low (19.3 pW). As a hand estimate, HV_INV_X1 leaks 0.39 pW through its off NMOS (w = 1.0 um) and 0.88 pW through its off PMOS (w = 2.0 um), so about 26 off NMOS of 0.6 um and 25 off PMOS of 1.2 um would leak about 6 + 13 = 19 pW.
+- Symmetry: `tests/test_symmetry.py` moves every device terminal on A1 to A2 and back in a copy of the schematic, rebuilds and extracts the copy, solves its states at tt and ss, and finds every output the same as in the DC tables of the original in all 256 states at tt and ss. The run of the BPC51_X1 issue found no output changed in any of the 512 state and corner pairs.
+- Leakage at tt (`make leakage`): the mean over the 256 states is 16.1 pW. The best state is A1 = A5 = Yi = 1 with the other inputs low (12.5 pW) and the worst is A2 = A3 = A4 = A5 = Yi = 1 with the other inputs low (19.3 pW). As a hand estimate, HV_INV_X1 leaks 0.39 pW through its off NMOS (w = 1.0 um) and 0.88 pW through its off PMOS (w = 2.0 um), so about 26 off NMOS of 0.6 um and 25 off PMOS of 1.2 um would leak about 6 + 13 = 19 pW. The DC tables of the CI-cost issue gave the same mean, best and worst to four digits.
 
 ### Characterisation
 

@@ -36,10 +36,10 @@ HV_INV_X1 has no side input. The path is tested on a 12-transistor XOR2 test net
 
 - Pin capacitance is the charge drawn from the input source over a whole edge, until every node has settled, divided by VDD. It is taken at the middle grid point, and for a pin with several arcs the largest is used. `capacitance` is the mean of the rise and fall values.
 - Internal energy of an edge is the energy drawn from the copy's VDD source over its window, less the leakage of the state after the edge and, on the edge where the output rises, less the load's C·VDD².
-- `leakage_power` of every legal input state is VDD times the VDD current at an operating point, one copy a state in one `.op`, and `cell_leakage_power` is their mean. The same run checks that every output is within 10% of VDD of the level that the cell's function gives.
+- `leakage_power` of every legal input state is VDD times the current that the cell draws from VDD in that state's row of the DC table (below), and `cell_leakage_power` is their mean. The characteriser refuses a table in which an output lies further than 10% of VDD from the level that the cell's function gives.
 - The Verilog `specify` delays are the tt `cell_rise` and `cell_fall` entries at the middle index of each axis (`index_1[n/2]`, `index_2[m/2]`), named in a comment above each path.
 
-HV_TAP and HV_FILL have no signal pin. Their Liberty holds the area, `dont_touch`, `dont_use`, the rail pins and the leakage from the same `.op`. signoff's logic and arcs checks run `benches/rails.sp` on them instead, which prints the DC current from VDD to VSS, bounded by two rows of `[[spec]]` at 1 pA. The extracted netlists of both cells hold only a capacitor between the rails, so the current is zero.
+HV_TAP and HV_FILL have no signal pin. Their Liberty holds the area, `dont_touch`, `dont_use`, the rail pins and the leakage from the single row of their DC tables. signoff's logic and arcs checks run `benches/rails.sp` on them instead, which prints the DC current from VDD to VSS, bounded by two rows of `[[spec]]` at 1 pA. The extracted netlists of both cells hold only a capacitor between the rails, so the current is zero.
 
 ## Results
 
@@ -52,6 +52,16 @@ From `make lib` on the views of the BPC51_X1 issue, where HV_INV_X1 was routed a
 | HV_INV_X1 leakage, A high | 0.880 pW | 118 pW | 3.93 pW |
 
 The whole characterisation of the three cells at three corners took 0.67 core-minutes of ngspice time (8.8 s of wall time on 8 cores). BPC51_X1 is not characterised either, for the same reason (`doc/cells.md`). CMP42_X1 is not characterised yet: with every arc and load of the cell in one deck, a probe on its schematic netlist held 567 copies of the cell in a deck and ran more than 30 min a transient. Decks now hold at most 24 copies, and `signoff/pending` carries the cell's logic, liberty and arcs rows.
+
+## DC states
+
+`make dc` (`python -m jigsaw.dc`) solves every legal input state of every cell once at tt, ss and ff. Each cell and corner is one ngspice session that reads the netlist once, holds one copy of the cell with a DC source on each input, and steps through the states in binary order, changing the sources with `alter` and solving each state with `op`. The session writes `build/dc/NAME.CORNER.tsv`, a row a state with the current drawn from VDD and the voltage of every net of the extracted netlist, to ten significant digits. The header names the corner with its process, VDD and temperature, and the sha256 of the netlist.
+
+The FS.1 judge, the 1-hot judge, the characteriser's output check and `leakage_power`, and `make leakage` read these tables. A reader refuses a table that is missing, made from another netlist or at another corner, garbled, short of a legal state or holding an illegal one, or without a column that it needs, and names the table and the line. Before the sessions start, the old tables of the run are deleted, so a failed run leaves none behind.
+
+A state whose operating point needs ngspice's transient fallback, or that fails outright, stops the run. The deck echoes each state to the log before its `op`, so the error names the cell, corner and state (for example `STUCK/tt/dc: Note: Transient op started in state A=1`). Each `op` must also make a plot of its own, which is checked in the printed results, so that a failed step can never pass on the values of the state before it.
+
+In the run of the CI-cost issue on 8 cores, all five cells at three corners (831 states) took 2.1 core-minutes of ngspice time and 46 s of wall time, of which BPC51_X1's 768 states took 1.8 core-minutes (0.14 s a state). One state of BPC51_X1 at tt (A2 to A5 and Yi high) was solved again in a separate `.op` deck (`tests/test_dc.py`): every net agreed within 1 mV and the supply current within 1%.
 
 ## Runner
 

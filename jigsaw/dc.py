@@ -50,10 +50,6 @@ class Table:
     def __post_init__(self):
         self.index = {net.lower(): position for position, net in enumerate(self.nets)}
 
-    @property
-    def states(self):
-        return list(self.rows)
-
     def has(self, net):
         return net.lower() in self.index
 

@@ -86,7 +86,7 @@ The build of the CMP42_X1 issue gave a cell 38.88 um wide (359.25 um2 from signo
 
 ### Full swing
 
-The FS.1 test judges the DC tables of the netlist that `signoff extract` writes (`make fullswing`, and `tests/test_fullswing.py` in CI). Every node that drives a gate settles within 10% of a rail in all 32 input states at tt and ss. The worst node in the run of the CMP42_X1 issue was sb at ss, with X3 = X4 = CI = 1 and X1 = X2 = 0, at 0.0000 V (within 0.1 mV of VSS).
+The FS.1 test judges the DC tables of the netlist that `signoff extract` writes (`make fullswing`, and `tests/test_fullswing.py` in CI). Every node that drives a gate settles within 10% of a rail in all 32 input states at tt and ss. The worst node in the run of the CMP42_X1 issue was sb at ss, with X3 = X4 = CI = 1 and X1 = X2 = 0, at 0.0000 V (within 0.1 mV of VSS). Since the CI-cost issue, `tests/test_dc.py` also checks every output of the cell against `[logic]` in the DC tables, within 10% of VDD in all 32 states at tt, ss and ff.
 
 ### Characterisation
 

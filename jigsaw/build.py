@@ -248,7 +248,7 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build"))
     parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
     parser.add_argument("--progress", action="store_true", help="print each solver line as it comes")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
     cells_dir, out_dir = Path(args.cells_dir), Path(args.out)
     names = args.cells or sorted(p.stem for p in cells_dir.glob("*.toml"))

@@ -208,7 +208,7 @@ def simulate(context, copies, slews, label, workers=None, joblist=None):
     """Points for every copy and slew. Copies are split into decks of at most MAX_COPIES, and slews among
     jobs, so that each process loops over several slews of a deck that stays small."""
     spec, corner = context.spec, context.corner
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     batches = [copies[i:i + MAX_COPIES] for i in range(0, len(copies), MAX_COPIES)]
     chunks = max(1, min(len(slews), -(-workers // len(batches))))
     groups = [slews[i::chunks] for i in range(chunks)]
@@ -562,7 +562,7 @@ def main(argv=None):
     parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
     parser.add_argument("--corners", default=",".join(c.name for c in spice.corners()))
     parser.add_argument("--dc", default="build/dc", help="folder of the tables that make dc writes")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--leakage-only", action="store_true",
                         help="write build/leakage/NAME.txt with the leakage of every legal state, and no Liberty")
     args = parser.parse_args(argv)

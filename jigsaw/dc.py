@@ -302,7 +302,7 @@ def solve(specs, extracted, corners, out, workers=None):
     # A stale table must not outlive a failed run, so every table of the run goes first.
     for spec, _, corner, *_ in layouts:
         table_path(out, spec.name, corner.name).unlink(missing_ok=True)
-    outcomes = spice.run_all(jobs, workers or os.cpu_count() or 1)
+    outcomes = spice.run_all(jobs, workers or len(os.sched_getaffinity(0)))
     tables = {}
     for job, (spec, circuit, corner, states, vectors, digest, netlist_path), text in zip(jobs, layouts, outcomes):
         rows = parse_results(text, job.name, states, vectors)
@@ -321,7 +321,7 @@ def main(argv=None):
     parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
     parser.add_argument("--corners", default=",".join(c.name for c in spice.corners()))
     parser.add_argument("--out", default="build/dc")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
 
     start_wall = time.monotonic()

@@ -191,7 +191,7 @@ def run_all(jobs, workers=None, joblist=None):
     Each job is also appended to joblist as the plain command that runs it, so that the same
     list can be handed to another scheduler.
     """
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     if not jobs:
         return []
     if joblist:

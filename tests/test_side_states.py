@@ -27,7 +27,7 @@ class Run:
 def xor2(tmp_path_factory):
     spec = characterise.read_spec("XOR2", CASES)
     folder = tmp_path_factory.mktemp("char")
-    dc.solve([spec], CASES, [spice.corner("tt")], folder / "dc", os.cpu_count())
+    dc.solve([spec], CASES, [spice.corner("tt")], folder / "dc", len(os.sched_getaffinity(0)))
     delays = {}
     choose = logic.choose
 
@@ -44,7 +44,7 @@ def xor2(tmp_path_factory):
         patch.setattr(characterise, "GRID_ERROR_PCT", 20.0)
         patch.setattr(logic, "choose", recording)
         cells, _ = characterise.characterise_cell(spec, CASES / "XOR2.spice", AREA, [spice.corner("tt")], folder,
-                                                  os.cpu_count(), folder / "jobs.txt", lambda message: None,
+                                                  len(os.sched_getaffinity(0)), folder / "jobs.txt", lambda message: None,
                                                   folder / "dc")
     return Run(spec, cells["tt"], delays, folder)
 

@@ -302,7 +302,9 @@ def solve(specs, extracted, corners, out, workers=None):
     # A stale table must not outlive a failed run, so every table of the run goes first.
     for spec, _, corner, *_ in layouts:
         table_path(out, spec.name, corner.name).unlink(missing_ok=True)
-    outcomes = spice.run_all(jobs, workers or len(os.sched_getaffinity(0)))
+    joblist = Path(out) / "jobs.txt"
+    joblist.write_text("")
+    outcomes = spice.run_all(jobs, workers or len(os.sched_getaffinity(0)), joblist)
     tables = {}
     for job, (spec, circuit, corner, states, vectors, digest, netlist_path), text in zip(jobs, layouts, outcomes):
         rows = parse_results(text, job.name, states, vectors)

@@ -55,13 +55,13 @@ The whole characterisation of the three cells at three corners took 0.67 core-mi
 
 ## DC states
 
-`make dc` (`python -m jigsaw.dc`) solves every legal input state of every cell once at tt, ss and ff. Each cell and corner is one ngspice session that reads the netlist once, holds one copy of the cell with a DC source on each input, and steps through the states in binary order, changing the sources with `alter` and solving each state with `op`. The session writes `build/dc/NAME.CORNER.tsv`, a row a state with the current drawn from VDD and the voltage of every net of the extracted netlist, to ten significant digits. The header names the corner with its process, VDD and temperature, and the sha256 of the netlist.
+`make dc` (`python -m jigsaw.dc`) solves every legal input state of every cell once at tt, ss and ff. Each cell and corner is one ngspice session that reads the netlist once, holds one copy of the cell with a DC source on each input, and steps through the states in binary order, changing the sources with `alter` and solving each state with `op`. The session writes `build/dc/NAME.CORNER.tsv`, a row a state with the current drawn from VDD and the voltage of every net of the extracted netlist, to ten significant digits. The header names the corner with its process, VDD and temperature, and the sha256 of the netlist. Each session has its run folder under `build/dc/run/CELL/CORNER/` and is written to `build/dc/jobs.txt` as the plain command that runs it.
 
 The FS.1 judge, the 1-hot judge, the characteriser's output check and `leakage_power`, and `make leakage` read these tables. A reader refuses a table that is missing, made from another netlist or at another corner, garbled, short of a legal state or holding an illegal one, or without a column that it needs, and names the table and the line. Before the sessions start, the old tables of the run are deleted, so a failed run leaves none behind.
 
 A state whose operating point needs ngspice's transient fallback, or that fails outright, stops the run. The deck echoes each state to the log before its `op`, so the error names the cell, corner and state (for example `STUCK/tt/dc: Note: Transient op started in state A=1`). Each `op` must also make a plot of its own, which is checked in the printed results, so that a failed step can never pass on the values of the state before it.
 
-In the run of the CI-cost issue on 8 cores, all five cells at three corners (831 states) took 2.1 core-minutes of ngspice time and 46 s of wall time, of which BPC51_X1's 768 states took 1.8 core-minutes (0.14 s a state). One state of BPC51_X1 at tt (A2 to A5 and Yi high) was solved again in a separate `.op` deck (`tests/test_dc.py`): every net agreed within 1 mV and the supply current within 1%.
+In the clean-clone CI run of the CI-cost issue on 8 cores, the `dc-states` stage solved the 876 states of the five cells at three corners in 2.15 core-minutes (129 s of CPU time, 47.5 s of wall time). A separate `python -m jigsaw.dc BPC51_X1` in the work tree took 1.80 core-minutes for the counter's 768 states, 0.14 s a state. One state of BPC51_X1 at tt (A2 to A5 and Yi high) was solved again in a separate `.op` deck (`tests/test_dc.py`): every net agreed within 1 mV and the supply current within 1%.
 
 ## Runner
 

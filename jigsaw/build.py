@@ -264,7 +264,8 @@ def main(argv=None):
     # process and its layout does not change with the other cells of the run
     context = multiprocessing.get_context("spawn")
     try:
-        with ProcessPoolExecutor(max(1, min(args.workers, len(names) or 1)), mp_context=context) as pool:
+        with ProcessPoolExecutor(max(1, min(args.workers, len(names) or 1)), mp_context=context,
+                                 max_tasks_per_child=1) as pool:
             futures = [pool.submit(build_one, name, cells_dir, out_dir, args.progress) for name in names]
             for future in futures:
                 lines, error = future.result()

@@ -1,9 +1,12 @@
 from pathlib import Path
 
+import shutil
+
 import pytest
 
 from jigsaw import build, geometry
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "cells"
 
 
@@ -30,6 +33,18 @@ def test_views_of_the_inverter(tmp_path):
     assert "HV_INV_X1: placement at 2 columns, misalignment 0: OPTIMAL" in log
     assert "SIZE 1.920 BY 9.240" in (tmp_path / "lef" / "HV_INV_X1.lef").read_text()
     assert (tmp_path / "gds" / "HV_INV_X1.gds").stat().st_size > 0
+
+
+def test_layout_does_not_depend_on_the_number_of_workers(tmp_path):
+    # After MUX6 has routed in a process, the inverter routed in the same process takes another
+    # route, as on a 2-core machine where one worker builds several cells.
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    for path in [*CASES.glob("MUX6.*"), *(ROOT / "cells").glob("HV_INV_X1.*")]:
+        shutil.copy(path, cells)
+    assert build.main(["MUX6", "HV_INV_X1", "--cells-dir", str(cells), "--out", str(tmp_path), "--workers", "1"]) == 0
+    built = (tmp_path / "lef" / "HV_INV_X1.lef").read_text()
+    assert built == (ROOT / "lef" / "HV_INV_X1.lef").read_text()
 
 
 # HR.2 ACROSS STAGE EDGES

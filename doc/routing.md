@@ -47,4 +47,4 @@ The hint file can start a cell at the 0.96 pitch (`[placement] pitch = 960`). CM
 
 z3 runs a fixed tactic (simplify, propagate-values, solve-eqs, smt). Its QF_LIA solver, tried first, tries tactics under time limits, so two builds of CMP42_X1 ended on different shapes from the first stage on, which the `rebuilt` check would refuse. With the fixed tactic two builds with different hash seeds gave the same LEF and the same resource units for every instance, and the cell routed in about a quarter of the time. The solver takes the first SAT answer and does not search for fewer jumpers.
 
-z3's answer also depends on the terms that the process made before, so a cell routed after another one in the same process can come out different. Every cell is therefore built in a process of its own (up to one a core), and its layout does not depend on which other cells the run builds or in which order. HV_INV_X1 was routed after CMP42_X1 in one process before, and its layout changed once when this came in.
+z3's answer also depends on the terms that the process made before, so a cell routed after another one in the same process can come out different. Every cell is therefore built in a process of its own (up to one a core), and its layout does not depend on which other cells the run builds or in which order. HV_INV_X1 was routed after CMP42_X1 in one process before, and its layout changed once when this came in. The pool of the BPC51_X1 issue still reused a worker process once it had finished a cell, so with fewer workers than cells (two on a 2-core machine) HV_INV_X1 was routed after CMP42_X1 again and came out different from the committed view. Since the CI-cost issue every worker process builds one cell and ends (`max_tasks_per_child=1`), and `tests/test_build.py` builds a test cell and the inverter with one worker and compares the inverter's LEF with the committed one.

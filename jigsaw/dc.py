@@ -302,6 +302,7 @@ def solve(specs, extracted, corners, out, workers=None):
     # A stale table must not outlive a failed run, so every table of the run goes first.
     for spec, _, corner, *_ in layouts:
         table_path(out, spec.name, corner.name).unlink(missing_ok=True)
+    Path(out).mkdir(parents=True, exist_ok=True)
     joblist = Path(out) / "jobs.txt"
     joblist.write_text("")
     outcomes = spice.run_all(jobs, workers or len(os.sched_getaffinity(0)), joblist)
@@ -331,7 +332,6 @@ def main(argv=None):
     try:
         corners = [spice.corner(name) for name in args.corners.split(",")]
         specs = [cells.read_spec(name, args.cells_dir) for name in args.cells]
-        Path(args.out).mkdir(parents=True, exist_ok=True)
         tables = solve(specs, args.extracted, corners, args.out, args.workers)
     except (DcError, cells.CellError, spice.SimulationError) as error:
         print(f"error: {error}")

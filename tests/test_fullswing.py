@@ -201,8 +201,8 @@ def test_unknown_corner_fails(tmp_path):
 
 
 def test_missing_table_fails(tmp_path):
+    solve("NMOS_PASS", tmp_path, ("tt",))
     with pytest.raises(fs.FullSwingError, match="NMOS_PASS: no DC table .*NMOS_PASS.ss.tsv"):
-        solve("NMOS_PASS", tmp_path, ("tt",))
         fs.check("NMOS_PASS", CASES / "NMOS_PASS.spice", CASES / "NMOS_PASS.toml", tmp_path, ("tt", "ss"))
 
 

@@ -5,8 +5,6 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAGE := scripts/stage
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
-# CMP42_X1 and BPC51_X1 are not characterised yet; signoff/pending carries their logic, liberty and arcs rows
-UNCHARACTERISED := CMP42_X1 BPC51_X1
 LOGIC_CELLS := $(sort $(basename $(notdir $(shell grep -l '^\[logic\]' cells/*.toml))))
 ONEHOT_CELLS := $(sort $(basename $(notdir $(shell grep -l '^\[onehot\]' cells/*.toml))))
 SIGNOFF_CONFIG := signoff/jigsaw.toml
@@ -17,7 +15,7 @@ comma := ,
 space := $(subst ,, )
 listed = $(subst $(space),$(comma),$(strip $(1)))
 
-.PHONY: all venv views extract dc lib leakage fullswing onehot update-views compare unit signoff test clean
+.PHONY: all venv views extract dc sides lib leakage fullswing onehot update-views compare unit signoff test clean
 
 all: lib
 
@@ -40,14 +38,18 @@ extract: views
 dc: extract
 	$(STAGE) dc-states $(PY) -m jigsaw.dc $(CELLS) --corners $(call listed,$(CORNERS)) --out build/dc
 
+# the side-state search and the grid, run when a netlist changes and not in CI; commit sides/
+sides: dc
+	$(STAGE) sides $(PY) -m jigsaw.search $(filter $(CELLS),$(LOGIC_CELLS)) --corners $(call listed,$(CORNERS)) --out sides
+
 lib: dc
-	$(STAGE) characterise $(PY) -m jigsaw.characterise $(filter-out $(UNCHARACTERISED),$(CELLS))
+	$(STAGE) characterise $(PY) -m jigsaw.characterise $(CELLS) --corners $(call listed,$(CORNERS))
 
 fullswing: dc
 	$(STAGE) full-swing $(PY) -m jigsaw.fullswing $(filter $(CELLS),$(LOGIC_CELLS)) --corners $(call listed,$(JUDGED)) --out build/fullswing
 
 leakage: dc
-	$(STAGE) leakage $(PY) -m jigsaw.characterise $(filter $(CELLS),$(UNCHARACTERISED)) --corners tt --leakage-only
+	$(STAGE) leakage $(PY) -m jigsaw.characterise $(filter $(CELLS),$(LOGIC_CELLS)) --corners tt --leakage-only
 
 onehot: dc
 	$(STAGE) one-hot $(PY) -m jigsaw.onehot $(filter $(CELLS),$(ONEHOT_CELLS)) --corners $(call listed,$(JUDGED)) --out build/onehot

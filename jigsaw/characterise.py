@@ -8,7 +8,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import dc, lef, liberty, logic, spice, verilog
+from . import dc, lef, liberty, logic, sides, spice, sweep, verilog
 from .cell import CellError, CellSpec, read_spec
 from .liberty import Table
 
@@ -19,45 +19,12 @@ SLEW_NS = (0.02, 2.5)              # input transition, 20% to 80%
 LOAD_PF = (0.001, 0.25)
 START_POINTS = 4
 MAX_POINTS = 12                    # per axis; the grid search stops with an error past this
-MAX_COPIES = 24                    # copies of the cell in one deck
 GRID_ERROR_PCT = 5.0               # interpolation error allowed between points ...
 GRID_ERROR_PS = 2.0                # ... or this, whichever is larger
-SETTLE_FRACTION = 0.01             # output within 1% of its rail before the next edge
-START_NS = 0.5
-CLASS_TOLERANCE = 0.10
-SLEW_SPAN = 0.6                    # 20% to 80% of a straight ramp
-
-# Steps are left to the truncation-error control, with trtol tightened from 7 to 1. Against a
-# fixed 1 ps step this keeps delays within 0.3 ps and transitions within 1 ps at a 25th of the cost.
-ACCURACY = ".option trtol=1"
-STEP_NS = 0.01
-MAX_STEP_NS = 0.05
 
 
 class CharacteriseError(Exception):
     pass
-
-
-# ARCS
-@dataclass(frozen=True)
-class Arc:
-    pin: str
-    output: str
-    side: logic.SideState
-
-    @property
-    def sense(self):
-        return self.side.sense
-
-    def label(self):
-        side = "".join(f"_{name}{level}" for name, level in self.side.values)
-        return f"{self.pin}_{self.output}{side}"
-
-
-@dataclass(frozen=True)
-class Copy:
-    arc: Arc
-    load: float                    # pF
 
 
 @dataclass
@@ -66,129 +33,43 @@ class Point:
     delay_fall: float
     transition_rise: float
     transition_fall: float
-    energy_rise: float             # pJ drawn from VDD over the output-rising window, less leakage and load
+    energy_rise: float             # pJ, internal energy of the output-rising edge
     energy_fall: float
-    charge_rise: float             # pC into the input pin over its rising edge
-    charge_fall: float
 
 
-def ramp_ns(slew):
-    return slew / SLEW_SPAN
+# ARCS AND SIDE STATES
+def state_key(values):
+    return tuple(sorted(values.items()))
 
 
-def times(slew, window):
-    ramp = ramp_ns(slew)
-    second = START_NS + ramp + window
-    return START_NS, second, second + ramp + window
+def arcs_of(spec):
+    """(pin, output) -> the legal side states in which the output follows the pin."""
+    found = {}
+    for output, function in spec.functions.items():
+        for pin in function.names:
+            states = [s for s in logic.side_states(function, spec.inputs, pin)
+                      if spec.legal is None or all(spec.legal({**s.as_dict(), pin: level}) for level in (0, 1))]
+            if states:
+                found[(pin, output)] = states
+    return found
 
 
-def arc_deck(spec, ports, netlist, corner, copies, slews):
-    """A deck with one copy of the cell for each load, run once for each input slew."""
-    vdd = corner.vdd
-    lines = [f"* {spec.name} arcs at {corner.name}", spice.header(corner), f".include {Path(netlist).resolve()}",
-             ACCURACY, ".param tramp=1n tsecond=10n", f"vhigh high 0 {spice.number(vdd)}"]
-    ramp_time = f"{{{START_NS}n+tramp}}"
-    for k, copy in enumerate(copies):
-        arc = copy.arc
-        lines.append(f"vdd{k} vdd{k} 0 {spice.number(vdd)}")
-        lines.append(f"vin{k} in{k} 0 pwl(0 0 {START_NS}n 0 {ramp_time} {spice.number(vdd)} "
-                     f"{{tsecond}} {spice.number(vdd)} {{tsecond+tramp}} 0)")
-        nodes = []
-        side = arc.side.as_dict()
-        for port in ports:
-            if port == "VDD":
-                nodes.append(f"vdd{k}")
-            elif port == "VSS":
-                nodes.append("0")
-            elif port == arc.pin:
-                nodes.append(f"in{k}")
-            elif port in side:
-                nodes.append("high" if side[port] else "0")
-            elif port == arc.output:
-                nodes.append(f"out{k}")
-            elif spec.ports.get(port) == "output":
-                nodes.append(f"side{k}_{port}")
-            else:
-                raise CharacteriseError(f"{spec.name}: extracted port {port} is not in cells/{spec.name}.toml")
-        lines.append(f"x{k} {' '.join(nodes)} {spec.name}")
-        lines.append(f"cload{k} out{k} 0 {spice.number(copy.load)}p")
-        for port in spec.outputs:
-            if port != arc.output:
-                lines.append(f"cside{k}_{port} side{k}_{port} 0 {spice.number(LOAD_PF[0])}p")
-
-    control, names = [".control", "set num_threads=1"], []
-    middle, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
-    for j, slew in enumerate(slews):
-        first, second, stop = times(slew, spec.window_ns)
-        ramp = ramp_ns(slew)
-        control += [f"alterparam tramp={spice.number(ramp)}n", f"alterparam tsecond={spice.number(second)}n",
-                    "reset", f"tran {STEP_NS:g}n {spice.number(stop + 0.01)}n 0 {MAX_STEP_NS:g}n"]
-        for k, copy in enumerate(copies):
-            rising_first = copy.arc.sense == "positive_unate"
-            out = f"v(out{k})"
-            edge_one, edge_two = ("rise", "fall") if rising_first else ("fall", "rise")
-            tag = f"{k}_{j}"
-            measures = {
-                f"d1_{tag}": f"trig v(in{k}) val={middle:g} rise=1 targ {out} val={middle:g} {edge_one}=1",
-                f"d2_{tag}": f"trig v(in{k}) val={middle:g} td={second:g}n fall=1 targ {out} val={middle:g} td={second:g}n {edge_two}=1",
-                f"t1_{tag}": transition(out, edge_one, low, high, 0),
-                f"t2_{tag}": transition(out, edge_two, low, high, second),
-                f"q1_{tag}": f"integ i(vin{k}) from={first:g}n to={second:g}n",
-                f"q2_{tag}": f"integ i(vin{k}) from={second:g}n to={stop:g}n",
-                f"e1_{tag}": f"integ i(vdd{k}) from={first:g}n to={second:g}n",
-                f"e2_{tag}": f"integ i(vdd{k}) from={second:g}n to={stop:g}n",
-                f"v1_{tag}": f"find {out} at={second:g}n",
-                f"v2_{tag}": f"find {out} at={stop:g}n",
-            }
-            for name, text in measures.items():
-                control.append(f"meas tran {name} {text}")
-            control.append(spice.echo(measures).rstrip("\n"))
-            names += list(measures)
-    control += ["quit", ".endc", ".end"]
-    return "\n".join(lines + control) + "\n", names
+def sense_of(states):
+    senses = {state.sense for state in states}
+    return senses.pop() if len(senses) == 1 else "non_unate"
 
 
-def transition(node, edge, low, high, after):
-    delay = f" td={after:g}n" if after else ""
-    if edge == "rise":
-        return f"trig {node} val={low:g}{delay} rise=1 targ {node} val={high:g}{delay} rise=1"
-    return f"trig {node} val={high:g}{delay} fall=1 targ {node} val={low:g}{delay} fall=1"
+def sensitising(spec, pin):
+    """Every side state of the pin in which some output follows it, in binary order."""
+    found = set()
+    for (arc_pin, _), states in arcs_of(spec).items():
+        if arc_pin == pin:
+            found |= {state.values for state in states}
+    return [state for state in (tuple(s.items()) for s in logic.states([p for p in spec.inputs if p != pin]))
+            if state in found]
 
 
-# MEASURED POINTS
-def settled(value, rail, vdd, where):
-    if abs(value - rail) > SETTLE_FRACTION * vdd:
-        raise CharacteriseError(f"{where}: output at {value:.4g} V, not within {SETTLE_FRACTION:.0%} of "
-                                f"{rail:g} V before the next edge; raise window_ns")
-
-
-def point(results, k, j, copy, vdd, leak_high_pw, leak_low_pw, window, where):
-    """Turn one copy's measures at one slew into a Point; leakage is of the state after each edge."""
-    tag = f"{k}_{j}"
-    ns, pc = 1e9, 1e12
-    rising_first = copy.arc.sense == "positive_unate"
-    settled(results[f"v1_{tag}"], vdd if rising_first else 0.0, vdd, where)
-    settled(results[f"v2_{tag}"], 0.0 if rising_first else vdd, vdd, where)
-    d1, d2 = results[f"d1_{tag}"] * ns, results[f"d2_{tag}"] * ns
-    t1, t2 = results[f"t1_{tag}"] * ns, results[f"t2_{tag}"] * ns
-
-    # supply charge to energy
-    e1 = -results[f"e1_{tag}"] * vdd * pc
-    e2 = -results[f"e2_{tag}"] * vdd * pc
-    e1 -= leak_high_pw * 1e-12 * window * 1e-9 * pc
-    e2 -= leak_low_pw * 1e-12 * window * 1e-9 * pc
-    load_energy = copy.load * vdd * vdd
-    if rising_first:
-        e1 -= load_energy
-    else:
-        e2 -= load_energy
-
-    q_rise, q_fall = -results[f"q1_{tag}"] * pc, results[f"q2_{tag}"] * pc
-    if rising_first:
-        return Point(d1, d2, t1, t2, e1, e2, q_rise, q_fall)
-    return Point(d2, d1, t2, t1, e2, e1, q_rise, q_fall)
-
-
+# SWEEPS
 @dataclass
 class Context:
     spec: CellSpec
@@ -198,41 +79,65 @@ class Context:
     run_dir: Path
     leakage: dict = field(default_factory=dict)    # input state tuple -> pW
     jobs_done: int = 0
+    cpu: float = 0.0                               # s of ngspice CPU spent on this cell and corner
 
 
-def state_key(values):
-    return tuple(sorted(values.items()))
+@dataclass
+class Measured:
+    points: dict                   # (pin, output) -> {(slew, load): Point}
+    timings: dict                  # (pin, output) -> [sweep.Timing, ...]
+    charges: dict                  # pin -> [sweep.PinCharge, ...]
+    hazards: list                  # sweep.Hazard, every one seen
 
 
-def simulate(context, copies, slews, label, workers=None, joblist=None):
-    """Points for every copy and slew. Copies are split into decks of at most MAX_COPIES, and slews among
-    jobs, so that each process loops over several slews of a deck that stays small."""
-    spec, corner = context.spec, context.corner
-    workers = workers or len(os.sched_getaffinity(0))
-    batches = [copies[i:i + MAX_COPIES] for i in range(0, len(copies), MAX_COPIES)]
-    chunks = max(1, min(len(slews), -(-workers // len(batches))))
-    groups = [slews[i::chunks] for i in range(chunks)]
-    jobs, layouts = [], []
-    for b, batch in enumerate(batches):
-        for g, group in enumerate(groups):
-            deck, names = arc_deck(spec, context.ports, context.netlist, corner, batch, group)
-            part = f"{g}" if len(batches) == 1 else f"{b}_{g}"
-            folder = context.run_dir / f"{label}_{context.jobs_done:03d}_{part}"
-            jobs.append(spice.Job(f"{spec.name}/{corner.name}/{label}/{part}", folder, deck, names))
-            layouts.append((batch, group))
+def measure(context, sides_by_pin, slews, loads, label, workers=None, joblist=None, split_loads=False,
+            reltol=sweep.RELTOL):
+    """One sweep a pin through its side states and slews, one transient a load; the slowest state of
+    each arc and edge gives each point. split_loads gives each load a process of its own."""
+    spec = context.spec
+    sweeps = []
+    groups = [[load] for load in loads] if split_loads else [list(loads)]
+    for pin, states in sides_by_pin.items():
+        segments = [sweep.Segment(side, slew) for side in states for slew in slews]
+        for index, group in enumerate(groups):
+            part = f"_{index}" if split_loads else ""
+            folder = context.run_dir / f"{label}_{context.jobs_done:03d}_{pin}{part}"
+            try:
+                sweeps.append(sweep.job(spec, context.ports, context.netlist, context.corner, pin, segments, group,
+                                        folder, label + part, reltol))
+            except sweep.SweepError as error:
+                raise CharacteriseError(str(error)) from error
     context.jobs_done += 1
-    outcomes = spice.run_all(jobs, workers, joblist)
+    try:
+        outcomes = sweep.run(sweeps, lambda _: context.leakage, workers, joblist)
+    except sweep.SweepError as error:
+        raise CharacteriseError(str(error)) from error
+    finally:
+        context.cpu += sum(item.job.cpu for item in sweeps)
+    measured = Measured({}, {}, {}, [])
+    for item, (timings, charges, hazards) in zip(sweeps, outcomes):
+        measured.charges.setdefault(item.pin, []).extend(charges)
+        measured.hazards += hazards
+        for timing in timings:
+            measured.timings.setdefault((item.pin, timing.output), []).append(timing)
+    measured.points = points_of(measured.timings, slews, loads, f"{spec.name}/{context.corner.name}")
+    return measured
+
+
+def points_of(timings_by_arc, slews, loads, where):
+    """{arc: {(slew, load): Point}}, each edge from the slowest side state at that entry."""
     points = {}
-    for job, (batch, group), results in zip(jobs, layouts, outcomes):
-        for j, slew in enumerate(group):
-            for k, copy in enumerate(batch):
-                arc = copy.arc
-                side = arc.side.as_dict()
-                high = context.leakage[state_key({**side, arc.pin: 1})]
-                low = context.leakage[state_key({**side, arc.pin: 0})]
-                where = f"{job.name} slew {slew:g} ns load {copy.load:g} pF"
-                points[(copy, slew)] = point(results, k, j, copy, corner.vdd, high, low,
-                                             ramp_ns(slew) + spec.window_ns, where)
+    for arc, timings in timings_by_arc.items():
+        worst = sweep.slowest(timings)
+        points[arc] = {}
+        for slew in slews:
+            for load in loads:
+                rise, fall = worst.get((arc[1], "rise", slew, load)), worst.get((arc[1], "fall", slew, load))
+                if rise is None or fall is None:
+                    raise CharacteriseError(f"{where}: {arc[0]} to {arc[1]} has no "
+                                            f"{'rise' if rise is None else 'fall'} at {slew:g} ns, {load:g} pF")
+                points[arc][(slew, load)] = Point(rise.delay, fall.delay, rise.transition, fall.transition,
+                                                  rise.energy, fall.energy)
     return points
 
 
@@ -254,44 +159,17 @@ def read_leakage(contexts, folder):
                                             f"{dc.state_text(state)}, the function gives {expected:g} V")
 
 
-# SIDE STATES
-def arcs_of(spec):
-    found = {}
-    for output, function in spec.functions.items():
-        for pin in function.names:
-            states = [s for s in logic.side_states(function, spec.inputs, pin)
-                      if spec.legal is None or all(spec.legal({**s.as_dict(), pin: level}) for level in (0, 1))]
-            if states:
-                found[(pin, output)] = states
-    return found
-
-
-def choose_classes(context, arcs, slew, load, workers=None, joblist=None):
-    """One-point sweep over the side states of every arc; classes and their slowest states."""
-    copies = [Copy(Arc(pin, output, state), load) for (pin, output), states in arcs.items()
-              for state in states if len(states) > 1]
-    delays = {}
-    if copies:
-        points = simulate(context, copies, [slew], "sides", workers, joblist)
-        delays = {copy.arc: (points[(copy, slew)].delay_rise, points[(copy, slew)].delay_fall) for copy in copies}
-    classes = {}
-    for (pin, output), states in arcs.items():
-        if len(states) == 1:
-            only = states[0]
-            classes[(pin, output)] = [logic.WhenClass(only.sense, [only], only, only)]
-            continue
-        by_state = {state: delays[Arc(pin, output, state)] for state in states}
-        classes[(pin, output)] = logic.choose(by_state, CLASS_TOLERANCE)
-    return classes
-
-
 # GRID
+def rounded(value):
+    return float(f"{value:.6g}")
+
+
 def geometric(low, high, count):
-    return [low * (high / low) ** (i / (count - 1)) for i in range(count)]
+    return [rounded(low * (high / low) ** (i / (count - 1))) for i in range(count)]
 
 
 def midpoints(axis):
-    return [(a + b) / 2 for a, b in zip(axis, axis[1:])]
+    return [rounded((a + b) / 2) for a, b in zip(axis, axis[1:])]
 
 
 def allowed(value):
@@ -350,62 +228,83 @@ def refine(axis, ratios):
     for i, value in enumerate(axis[:-1]):
         out.append(value)
         if ratios[i] > 1:
-            out.append((value + axis[i + 1]) / 2)
+            out.append(rounded((value + axis[i + 1]) / 2))
     out.append(axis[-1])
     return out
 
 
-def choose_grid(context, copies_for, workers=None, joblist=None, log=print):
-    """Grid of slews and loads whose worst interpolation error between points is within the allowance."""
+def grid_error(known, slews, loads):
+    """Per-interval ratios over every arc, and the worst record with its arc's name."""
+    worst_total, slew_total, load_total = (0.0, None), [0.0] * (len(slews) - 1), [0.0] * (len(loads) - 1)
+    for arc, points in sorted(known.items()):
+        slew_ratio, load_ratio, worst = interpolation_errors(lambda s, l: vars(points[(s, l)]), slews, loads)
+        slew_total = [max(a, b) for a, b in zip(slew_total, slew_ratio)]
+        load_total = [max(a, b) for a, b in zip(load_total, load_ratio)]
+        if worst[1] and worst[0] >= worst_total[0]:
+            worst_total = (worst[0], (f"{arc[0]} to {arc[1]}",) + worst[1])
+    return slew_total, load_total, worst_total
+
+
+def choose_grid(points, name, log=print):
+    """Grid of slews and loads whose worst interpolation error between points is within the allowance.
+
+    points(slews, loads) gives {arc: {(slew, load): Point}} for every pair of the two lists.
+    """
     slews = geometric(*SLEW_NS, START_POINTS)
     loads = geometric(*LOAD_PF, START_POINTS)
     known = {}
     while True:
         every_slew = sorted(set(slews) | set(midpoints(slews)))
         every_load = sorted(set(loads) | set(midpoints(loads)))
-        arcs = copies_for(every_load)
-        wanted = [(arc, s, l) for arc in arcs for s in every_slew for l in every_load if (arc, s, l) not in known]
-        if wanted:
-            missing_slews = sorted({s for _, s, _ in wanted})
-            missing_loads = sorted({l for _, _, l in wanted})
-            copies = [Copy(arc, load) for arc in arcs for load in missing_loads]
-            points = simulate(context, copies, missing_slews, "grid", workers, joblist)
-            for (copy, slew), value in points.items():
-                known[(copy.arc, slew, copy.load)] = value
-        worst_total, slew_total, load_total = (0.0, None), [0.0] * (len(slews) - 1), [0.0] * (len(loads) - 1)
-        for arc in arcs:
-            slew_ratio, load_ratio, worst = interpolation_errors(
-                lambda s, l, arc=arc: vars(known[(arc, s, l)]), slews, loads)
-            slew_total = [max(a, b) for a, b in zip(slew_total, slew_ratio)]
-            load_total = [max(a, b) for a, b in zip(load_total, load_ratio)]
-            if worst[0] >= worst_total[0]:
-                worst_total = (worst[0], (arc.label(),) + worst[1]) if worst[1] else worst_total
-        log(f"{context.spec.name}: grid {len(slews)} x {len(loads)}, worst error ratio {worst_total[0]:.2f}")
-        if worst_total[0] <= 1:
-            return slews, loads, worst_total, known
+        have = set().union(*(set(found) for found in known.values())) if known else set()
+        missing = {}
+        for load in every_load:
+            wanted = tuple(s for s in every_slew if (s, load) not in have)
+            if wanted:
+                missing.setdefault(wanted, []).append(load)
+        for wanted, group in missing.items():
+            for arc, found in points(list(wanted), group).items():
+                known.setdefault(arc, {}).update(found)
+        slew_total, load_total, worst = grid_error(known, slews, loads)
+        log(f"{name}: grid {len(slews)} x {len(loads)}, worst error ratio {worst[0]:.2f} {worst[1]}")
+        if worst[0] <= 1:
+            return slews, loads, worst, known
         new_slews, new_loads = refine(slews, slew_total), refine(loads, load_total)
         if len(new_slews) > MAX_POINTS or len(new_loads) > MAX_POINTS:
-            raise CharacteriseError(f"{context.spec.name}: interpolation error still {worst_total} "
+            raise CharacteriseError(f"{name}: interpolation error still {worst} "
                                     f"with more than {MAX_POINTS} points on an axis")
         slews, loads = new_slews, new_loads
 
 
+def describe_grid(worst, corner):
+    ratio, record = worst
+    if record is None:
+        return f"interpolation error between points at {corner}: none measured"
+    arc, figure, slew, load, error, percent = record
+    return (f"worst interpolation error between points at {corner}: {error * 1000:.3g} ps ({percent:.2g}%) in "
+            f"{figure} of {arc} at {slew:.4g} ns, {load:.4g} pF, {ratio:.2f} of the allowance "
+            f"({GRID_ERROR_PCT:g}% or {GRID_ERROR_PS:g} ps)")
+
+
 # ASSEMBLY
-def tables(points_rise, points_fall, slews, loads, sense):
-    """The six tables of one timing class from the points of its slowest rise and fall states."""
-    rise_input = "rise" if sense == "positive_unate" else "fall"
-    fall_input = "fall" if sense == "positive_unate" else "rise"
-    grid = lambda points, attribute: [[getattr(points(s, l), attribute) for l in loads] for s in slews]
+def tables(values, slews, loads, sense):
+    """The six tables of one arc; values(slew, load) gives its Point."""
+    if sense == "non_unate":
+        rise_input = fall_input = "either"
+    else:
+        rise_input = "rise" if sense == "positive_unate" else "fall"
+        fall_input = "fall" if sense == "positive_unate" else "rise"
+    grid = lambda attribute: [[getattr(values(s, l), attribute) for l in loads] for s in slews]
     spec = {
-        "cell_rise": (points_rise, "delay_rise", "rise", rise_input),
-        "rise_transition": (points_rise, "transition_rise", "rise", rise_input),
-        "cell_fall": (points_fall, "delay_fall", "fall", fall_input),
-        "fall_transition": (points_fall, "transition_fall", "fall", fall_input),
-        "rise_power": (points_rise, "energy_rise", "rise", rise_input),
-        "fall_power": (points_fall, "energy_fall", "fall", fall_input),
+        "cell_rise": ("delay_rise", "rise", rise_input),
+        "rise_transition": ("transition_rise", "rise", rise_input),
+        "cell_fall": ("delay_fall", "fall", fall_input),
+        "fall_transition": ("transition_fall", "fall", fall_input),
+        "rise_power": ("energy_rise", "rise", rise_input),
+        "fall_power": ("energy_fall", "fall", fall_input),
     }
-    return {name: Table(name, list(slews), list(loads), grid(points, attribute), output_edge, input_edge)
-            for name, (points, attribute, output_edge, input_edge) in spec.items()}
+    return {name: Table(name, list(slews), list(loads), grid(attribute), output_edge, input_edge)
+            for name, (attribute, output_edge, input_edge) in spec.items()}
 
 
 def leakage_rows(context):
@@ -416,21 +315,40 @@ def leakage_rows(context):
     return rows
 
 
-def describe_grid(worst):
-    ratio, record = worst
-    if record is None:
-        return "interpolation error between points: none measured"
-    arc, figure, slew, load, error, percent = record
-    return (f"worst interpolation error between points at tt: {error * 1000:.3g} ps ({percent:.2g}%) in {figure} "
-            f"of {arc} at {slew:.4g} ns, {load:.4g} pF, {ratio:.2f} of the allowance "
-            f"({GRID_ERROR_PCT:g}% or {GRID_ERROR_PS:g} ps)")
+def pin_capacitance(context, charges, slews, loads):
+    """Largest charge over the pin's kept states at the middle of the grid, over the swing; pF for rise and fall."""
+    slew, load = slews[len(slews) // 2], loads[len(loads) // 2]
+    picked = {edge: [c.charge for c in charges if c.slew == slew and c.load == load and c.edge == edge]
+              for edge in ("rise", "fall")}
+    if not picked["rise"] or not picked["fall"]:
+        raise CharacteriseError(f"{context.spec.name}: no pin charge measured at {slew:g} ns, {load:g} pF")
+    return max(picked["rise"]) / context.corner.vdd, max(picked["fall"]) / context.corner.vdd
 
 
-def characterise_cell(spec, netlist, area, corners, run_dir, workers, joblist, log, dc_tables):
-    """Liberty cells of one cell at every corner, tt first; returns {corner name: liberty.Cell}.
+def library_cell(context, area, arcs, measured, slews, loads, note):
+    spec = context.spec
+    pins = []
+    for pin_name in spec.inputs:
+        if pin_name not in measured.charges:
+            raise CharacteriseError(f"{spec.name}: input {pin_name} has no arc, so no capacitance was measured")
+        rise, fall = pin_capacitance(context, measured.charges[pin_name], slews, loads)
+        pins.append(liberty.Pin(pin_name, "input", rise, fall, max_transition=slews[-1]))
+    for output in spec.outputs:
+        timings = []
+        for (pin, out), states in sorted(arcs.items(), key=lambda item: spec.inputs.index(item[0][0])):
+            if out != output:
+                continue
+            points = measured.points[(pin, out)]
+            made = tables(lambda s, l: points[(s, l)], slews, loads, sense_of(states))
+            note_text = f"slowest of {len(set(t.side for t in measured.timings[(pin, out)]))} side states at each entry" \
+                if len(spec.inputs) > 1 else ""
+            timings.append(liberty.Timing(pin, sense_of(states), "", made, note_text))
+        pins.append(liberty.Pin(output, "output", function=spec.functions[output].text,
+                                max_capacitance=loads[-1], timings=timings))
+    return liberty.Cell(spec.name, area, spec.kind, pins, leakage_rows(context), note=note)
 
-    dc_tables is the folder of the tables that make dc writes, which give the leakage.
-    """
+
+def contexts_of(spec, netlist, corners, run_dir, dc_tables):
     if not Path(netlist).is_file():
         raise CharacteriseError(f"{spec.name}: no extracted netlist {netlist}; run signoff extract first")
     ports = list(spice.subckt_ports(netlist, spec.name))
@@ -438,6 +356,16 @@ def characterise_cell(spec, netlist, area, corners, run_dir, workers, joblist, l
         raise CharacteriseError(f"{spec.name}: extracted ports {ports} differ from cells/{spec.name}.toml")
     contexts = {c.name: Context(spec, ports, Path(netlist), c, Path(run_dir) / spec.name / c.name) for c in corners}
     read_leakage(list(contexts.values()), dc_tables)
+    return contexts
+
+
+def characterise_cell(spec, netlist, area, corners, run_dir, workers, joblist, log, dc_tables, sides_dir):
+    """Liberty cells of one cell at every corner; returns ({corner name: liberty.Cell}, note).
+
+    The side states and the grid come from sides_dir/NAME.toml, which make sides writes, and the
+    leakage from the DC tables in dc_tables, which make dc writes.
+    """
+    contexts = contexts_of(spec, netlist, corners, run_dir, dc_tables)
     cells = {}
     if not spec.functions:
         for name, context in contexts.items():
@@ -445,56 +373,25 @@ def characterise_cell(spec, netlist, area, corners, run_dir, workers, joblist, l
                                        note="no logic; leakage is the rail current at DC")
         return cells, "no logic, no arcs"
 
-    typical = contexts.get("tt") or next(iter(contexts.values()))
+    try:
+        record = sides.read(Path(sides_dir) / f"{spec.name}.toml", spec.name, netlist, spec.inputs, spec.outputs)
+    except sides.SidesError as error:
+        raise CharacteriseError(str(error)) from error
     arcs = arcs_of(spec)
-    probe_slew = geometric(*SLEW_NS, START_POINTS)[1]
-    probe_load = geometric(*LOAD_PF, START_POINTS)[1]
-    classes = choose_classes(typical, arcs, probe_slew, probe_load, workers, joblist)
-    chosen = sorted({Arc(pin, output, state) for (pin, output), found in classes.items()
-                     for klass in found for state in (klass.slowest_rise, klass.slowest_fall)},
-                    key=lambda arc: arc.label())
-    slews, loads, worst, known = choose_grid(typical, lambda _: chosen, workers, joblist, log)
-    grid_note = describe_grid(worst)
-    log(f"{spec.name}: {grid_note}")
-
+    missing = sorted({arc for arc in arcs} - {(arc.pin, arc.output) for arc in record.arcs})
+    if missing:
+        raise CharacteriseError(f"{spec.name}: {record.path} keeps no side state for "
+                                f"{', '.join(f'{pin} to {output}' for pin, output in missing)}; run make sides")
+    sides_by_pin = {pin: record.sides_of(pin) for pin in spec.inputs if record.sides_of(pin)}
+    note = record.errors.get("tt", "interpolation error between points at tt: not recorded")
     for name, context in contexts.items():
-        if context is typical:
-            values = known
-        else:
-            points = simulate(context, [Copy(arc, load) for arc in chosen for load in loads], slews, "table",
-                              workers, joblist)
-            values = {(copy.arc, slew, copy.load): value for (copy, slew), value in points.items()}
-        pins = []
-        for pin_name in spec.inputs:
-            charges = [(values[(arc, slews[len(slews) // 2], loads[len(loads) // 2])]) for arc in chosen if arc.pin == pin_name]
-            if not charges:
-                raise CharacteriseError(f"{spec.name}: input {pin_name} has no arc, so no capacitance was measured")
-            rise = max(c.charge_rise for c in charges) / context.corner.vdd
-            fall = max(c.charge_fall for c in charges) / context.corner.vdd
-            pins.append(liberty.Pin(pin_name, "input", rise, fall, max_transition=slews[-1]))
-        for output in spec.outputs:
-            timings = []
-            for (pin, out), found in sorted(classes.items()):
-                if out != output:
-                    continue
-                side_pins = [p for p in spec.inputs if p != pin]
-                for klass in found:
-                    rise_arc = Arc(pin, output, klass.slowest_rise)
-                    fall_arc = Arc(pin, output, klass.slowest_fall)
-                    condition = klass.condition if side_pins else ""
-                    if condition and len(klass.states) == len(arcs[(pin, output)]) and len(found) == 1:
-                        condition = ""
-                    made = tables(lambda s, l: values[(rise_arc, s, l)], lambda s, l: values[(fall_arc, s, l)],
-                                  slews, loads, klass.sense)
-                    note = ""
-                    if side_pins:
-                        note = (f"rise tables in state {dict(klass.slowest_rise.values)}, "
-                                f"fall tables in state {dict(klass.slowest_fall.values)}")
-                    timings.append(liberty.Timing(pin, klass.sense, condition, made, note))
-            pins.append(liberty.Pin(output, "output", function=spec.functions[output].text,
-                                    max_capacitance=loads[-1], timings=timings))
-        cells[name] = liberty.Cell(spec.name, area, spec.kind, pins, leakage_rows(context), note=grid_note)
-    return cells, grid_note
+        measured = measure(context, sides_by_pin, record.slews, record.loads, "table", workers, joblist,
+                           reltol=record.reltol)
+        cells[name] = library_cell(context, area, arcs, measured, record.slews, record.loads, note)
+        log(f"{spec.name}/{name}: {sum(len(s) for s in sides_by_pin.values())} side states over "
+            f"{len(sides_by_pin)} pins, grid {len(record.slews)} x {len(record.loads)}, "
+            f"ngspice CPU {context.cpu / 60:.2f} core-min")
+    return cells, note
 
 
 # LEAKAGE ONLY
@@ -562,6 +459,7 @@ def main(argv=None):
     parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
     parser.add_argument("--corners", default=",".join(c.name for c in spice.corners()))
     parser.add_argument("--dc", default="build/dc", help="folder of the tables that make dc writes")
+    parser.add_argument("--sides", default=str(ROOT / "sides"), help="folder of the records that make sides writes")
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--leakage-only", action="store_true",
                         help="write build/leakage/NAME.txt with the leakage of every legal state, and no Liberty")
@@ -596,7 +494,7 @@ def main(argv=None):
             width, height = lef.read_size(Path(args.lef) / f"{name}.lef", name)
             netlist = Path(args.extracted) / f"{name}.spice"
             found, note = characterise_cell(spec, netlist, round(width * height, 6), corners, run_dir,
-                                            args.workers, joblist, log, args.dc)
+                                            args.workers, joblist, log, args.dc, args.sides)
             for corner in corners:
                 by_corner[corner.name].append(found[corner.name])
         for corner in corners:

@@ -6,7 +6,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from jigsaw import lef, spice
+from jigsaw import cell as cell_spec
+from jigsaw import lef, spice, synthesis
 
 ROOT = spice.ROOT
 CORNER = "tt"
@@ -15,6 +16,8 @@ COMMAND = "make compare"
 SCRIPT = "jigsaw/compare.py"
 KIT_CELLS = Path("libs.ref") / "sg13g2_stdcell"
 EXTRACT = "signoff extract signoff/jigsaw.toml HV_INV_X1"
+COUNTERS = ("CMP42_X1", "BPC51_X1")
+KIT_LIBERTIES = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 
 # STIMULUS
 START = 0.2e-9          # first edge of the chain input
@@ -288,37 +291,264 @@ def document(ours, theirs, measured, version):
     ])
 
 
+# COUNTERS AGAINST KIT CELLS
+COUNTER_FIGURES = [
+    ("area", "area", "um2"),
+    ("delay", "worst delay, tt and typ", "ns"),
+    ("leak_tt", "leakage, tt and typ", "pW"),
+    ("leak_ss", "leakage, ss and slow", "pW"),
+]
+
+
+@dataclass
+class Sources:
+    kit_typ: synthesis.Library
+    kit_slow: synthesis.Library
+    ours_tt: synthesis.Library
+    ours_ss: synthesis.Library
+    lef: Path = ROOT / "lef"
+    cells: Path = ROOT / "cells"
+    pdk_root: Path | None = None
+
+
+@dataclass
+class KitSide:
+    spec: object                   # cell.CellSpec
+    mapped: synthesis.Mapped
+    timing: synthesis.Timing
+    figures: dict
+
+
+@dataclass
+class Counter:
+    name: str
+    kit: KitSide
+    timing: synthesis.Timing       # ours
+    figures: dict                  # ours
+
+
+def kit_liberty(corner, pdk_root=None):
+    return spice.kit_root(pdk_root=pdk_root) / spice.KIT / KIT_CELLS / "lib" / KIT_LIBERTIES[corner]
+
+
+def our_liberty(corner):
+    return ROOT / "lib" / f"{spice.corner(corner).liberty_name}.lib"
+
+
+def sources(pdk_root=None):
+    kit_root = spice.kit_root(pdk_root=pdk_root)
+    return Sources(
+        synthesis.read_liberty(kit_liberty("typ", kit_root)), synthesis.read_liberty(kit_liberty("slow", kit_root)),
+        synthesis.read_liberty(our_liberty("tt")), synthesis.read_liberty(our_liberty("ss")),
+        pdk_root=kit_root,
+    )
+
+
+def shown(path, pdk_root=None):
+    """A path as the document writes it: under the project, under $PDK_ROOT, or whole."""
+    path = Path(path).resolve()
+    if path.is_relative_to(ROOT):
+        return path.relative_to(ROOT).as_posix()
+    if pdk_root and path.is_relative_to(Path(pdk_root).resolve()):
+        return f"$PDK_ROOT/{path.relative_to(Path(pdk_root).resolve()).as_posix()}"
+    return str(path)
+
+
+def kit_side(name, folder, found):
+    """The cell's [logic] functions mapped onto the kit cells, timed and summed for leakage."""
+    spec = cell_spec.read_spec(name, found.cells)
+    top = f"{name}_kit"
+    rtl = synthesis.function_module(spec, top, f"`{COMMAND}` ({SCRIPT})")
+    mapped = synthesis.synthesise(rtl, top, found.kit_typ.path, folder / "synthesis")
+    timing = synthesis.time_paths(mapped.netlist.read_text(), top, found.kit_typ.path, spec.outputs,
+                                  folder / "kit_timing")
+    return KitSide(spec, mapped, timing, {
+        "area": mapped.area,
+        "delay": timing.worst,
+        "leak_tt": synthesis.leakage_sum(found.kit_typ, mapped.cells),
+        "leak_ss": synthesis.leakage_sum(found.kit_slow, mapped.cells),
+    })
+
+
+def our_side(name, folder, found, kit):
+    """One instance of our cell on our tt Liberty, its LEF area and its leakage at tt and ss."""
+    for library in (found.ours_tt, found.ours_ss):
+        if name not in library.cells:
+            raise CompareError(f"{name} is not in our Liberty {shown(library.path)}, so its delay and leakage "
+                               f"cannot be read. Characterise it and copy the Liberty to lib/ first.")
+    width, height = lef.read_size(found.lef / f"{name}.lef", name)
+    top = f"{name}_ours"
+    netlist = synthesis.instance_module(kit.spec, top, f"`{COMMAND}` ({SCRIPT})")
+    timing = synthesis.time_paths(netlist, top, found.ours_tt.path, kit.spec.outputs, folder / "our_timing")
+    return Counter(name, kit, timing, {
+        "area": width * height,
+        "delay": timing.worst,
+        "leak_tt": synthesis.cell_leakage(found.ours_tt, name),
+        "leak_ss": synthesis.cell_leakage(found.ours_ss, name),
+    })
+
+
+def conditions(library):
+    volts = synthesis.nominal(library, "nom_voltage")
+    temperature = synthesis.nominal(library, "nom_temperature")
+    return f"{volts:.2f} V, {temperature:g} C"
+
+
+def one_value(values, what):
+    if len(set(values)) != 1:
+        raise CompareError(f"the counters were run with different {what}: {', '.join(sorted(set(values)))}")
+    return values[0]
+
+
+def counter_document(counters, found):
+    names = list(counters)
+    pdk_root = found.pdk_root
+    kit_typ, kit_slow = shown(found.kit_typ.path, pdk_root), shown(found.kit_slow.path, pdk_root)
+    ours_tt, ours_ss = shown(found.ours_tt.path, pdk_root), shown(found.ours_ss.path, pdk_root)
+    yosys = one_value([counter.kit.mapped.yosys for counter in counters.values()], "Yosys versions")
+    abc = one_value([counter.kit.mapped.abc for counter in counters.values()], "ABC versions")
+    opensta = one_value([timing.version for counter in counters.values()
+                         for timing in (counter.kit.timing, counter.timing)], "OpenSTA versions")
+    units = sorted({synthesis.attribute(library.simple, "leakage_power_unit", library.path)
+                    for library in (found.kit_typ, found.kit_slow, found.ours_tt, found.ours_ss)})
+    unit_text = f"{units[0]} in all four" if len(units) == 1 else " or ".join(units)
+    lines = [
+        f"# {' and '.join(names)} against the kit's standard cells",
+        "",
+        "We compare each counter with the same function built from sg13g2_stdcell cells, mapped by Yosys "
+        "and ABC and timed by OpenSTA on the kit's Liberty. As with the inverter, our cells are thick-oxide "
+        "cells and the kit cells thin-oxide ones. "
+        f"Our cells are read at tt ({conditions(found.ours_tt)}) and ss ({conditions(found.ours_ss)}), "
+        f"the kit cells at typ ({conditions(found.kit_typ)}) and slow ({conditions(found.kit_slow)}).",
+        "",
+    ]
+    for name, counter in counters.items():
+        kit = counter.kit
+        rows = [f"| {label} ({unit}) | {significant(counter.figures[key])} | {significant(kit.figures[key])} | "
+                f"{significant(counter.figures[key] / kit.figures[key])} |" for key, label, unit in COUNTER_FIGURES]
+        lines += [
+            f"## {name}",
+            "",
+            f"| figure | {name} | kit cells | ratio |",
+            "|---|---|---|---|",
+            *rows,
+            "",
+            f"The worst path of {name} runs from {counter.timing.start} to {counter.timing.end}, and that of the "
+            f"kit cells from {kit.timing.start} to {kit.timing.end}.",
+            "",
+        ]
+    kit_cells = sorted({cell for counter in counters.values() for cell in counter.kit.mapped.cells})
+    count_rows = [f"| {cell} | " + " | ".join(str(counters[name].kit.mapped.cells.get(cell, 0)) for name in names)
+                  + " |" for cell in kit_cells]
+    total_row = "| cells | " + " | ".join(str(sum(counters[name].kit.mapped.cells.values())) for name in names) + " |"
+    script = synthesis.yosys_script("function.v", "NAME_kit", kit_typ)
+    load_ff = f"{synthesis.OUTPUT_LOAD * 1e3:g}"
+    lines += [
+        "Every figure is rounded to 3 significant digits. The ratio is ours over the kit cells', taken before "
+        "rounding.",
+        "",
+        "## Method",
+        "",
+        "- The function of each counter is written as a Verilog module NAME_kit from the `[logic]` functions "
+        "in `cells/NAME.toml`, with the port names of the cell. Yosys maps it onto sg13g2_stdcell with ABC on "
+        "the kit's typical Liberty, with the script below.",
+        f"- Delays are timed by OpenSTA with a {synthesis.INPUT_TRANSITION:g} ns transition on every "
+        f"input and a {load_ff} fF load on every output. The command units are set to ns and pF, so these values "
+        "do not depend on the units of a Liberty. The kit cells are timed on the typical Liberty, and one "
+        f"instance of our cell on `{ours_tt}`. Every path is unconstrained and no wire load model is set, so a "
+        "net between kit cells carries its pin capacitances only. The worst delay is the largest data arrival "
+        "time at any output, rising or falling, from `report_checks -unconstrained` to each output.",
+        "- Leakage of the kit cells is the sum of `cell_leakage_power` over the mapped cells, from the typical "
+        "Liberty and from the slow 125 C Liberty, which has the same cell names. Our leakage is the "
+        f"`cell_leakage_power` of the cell in `{ours_tt}` and `{ours_ss}`. "
+        "Every value is converted from the leakage_power_unit of its Liberty "
+        f"({unit_text}) to pW.",
+        "- Area of the kit cells is the chip area of `stat -liberty`. Ours is the SIZE of the MACRO in "
+        "`lef/NAME.lef`.",
+        "",
+        "```",
+        script.rstrip("\n"),
+        "```",
+        "",
+        "| kit cell | " + " | ".join(names) + " |",
+        "|---|" + "---|" * len(names),
+        *count_rows,
+        total_row,
+        "",
+        "## Run",
+        "",
+        "| item | value |",
+        "|---|---|",
+        f"| command | `{COMMAND}` |",
+        f"| Yosys | {yosys} |",
+        f"| ABC | {abc} |",
+        f"| OpenSTA | {opensta} |",
+        f"| kit Liberty, typ | `{kit_typ}` |",
+        f"| kit Liberty, slow | `{kit_slow}` |",
+        f"| our Liberty, tt | `{ours_tt}` |",
+        f"| our Liberty, ss | `{ours_ss}` |",
+        "| run folders | `build/compare/NAME/synthesis`, `kit_timing` and `our_timing`, each with its script and log |",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def counters_part(out, found=None):
+    """The counters against their functions in kit cells; every cell of ours missing from lib/ is named."""
+    found = found or sources()
+    kit = {name: kit_side(name, Path(out) / name, found) for name in COUNTERS}
+    counters, missing = {}, []
+    for name in COUNTERS:
+        try:
+            counters[name] = our_side(name, Path(out) / name, found, kit[name])
+        except CompareError as error:
+            missing.append(str(error))
+    if missing:
+        raise CompareError("\n".join(missing))
+    return counter_document(counters, found)
+
+
+def inverter_part(out):
+    """HV_INV_X1 against sg13g2_inv_1 in one ngspice run in out/HV_INV_X1."""
+    ours, theirs = cells()
+    areas = {}
+    for cell in (ours, theirs):
+        check_netlist(cell)
+        width, height = lef.read_size(cell.lef, cell.name)
+        areas[cell.key] = width * height
+
+    folder = Path(out) / ours.name
+    names = result_names(ours) + result_names(theirs)
+    results = spice.run(spice.Job("compare", folder, deck([ours, theirs]), expect=names))
+    measured = {cell.key: figures(results, cell, areas[cell.key]) for cell in (ours, theirs)}
+    version = ngspice_version((folder / "ngspice.log").read_text(errors="replace"))
+    return document(ours, theirs, measured, version)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jigsaw.compare",
-                                     description="HV_INV_X1 against the kit's sg13g2_inv_1 in one ngspice run")
-    parser.add_argument("--out", type=Path, default=Path("build/compare"), help="run folder")
+                                     description="HV_INV_X1 against the kit's sg13g2_inv_1 in one ngspice run, "
+                                                 "and the counters against their functions in kit cells")
+    parser.add_argument("--out", type=Path, default=Path("build/compare"), help="run folders, one a cell")
     parser.add_argument("--doc", type=Path, default=Path("doc/compare.md"), help="document to write")
     args = parser.parse_args(argv)
 
+    # The counters go first because they take seconds and fail while lib/ lacks a counter.
     try:
-        ours, theirs = cells()
-        areas = {}
-        for cell in (ours, theirs):
-            check_netlist(cell)
-            width, height = lef.read_size(cell.lef, cell.name)
-            areas[cell.key] = width * height
-
-        names = result_names(ours) + result_names(theirs)
-        job = spice.Job("compare", args.out, deck([ours, theirs]), expect=names)
         start = time.monotonic()
-        results = spice.run(job)
-        elapsed = time.monotonic() - start
-
-        measured = {cell.key: figures(results, cell, areas[cell.key]) for cell in (ours, theirs)}
-        version = ngspice_version((args.out / "ngspice.log").read_text(errors="replace"))
-        text = document(ours, theirs, measured, version)
-    except (CompareError, lef.LefError, spice.SimulationError, OSError) as error:
+        counters_text = counters_part(args.out)
+        middle = time.monotonic()
+        text = inverter_part(args.out) + "\n" + counters_text
+        end = time.monotonic()
+    except (CompareError, cell_spec.CellError, synthesis.SynthesisError, lef.LefError,
+            spice.SimulationError, OSError) as error:
         print(f"compare: {error}", file=sys.stderr)
         return 1
 
     args.doc.parent.mkdir(parents=True, exist_ok=True)
     args.doc.write_text(text)
-    print(f"compare: ngspice ran {elapsed:.1f} s in {args.out}, wrote {args.doc}")
+    print(f"compare: Yosys and OpenSTA ran {middle - start:.1f} s and ngspice {end - middle:.1f} s "
+          f"in {args.out}, wrote {args.doc}")
     return 0
 
 

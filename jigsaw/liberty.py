@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
-SENSES = ("positive_unate", "negative_unate")
+SENSES = ("positive_unate", "negative_unate", "non_unate")
 UNITS = {"time": "1ns", "capacitance": "1pf", "voltage": "1V", "current": "1uA", "leakage": "1pW", "resistance": "1kohm"}
 
 
@@ -83,6 +83,12 @@ def check_timing(cell, pin, timing):
             raise LibertyError(f"{where}: the {name} table holds {table.name}")
         if table.output_edge != edges(name):
             raise LibertyError(f"{where}: {name} holds the output's {table.output_edge} edge")
+        if timing.sense == "non_unate":
+            if table.input_edge != "either":
+                raise LibertyError(f"{where}: {name} of a non_unate arc was measured on the input's "
+                                   f"{table.input_edge} edge alone")
+            check_table(where, table)
+            continue
         follows = table.input_edge == table.output_edge
         if follows != (timing.sense == "positive_unate"):
             raise LibertyError(f"{where}: {name} was measured on the input's {table.input_edge} edge, "

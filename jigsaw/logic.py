@@ -1,4 +1,4 @@
-"""Cell functions in Liberty syntax, the side states of each arc and their when classes."""
+"""Cell functions in Liberty syntax and the side states of each arc."""
 
 import itertools
 import re
@@ -169,41 +169,3 @@ def when(side):
     if len(terms) == 1:
         return terms[0]
     return "|".join(f"({term})" if "&" in term else term for term in terms)
-
-
-# CLASSES
-@dataclass
-class WhenClass:
-    sense: str
-    states: list                   # every SideState that the class's when allows
-    slowest_rise: SideState        # state whose output-rise delay the tables take
-    slowest_fall: SideState
-
-    @property
-    def condition(self):
-        return when(self.states)
-
-
-def choose(delays, tolerance=0.10):
-    """Group side states into classes of similar delay and pick the slowest of each.
-
-    delays maps a SideState to its (rise, fall) delay at one point. A class starts at the state
-    left with the slowest edge and takes every state of its sense whose slowest edge lies within
-    tolerance of that. Each table of a class comes from its slowest state for that edge.
-    """
-    if not delays:
-        raise LogicError("no side state to choose from")
-    for state, pair in delays.items():
-        if len(pair) != 2 or any(value != value for value in pair):
-            raise LogicError(f"side state {state.values}: delays {pair} are not a rise and fall pair")
-    classes = []
-    for sense in sorted({state.sense for state in delays}):
-        left = sorted((s for s in delays if s.sense == sense), key=lambda s: (-max(delays[s]), s.values))
-        while left:
-            bound = (1 - tolerance) * max(delays[left[0]])
-            members = [s for s in left if max(delays[s]) >= bound]
-            rise = max(members, key=lambda s: delays[s][0])
-            fall = max(members, key=lambda s: delays[s][1])
-            classes.append(WhenClass(sense, sorted(members, key=lambda s: s.values), rise, fall))
-            left = [s for s in left if s not in members]
-    return classes

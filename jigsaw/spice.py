@@ -75,10 +75,10 @@ def model_file(name, kit=KIT, pdk_root=None):
     return path
 
 
-def header(corner, models=("cornerMOShv.lib",), kit=KIT, pdk_root=None):
+def header(corner, models=("cornerMOShv.lib",), kit=KIT, pdk_root=None, reltol=1e-4):
     """Model, temperature and option lines of a deck at one corner."""
     lines = [f".lib {model_file(name, kit, pdk_root)} mos_{corner.process}" for name in models]
-    lines += [f".temp {corner.temp:g}", ".option reltol=1e-4"]
+    lines += [f".temp {corner.temp:g}", f".option reltol={reltol:g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -115,6 +115,7 @@ class Job:
     kit: str = KIT
     pdk_root: str | None = None
     raw: bool = False              # hand back the text of results.txt, unparsed
+    cpu: float = 0.0               # s of ngspice CPU, user and system, once it has run
 
 
 def parse_results(text, name, expect=()):
@@ -152,18 +153,23 @@ def run(job):
     spiceinit = (root / job.kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
     env = dict(os.environ, PDK_ROOT=str(root), PDK=job.kit, OMP_NUM_THREADS="1")
+    stderr = folder / "stderr.txt"
     try:
-        done = subprocess.run(
-            ["ngspice", "-b", "deck.sp", "-o", "ngspice.log"], cwd=folder, env=env,
-            stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True,
-        )
+        with stderr.open("w") as errors:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"], cwd=folder, env=env,
+                                       stdout=subprocess.DEVNULL, stderr=errors)
+            # wait4 gives this child's own CPU time, which getrusage cannot split between threads
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
     except OSError as error:
         raise SimulationError(f"{job.name}: cannot start ngspice: {error}") from error
+    job.cpu = usage.ru_utime + usage.ru_stime
     log = (folder / "ngspice.log").read_text(errors="replace") if (folder / "ngspice.log").exists() else ""
-    if done.returncode != 0:
-        raise SimulationError(f"{job.name}: ngspice exit {done.returncode} in {folder}: "
-                              f"{first_fault(log + done.stderr) or 'no message'}")
-    fault = first_fault(log + done.stderr)
+    messages = stderr.read_text(errors="replace")
+    if process.returncode != 0:
+        raise SimulationError(f"{job.name}: ngspice exit {process.returncode} in {folder}: "
+                              f"{first_fault(log + messages) or 'no message'}")
+    fault = first_fault(log + messages)
     if fault:
         raise SimulationError(f"{job.name}: {fault} (log {folder / 'ngspice.log'})")
     results = folder / RESULTS

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "char"
 EXTRACTED = ROOT / "build" / "extracted" / "HV_INV_X1.spice"
 TABLES = ROOT / "build" / "dc"
+SIDES = ROOT / "sides"
 
 
 # HINT FILES
@@ -28,52 +29,6 @@ def test_inverter_hints():
     spec = ch.read_spec("HV_INV_X1")
     assert spec.inputs == ["A"] and spec.outputs == ["Y"]
     assert [s["A"] for s in spec.legal_states()] == [0, 1]
-
-
-# SETTLING
-def test_settling_just_inside_and_past_the_limit():
-    ch.settled(3.3 - 0.0329, 3.3, 3.3, "case")
-    ch.settled(0.0329, 0.0, 3.3, "case")
-    with pytest.raises(ch.CharacteriseError, match="not within 1% of 3.3 V"):
-        ch.settled(3.3 - 0.0331, 3.3, 3.3, "case")
-    with pytest.raises(ch.CharacteriseError, match="not within 1% of 0 V"):
-        ch.settled(0.0331, 0.0, 3.3, "case")
-
-
-# ONE POINT BY HAND
-def results(sense_rising_first):
-    settled_high, settled_low = (3.3, 0.0) if sense_rising_first else (0.0, 3.3)
-    return {"d1_0_0": 100e-12, "d2_0_0": 150e-12, "t1_0_0": 80e-12, "t2_0_0": 90e-12,
-            "q1_0_0": -20e-15, "q2_0_0": 19e-15, "e1_0_0": -40e-15, "e2_0_0": -10e-15,
-            "v1_0_0": settled_high, "v2_0_0": settled_low}
-
-
-def copy_of(sense, load=0.01):
-    return ch.Copy(ch.Arc("A", "Y", logic.SideState((), sense)), load)
-
-
-def test_negative_arc_takes_the_output_rise_from_the_falling_input():
-    found = ch.point(results(False), 0, 0, copy_of("negative_unate"), 3.3, 2.0, 1.0, 10.0, "case")
-    assert (found.delay_fall, found.delay_rise) == pytest.approx((0.100, 0.150))
-    assert (found.transition_fall, found.transition_rise) == pytest.approx((0.080, 0.090))
-    # input rise: 40 fC from VDD is 0.132 pJ, less 2 pW for 10 ns; input fall charges 10 fF to 3.3 V
-    assert found.energy_fall == pytest.approx(0.132 - 2e-8)
-    assert found.energy_rise == pytest.approx(0.033 - 1e-8 - 0.01 * 3.3 ** 2)
-    assert (found.charge_rise, found.charge_fall) == pytest.approx((0.020, 0.019))
-
-
-def test_positive_arc_takes_the_output_rise_from_the_rising_input():
-    found = ch.point(results(True), 0, 0, copy_of("positive_unate"), 3.3, 2.0, 1.0, 10.0, "case")
-    assert (found.delay_rise, found.delay_fall) == pytest.approx((0.100, 0.150))
-    assert found.energy_rise == pytest.approx(0.132 - 2e-8 - 0.01 * 3.3 ** 2)
-    assert found.energy_fall == pytest.approx(0.033 - 1e-8)
-
-
-def test_unsettled_output_stops_the_point():
-    bad = results(False)
-    bad["v2_0_0"] = 3.0
-    with pytest.raises(ch.CharacteriseError, match="raise window_ns"):
-        ch.point(bad, 0, 0, copy_of("negative_unate"), 3.3, 2.0, 1.0, 10.0, "case")
 
 
 # INTERPOLATION ERROR
@@ -135,39 +90,32 @@ def test_refine_splits_only_intervals_past_the_allowance():
 
 
 # GRID SEARCH ON A MADE-UP CELL
-class FakeContext:
-    def __init__(self):
-        self.spec = ch.CellSpec("FAKE", "core", {"A": "input", "Y": "output"}, {})
-        self.calls = 0
+def fake_points(surface, calls):
+    def points(slews, loads):
+        calls.append((list(slews), list(loads)))
+        found = {}
+        for slew in slews:
+            for load in loads:
+                value = surface(slew, load)
+                found[(slew, load)] = ch.Point(value, value, value, value, 0, 0)
+        return {("A", "Y"): found}
+    return points
 
 
-def fake_simulate(surface):
-    def simulate(context, copies, slews, label, workers=None, joblist=None):
-        context.calls += 1
-        out = {}
-        for copy in copies:
-            for slew in slews:
-                value = surface(slew, copy.load)
-                out[(copy, slew)] = ch.Point(value, value, value, value, 0, 0, 0, 0)
-        return out
-    return simulate
-
-
-def test_grid_search_stops_within_the_allowance(monkeypatch):
-    monkeypatch.setattr(ch, "simulate", fake_simulate(lambda s, l: 0.05 + 0.5 * s + 4 * l + 0.2 * s * s))
-    context = FakeContext()
-    arc = ch.Arc("A", "Y", logic.SideState((), "negative_unate"))
-    slews, loads, worst, known = ch.choose_grid(context, lambda loads: [arc], log=lambda message: None)
+def test_grid_search_stops_within_the_allowance():
+    calls = []
+    slews, loads, worst, known = ch.choose_grid(fake_points(lambda s, l: 0.05 + 0.5 * s + 4 * l + 0.2 * s * s, calls),
+                                                "FAKE", log=lambda message: None)
     assert worst[0] <= 1
     assert slews[0] == ch.SLEW_NS[0] and slews[-1] == ch.SLEW_NS[1]
     assert len(slews) > ch.START_POINTS and len(loads) == ch.START_POINTS   # curvature lies in slew only
+    asked = [(s, l) for call_slews, call_loads in calls for s in call_slews for l in call_loads]
+    assert len(asked) == len(set(asked)), "a point was simulated twice"
 
 
-def test_grid_search_fails_past_its_point_count(monkeypatch):
-    monkeypatch.setattr(ch, "simulate", fake_simulate(lambda s, l: 1.0 + (0.5 if s > 1.0 else 0.0)))
-    arc = ch.Arc("A", "Y", logic.SideState((), "negative_unate"))
+def test_grid_search_fails_past_its_point_count():
     with pytest.raises(ch.CharacteriseError, match=f"more than {ch.MAX_POINTS} points"):
-        ch.choose_grid(FakeContext(), lambda loads: [arc], log=lambda message: None)
+        ch.choose_grid(fake_points(lambda s, l: 1.0 + (0.5 if s > 1.0 else 0.0), []), "FAKE", log=lambda message: None)
 
 
 # EXTRACTED NETLIST
@@ -175,7 +123,7 @@ def test_missing_netlist_names_the_extraction(tmp_path):
     spec = ch.read_spec("HV_INV_X1")
     with pytest.raises(ch.CharacteriseError, match="run signoff extract first"):
         ch.characterise_cell(spec, tmp_path / "HV_INV_X1.spice", 14.5, [spice.corner("tt")], tmp_path, 1, None, print,
-                             TABLES)
+                             TABLES, SIDES)
 
 
 def test_function_that_the_netlist_does_not_do_fails(tmp_path):
@@ -183,7 +131,7 @@ def test_function_that_the_netlist_does_not_do_fails(tmp_path):
     spec = ch.read_spec("BUFFER_AS_INVERTER", CASES)
     spec.name = "HV_INV_X1"
     with pytest.raises(ch.CharacteriseError, match="Y is at 3.3 V in state A=0, the function gives 0 V"):
-        ch.characterise_cell(spec, EXTRACTED, 14.5, [spice.corner("tt")], tmp_path, 1, None, print, TABLES)
+        ch.characterise_cell(spec, EXTRACTED, 14.5, [spice.corner("tt")], tmp_path, 1, None, print, TABLES, SIDES)
 
 
 def test_extracted_ports_must_match_the_hints(tmp_path):
@@ -193,7 +141,7 @@ def test_extracted_ports_must_match_the_hints(tmp_path):
     netlist.write_text(netlist.read_text().replace(".subckt HV_INV_X1 A Y VDD VSS", ".subckt HV_INV_X1 A Z VDD VSS"))
     spec = ch.read_spec("HV_INV_X1")
     with pytest.raises(ch.CharacteriseError, match="extracted ports"):
-        ch.characterise_cell(spec, netlist, 14.5, [spice.corner("tt")], tmp_path, 1, None, print, TABLES)
+        ch.characterise_cell(spec, netlist, 14.5, [spice.corner("tt")], tmp_path, 1, None, print, TABLES, SIDES)
 
 
 # LEGAL STATES
@@ -214,27 +162,31 @@ def test_no_legal_state_fails():
         spec.legal_states()
 
 
-# DECK SIZE
-def test_decks_hold_at_most_max_copies(monkeypatch, tmp_path):
-    spec = ch.CellSpec("INV", "core", {"A": "input", "Y": "output"}, {"Y": logic.Expression("!A")}, None)
-    context = ch.Context(spec, ["A", "Y", "VDD", "VSS"], Path("none.spice"), spice.corner("tt"), tmp_path)
-    arc = ch.arcs_of(spec)[("A", "Y")][0]
-    copies = [ch.Copy(ch.Arc("A", "Y", arc), 0.001 * (k + 1)) for k in range(2 * ch.MAX_COPIES + 1)]
-    seen = []
+# SIDE-STATE RECORD
+def characterise_with(tmp_path, text):
+    sides_dir = tmp_path / "sides"
+    sides_dir.mkdir()
+    if text is not None:
+        (sides_dir / "HV_INV_X1.toml").write_text(text)
+    spec = ch.read_spec("HV_INV_X1")
+    ch.characterise_cell(spec, EXTRACTED, 14.5, [spice.corner("tt")], tmp_path, 1, None, print, TABLES, sides_dir)
 
-    class Stop(Exception):
-        pass
 
-    def capture(jobs, workers=None, joblist=None):
-        seen.extend(jobs)
-        raise Stop
+def committed_record():
+    assert (SIDES / "HV_INV_X1.toml").is_file(), "sides/HV_INV_X1.toml is missing; make sides writes it"
+    return (SIDES / "HV_INV_X1.toml").read_text()
 
-    monkeypatch.setattr(spice, "run_all", capture)
-    with pytest.raises(Stop):
-        ch.simulate(context, copies, [0.1, 0.5], "grid", workers=4)
-    counts = [sum(1 for line in job.deck.splitlines() if line.startswith("x")) for job in seen]
-    # three decks of copies, each split over the two slews
-    assert sorted(counts) == [1, 1, ch.MAX_COPIES, ch.MAX_COPIES, ch.MAX_COPIES, ch.MAX_COPIES]
+
+@pytest.mark.parametrize("change, message", [
+    (None, "HV_INV_X1: no side-state record"),
+    (lambda text: text.replace("netlist_sha256 = \"", "netlist_sha256 = \"0"), "HV_INV_X1: .* is stale"),
+    (lambda text: text.replace("[[arc]]", "[[arc]"), "HV_INV_X1: cannot read"),
+    (lambda text: text.replace("edge = ", "side_edge = "), "HV_INV_X1: .* is garbled"),
+])
+def test_characterisation_refuses_a_bad_record_with_the_cell_name(tmp_path, change, message):
+    text = None if change is None else change(committed_record())
+    with pytest.raises(ch.CharacteriseError, match=message):
+        characterise_with(tmp_path, text)
 
 
 # LEAKAGE ONLY

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jigsaw import spice
+from jigsaw import characterise, sides, spice, sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "crosscheck"
@@ -509,3 +509,60 @@ def test_fo4_of_the_comparison_matches_the_liberty(cell):
     assert within(rise, bench_rise, 0.10), f"Liberty FO4 rise {rise:.1f} ps, comparison bench {bench_rise} ps"
     assert within(fall, bench_fall, 0.10), f"Liberty FO4 fall {fall:.1f} ps, comparison bench {bench_fall} ps"
     assert not within(rise, bench_fall, 0.03), "rise and fall are too close to tell a swapped edge"
+
+
+# COUNTER DELAY FROM THE SWEEP
+COUNTER = "BPC51_X1"
+COUNTER_NETLIST = ROOT / "build" / "extracted" / f"{COUNTER}.spice"
+COUNTER_SLEW, COUNTER_LOAD = 0.5, 0.02          # ns, pF
+# A1 moves every output in the middle state; the states before and after it leave history in the sweep
+COUNTER_STATES = ["A2=0,A3=0,A4=0,A5=0,Xi=0,Yi=0,Zi=0", "A2=1,A3=0,A4=0,A5=1,Xi=0,Yi=1,Zi=0",
+                  "A2=1,A3=1,A4=1,A5=1,Xi=1,Yi=1,Zi=1"]
+SWEEP_AGREEMENT = 0.01
+
+
+def single_edge_delays(corner, side, folder):
+    """Delays of every output that moves when A1 rises and falls from the DC state, by .meas."""
+    ramp = COUNTER_SLEW / SLEW_SPAN
+    rise, fall = 1.0, 1.0 + ramp + 12.0
+    stop = fall + ramp + 12.0
+    spec = characterise.read_spec(COUNTER)
+    levels = dict(side)
+    lines = [f"* {COUNTER} single edges", spice.header(corner).rstrip("\n"), f".include {COUNTER_NETLIST}",
+             f"vdd vdd 0 {corner.vdd}",
+             f"va1 a1 0 pwl(0 0 {rise}n 0 {rise + ramp}n {corner.vdd} {fall}n {corner.vdd} {fall + ramp}n 0)"]
+    lines += [f"v{pin} {pin} 0 {levels[pin] * corner.vdd}" for pin in spec.inputs if pin != "A1"]
+    ports = spice.subckt_ports(COUNTER_NETLIST, COUNTER)
+    lines.append(f"x1 {' '.join('0' if p == 'VSS' else p.lower() if p != 'VDD' else 'vdd' for p in ports)} {COUNTER}")
+    lines += [f"c{output} {output.lower()} 0 {COUNTER_LOAD}p" for output in spec.outputs]
+    names, control = [], [".control", f"tran 1p {stop}n 0 5p"]
+    half = corner.vdd / 2
+    for output, function in spec.functions.items():
+        low, high = function({**levels, "A1": 0}), function({**levels, "A1": 1})
+        if low == high:
+            continue
+        up, down = ("rise", "fall") if high else ("fall", "rise")
+        control.append(f"meas tran {output}_r trig v(a1) val={half} rise=1 targ v({output.lower()}) val={half} {up}=1")
+        control.append(f"meas tran {output}_f trig v(a1) val={half} fall=1 targ v({output.lower()}) val={half} "
+                       f"td={fall}n {down}=1")
+        names += [f"{output}_r", f"{output}_f"]
+    control += [spice.echo(names).rstrip("\n"), "quit", ".endc", ".end"]
+    results = spice.run(spice.Job("crosscheck/counter_edges", folder, "\n".join(lines + control) + "\n", names))
+    return {(name[:-2], "rise" if name.endswith("_r") else "fall"): value * 1e9 for name, value in results.items()}
+
+
+def test_counter_delay_from_the_sweep_matches_a_single_edge_deck(tt, runs):
+    netlist = built(COUNTER_NETLIST) and COUNTER_NETLIST
+    spec = characterise.read_spec(COUNTER)
+    states = [sides.parse_side(text, "case") for text in COUNTER_STATES]
+    segments = [sweep.Segment(side, COUNTER_SLEW) for side in states]
+    ports = spice.subckt_ports(netlist, COUNTER)
+    job = sweep.job(spec, ports, netlist, tt, "A1", segments, [COUNTER_LOAD], runs / "counter_sweep", "crosscheck")
+    leakage = {characterise.state_key(state): 0.0 for state in spec.legal_states()}
+    timings, _, _ = sweep.run([job], lambda _: leakage, 1)[0]
+    middle = {(t.output, t.input_edge): t.delay for t in timings if t.side == states[1]}
+    single = single_edge_delays(tt, states[1], runs / "counter_edges")
+    assert set(middle) == set(single) and len(single) >= 4, f"sweep timed {sorted(middle)}, deck {sorted(single)}"
+    for key, value in single.items():
+        assert within(middle[key], value, SWEEP_AGREEMENT), \
+            f"{key[0]} on A1 {key[1]}: sweep {middle[key]:.4g} ns, single-edge deck {value:.4g} ns"

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from jigsaw import characterise, dc, liberty, logic, spice, verilog
+from jigsaw import characterise, dc, liberty, logic, search, sides, spice, verilog
 
 CASES = Path(__file__).parent / "cases" / "char"
 AREA = 20.0                        # um2, XOR2 has no layout
@@ -18,44 +18,36 @@ OTHER = {"A": "B", "B": "A"}
 class Run:
     spec: characterise.CellSpec
     cell: liberty.Cell
-    delays: dict                   # SideState -> (rise, fall) ns, as handed to logic.choose
+    record: sides.Sides
     folder: Path
 
 
-# XOR2 CHARACTERISATION
+# XOR2 SEARCH AND CHARACTERISATION
 @pytest.fixture(scope="module")
 def xor2(tmp_path_factory):
     spec = characterise.read_spec("XOR2", CASES)
     folder = tmp_path_factory.mktemp("char")
-    dc.solve([spec], CASES, [spice.corner("tt")], folder / "dc", len(os.sched_getaffinity(0)))
-    delays = {}
-    choose = logic.choose
-
-    def recording(by_state, tolerance):
-        delays.update(by_state)
-        return choose(by_state, tolerance)
-
+    corners = [spice.corner("tt")]
+    workers = len(os.sched_getaffinity(0))
+    dc.solve([spec], CASES, corners, folder / "dc", workers)
     with pytest.MonkeyPatch.context() as patch:
-        # The grid is shrunk for run time and is not the library's setting. It converges at
-        # 3 x 3 with a worst error ratio of 0.33 against the widened allowance.
+        # The grid is shrunk for run time and is not the library's setting.
         patch.setattr(characterise, "SLEW_NS", (0.05, 0.8))
         patch.setattr(characterise, "LOAD_PF", (0.002, 0.05))
         patch.setattr(characterise, "START_POINTS", 3)
         patch.setattr(characterise, "GRID_ERROR_PCT", 20.0)
-        patch.setattr(logic, "choose", recording)
-        cells, _ = characterise.characterise_cell(spec, CASES / "XOR2.spice", AREA, [spice.corner("tt")], folder,
-                                                  len(os.sched_getaffinity(0)), folder / "jobs.txt", lambda message: None,
-                                                  folder / "dc")
-    return Run(spec, cells["tt"], delays, folder)
+        record = search.search_cell(spec, CASES / "XOR2.spice", corners, folder / "search", workers,
+                                    folder / "jobs.txt", lambda message: None, folder / "dc")
+        sides.write(record, folder / "XOR2.toml", "XOR2.spice")
+        cells, _ = characterise.characterise_cell(spec, CASES / "XOR2.spice", AREA, corners, folder / "char",
+                                                  workers, folder / "jobs.txt", lambda message: None,
+                                                  folder / "dc", folder)
+    return Run(spec, cells["tt"], sides.read(folder / "XOR2.toml", "XOR2"), folder)
 
 
 def timings(cell, pin):
     output = next(p for p in cell.pins if p.name == "Y")
     return [timing for timing in output.timings if timing.related_pin == pin]
-
-
-def middle(table):
-    return table.values[len(table.index_1) // 2][len(table.index_2) // 2]
 
 
 def test_xor2_side_states():
@@ -67,42 +59,29 @@ def test_xor2_side_states():
             ("positive_unate", f"!{other}"), ("negative_unate", other)}
 
 
-def test_xor2_side_delays_differ(xor2):
-    arcs = characterise.arcs_of(xor2.spec)
-    for (pin, _), states in arcs.items():
-        assert set(states) <= set(xor2.delays), f"{pin}: side states not measured"
-        slow = next(state for state in states if state.sense == "positive_unate")
-        fast = next(state for state in states if state.sense == "negative_unate")
-        assert (1 - characterise.CLASS_TOLERANCE) * max(xor2.delays[slow]) > max(xor2.delays[fast])
+@pytest.mark.parametrize("pin", ["A", "B"])
+def test_xor2_searches_both_side_states(xor2, pin):
+    for edge in ("rise", "fall"):
+        arc = next(a for a in xor2.record.arcs if (a.pin, a.edge) == (pin, edge))
+        assert arc.searched == 2 and arc.kept, f"{pin} {edge}: {arc}"
+    assert set(xor2.record.sides_of(pin)) <= {((OTHER[pin], 0),), ((OTHER[pin], 1),)}
 
 
 @pytest.mark.parametrize("pin", ["A", "B"])
-def test_xor2_when_groups(xor2, pin):
-    other = OTHER[pin]
+def test_xor2_has_one_non_unate_arc_a_pin(xor2, pin):
     found = timings(xor2.cell, pin)
-    assert sorted((timing.sense, timing.when) for timing in found) == [
-        ("negative_unate", other), ("positive_unate", f"!{other}")]
-
-
-@pytest.mark.parametrize("pin", ["A", "B"])
-def test_xor2_tables_from_their_state(xor2, pin):
-    # the probe point of the class sweep is the middle entry of the 3 x 3 grid
-    states = {logic.when([state]): state for state in characterise.arcs_of(xor2.spec)[(pin, "Y")]}
-    for timing in timings(xor2.cell, pin):
-        rise, fall = xor2.delays[states[timing.when]]
-        assert middle(timing.tables["cell_rise"]) == pytest.approx(rise, abs=characterise.GRID_ERROR_PS / 1000)
-        assert middle(timing.tables["cell_fall"]) == pytest.approx(fall, abs=characterise.GRID_ERROR_PS / 1000)
+    assert [(timing.sense, timing.when) for timing in found] == [("non_unate", "")]
+    assert all(table.input_edge == "either" for table in found[0].tables.values())
 
 
 # VIEWS
 def test_xor2_liberty(xor2):
     corner = spice.corner("tt")
     text = liberty.write(liberty.Library("xor2_tt", corner.vdd, corner.temp, corner.process, [xor2.cell]))
-    for pin, other in OTHER.items():
-        for sense, when in (("positive_unate", f"!{other}"), ("negative_unate", other)):
-            pattern = (rf'related_pin : "{pin}";\s*timing_sense : {sense};\s*timing_type : combinational;'
-                       rf'\s*when : "{re.escape(when)}";')
-            assert re.search(pattern, text), f"no {sense} timing from {pin} when {when}"
+    for pin in OTHER:
+        pattern = rf'related_pin : "{pin}";\s*timing_sense : non_unate;\s*timing_type : combinational;\s*cell_rise'
+        assert re.search(pattern, text), f"no non_unate timing from {pin}"
+    assert "when :" not in text.split("pin (A)")[1]
 
     assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
     path = xor2.folder / "xor2_tt.lib"
@@ -114,62 +93,13 @@ def test_xor2_liberty(xor2):
     output = done.stdout + done.stderr
     assert done.returncode == 0, output
     assert not [line for line in output.splitlines() if "Warning" in line], output
-    assert "when !B" in output and "when B" in output, output
 
 
 def test_xor2_verilog(xor2):
     text = verilog.module(xor2.spec, xor2.cell)
-    for pin, other in OTHER.items():
-        assert f"if (~{other}) ({pin} => Y)" in text
-        assert f"if ({other}) ({pin} => Y)" in text
-
-
-# CLASS CHOICE
-FUNCTION = logic.Expression("A&(B|C)")
-ONE, TWO, BOTH = logic.side_states(FUNCTION, ["A", "B", "C"], "A")     # B C = 01, 10, 11
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_choose_takes_slowest(reverse):
-    delays = {ONE: (0.100, 0.098), TWO: (0.104, 0.101)}
-    if reverse:
-        delays = dict(reversed(delays.items()))
-    classes = logic.choose(delays)
-    assert len(classes) == 1
-    assert classes[0].slowest_rise == TWO and classes[0].slowest_fall == TWO
-    assert classes[0].condition == "(!B&C)|(B&!C)"
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_choose_leads_with_slowest(reverse):
-    delays = {ONE: (0.100, 0.090), TWO: (0.200, 0.180)}
-    if reverse:
-        delays = dict(reversed(delays.items()))
-    classes = logic.choose(delays)
-    assert [klass.states for klass in classes] == [[TWO], [ONE]]
-
-
-def test_choose_tolerance():
-    classes = logic.choose({ONE: (0.100, 0.095), TWO: (0.091, 0.090), BOTH: (0.089, 0.085)})
-    assert [klass.states for klass in classes] == [[ONE, TWO], [BOTH]]
-    assert [klass.condition for klass in classes] == ["(!B&C)|(B&!C)", "B&C"]
-
-
-def test_choose_rise_and_fall_from_different_states():
-    classes = logic.choose({ONE: (0.100, 0.080), TWO: (0.085, 0.097)})
-    assert len(classes) == 1
-    assert classes[0].slowest_rise == ONE
-    assert classes[0].slowest_fall == TWO
-
-
-@pytest.mark.parametrize("delays", [
-    {},
-    {ONE: (float("nan"), 0.1)},
-    {ONE: (0.1, 0.1), TWO: (0.1, float("nan"))},
-])
-def test_choose_bad_input(delays):
-    with pytest.raises(logic.LogicError):
-        logic.choose(delays)
+    for pin in OTHER:
+        assert f"    ({pin} => Y) = (" in text
+    assert "if (" not in text
 
 
 # EXPRESSIONS

@@ -2,7 +2,7 @@
 
 Radiation-hardened 3.3 V arithmetic cells for IHP SG13G2, drawn on the kit's thick-oxide devices (`sg13_hv_nmos`, `sg13_hv_pmos`) for an always-on detector front end that must idle at minimal leakage. Every cell carries its own closed ptap ring around the NMOS and ntap ring around the PMOS.
 
-Each cell starts as a CDL schematic in `cells/`, written directly. Our generator (`jigsaw/`) places the transistors with CP-SAT stage by stage, routes each stage with z3 on Metal1 trunks and risers, poly bridges and Metal2 jumpers, checks the result with a separate checker, and writes the GDS with `klayout.db` and the LEF from the same shapes. `signoff extract` then writes each cell's netlist with parasitics, and our characteriser runs ngspice on that netlist at tt, ss and ff to write the Liberty and Verilog views. The template is described in `doc/template.md`, the router in `doc/routing.md`, the cells in `doc/cells.md`, the characterisation in `doc/characterisation.md`, the comparison with the kit's inverter in `doc/compare.md`, and the design review of the plan in `doc/design_review.rst`.
+Each cell starts as a CDL schematic in `cells/`, written directly. Our generator (`jigsaw/`) places the transistors with CP-SAT stage by stage, routes each stage with z3 on Metal1 trunks and risers, poly bridges and Metal2 jumpers, checks the result with a separate checker, and writes the GDS with `klayout.db` and the LEF from the same shapes. `signoff extract` then writes each cell's netlist with parasitics, and our characteriser runs ngspice on that netlist at tt, ss and ff to write the Liberty and Verilog views. The template is described in `doc/template.md`, the router in `doc/routing.md`, the cells in `doc/cells.md`, the characterisation in `doc/characterisation.md`, the comparison with the kit's inverter and with the counters built from kit cells in `doc/compare.md`, and the design review of the plan in `doc/design_review.rst`.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ On a fresh machine with the kit under `$PDK_ROOT`:
 ```
 make          # local venv with what the project imports, then every view
 make test     # unit tests, the rebuild and signoff run
-make compare  # HV_INV_X1 against the kit's sg13g2_inv_1, written to doc/compare.md
+make compare  # HV_INV_X1 against sg13g2_inv_1, and the counters against kit cells, written to doc/compare.md
 make dc         # every legal input state of every cell solved once at tt, ss and ff, into build/dc
 make fullswing  # FS.1 on every extracted cell with logic, judged on the DC tables at tt and ss
 make onehot     # the 1-hot groups and outputs of every cell with [onehot], from the DC tables at tt and ss

@@ -92,19 +92,31 @@ class Measured:
 
 def measure(context, sides_by_pin, slews, loads, label, workers=None, joblist=None, split_loads=False,
             reltol=sweep.RELTOL):
-    """One sweep a pin through its side states and slews, one transient a load; the slowest state of
-    each arc and edge gives each point. split_loads gives each load a process of its own."""
+    """Every side state of each pin at every slew and load; see measure_pins."""
+    plans = {pin: (list(slews), list(loads), [[(side, slew) for side in states for slew in slews]] * len(loads))
+             for pin, states in sides_by_pin.items()}
+    return measure_pins(context, plans, label, workers, joblist, split_loads, reltol)
+
+
+def measure_pins(context, plans, label, workers=None, joblist=None, split_loads=False, reltol=sweep.RELTOL):
+    """One sweep a pin, one transient a load; the slowest state of each arc and edge gives each point.
+
+    plans maps a pin to (slews, loads, [[(side, slew), ...] for each load]). split_loads gives each
+    load a process of its own.
+    """
     spec = context.spec
-    sweeps = []
-    groups = [[load] for load in loads] if split_loads else [list(loads)]
-    for pin, states in sides_by_pin.items():
-        segments = [sweep.Segment(side, slew) for side in states for slew in slews]
+    sweeps, grids = [], {}
+    for pin, (slews, loads, per_load) in plans.items():
+        grids[pin] = (slews, loads)
+        segments = [[sweep.Segment(side, slew) for side, slew in found] for found in per_load]
+        groups = [[k] for k in range(len(loads))] if split_loads else [list(range(len(loads)))]
         for index, group in enumerate(groups):
             part = f"_{index}" if split_loads else ""
             folder = context.run_dir / f"{label}_{context.jobs_done:03d}_{pin}{part}"
             try:
-                sweeps.append(sweep.job(spec, context.ports, context.netlist, context.corner, pin, segments, group,
-                                        folder, label + part, reltol))
+                sweeps.append(sweep.job(spec, context.ports, context.netlist, context.corner, pin,
+                                        [segments[k] for k in group], [loads[k] for k in group], folder,
+                                        label + part, reltol))
             except sweep.SweepError as error:
                 raise CharacteriseError(str(error)) from error
     context.jobs_done += 1
@@ -120,7 +132,9 @@ def measure(context, sides_by_pin, slews, loads, label, workers=None, joblist=No
         measured.hazards += hazards
         for timing in timings:
             measured.timings.setdefault((item.pin, timing.output), []).append(timing)
-    measured.points = points_of(measured.timings, slews, loads, f"{spec.name}/{context.corner.name}")
+    for arc, timings in measured.timings.items():
+        slews, loads = grids[arc[0]]
+        measured.points.update(points_of({arc: timings}, slews, loads, f"{spec.name}/{context.corner.name}"))
     return measured
 
 
@@ -139,6 +153,16 @@ def points_of(timings_by_arc, slews, loads, where):
                 points[arc][(slew, load)] = Point(rise.delay, fall.delay, rise.transition, fall.transition,
                                                   rise.energy, fall.energy)
     return points
+
+
+def points_by_state(timings_by_arc, slews, loads, where):
+    """{(pin, output, side): {(slew, load): Point}} of every side state on its own."""
+    split = {}
+    for (pin, output), timings in timings_by_arc.items():
+        for timing in timings:
+            split.setdefault((pin, output, timing.side), []).append(timing)
+    return {key: points_of({key[:2]: found}, slews, loads, f"{where} in {sweep.side_text(key[2])}")[key[:2]]
+            for key, found in split.items()}
 
 
 def read_leakage(contexts, folder):
@@ -234,14 +258,18 @@ def refine(axis, ratios):
 
 
 def grid_error(known, slews, loads):
-    """Per-interval ratios over every arc, and the worst record with its arc's name."""
+    """Per-interval ratios over every arc, and the worst record with its arc's name.
+
+    known is keyed by arc, or by arc and side state, and each key's surfaces are judged apart.
+    """
     worst_total, slew_total, load_total = (0.0, None), [0.0] * (len(slews) - 1), [0.0] * (len(loads) - 1)
     for arc, points in sorted(known.items()):
         slew_ratio, load_ratio, worst = interpolation_errors(lambda s, l: vars(points[(s, l)]), slews, loads)
         slew_total = [max(a, b) for a, b in zip(slew_total, slew_ratio)]
         load_total = [max(a, b) for a, b in zip(load_total, load_ratio)]
         if worst[1] and worst[0] >= worst_total[0]:
-            worst_total = (worst[0], (f"{arc[0]} to {arc[1]}",) + worst[1])
+            label = f"{arc[0]} to {arc[1]}" + (f" in {sweep.side_text(arc[2])}" if len(arc) > 2 else "")
+            worst_total = (worst[0], (label,) + worst[1])
     return slew_total, load_total, worst_total
 
 
@@ -316,7 +344,7 @@ def leakage_rows(context):
 
 
 def pin_capacitance(context, charges, slews, loads):
-    """Largest charge over the pin's kept states at the middle of the grid, over the swing; pF for rise and fall."""
+    """Largest charge over the pin's states at the middle of its grid, over the swing; pF for rise and fall."""
     slew, load = slews[len(slews) // 2], loads[len(loads) // 2]
     picked = {edge: [c.charge for c in charges if c.slew == slew and c.load == load and c.edge == edge]
               for edge in ("rise", "fall")}
@@ -325,12 +353,14 @@ def pin_capacitance(context, charges, slews, loads):
     return max(picked["rise"]) / context.corner.vdd, max(picked["fall"]) / context.corner.vdd
 
 
-def library_cell(context, area, arcs, measured, slews, loads, note):
+def library_cell(context, area, arcs, measured, grids, note):
+    """grids maps each input to its (slews, loads)."""
     spec = context.spec
     pins = []
     for pin_name in spec.inputs:
         if pin_name not in measured.charges:
             raise CharacteriseError(f"{spec.name}: input {pin_name} has no arc, so no capacitance was measured")
+        slews, loads = grids[pin_name]
         rise, fall = pin_capacitance(context, measured.charges[pin_name], slews, loads)
         pins.append(liberty.Pin(pin_name, "input", rise, fall, max_transition=slews[-1]))
     for output in spec.outputs:
@@ -338,13 +368,16 @@ def library_cell(context, area, arcs, measured, slews, loads, note):
         for (pin, out), states in sorted(arcs.items(), key=lambda item: spec.inputs.index(item[0][0])):
             if out != output:
                 continue
+            slews, loads = grids[pin]
             points = measured.points[(pin, out)]
             made = tables(lambda s, l: points[(s, l)], slews, loads, sense_of(states))
-            note_text = f"slowest of {len(set(t.side for t in measured.timings[(pin, out)]))} side states at each entry" \
-                if len(spec.inputs) > 1 else ""
+            note_text = ""
+            if len(spec.inputs) > 1:
+                simulated = len({t.side for t in measured.timings[(pin, out)]})
+                note_text = f"each entry from the slowest of the {simulated} side states kept for {pin}"
             timings.append(liberty.Timing(pin, sense_of(states), "", made, note_text))
         pins.append(liberty.Pin(output, "output", function=spec.functions[output].text,
-                                max_capacitance=loads[-1], timings=timings))
+                                max_capacitance=min(grids[pin][1][-1] for pin in grids), timings=timings))
     return liberty.Cell(spec.name, area, spec.kind, pins, leakage_rows(context), note=note)
 
 
@@ -374,22 +407,23 @@ def characterise_cell(spec, netlist, area, corners, run_dir, workers, joblist, l
         return cells, "no logic, no arcs"
 
     try:
-        record = sides.read(Path(sides_dir) / f"{spec.name}.toml", spec.name, netlist, spec.inputs, spec.outputs)
+        record = sides.read(Path(sides_dir) / f"{spec.name}.toml", spec.name, netlist, spec.inputs, spec.outputs,
+                            list(contexts))
     except sides.SidesError as error:
         raise CharacteriseError(str(error)) from error
     arcs = arcs_of(spec)
-    missing = sorted({arc for arc in arcs} - {(arc.pin, arc.output) for arc in record.arcs})
+    missing = sorted({pin for pin, _ in arcs} - {grid.pin for grid in record.pins})
     if missing:
-        raise CharacteriseError(f"{spec.name}: {record.path} keeps no side state for "
-                                f"{', '.join(f'{pin} to {output}' for pin, output in missing)}; run make sides")
-    sides_by_pin = {pin: record.sides_of(pin) for pin in spec.inputs if record.sides_of(pin)}
+        raise CharacteriseError(f"{spec.name}: {record.path} gives no grid for {', '.join(missing)}; run make sides")
+    grids = {grid.pin: (grid.slews, grid.loads) for grid in record.pins}
     note = record.errors.get("tt", "interpolation error between points at tt: not recorded")
     for name, context in contexts.items():
-        measured = measure(context, sides_by_pin, record.slews, record.loads, "table", workers, joblist,
-                           reltol=record.reltol)
-        cells[name] = library_cell(context, area, arcs, measured, record.slews, record.loads, note)
-        log(f"{spec.name}/{name}: {sum(len(s) for s in sides_by_pin.values())} side states over "
-            f"{len(sides_by_pin)} pins, grid {len(record.slews)} x {len(record.loads)}, "
+        plans = {grid.pin: (grid.slews, grid.loads, [grid.needed(name, k) for k in range(len(grid.loads))])
+                 for grid in record.pins}
+        measured = measure_pins(context, plans, "table", workers, joblist, reltol=record.reltol)
+        cells[name] = library_cell(context, area, arcs, measured, grids, note)
+        segments = sum(len(found) for plan in plans.values() for found in plan[2])
+        log(f"{spec.name}/{name}: {segments} side-state segments over {len(plans)} pins, "
             f"ngspice CPU {context.cpu / 60:.2f} core-min")
     return cells, note
 

@@ -5,6 +5,8 @@ import os
 import pickle
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 from . import characterise as ch
@@ -19,6 +21,53 @@ KEEP_TOLERANCE = 0.01             # a kept state may be this much faster than th
 
 def place(corner, slew, load):
     return f"{corner} {slew:g} ns {load:g} pF"
+
+
+def cover(wanted, order):
+    """The fewest states, chosen greedily, that meet every want; each want is the set of states that meet it.
+
+    Of states that meet as many wants, the one first in order is taken.
+    """
+    left = [found for found in wanted]
+    if any(not found for found in left):
+        raise ch.CharacteriseError("a place has no state within the tolerance of its slowest")
+    chosen = []
+    while left:
+        counts = {}
+        for found in left:
+            for side in found:
+                counts[side] = counts.get(side, 0) + 1
+        best = max(counts, key=lambda side: (counts[side], -order[side]))
+        chosen.append(best)
+        left = [found for found in left if best not in found]
+    return chosen
+
+
+def within(delays, tolerance):
+    """The states whose delay lies within tolerance of the slowest; delays can be negative at slow slews."""
+    slowest = max(delays.values())
+    bound = slowest - tolerance * abs(slowest)
+    return {side for side, delay in delays.items() if delay >= bound}
+
+
+def point_cover(by_state, pin, states, slews, loads, tolerance=KEEP_TOLERANCE):
+    """[slew][load] -> indices of the fewest states that bring each arc and edge of the pin within tolerance
+    of its slowest kept state there."""
+    order = {side: index for index, side in enumerate(states)}
+    outputs = sorted({key[1] for key in by_state if key[0] == pin})
+    rows = []
+    for slew in slews:
+        row = []
+        for load in loads:
+            wanted = []
+            for output in outputs:
+                for edge in sides.EDGES:
+                    delays = {side: getattr(by_state[(pin, output, side)][(slew, load)], f"delay_{edge}")
+                              for side in states if (pin, output, side) in by_state}
+                    wanted.append(within(delays, tolerance))
+            row.append(sorted(order[side] for side in cover(wanted, order)))
+        rows.append(row)
+    return rows
 
 
 def keep(measured_by_corner, slews, loads, tolerance=KEEP_TOLERANCE):
@@ -43,23 +92,12 @@ def keep(measured_by_corner, slews, loads, tolerance=KEEP_TOLERANCE):
                         found = delays.get((edge, slew, load))
                         if not found:
                             raise ch.CharacteriseError(f"{pin} to {output} has no {edge} at {place(corner, slew, load)}")
-                        slowest = max(found.values())
-                        bound = slowest - tolerance * abs(slowest)    # delays can be negative at slow slews
-                        covered = {side for side, delay in found.items() if delay >= bound}
-                        needs.setdefault(pin, []).append(((output, edge), place(corner, slew, load), covered))
+                        needs.setdefault(pin, []).append(((output, edge), place(corner, slew, load),
+                                                          within(found, tolerance)))
 
     kept = {}
     for pin, wanted in needs.items():
-        left = list(range(len(wanted)))
-        chosen = []
-        while left:
-            counts = {}
-            for index in left:
-                for side in wanted[index][2]:
-                    counts[side] = counts.get(side, 0) + 1
-            best = max(counts, key=lambda side: (counts[side], -order[pin][side]))
-            chosen.append(best)
-            left = [index for index in left if best not in wanted[index][2]]
+        chosen = cover([covered for _, _, covered in wanted], order[pin])
         for (output, edge), where, covered in wanted:
             for side in chosen:
                 if side in covered:
@@ -142,12 +180,12 @@ def search_cell(spec, netlist, corners, run_dir, workers, joblist, log, dc_table
             measured[name] = ch.measure(context, candidates, *ends, "search", workers, joblist, split_loads=True,
                                         reltol=reltol)
             cpu[f"search_{name}"] = context.cpu - before
+            log(f"{spec.name}/{name}: searched {sum(len(found) for found in candidates.values())} side states, "
+                f"ngspice CPU {cpu[f'search_{name}'] / 60:.2f} core-min")
         cache.write_bytes(pickle.dumps((digest, reltol, measured, cpu)))
     else:
         cpu.update(pickle.loads(cache.read_bytes())[3])
         log(f"{spec.name}: search reused from {cache}")
-        log(f"{spec.name}/{name}: searched {sum(len(found) for found in candidates.values())} side states, "
-            f"ngspice CPU {context.cpu / 60:.2f} core-min")
     kept = keep(measured, *ends)
     hazards = {}
     with (Path(run_dir) / f"{spec.name}.hazards.txt").open("w") as listing:
@@ -164,35 +202,78 @@ def search_cell(spec, netlist, corners, run_dir, workers, joblist, log, dc_table
             places, searched = kept[(pin, output, edge)]
             arcs.append(sides.ArcSides(pin, output, edge, searched,
                                        [sides.Kept(side, found) for side, found in places.items()]))
-    record = sides.Sides(spec.name, netlists.digest(netlist), [], [], arcs, reltol=reltol)
+    record = sides.Sides(spec.name, digest, [], arcs, reltol=reltol)
     record.errors["reltol"] = reltol_text
     record.hazards = {arc: len(found) for arc, found in sorted(hazards.items())}
     chosen = {pin: record.sides_of(pin) for pin in spec.inputs if record.sides_of(pin)}
     log(f"{spec.name}: kept {sum(len(found) for found in chosen.values())} side states: "
         + ", ".join(f"{pin} {len(found)}" for pin, found in chosen.items()))
 
-    # GRID AT TT, ITS ERROR AT SS
-    before = typical.cpu
-    points = lambda slews, loads: ch.measure(typical, chosen, slews, loads, "grid", workers, joblist,
-                                             split_loads=True, reltol=reltol).points
-    slews, loads, worst, _ = ch.choose_grid(points, spec.name, log)
-    cpu["grid_tt"] = typical.cpu - before
-    record.slews, record.loads = slews, loads
-    record.errors["tt"] = ch.describe_grid(worst, "tt")
-    log(f"{spec.name}: {record.errors['tt']}")
-    if "ss" in contexts:
-        slow = contexts["ss"]
-        before = slow.cpu
-        every_slew = sorted(set(slews) | set(ch.midpoints(slews)))
-        every_load = sorted(set(loads) | set(ch.midpoints(loads)))
-        found = ch.measure(slow, chosen, every_slew, every_load, "check", workers, joblist, split_loads=True,
-                           reltol=reltol)
-        _, _, worst_slow = ch.grid_error(found.points, slews, loads)
-        cpu["check_ss"] = slow.cpu - before
-        record.errors["ss"] = ch.describe_grid(worst_slow, "ss")
-        log(f"{spec.name}: {record.errors['ss']}")
+    # GRID OF EACH PIN AT TT
+    # Each kept state is judged on its own surfaces. The slowest state can change between two
+    # grid points, and the transition taken from it then jumps, which no grid would smooth.
+    share = max(1, -(-workers // len(chosen)))
+
+    def grid_of(pin, context):
+        def points(slews, loads):
+            found = ch.measure(context, {pin: chosen[pin]}, slews, loads, f"grid_{pin}", share, joblist,
+                               split_loads=True, reltol=reltol)
+            return ch.points_by_state(found.timings, slews, loads, f"{spec.name}/tt")
+        return ch.choose_grid(points, f"{spec.name} {pin}", log)
+
+    grids, spent = per_pin(grid_of, typical, chosen)
+    cpu["grid_tt"] = spent
+    for pin, (slews, loads, worst, known) in grids.items():
+        grid = sides.PinGrid(pin, slews, loads, chosen[pin], {}, {"tt": ch.describe_grid(worst, "tt")})
+        grid.cover["tt"] = point_cover(known, pin, chosen[pin], slews, loads)
+        record.pins.append(grid)
+        log(f"{spec.name} {pin}: grid {len(slews)} x {len(loads)}, {grid.errors['tt']}")
+    record.errors["tt"] = worst_of({pin: found[2] for pin, found in grids.items()}, "tt")
+
+    # COVER AT SS AND FF, AND THE GRID ERROR AT SS
+    for name, context in contexts.items():
+        if name == "tt":
+            continue
+
+        def cover_of(pin, pin_context, name=name):
+            grid = record.grid(pin)
+            slews, loads = grid.slews, grid.loads
+            if name == "ss":
+                slews = sorted(set(slews) | set(ch.midpoints(slews)))
+                loads = sorted(set(loads) | set(ch.midpoints(loads)))
+            found = ch.measure(pin_context, {pin: chosen[pin]}, slews, loads, f"cover_{pin}", share, joblist,
+                               split_loads=True, reltol=reltol)
+            by_state = ch.points_by_state(found.timings, slews, loads, f"{spec.name}/{name}")
+            worst = ch.grid_error(by_state, grid.slews, grid.loads)[2] if name == "ss" else None
+            return point_cover(by_state, pin, chosen[pin], grid.slews, grid.loads), worst
+
+        covers, spent = per_pin(cover_of, context, chosen)
+        cpu[f"cover_{name}"] = spent
+        for pin, (rows, worst) in covers.items():
+            record.grid(pin).cover[name] = rows
+            if worst is not None:
+                record.grid(pin).errors[name] = ch.describe_grid(worst, name)
+        if name == "ss":
+            record.errors["ss"] = worst_of({pin: found[1] for pin, found in covers.items()}, "ss")
+            log(f"{spec.name}: {record.errors['ss']}")
+    record.pins.sort(key=lambda grid: spec.inputs.index(grid.pin))
     record.cpu = cpu
     return record
+
+
+def per_pin(function, context, chosen):
+    """function(pin, context) for every pin at once, each on a copy of the context; returns the results by pin
+    and the ngspice CPU seconds of all of them."""
+    copies = {pin: replace(context, cpu=0.0, jobs_done=0) for pin in chosen}
+    with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
+        futures = {pin: pool.submit(function, pin, copies[pin]) for pin in chosen}
+        results = {pin: future.result() for pin, future in futures.items()}
+    return results, sum(copy.cpu for copy in copies.values())
+
+
+def worst_of(worst_by_pin, corner):
+    pin, worst = max(worst_by_pin.items(), key=lambda item: item[1][0])
+    return ch.describe_grid(worst, corner)
 
 
 def main(argv=None):

@@ -31,20 +31,38 @@ class ArcSides:
 
 
 @dataclass
+class PinGrid:
+    pin: str
+    slews: list                    # ns
+    loads: list                    # pF
+    states: list                   # side states of the pin that the tables are made from
+    cover: dict                    # corner -> [slew][load] -> indices into states, the slowest at that entry
+    errors: dict = field(default_factory=dict)        # corner -> worst interpolation error, in words
+
+    def needed(self, corner, load_index):
+        """Segments of one load: each state with the slews at which it is among the slowest, state by state."""
+        found = []
+        for index in range(len(self.states)):
+            for slew_index, slew in enumerate(self.slews):
+                if index in self.cover[corner][slew_index][load_index]:
+                    found.append((self.states[index], slew))
+        return found
+
+
+@dataclass
 class Sides:
     cell: str
     netlist_sha256: str
-    slews: list                    # ns
-    loads: list                    # pF
-    arcs: list
+    pins: list                     # PinGrid of each input
+    arcs: list                     # states kept at the corners of the grid, each with where it is the slowest
     reltol: float = 1e-4
     errors: dict = field(default_factory=dict)        # corner -> worst interpolation error, in words
     hazards: dict = field(default_factory=dict)       # "PIN to OUTPUT" -> side states with a hazard at tt
     cpu: dict = field(default_factory=dict)           # step -> s of ngspice CPU
     path: Path | None = None
 
-    def pins(self):
-        return sorted({arc.pin for arc in self.arcs}, key=[arc.pin for arc in self.arcs].index)
+    def grid(self, pin):
+        return next((found for found in self.pins if found.pin == pin), None)
 
     def sides_of(self, pin):
         """Every side state kept for any arc of the pin, in the order first kept."""
@@ -85,8 +103,6 @@ def write(record, path, source):
              "the netlist changes; do not edit.",
              f"cell = {quoted(record.cell)}",
              f"netlist_sha256 = {quoted(record.netlist_sha256)}",
-             f"slews = {numbers(record.slews)}",
-             f"loads = {numbers(record.loads)}",
              f"reltol = {record.reltol!r}",
              ""]
     lines.append("[errors]")
@@ -95,6 +111,16 @@ def write(record, path, source):
     lines += [f"{quoted(arc)} = {count}" for arc, count in record.hazards.items()]
     lines += ["", "[cpu]"]
     lines += [f"{step} = {value:.1f}" for step, value in record.cpu.items()]
+    for grid in record.pins:
+        lines += ["", "[[pin]]", f"name = {quoted(grid.pin)}", f"slews = {numbers(grid.slews)}",
+                  f"loads = {numbers(grid.loads)}",
+                  "states = [" + ", ".join(quoted(side_text(side)) for side in grid.states) + "]"]
+        lines += ["[pin.errors]"] + [f"{corner} = {quoted(text)}" for corner, text in grid.errors.items()]
+        lines.append("[pin.cover]")
+        for corner, rows in grid.cover.items():
+            text = ", ".join("[" + ", ".join("[" + ", ".join(str(i) for i in entry) + "]" for entry in row) + "]"
+                             for row in rows)
+            lines.append(f"{corner} = [{text}]")
     for arc in record.arcs:
         lines += ["", "[[arc]]", f"pin = {quoted(arc.pin)}", f"output = {quoted(arc.output)}",
                   f"edge = {quoted(arc.edge)}", f"searched = {arc.searched}"]
@@ -105,11 +131,20 @@ def write(record, path, source):
 
 
 # READING
-def read(path, cell, netlist=None, inputs=None, outputs=None):
+def axis(values, label, where):
+    found = [float(v) for v in values]
+    if len(found) < 2 or any(not math.isfinite(v) or v <= 0 for v in found) or \
+            any(b <= a for a, b in zip(found, found[1:])):
+        raise SidesError(f"{where}: {label} {found} are not two or more increasing positive values")
+    return found
+
+
+def read(path, cell, netlist=None, inputs=None, outputs=None, corners=None):
     """The record of one cell, refused with the cell's name when it is missing, garbled or stale.
 
     With netlist given, its sha256 must be the one the search ran on. With inputs and outputs
-    given, every arc and side state must name them.
+    given, every pin, arc and side state must name them. With corners given, each pin must say
+    which states to simulate at each of them.
     """
     path = Path(path)
     if not path.is_file():
@@ -120,10 +155,16 @@ def read(path, cell, netlist=None, inputs=None, outputs=None):
         raise SidesError(f"{cell}: cannot read {path}: {error}") from error
     where = f"{cell}: {path}"
     try:
-        record = Sides(data["cell"], data["netlist_sha256"], [float(v) for v in data["slews"]],
-                       [float(v) for v in data["loads"]], [], float(data["reltol"]), dict(data.get("errors", {})),
-                       cpu={step: float(value) for step, value in data.get("cpu", {}).items()}, path=path)
-        record.hazards = {arc: int(count) for arc, count in data.get("hazards", {}).items()}
+        record = Sides(data["cell"], data["netlist_sha256"], [], [], float(data["reltol"]),
+                       dict(data.get("errors", {})),
+                       {arc: int(count) for arc, count in data.get("hazards", {}).items()},
+                       {step: float(value) for step, value in data.get("cpu", {}).items()}, path)
+        for entry in data["pin"]:
+            name = f"{where}: pin {entry['name']}"
+            grid = PinGrid(entry["name"], axis(entry["slews"], "slews", name), axis(entry["loads"], "loads", name),
+                           [parse_side(text, name) for text in entry["states"]],
+                           {corner: rows for corner, rows in entry["cover"].items()}, dict(entry.get("errors", {})))
+            record.pins.append(grid)
         for entry in data["arc"]:
             kept = [Kept(parse_side(item["side"], where), list(item["slowest"])) for item in entry["kept"]]
             record.arcs.append(ArcSides(entry["pin"], entry["output"], entry["edge"], int(entry["searched"]), kept))
@@ -131,14 +172,12 @@ def read(path, cell, netlist=None, inputs=None, outputs=None):
         raise SidesError(f"{where} is garbled: {type(error).__name__} {error}") from error
     if record.cell != cell:
         raise SidesError(f"{where} holds the side states of {record.cell}")
-    for label, axis in (("slews", record.slews), ("loads", record.loads)):
-        if len(axis) < 2 or any(not math.isfinite(v) or v <= 0 for v in axis) or \
-                any(b <= a for a, b in zip(axis, axis[1:])):
-            raise SidesError(f"{where}: {label} {axis} are not two or more increasing positive values")
     if not 0 < record.reltol <= 1e-3:
         raise SidesError(f"{where}: reltol {record.reltol} is not in (0, 1e-3]")
-    if not record.arcs:
-        raise SidesError(f"{where} holds no arc")
+    if not record.pins or not record.arcs:
+        raise SidesError(f"{where} holds no pin or no arc")
+    for grid in record.pins:
+        check_grid(grid, f"{where}: pin {grid.pin}", inputs, corners)
     for arc in record.arcs:
         name = f"{where}: arc {arc.pin} to {arc.output} {arc.edge}"
         if arc.edge not in EDGES:
@@ -148,8 +187,7 @@ def read(path, cell, netlist=None, inputs=None, outputs=None):
         if inputs is not None and (arc.pin not in inputs or arc.output not in outputs):
             raise SidesError(f"{name} does not name an input and an output of the cell")
         for kept in arc.kept:
-            if inputs is not None and sorted(pin for pin, _ in kept.side) != sorted(p for p in inputs if p != arc.pin):
-                raise SidesError(f"{name}: side state {side_text(kept.side)} does not set every other input")
+            check_side(kept.side, arc.pin, inputs, name)
             if not kept.slowest:
                 raise SidesError(f"{name}: side state {side_text(kept.side)} is kept but slowest nowhere")
     if netlist is not None:
@@ -161,3 +199,31 @@ def read(path, cell, netlist=None, inputs=None, outputs=None):
             raise SidesError(f"{where} is stale: it was searched on a netlist with sha256 "
                              f"{record.netlist_sha256[:12]}, and {netlist} has {current[:12]}; run make sides")
     return record
+
+
+def check_side(side, pin, inputs, where):
+    if inputs is not None and sorted(name for name, _ in side) != sorted(p for p in inputs if p != pin):
+        raise SidesError(f"{where}: side state {side_text(side)} does not set every other input")
+
+
+def check_grid(grid, where, inputs, corners):
+    if inputs is not None and grid.pin not in inputs:
+        raise SidesError(f"{where} is not an input of the cell")
+    if not grid.states:
+        raise SidesError(f"{where} keeps no side state")
+    for side in grid.states:
+        check_side(side, grid.pin, inputs, where)
+    for corner in corners or []:
+        if corner not in grid.cover:
+            raise SidesError(f"{where} names no side state to simulate at {corner}; run make sides")
+    for corner, rows in grid.cover.items():
+        shape = len(rows) == len(grid.slews) and all(isinstance(row, list) and len(row) == len(grid.loads)
+                                                     for row in rows)
+        if not shape:
+            raise SidesError(f"{where}: the {corner} cover is not {len(grid.slews)} x {len(grid.loads)}")
+        for row in rows:
+            for entry in row:
+                if not isinstance(entry, list) or not entry or \
+                        any(not isinstance(i, int) or not 0 <= i < len(grid.states) for i in entry):
+                    raise SidesError(f"{where}: the {corner} cover holds {entry}, not indices of its "
+                                     f"{len(grid.states)} states")

@@ -115,15 +115,22 @@ def vectors(spec, pin):
             + ["i(vdd)", f"i(v{pin.lower()})"])
 
 
-def deck(spec, ports, netlist, corner, timeline, loads, reltol=RELTOL, max_step=MAX_STEP_NS):
-    """One copy of the cell, every output loaded alike; one transient a load, each written to wave_K.txt."""
+def pwl_points(timeline, name, vdd):
+    return [(time * 1e-9, level * vdd) for time, level in timeline.sources[name]]
+
+
+def deck(spec, ports, netlist, corner, timelines, loads, reltol=RELTOL, max_step=MAX_STEP_NS):
+    """One copy of the cell, every output loaded alike; one transient a load with a plan of its own, each
+    written to wave_K.txt. Later loads change the capacitors and the PWL sources with alter."""
+    if len(timelines) != len(loads) or not loads:
+        raise SweepError(f"{spec.name}: {len(timelines)} plans for {len(loads)} loads")
     vdd = corner.vdd
-    lines = [f"* {spec.name} sweep of {timeline.pin} at {corner.name}",
+    first = timelines[0]
+    lines = [f"* {spec.name} sweep of {first.pin} at {corner.name}",
              spice.header(corner, reltol=reltol), f".include {Path(netlist).resolve()}", OPTIONS,
-             f".param load={spice.number(loads[0])}p", f"vdd vdd 0 {spice.number(vdd)}"]
-    for name in timeline.inputs:
-        points = " ".join(f"{time:.10g}n {spice.number(level * vdd)}"
-                          for time, level in timeline.sources[name])
+             f"vdd vdd 0 {spice.number(vdd)}"]
+    for name in first.inputs:
+        points = " ".join(f"{time:.10g} {spice.number(level)}" for time, level in pwl_points(first, name, vdd))
         lines.append(f"v{name.lower()} in_{name.lower()} 0 pwl({points})")
     nodes = []
     for port in ports:
@@ -131,20 +138,27 @@ def deck(spec, ports, netlist, corner, timeline, loads, reltol=RELTOL, max_step=
             nodes.append("vdd")
         elif port == "VSS":
             nodes.append("0")
-        elif port in timeline.inputs:
+        elif port in first.inputs:
             nodes.append(f"in_{port.lower()}")
         elif port in spec.outputs:
             nodes.append(f"out_{port.lower()}")
         else:
             raise SweepError(f"{spec.name}: extracted port {port} is not in cells/{spec.name}.toml")
     lines.append(f"xcell {' '.join(nodes)} {spec.name}")
-    lines += [f"cload_{name.lower()} out_{name.lower()} 0 {{load}}" for name in spec.outputs]
+    lines += [f"cload_{name.lower()} out_{name.lower()} 0 {spice.number(loads[0])}p" for name in spec.outputs]
 
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for index, load in enumerate(loads):
-        control += [f"echo {spice.MARKER}load {spice.number(load)} pF",
-                    f"alterparam load={spice.number(load)}p", "reset",
-                    f"tran {STEP_NS:g}n {timeline.stop:.10g}n 0 {spice.number(max_step)}n",
+    for index, (timeline, load) in enumerate(zip(timelines, loads)):
+        if timeline.pin != first.pin or timeline.inputs != first.inputs:
+            raise SweepError(f"{spec.name}: the plans of one sweep must move the same pin")
+        control.append(f"echo {spice.MARKER}load {spice.number(load)} pF")
+        if index:
+            control += [f"alter cload_{name.lower()} = {spice.number(load)}p" for name in spec.outputs]
+            for name in timeline.inputs:
+                points = " ".join(f"{time:.10g} {spice.number(level)}"
+                                  for time, level in pwl_points(timeline, name, vdd))
+                control.append(f"alter @v{name.lower()}[pwl] = [ {points} ]")
+        control += [f"tran {STEP_NS:g}n {timeline.stop:.10g}n 0 {spice.number(max_step)}n",
                     f"wrdata {wave_name(index)} {' '.join(vectors(spec, timeline.pin))}"]
     control += [f'echo "{DONE} 1" > {spice.RESULTS}', "quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
@@ -354,15 +368,17 @@ class Sweep:
     spec: object
     corner: spice.Corner
     pin: str
-    timeline: Plan
+    timelines: list                # a Plan for each load
     loads: list
     job: spice.Job
 
 
 def job(spec, ports, netlist, corner, pin, segments, loads, folder, label, reltol=RELTOL):
-    timeline = plan(spec.inputs, pin, segments, spec.window_ns)
-    text = deck(spec, ports, netlist, corner, timeline, loads, reltol)
-    return Sweep(spec, corner, pin, timeline, list(loads),
+    """A sweep of one pin; segments is one list for every load, or a list of lists, one a load."""
+    per_load = segments if segments and isinstance(segments[0], list) else [segments] * len(loads)
+    timelines = [plan(spec.inputs, pin, found, spec.window_ns) for found in per_load]
+    text = deck(spec, ports, netlist, corner, timelines, loads, reltol)
+    return Sweep(spec, corner, pin, timelines, list(loads),
                  spice.Job(f"{spec.name}/{corner.name}/{label}/{pin}", Path(folder), text, [DONE]))
 
 
@@ -370,9 +386,9 @@ def results(sweep, leakage):
     """Timings, pin charges and hazards of a finished sweep, every load."""
     timings, charges, hazards = [], [], []
     names = vectors(sweep.spec, sweep.pin)
-    for index, load in enumerate(sweep.loads):
+    for index, (timeline, load) in enumerate(zip(sweep.timelines, sweep.loads)):
         wave = read_wave(Path(sweep.job.folder) / wave_name(index), names)
-        found, charge, hazard = measure(sweep.spec, sweep.timeline, wave, sweep.corner.vdd, load, leakage,
+        found, charge, hazard = measure(sweep.spec, timeline, wave, sweep.corner.vdd, load, leakage,
                                         f"{sweep.job.name} at {load:g} pF")
         timings += found
         charges += charge

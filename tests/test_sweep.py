@@ -251,8 +251,11 @@ def test_a_place_with_no_timing_fails():
 def record(netlist_hash):
     arc = sides.ArcSides("A", "Y", "rise", 4, [sides.Kept(P, ["tt 0.02 ns 0.001 pF"])])
     other = sides.ArcSides("A", "Y", "fall", 4, [sides.Kept(Q, ["ss 2.5 ns 0.25 pF"])])
-    return sides.Sides("AND3", netlist_hash, [0.02, 0.5, 2.5], [0.001, 0.25], [arc, other], 1e-4,
-                       {"tt": "worst 0.5 of the allowance"}, {"A to Y": 1}, {"search_tt": 12.0})
+    cover = [[[0], [0, 1]], [[1], [0]], [[0], [1]]]
+    grid = sides.PinGrid("A", [0.02, 0.5, 2.5], [0.001, 0.25], [P, Q], {"tt": cover, "ss": cover},
+                         {"tt": "worst 0.5 of the allowance"})
+    return sides.Sides("AND3", netlist_hash, [grid], [arc, other], 1e-4, {"tt": "worst 0.5 of the allowance"},
+                       {"A to Y": 1}, {"search_tt": 12.0})
 
 
 def test_record_reads_back(tmp_path):
@@ -260,9 +263,14 @@ def test_record_reads_back(tmp_path):
     netlist.write_text("* AND3\n")
     path = tmp_path / "AND3.toml"
     sides.write(record(sides.netlists.digest(netlist)), path, "AND3.spice")
-    found = sides.read(path, "AND3", netlist, ["A", "B", "C"], ["Y"])
-    assert found.sides_of("A") == [P, Q] and found.slews == [0.02, 0.5, 2.5] and found.reltol == 1e-4
+    found = sides.read(path, "AND3", netlist, ["A", "B", "C"], ["Y"], ["tt", "ss"])
+    assert found.sides_of("A") == [P, Q] and found.reltol == 1e-4
+    grid = found.grid("A")
+    assert grid.slews == [0.02, 0.5, 2.5] and grid.loads == [0.001, 0.25] and grid.states == [P, Q]
     assert found.hazards == {"A to Y": 1} and found.cpu == {"search_tt": 12.0}
+    # state by state, each with the slews at which it is among the slowest at that load
+    assert grid.needed("tt", 0) == [(P, 0.02), (P, 2.5), (Q, 0.5)]
+    assert grid.needed("tt", 1) == [(P, 0.02), (P, 0.5), (Q, 0.02), (Q, 2.5)]
 
 
 def test_stale_record_fails_with_the_cell_name(tmp_path):
@@ -284,6 +292,9 @@ def test_missing_record_fails_with_the_cell_name(tmp_path):
     (lambda text: text.replace('side = "B=0,C=1"', 'side = "B=2,C=1"'), "not PIN=0 or PIN=1"),
     (lambda text: text.replace('edge = "rise"', 'edge = "up"'), "edge is not rise or fall"),
     (lambda text: text.replace('slews = [0.02, 0.5, 2.5]', 'slews = [0.5, 0.02]'), "increasing positive"),
+    (lambda text: text.replace('tt = [[[0], [0, 1]]', 'tt = [[[0], [0, 2]]'), "not indices of its 2 states"),
+    (lambda text: text.replace('tt = [[[0], [0, 1]]', 'tt = [[[0], []]'), "not indices of its 2 states"),
+    (lambda text: text.replace('tt = [[[0], [0, 1]], ', 'tt = ['), "cover is not 3 x 2"),
     (lambda text: text.replace('reltol = 0.0001', 'reltol = 0.01'), "reltol 0.01"),
     (lambda text: text.replace('cell = "AND3"', 'cell = "AND2"'), "holds the side states of AND2"),
 ])
@@ -300,3 +311,61 @@ def test_record_naming_a_foreign_pin_fails(tmp_path):
     sides.write(record("0" * 64), path, "AND3.spice")
     with pytest.raises(sides.SidesError, match="does not set every other input"):
         sides.read(path, "AND3", None, ["A", "B", "D"], ["Y"])
+
+
+def test_record_without_a_corner_fails(tmp_path):
+    path = tmp_path / "AND3.toml"
+    sides.write(record("0" * 64), path, "AND3.spice")
+    with pytest.raises(sides.SidesError, match="AND3: .*pin A names no side state to simulate at ff"):
+        sides.read(path, "AND3", None, ["A", "B", "C"], ["Y"], ["tt", "ss", "ff"])
+
+
+# POINT COVER
+def by_state(delays):
+    """(A, Y, side) -> {(slew, load): Point} from {(slew, load): {side: delay}}, rise and fall alike."""
+    found = {}
+    for key, pairs in delays.items():
+        for side, delay in pairs.items():
+            found.setdefault(("A", "Y", side), {})[key] = ch.Point(delay, delay, 0.1, 0.1, 0.0, 0.0)
+    return found
+
+
+def test_point_cover_takes_the_slowest_at_each_entry():
+    delays = {(0.1, 0.01): {P: 1.82, Q: 1.70}, (0.1, 0.1): {P: 2.4, Q: 2.41}, (1.0, 0.01): {P: 1.72, Q: 2.0},
+              (1.0, 0.1): {P: 2.0, Q: 2.3}}
+    rows = search.point_cover(by_state(delays), "A", [P, Q], [0.1, 1.0], [0.01, 0.1])
+    # at 0.1 ns and 0.1 pF the two lie within 1%, and P comes first
+    assert rows == [[[0], [0]], [[1], [1]]]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_point_cover_in_either_order_of_states(order):
+    delays = {(0.1, 0.01): {P: 1.0, Q: 1.5, R: 1.2}}
+    states = [P, Q, R][::order]
+    rows = search.point_cover(by_state(delays), "A", states, [0.1], [0.01])
+    assert [states[i] for i in rows[0][0]] == [Q]
+
+
+# ALTERED PLANS
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_later_loads_with_their_own_plans_match_decks_of_their_own(tmp_path):
+    """The second transient of a deck runs on altered PWL sources and capacitors; it must time as a fresh deck."""
+    netlist = ROOT / "build" / "extracted" / "HV_INV_X1.spice"
+    assert netlist.is_file(), f"{netlist} is missing; make extract writes it"
+    spec = ch.read_spec("HV_INV_X1")
+    corner = spice.corner("tt")
+    ports = spice.subckt_ports(netlist, "HV_INV_X1")
+    plans = [[sweep.Segment((), 0.1)], [sweep.Segment((), 0.5), sweep.Segment((), 1.0)]]
+    loads = [0.01, 0.05]
+    leakage = {(("A", 0),): 0.0, (("A", 1),): 0.0}
+    together = sweep.job(spec, ports, netlist, corner, "A", plans, loads, tmp_path / "together", "case")
+    apart = [sweep.job(spec, ports, netlist, corner, "A", found, [load], tmp_path / f"apart{k}", "case")
+             for k, (found, load) in enumerate(zip(plans, loads))]
+    outcomes = sweep.run([together] + apart, lambda _: leakage, 3)
+    joined = outcomes[0][0]
+    separate = outcomes[1][0] + outcomes[2][0]
+    assert [(t.slew, t.load, t.edge) for t in joined] == [(t.slew, t.load, t.edge) for t in separate]
+    for a, b in zip(joined, separate):
+        assert a.delay == pytest.approx(b.delay, rel=1e-3) and a.transition == pytest.approx(b.transition, rel=1e-3)

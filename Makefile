@@ -41,6 +41,7 @@ dc: extract
 # the side-state search and the grid, run when a netlist changes and not in CI; commit sides/
 sides: dc
 	$(STAGE) sides $(PY) -m jigsaw.search $(filter $(CELLS),$(LOGIC_CELLS)) --corners $(call listed,$(CORNERS)) --out sides
+	$(PY) -m jigsaw.sides sides/*.toml --doc doc/sides.md
 
 lib: dc
 	$(STAGE) characterise $(PY) -m jigsaw.characterise $(CELLS) --corners $(call listed,$(CORNERS))

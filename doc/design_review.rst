@@ -45,8 +45,8 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
    * - DR-7
      - A 7 x 7 grid over every side state at three corners is about four times the characterisation budget.
      - high
-     - ``when`` classes, the slowest side state chosen at tt and reused, one deck per load row, a grid set by measured interpolation error.
-     - signoff liberty and arcs at tt, ss and ff; the XOR2 case of ``tests/test_side_states.py``; the grid error and core-minutes in ``build/characterise.log`` (0.65 core-min for the three cells, described in ``doc/characterisation.md``); BPC51_X1 and CMP42_X1 are not characterised yet (``jigsaw:logic:BPC51_X1/*`` and ``jigsaw:logic:CMP42_X1/*`` in ``signoff/pending``)
+     - One timing group a pin and output with the slowest side state at each entry, side states searched outside CI (DR-15), a grid for each pin set by measured interpolation error, and a few states a grid point in CI.
+     - signoff liberty and arcs at tt, ss and ff; the XOR2 case of ``tests/test_side_states.py``; the grids and core-minutes in ``doc/sides.md`` and ``build/characterise.log``
    * - DR-8
      - The plan's stages add to 104 to 180 min on a 2-core machine.
      - medium
@@ -82,6 +82,16 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - medium
      - Metal2 is in every instance from the start, one instance a placement stage, each with its own resource limit.
      - ``test_instance_over_its_rlimit_fails`` in ``tests/test_route.py``; the status, seconds and resource units of every instance in ``build/generator.log``
+   * - DR-15
+     - BPC51_X1 at one corner with a 9 x 10 grid: the side-state sweep takes 9.3 core-minutes and the tables 12 to 34, so three corners of this cell alone take 64 to 130 core-minutes against 40 for the library.
+     - high
+     - The search runs outside CI (``make sides``) and is committed as ``sides/NAME.toml`` with the netlist's sha256. One session a pin and corner steps through the side states and slews in one transient a load, and CI simulates at each grid point only the kept states that are within 1% of the slowest there. reltol 1e-3 was compared with 1e-4 on each cell and kept 1e-4 (53% and 64% off on a transition).
+     - ``test_characterisation_refuses_a_bad_record_with_the_cell_name`` in ``tests/test_characterise.py`` and the record tests of ``tests/test_sweep.py`` (stale hash, missing, garbled); DR15_CPU
+   * - DR-16
+     - A3 to S falling, states P (1.82 ns) and Q (1.70 ns) at 10 fF: a slow slew moves P by -0.1 ns and Q by +0.3 ns, so a table taken from P alone reads 14% low there.
+     - medium
+     - The search times every sensitising state at the four corners of the grid at tt, ss and ff and keeps every state within 1% of the slowest anywhere. Each table entry is the largest over the states simulated there.
+     - ``test_table_takes_the_larger_of_two_states_that_swap_across_the_grid``, ``test_states_that_swap_across_the_grid_are_both_kept`` and the point-cover tests in ``tests/test_sweep.py``; the kept states and where each is the slowest in ``doc/sides.md``
    * - DR-17
      - A DC state of BPC51_X1 costs 0.45 to 0.6 s as a deck of its own, and the FS.1 bench, the 1-hot bench, the leakage run and their unit tests each solved the same states again, while ff, which every ``leakage_power`` needs, had no line in the budget.
      - medium

@@ -104,10 +104,14 @@ def measure_pins(context, plans, label, workers=None, joblist=None, split_loads=
     plans maps a pin to (slews, loads, [[(side, slew), ...] for each load]). split_loads gives each
     load a process of its own.
     """
+    sweeps = prepare(context, plans, label, split_loads, reltol)
+    return collect(context, plans, sweeps, run_sweeps(sweeps, {context.corner.name: context}, workers, joblist))
+
+
+def prepare(context, plans, label, split_loads=False, reltol=sweep.RELTOL):
     spec = context.spec
-    sweeps, grids = [], {}
+    sweeps = []
     for pin, (slews, loads, per_load) in plans.items():
-        grids[pin] = (slews, loads)
         segments = [[sweep.Segment(side, slew) for side, slew in found] for found in per_load]
         groups = [[k] for k in range(len(loads))] if split_loads else [list(range(len(loads)))]
         for index, group in enumerate(groups):
@@ -120,12 +124,22 @@ def measure_pins(context, plans, label, workers=None, joblist=None, split_loads=
             except sweep.SweepError as error:
                 raise CharacteriseError(str(error)) from error
     context.jobs_done += 1
+    return sweeps
+
+
+def run_sweeps(sweeps, contexts, workers=None, joblist=None):
+    """Every sweep on one pool; contexts maps a corner name to the context that gives its leakage and
+    takes its CPU time."""
     try:
-        outcomes = sweep.run(sweeps, lambda _: context.leakage, workers, joblist)
+        return sweep.run(sweeps, lambda item: contexts[item.corner.name].leakage, workers, joblist)
     except sweep.SweepError as error:
         raise CharacteriseError(str(error)) from error
     finally:
-        context.cpu += sum(item.job.cpu for item in sweeps)
+        for item in sweeps:
+            contexts[item.corner.name].cpu += item.job.cpu
+
+
+def collect(context, plans, sweeps, outcomes):
     measured = Measured({}, {}, {}, [])
     for item, (timings, charges, hazards) in zip(sweeps, outcomes):
         measured.charges.setdefault(item.pin, []).extend(charges)
@@ -133,8 +147,8 @@ def measure_pins(context, plans, label, workers=None, joblist=None, split_loads=
         for timing in timings:
             measured.timings.setdefault((item.pin, timing.output), []).append(timing)
     for arc, timings in measured.timings.items():
-        slews, loads = grids[arc[0]]
-        measured.points.update(points_of({arc: timings}, slews, loads, f"{spec.name}/{context.corner.name}"))
+        slews, loads, _ = plans[arc[0]]
+        measured.points.update(points_of({arc: timings}, slews, loads, f"{context.spec.name}/{context.corner.name}"))
     return measured
 
 
@@ -200,15 +214,18 @@ def allowed(value):
     return max(abs(value) * GRID_ERROR_PCT / 100, GRID_ERROR_PS / 1000)
 
 
+
+
 FIGURES = ("delay_rise", "delay_fall", "transition_rise", "transition_fall")
 
 
-def interpolation_errors(values, slews, loads):
+def interpolation_errors(values, slews, loads, figures=FIGURES, judged=None):
     """Worst error ratio of linear interpolation at the midpoints of each interval of each axis.
 
     values(slew, load) gives a dict of figures. A midpoint on a grid line is charged to its own
     axis. A cell centre is charged to both axes only where neither axis alone is past the
-    allowance, so that curvature along one axis does not refine the other.
+    allowance, so that curvature along one axis does not refine the other. judged(figure,
+    corners), where given, says whether a figure counts at a probe between those grid points.
     Returns (slew ratios, load ratios, worst record).
     """
     slew_ratio = [0.0] * (len(slews) - 1)
@@ -228,7 +245,9 @@ def interpolation_errors(values, slews, loads):
             probes.append(("load", None, j, s, l, [(s, loads[j], 0.5), (s, loads[j + 1], 0.5)]))
     for axis, i, j, s, l, corners in probes:
         sample = values(s, l)
-        for figure in FIGURES:
+        for figure in figures:
+            if judged is not None and not judged(figure, corners):
+                continue
             estimate = sum(weight * values(cs, cl)[figure] for cs, cl, weight in corners)
             ratio = abs(estimate - sample[figure]) / allowed(sample[figure])
             if axis == "slew":
@@ -260,17 +279,44 @@ def refine(axis, ratios):
 def grid_error(known, slews, loads):
     """Per-interval ratios over every arc, and the worst record with its arc's name.
 
-    known is keyed by arc, or by arc and side state, and each key's surfaces are judged apart.
+    known is keyed by arc, whose four surfaces are judged, or by arc and side state. Keyed by
+    state, the delays are judged on their largest over the states, as the tables hold them, and
+    the transitions of a state wherever it is the slowest at one of the probe's grid points,
+    because each entry takes its transition from its slowest state.
     """
-    worst_total, slew_total, load_total = (0.0, None), [0.0] * (len(slews) - 1), [0.0] * (len(loads) - 1)
-    for arc, points in sorted(known.items()):
-        slew_ratio, load_ratio, worst = interpolation_errors(lambda s, l: vars(points[(s, l)]), slews, loads)
-        slew_total = [max(a, b) for a, b in zip(slew_total, slew_ratio)]
-        load_total = [max(a, b) for a, b in zip(load_total, load_ratio)]
-        if worst[1] and worst[0] >= worst_total[0]:
-            label = f"{arc[0]} to {arc[1]}" + (f" in {sweep.side_text(arc[2])}" if len(arc) > 2 else "")
-            worst_total = (worst[0], (label,) + worst[1])
-    return slew_total, load_total, worst_total
+    totals = [(0.0, None), [0.0] * (len(slews) - 1), [0.0] * (len(loads) - 1)]
+
+    def add(found, label):
+        slew_ratio, load_ratio, worst = found
+        totals[1] = [max(a, b) for a, b in zip(totals[1], slew_ratio)]
+        totals[2] = [max(a, b) for a, b in zip(totals[2], load_ratio)]
+        if worst[1] and worst[0] >= totals[0][0]:
+            totals[0] = (worst[0], (label,) + worst[1])
+
+    by_arc = {}
+    for key, points in sorted(known.items()):
+        if len(key) == 2:
+            add(interpolation_errors(lambda s, l: vars(points[(s, l)]), slews, loads), f"{key[0]} to {key[1]}")
+        else:
+            by_arc.setdefault(key[:2], {})[key[2]] = points
+    for (pin, output), states in by_arc.items():
+        label = f"{pin} to {output}"
+        envelope = lambda s, l: {f"delay_{edge}": max(getattr(points[(s, l)], f"delay_{edge}")
+                                                      for points in states.values()) for edge in sides.EDGES}
+        add(interpolation_errors(envelope, slews, loads, ("delay_rise", "delay_fall")), label)
+        slowest = {}
+        for edge in sides.EDGES:
+            for s in slews:
+                for l in loads:
+                    slowest[(edge, s, l)] = max(states, key=lambda side: getattr(states[side][(s, l)],
+                                                                                 f"delay_{edge}"))
+        for side, points in states.items():
+            judged = lambda figure, corners, side=side: any(
+                slowest[(figure.split("_")[1], cs, cl)] == side for cs, cl, _ in corners)
+            add(interpolation_errors(lambda s, l, points=points: vars(points[(s, l)]), slews, loads,
+                                     ("transition_rise", "transition_fall"), judged),
+                f"{label} in {sweep.side_text(side)}")
+    return totals[1], totals[2], totals[0]
 
 
 def choose_grid(points, name, log=print):
@@ -417,13 +463,19 @@ def characterise_cell(spec, netlist, area, corners, run_dir, workers, joblist, l
         raise CharacteriseError(f"{spec.name}: {record.path} gives no grid for {', '.join(missing)}; run make sides")
     grids = {grid.pin: (grid.slews, grid.loads) for grid in record.pins}
     note = record.errors.get("tt", "interpolation error between points at tt: not recorded")
+    # every corner in one pool, so that the processes of all pins and corners overlap
+    plans, prepared = {}, {}
     for name, context in contexts.items():
-        plans = {grid.pin: (grid.slews, grid.loads, [grid.needed(name, k) for k in range(len(grid.loads))])
-                 for grid in record.pins}
-        measured = measure_pins(context, plans, "table", workers, joblist, reltol=record.reltol)
+        plans[name] = {grid.pin: (grid.slews, grid.loads, [grid.needed(name, k) for k in range(len(grid.loads))])
+                       for grid in record.pins}
+        prepared[name] = prepare(context, plans[name], "table", reltol=record.reltol)
+    every = [item for name in contexts for item in prepared[name]]
+    outcomes = dict(zip(map(id, every), run_sweeps(every, contexts, workers, joblist)))
+    for name, context in contexts.items():
+        measured = collect(context, plans[name], prepared[name], [outcomes[id(item)] for item in prepared[name]])
         cells[name] = library_cell(context, area, arcs, measured, grids, note)
-        segments = sum(len(found) for plan in plans.values() for found in plan[2])
-        log(f"{spec.name}/{name}: {segments} side-state segments over {len(plans)} pins, "
+        segments = sum(len(found) for plan in plans[name].values() for found in plan[2])
+        log(f"{spec.name}/{name}: {segments} side-state segments over {len(plans[name])} pins, "
             f"ngspice CPU {context.cpu / 60:.2f} core-min")
     return cells, note
 

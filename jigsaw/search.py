@@ -91,7 +91,8 @@ def keep(measured_by_corner, slews, loads, tolerance=KEEP_TOLERANCE):
                     for load in loads:
                         found = delays.get((edge, slew, load))
                         if not found:
-                            raise ch.CharacteriseError(f"{pin} to {output} has no {edge} at {place(corner, slew, load)}")
+                            raise ch.CharacteriseError(f"{pin} to {output} has no {edge} at "
+                                                       f"{place(corner, slew, load)}")
                         needs.setdefault(pin, []).append(((output, edge), place(corner, slew, load),
                                                           within(found, tolerance)))
 
@@ -219,12 +220,14 @@ def search_cell(spec, netlist, corners, run_dir, workers, joblist, log, dc_table
             found = ch.measure(context, {pin: chosen[pin]}, slews, loads, f"grid_{pin}", share, joblist,
                                split_loads=True, reltol=reltol)
             return ch.points_by_state(found.timings, slews, loads, f"{spec.name}/tt")
-        return ch.choose_grid(points, f"{spec.name} {pin}", log)
+        return cached(Path(run_dir) / f"{spec.name}.grid_{pin}.pickle", (digest, reltol, chosen[pin], grid_settings()),
+                      reuse, lambda: ch.choose_grid(points, f"{spec.name} {pin}", log), context)
 
     grids, spent = per_pin(grid_of, typical, chosen)
     cpu["grid_tt"] = spent
     for pin, (slews, loads, worst, known) in grids.items():
-        grid = sides.PinGrid(pin, slews, loads, chosen[pin], {}, {"tt": ch.describe_grid(worst, "tt")})
+        grid = sides.PinGrid(pin, slews, loads, chosen[pin], {}, {"tt": ch.describe_grid(worst, "tt")},
+                             len(candidates[pin]))
         grid.cover["tt"] = point_cover(known, pin, chosen[pin], slews, loads)
         record.pins.append(grid)
         log(f"{spec.name} {pin}: grid {len(slews)} x {len(loads)}, {grid.errors['tt']}")
@@ -241,9 +244,12 @@ def search_cell(spec, netlist, corners, run_dir, workers, joblist, log, dc_table
             if name == "ss":
                 slews = sorted(set(slews) | set(ch.midpoints(slews)))
                 loads = sorted(set(loads) | set(ch.midpoints(loads)))
-            found = ch.measure(pin_context, {pin: chosen[pin]}, slews, loads, f"cover_{pin}", share, joblist,
-                               split_loads=True, reltol=reltol)
-            by_state = ch.points_by_state(found.timings, slews, loads, f"{spec.name}/{name}")
+            def run():
+                found = ch.measure(pin_context, {pin: chosen[pin]}, slews, loads, f"cover_{pin}", share, joblist,
+                                   split_loads=True, reltol=reltol)
+                return ch.points_by_state(found.timings, slews, loads, f"{spec.name}/{name}")
+            by_state = cached(Path(run_dir) / f"{spec.name}.cover_{name}_{pin}.pickle",
+                              (digest, reltol, chosen[pin], slews, loads), reuse, run, pin_context)
             worst = ch.grid_error(by_state, grid.slews, grid.loads)[2] if name == "ss" else None
             return point_cover(by_state, pin, chosen[pin], grid.slews, grid.loads), worst
 
@@ -259,6 +265,27 @@ def search_cell(spec, netlist, corners, run_dir, workers, joblist, log, dc_table
     record.pins.sort(key=lambda grid: spec.inputs.index(grid.pin))
     record.cpu = cpu
     return record
+
+
+def grid_settings():
+    return (ch.SLEW_NS, ch.LOAD_PF, ch.START_POINTS, ch.MAX_POINTS, ch.GRID_ERROR_PCT, ch.GRID_ERROR_PS)
+
+
+def cached(path, key, reuse, make, context):
+    """make(), or with reuse the result that an earlier run left at path under the same key, whose CPU
+    time is then added to the context as that run spent it."""
+    if reuse:
+        try:
+            found_key, result, spent = pickle.loads(Path(path).read_bytes())
+            if found_key == key:
+                context.cpu += spent
+                return result
+        except (OSError, pickle.UnpicklingError, EOFError, ValueError, TypeError):
+            pass
+    before = context.cpu
+    result = make()
+    Path(path).write_bytes(pickle.dumps((key, result, context.cpu - before)))
+    return result
 
 
 def per_pin(function, context, chosen):

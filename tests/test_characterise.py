@@ -216,3 +216,44 @@ def test_leakage_report_of_the_inverter(tmp_path):
     assert lines[0] == "HV_INV_X1 tt: 2 states, mean " + lines[0].split("mean ")[1]
     assert lines[1].startswith("best ") and lines[1].endswith("A=0")
     assert lines[2].startswith("worst ") and lines[2].endswith("A=1")
+
+
+# GRID ERROR OF SIDE STATES
+GRID = ([0.1, 0.2, 0.3], [0.01, 0.02])
+FAST, SLOW = (("B", 0),), (("B", 1),)
+
+
+def surfaces(delay, transition):
+    """A Point surface from delay(s, l) and transition(s, l), rise and fall alike."""
+    slews = sorted(set(GRID[0]) | set(ch.midpoints(GRID[0])))
+    loads = sorted(set(GRID[1]) | set(ch.midpoints(GRID[1])))
+    return {(s, l): ch.Point(delay(s, l), delay(s, l), transition(s, l), transition(s, l), 0, 0)
+            for s in slews for l in loads}
+
+
+def bent(s, l):
+    return 0.05 + (0.5 if s > 0.16 else 0.0) * (s - 0.16)     # a bend inside the first slew interval
+
+
+def test_a_bent_transition_of_a_state_that_is_never_the_slowest_does_not_count():
+    known = {("A", "Y", SLOW): surfaces(lambda s, l: 2.0 + s, lambda s, l: 0.1),
+             ("A", "Y", FAST): surfaces(lambda s, l: 1.0 + s, lambda s, l: 0.05 + 20 * bent(s, l))}
+    assert ch.grid_error(known, *GRID)[2][0] == pytest.approx(0, abs=1e-9)
+
+
+def test_the_same_bent_transition_counts_where_its_state_is_the_slowest():
+    known = {("A", "Y", SLOW): surfaces(lambda s, l: 2.0 + s, lambda s, l: 0.05 + 20 * bent(s, l)),
+             ("A", "Y", FAST): surfaces(lambda s, l: 1.0 + s, lambda s, l: 0.1)}
+    ratio, record = ch.grid_error(known, *GRID)[2]
+    assert ratio > 1 and record[0] == "A to Y in B=1" and record[1].startswith("transition")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_delays_are_judged_on_their_largest_over_the_states(order):
+    # each state's delay is linear, but their largest bends where they cross, at 0.15 ns
+    pairs = [(("A", "Y", SLOW), surfaces(lambda s, l: 1.0 + 2 * s, lambda s, l: 0.1)),
+             (("A", "Y", FAST), surfaces(lambda s, l: 1.3 - 0 * s, lambda s, l: 0.1))]
+    ratio, record = ch.grid_error(dict(pairs[::order]), *GRID)[2]
+    # at 0.15 ns the tables interpolate 1.3 and 1.4 to 1.35, and the larger of the two is 1.3
+    assert record[1].startswith("delay") and record[2] == pytest.approx(0.15) and record[4] == pytest.approx(0.05)
+    assert ratio == pytest.approx(0.05 / (0.05 * 1.3))

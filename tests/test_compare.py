@@ -1,4 +1,5 @@
 import re
+import re
 from pathlib import Path
 
 import pytest
@@ -344,6 +345,13 @@ def test_whole_path_on_tiny_liberty(tmp_path):
     assert "(1nW or 1uW)" in text
 
 
+def leakage_in(path, cell):
+    """cell_leakage_power of a cell, found by a plain text search of its Liberty."""
+    text = Path(path).read_text()
+    body = text[text.index(f"cell ({cell})"):]
+    return float(re.search(r"cell_leakage_power : ([-0-9.eE+]+);", body).group(1))
+
+
 def test_whole_path_on_our_inverter(tmp_path):
     found = compare.sources()
     folder = tmp_path / "HV_INV_X1"
@@ -354,7 +362,8 @@ def test_whole_path_on_our_inverter(tmp_path):
     assert kit.mapped.cells == {"sg13g2_inv_1": 1}
     assert kit.figures["area"] == pytest.approx(5.4432)
     assert (kit.figures["leak_tt"], kit.figures["leak_ss"]) == pytest.approx((63.0032, 306.521))
-    assert (ours.figures["leak_tt"], ours.figures["leak_ss"]) == pytest.approx((0.636823, 72.2876))
+    assert (ours.figures["leak_tt"], ours.figures["leak_ss"]) == pytest.approx(
+        (leakage_in(found.ours_tt.path, "HV_INV_X1"), leakage_in(found.ours_ss.path, "HV_INV_X1")))
     assert ours.figures["area"] == pytest.approx(1.92 * 9.24)
 
     # A single cell's delay is its slower table, read by hand at 0.1 ns and 10 fF.

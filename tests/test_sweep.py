@@ -23,18 +23,18 @@ def pwl(points, moment):
 
 
 def write_wave(path, columns, stop):
-    """columns: name -> pwl points in ns; every corner is sampled, steps twice."""
-    corners = sorted({t for points in columns.values() for t, _ in points} | {k * 0.01 for k in range(int(stop * 100) + 1)})
+    """columns: name -> pwl points in ns; every corner is sampled, and a step twice."""
+    grid = {k * 0.01 for k in range(int(stop * 100) + 1)}
+    moments = sorted(grid | {t for points in columns.values() for t, _ in points})
     lines = ["time " + " ".join(columns)]
-    for moment in corners:
-        rows = [[]]
-        for name, points in columns.items():
+    for moment in moments:
+        before, after = [], []
+        for points in columns.values():
             steps = [v for t, v in points if t == moment]
-            rows[0].append(steps[0] if len(steps) > 1 else pwl(points, moment))
-        lines.append(" ".join(f"{value:.9e}" for value in [moment * NS] + rows[0]))
-        after = [([v for t, v in points if t == moment][-1] if len([1 for t, _ in points if t == moment]) > 1
-                  else pwl(points, moment)) for points in columns.values()]
-        if after != rows[0]:
+            before.append(steps[0] if len(steps) > 1 else pwl(points, moment))
+            after.append(steps[-1] if len(steps) > 1 else pwl(points, moment))
+        lines.append(" ".join(f"{value:.9e}" for value in [moment * NS] + before))
+        if after != before:
             lines.append(" ".join(f"{value:.9e}" for value in [moment * NS] + after))
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -253,7 +253,7 @@ def record(netlist_hash):
     other = sides.ArcSides("A", "Y", "fall", 4, [sides.Kept(Q, ["ss 2.5 ns 0.25 pF"])])
     cover = [[[0], [0, 1]], [[1], [0]], [[0], [1]]]
     grid = sides.PinGrid("A", [0.02, 0.5, 2.5], [0.001, 0.25], [P, Q], {"tt": cover, "ss": cover},
-                         {"tt": "worst 0.5 of the allowance"})
+                         {"tt": "worst 0.5 of the allowance"}, 4)
     return sides.Sides("AND3", netlist_hash, [grid], [arc, other], 1e-4, {"tt": "worst 0.5 of the allowance"},
                        {"A to Y": 1}, {"search_tt": 12.0})
 
@@ -369,3 +369,46 @@ def test_later_loads_with_their_own_plans_match_decks_of_their_own(tmp_path):
     assert [(t.slew, t.load, t.edge) for t in joined] == [(t.slew, t.load, t.edge) for t in separate]
     for a, b in zip(joined, separate):
         assert a.delay == pytest.approx(b.delay, rel=1e-3) and a.transition == pytest.approx(b.transition, rel=1e-3)
+
+
+# SEARCH CACHE AND DOCUMENT
+def test_cached_result_is_reused_only_under_its_key(tmp_path):
+    context = ch.Context(INVERTER, ["A", "Y"], Path("none"), spice.corner("tt"), tmp_path)
+    calls = []
+
+    def make():
+        calls.append(1)
+        context.cpu += 30.0
+        return {"grid": len(calls)}
+
+    path = tmp_path / "step.pickle"
+    assert search.cached(path, ("a", 1), True, make, context) == {"grid": 1}
+    assert search.cached(path, ("a", 1), True, make, context) == {"grid": 1}
+    assert len(calls) == 1 and context.cpu == 60.0      # the reused result brings its CPU time along
+    assert search.cached(path, ("a", 2), True, make, context) == {"grid": 2}
+    assert search.cached(path, ("a", 2), False, make, context) == {"grid": 3}
+    path.write_bytes(b"garbled")
+    assert search.cached(path, ("a", 2), True, make, context) == {"grid": 4}
+
+
+def test_side_state_document_is_current():
+    records = [sides.read(path, path.stem) for path in sorted((ROOT / "sides").glob("*.toml"))]
+    assert records, "sides/ holds no record"
+    written = (ROOT / "doc" / "sides.md").read_text()
+    assert written == sides.document(records), "doc/sides.md is stale; run python -m jigsaw.sides sides/*.toml"
+
+
+# RELTOL COMPARISON
+@pytest.mark.parametrize("order", [1, -1])
+def test_reltol_comparison_takes_the_worst_figure_in_either_order(order):
+    loose = [timing(P, 1.000, transition=0.100), timing(Q, 2.000, transition=0.100)][::order]
+    tight = [timing(P, 1.005, transition=0.100), timing(Q, 2.000, transition=0.102)][::order]
+    worst, where = search.differences(loose, tight)
+    assert worst == pytest.approx(0.02 / 1.02) and where.startswith("transition of Y rise in B=1,C=0")
+
+
+def test_reltol_comparison_of_other_edges_fails():
+    with pytest.raises(ch.CharacteriseError, match="did not time the same edges twice"):
+        search.differences([timing(P, 1.0)], [timing(Q, 1.0)])
+    with pytest.raises(ch.CharacteriseError, match="did not time the same edges twice"):
+        search.differences([], [])

@@ -13,9 +13,10 @@ make          # local venv with what the project imports, then every view
 make test     # unit tests, the rebuild and signoff run
 make compare  # HV_INV_X1 against sg13g2_inv_1, and the counters against kit cells, written to doc/compare.md
 make dc         # every legal input state of every cell solved once at tt, ss and ff, into build/dc
+make sides      # the side-state search and the grid of each pin, outside CI, into sides/ and doc/sides.md
 make fullswing  # FS.1 on every extracted cell with logic, judged on the DC tables at tt and ss
 make onehot     # the 1-hot groups and outputs of every cell with [onehot], from the DC tables at tt and ss
-make leakage    # leakage of every state at tt of the cells that have no Liberty yet, from the DC tables
+make leakage    # leakage of every state at tt of every cell with logic, best and worst first, from the DC tables
 ```
 
 `.ci/run` runs `make test` and prints the open items, the generator and characterisation logs, and the wall and CPU time of each stage beside its budget from the plan, with the total in core-minutes.
@@ -33,8 +34,8 @@ The project needs the machine's `signoff` command, which judges the whole librar
 | HV_INV_X1 | Y = !A | 1.92 x 9.24 | drawn and characterised; DRC, LVS, LEF, abutment, logic, Liberty and arcs pass |
 | HV_TAP | substrate and well tie, LEF CLASS CORE WELLTAP | 0.96 x 9.24 | drawn; Liberty with area and leakage, rail bench |
 | HV_FILL | one-site filler, LEF CLASS CORE SPACER | 0.48 x 9.24 | drawn; Liberty with area and leakage, rail bench |
-| CMP42_X1 | 4-2 compressor: S, CA, CO | 38.88 x 9.24 | drawn; DRC, LVS, LEF, abutment and FS.1 pass; not characterised yet (`signoff/pending`) |
-| BPC51_X1 | 5_1 borrow parallel counter: Xo, Yo, S, C | 88.80 x 9.24 | drawn; DRC, LVS, LEF, abutment, FS.1 and the 1-hot test pass; not characterised yet (`signoff/pending`) |
+| CMP42_X1 | 4-2 compressor: S, CA, CO | 38.88 x 9.24 | drawn and characterised; DRC, LVS, LEF, abutment, FS.1, logic, Liberty and arcs pass |
+| BPC51_X1 | 5_1 borrow parallel counter: Xo, Yo, S, C | 88.80 x 9.24 | drawn and characterised; DRC, LVS, LEF, abutment, FS.1, the 1-hot test, logic, Liberty and arcs pass |
 
 The other cells of the plan are listed in `signoff/pending`.
 
@@ -48,8 +49,9 @@ The other cells of the plan are listed in `signoff/pending`.
 | `lef/` | committed LEF views | `make update-views` |
 | `lib/` | committed Liberty, one file a corner | `make update-views` |
 | `verilog/` | committed Verilog models | `make update-views` |
+| `sides/` | kept side states, grid and simulated states of each pin, with the netlist's sha256 | `make sides` |
 | `benches/` | the rail bench of the cells with no logic | written directly |
 | `build/` | GDS, rebuilt views, extracted netlists, DC tables, run folders, logs | `make` |
 | `tests/` | unit tests, with our inputs in `tests/cases/` | |
 
-After a change to a cell, the generator or the characteriser, run `make update-views` and commit `lef/`, `lib/` and `verilog/`, because `signoff run` compares the committed views with the rebuilt ones.
+After a change to a cell, the generator or the characteriser, run `make sides` where an extracted netlist changed, then `make update-views`, and commit `sides/`, `doc/sides.md`, `lef/`, `lib/` and `verilog/`. `make lib` refuses a side-state record made from another netlist, and `signoff run` compares the committed views with the rebuilt ones.

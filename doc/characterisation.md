@@ -10,48 +10,64 @@ Every cell is simulated on `build/extracted/NAME.spice`, the netlist with capaci
 
 The corners are read from the locked `signoff/jigsaw.limits.toml`. The Liberty units are ns, pF, V, uA, kohm and pW, so energy is in pJ. Delays are taken at 50% of VDD and transitions from 20% to 80%, with a straight-ramp driver whose full length is the table's transition divided by 0.6.
 
-## Timing decks
+## Timing sweeps
 
-One deck holds a copy of the cell for each load (at most 24 copies a deck), each copy with its own VDD and input source, so that the charge and energy of every copy are measured apart. The input rises and then falls in one transient, which gives both output edges. The process loops over several input slews with `alterparam`, so one run fills rows of the table. Each copy must settle to within 1% of its rail before the next edge (12 ns after each ramp), or the build stops and names the cell, corner, deck, slew and load.
+One ngspice session times one input pin of one cell at one corner, on a single copy of the cell with every output loaded by the same capacitor. Its transient steps through a sequence of segments. A segment sets the other inputs to a side state (on a 0.1 ns ramp, followed by a settling window, only when the state changes), then raises and lowers the pin on a straight ramp of the segment's slew. Each pin edge therefore times every output that the function says must move, and both edges of each output come from the same segment. The session runs one transient for each load, changing the capacitors and the PWL sources with `alter`, and writes the pin, the outputs, the supply current and the pin current of each transient with `wrdata`. Python reads those waves (`jigsaw/sweep.py`).
 
-Time steps are left to ngspice's truncation-error control with `trtol=1` and a largest step of 50 ps. On one HV_INV_X1 deck at tt (23 loads, 33 ps input slew), this gave delays within 0.3 ps and transitions within 1 ps of the same deck with a fixed 1 ps step, at a 25th of the run time. That comparison deck was run once and is not committed.
+- A delay runs from the pin's 50% point to the output's last crossing of 50% in the edge's window. A transition runs from the last 20% crossing to the last 80% crossing of the output, or the reverse.
+- Every output must be within 1% of the rail that the function gives when the window ends (12 ns after each ramp), and an output that must move has to end on a crossing in its own direction. Otherwise the build stops and names the cell, corner, pin, edge, side state, slew and load.
+- An output that the function holds but that crosses VDD/2 and returns, or a moving output that crosses more than once, is a hazard. Hazards are listed by the search and counted in `doc/sides.md`, and they do not stop the build. CMP42_X1 has one kind: CA glitches when X4 changes with X1 to X3 low and CI low, because the mux select and the data change together.
+- The internal energy of an edge is VDD times the charge drawn from VDD over the edge's window, less the leakage of the state after the edge and less C·VDD² of each output that rises. It is split evenly among the outputs that switch, so that the arcs of one edge add up to the energy of that edge.
+- Pin capacitance is the charge drawn from the pin's source over the edge's window, divided by VDD, at the middle entry of the pin's grid, the largest over the simulated side states.
+
+Time steps are left to ngspice's truncation-error control at reltol 1e-4 with `trtol=1` and a step ceiling of 0.5 ns, because PWL corners are breakpoints. On eight side states of CMP42_X1 (pin X1, slews of 0.02 and 2.5 ns, loads of 1 fF and 0.25 pF), this kept every delay within 1% and every transition within 2 ps of reltol 1e-5 with a 10 ps ceiling, at a sixth of the run time. reltol 1e-3 was tried on every cell as the plan allows, and `make sides` records the comparison: it was 53% off on a transition of CMP42_X1 and 64% on one of BPC51_X1, so every cell uses 1e-4.
+
+The sweep was compared with a separate deck that holds one side state of BPC51_X1 (A2, A5 and Yi high), lets A1 rise and fall from the DC state, and times every output with `meas` at 0.5 ns and 20 fF (`test_counter_delay_from_the_sweep_matches_a_single_edge_deck` in `tests/test_crosscheck.py`). All eight delays agreed within 0.06%.
+
+## Side states and the search
+
+For each arc, the side states are the levels of the other inputs under which the output follows the related pin. Each output of a pin gets one timing group for the pin, with no `when`. Its sense is `positive_unate` or `negative_unate` where every side state gives the same one, and `non_unate` otherwise (every XOR output of the counters). Each table entry holds the slowest side state at that entry, and each transition is that of the same state. A cell's `legal` function, where it has one, removes illegal input states from the arcs and from the leakage mean.
+
+The order of side states can change across the grid and across process corners. `make sides` (`python -m jigsaw.search`) therefore times every sensitising side state of every pin at the four corners of the grid (0.02 and 2.5 ns, 1 fF and 0.25 pF) at tt, ss and ff. It keeps, for each pin, the fewest states that bring every arc and edge within 1% of its slowest state at all twelve places, taking the state that was swept first among equals, so that near-equal delays do not inflate the set. The search is run outside CI whenever an extracted netlist changes, and its result is committed as `sides/NAME.toml` with the sha256 of the netlist. `make lib` refuses a record that is missing, garbled or made from another netlist, and names the cell.
+
+The grid of each pin is then chosen at tt on its kept states (below). Each grid point of each pin at each process corner also gets the fewest kept states that bring every arc and edge of the pin within 1% of its slowest kept state there, and only those are simulated in CI. `make lib` thus simulates a few states at each entry of each pin, and every entry is the largest over them. `doc/sides.md`, which `make sides` writes from the records, lists for each cell the states searched, the states kept for each arc with the places where each is within 1% of the slowest, the grid of each pin and the core-minutes of each step.
 
 ## Grid
 
-The grid of input slews (0.02 to 2.5 ns) and loads (1 fF to 0.25 pF) starts at four geometric points an axis. At every iteration the midpoints of each interval, and the centre of each grid cell, are simulated too. The error of linear interpolation there is compared with an allowance of 5% of the value or 2 ps, whichever is larger, for all four timing tables. Each interval whose midpoint is past the allowance is split. A cell centre splits both of its intervals only when neither axis alone is past the allowance. The search stops with an error beyond 12 points on an axis.
+The grid of input slews (0.02 to 2.5 ns) and loads (1 fF to 0.25 pF) of each pin starts at four geometric points an axis. At every iteration the midpoints of each interval, and the centre of each grid cell, are simulated too. The error of linear interpolation there is compared with an allowance of 5% of the value or 2 ps, whichever is larger. Each interval whose midpoint is past the allowance is split. A cell centre splits both of its intervals only when neither axis alone is past the allowance. The search stops with an error beyond 12 points on an axis.
 
-The grid is chosen at tt on the arcs of every `when` class and reused at ss and ff. The interpolation error is measured at tt only.
+Delays are judged on their largest over the kept states, as the tables hold them. Transitions are judged on each kept state's own surface, wherever that state is the slowest at one of the probe's grid points. The slowest state can change between two grid points, and the transition taken from it then jumps, which no grid would smooth. A transition of a state that is never the slowest is not judged.
 
-| cell | grid (slews x loads) | worst error between points, tt | run |
-|---|---|---|---|
-| HV_INV_X1 | 9 x 10 | 4.2 ps (4.4%) in the fall delay at 0.2 ns, 10.5 fF, 0.89 of the allowance | `make lib` of the 22-track views, logged in `build/characterise.log` and in a comment above each cell of the Liberty |
+The grid is chosen at tt and reused at ss and ff. The error is measured at ss on the same grid and recorded, not used.
 
-## Side states
+## Leakage and Verilog
 
-For each arc, the side states are the levels of the other inputs under which the output follows the related pin. Each state is simulated at one point at tt (0.1 ns, 6.3 fF). States with the same timing sense are put in one `when` class when the slower of their two delays lies within 10% of the slowest state left, and each class is written as a timing group with `when` and `sdf_cond`. The rise tables of a class come from its state with the slowest rise delay and the fall tables from its state with the slowest fall delay. The classes and states chosen at tt are reused at ss and ff. A cell's `legal` function, where it has one, removes illegal input states from the arcs and from the leakage mean.
-
-HV_INV_X1 has no side input. The path is tested on a 12-transistor XOR2 test netlist in `tests/test_side_states.py`, which gives a positive-unate group `when "!B"` and a negative-unate group `when "B"` for pin A, and the same for pin B.
-
-## Other figures
-
-- Pin capacitance is the charge drawn from the input source over a whole edge, until every node has settled, divided by VDD. It is taken at the middle grid point, and for a pin with several arcs the largest is used. `capacitance` is the mean of the rise and fall values.
-- Internal energy of an edge is the energy drawn from the copy's VDD source over its window, less the leakage of the state after the edge and, on the edge where the output rises, less the load's C·VDD².
 - `leakage_power` of every legal input state is VDD times the current that the cell draws from VDD in that state's row of the DC table (below), and `cell_leakage_power` is their mean. The characteriser refuses a table in which an output lies further than 10% of VDD from the level that the cell's function gives.
-- The Verilog `specify` delays are the tt `cell_rise` and `cell_fall` entries at the middle index of each axis (`index_1[n/2]`, `index_2[m/2]`), named in a comment above each path.
+- The Verilog `specify` delays are the tt `cell_rise` and `cell_fall` entries at the middle index of each axis of the arc's own grid (`index_1[n/2]`, `index_2[m/2]`), named in a comment above each path.
 
 HV_TAP and HV_FILL have no signal pin. Their Liberty holds the area, `dont_touch`, `dont_use`, the rail pins and the leakage from the single row of their DC tables. signoff's logic and arcs checks run `benches/rails.sp` on them instead, which prints the DC current from VDD to VSS, bounded by two rows of `[[spec]]` at 1 pA. The extracted netlists of both cells hold only a capacitor between the rails, so the current is zero.
 
 ## Results
 
-From `make lib` on the views of the BPC51_X1 issue, where HV_INV_X1 was routed again in a process of its own:
+From `make sides` and `make lib` in the work tree of the characterisation issue, on 8 cores:
+
+| cell | side states searched | kept | grids | search and grid, core-min | `make lib`, core-min (tt, ss, ff) |
+|---|---|---|---|---|---|
+| HV_INV_X1 | 1 | 1 | 10 x 9 | 0.2 | 0.01, 0.01, 0.01 |
+| CMP42_X1 | 80 | 22 | 4 x 4 to 6 x 4 | 21.1 | 1.50, 1.26, 1.44 |
+| BPC51_X1 | 960 | 48 | 4 x 4 to 6 x 4 | 217.7 | 4.68, 4.40, 6.05 |
+
+`make lib` took 19.4 core-minutes of ngspice CPU for the five cells at three corners (190 s of wall time), against a budget of 40. The search is not run in CI. Its time for BPC51_X1 splits into 137 core-minutes for the twelve places, 39 for the grids at tt and 41 for the states of each grid point at ss and ff.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| HV_INV_X1 input capacitance | 6.68 fF | 6.44 fF | 6.94 fF |
+| HV_INV_X1 input capacitance | 6.68 fF | 6.45 fF | 6.95 fF |
 | HV_INV_X1 leakage, A low | 0.393 pW | 26.2 pW | 0.0345 pW |
 | HV_INV_X1 leakage, A high | 0.880 pW | 118 pW | 3.93 pW |
+| CMP42_X1 `cell_leakage_power` | 7.57 pW | 1004 pW | 30.8 pW |
+| BPC51_X1 `cell_leakage_power` | 16.1 pW | 2153 pW | 63.6 pW |
 
-The whole characterisation of the three cells at three corners took 0.67 core-minutes of ngspice time (8.8 s of wall time on 8 cores). BPC51_X1 is not characterised either, for the same reason (`doc/cells.md`). CMP42_X1 is not characterised yet: with every arc and load of the cell in one deck, a probe on its schematic netlist held 567 copies of the cell in a deck and ran more than 30 min a transient. Decks now hold at most 24 copies, and `signoff/pending` carries the cell's logic, liberty and arcs rows.
+The worst interpolation errors between grid points at tt are 0.99 of the allowance for HV_INV_X1, 0.96 for CMP42_X1 and 0.91 for BPC51_X1. Measured on the same grids at ss they are 1.22, 1.96 and 1.11, so the ss tables hold errors up to 9.8% (8.99 ps in a fall transition of X4 to CA of CMP42_X1 at 1.5 ns and 1 fF) between points. `doc/sides.md` names the arc and entry of each.
 
 ## DC states
 
@@ -65,4 +81,4 @@ In the clean-clone CI run of the CI-cost issue on 8 cores, the `dc-states` stage
 
 ## Runner
 
-Every simulation is a plain ngspice command with its own run folder under `build/char/CELL/CORNER/`, and every command is written to `build/char/jobs.txt`. A pool sized by `nproc` runs them, one thread each (`set num_threads=1` is added to the kit's `.spiceinit`, because ngspice 45 starts two threads otherwise). A non-zero exit, an error line in the log, a failed measure, a missing or unparsed result line or a NaN stops the build with the cell, corner and deck named.
+Every simulation is a plain ngspice command with its own run folder under `build/char/CELL/CORNER/`, and every command is written to `build/char/jobs.txt` (`build/sides/` and its `jobs.txt` for `make sides`). `make lib` runs the sweeps of all pins and corners of a cell on one pool. A pool sized by `nproc` runs them, one thread each (`set num_threads=1` is added to the kit's `.spiceinit`, because ngspice 45 starts two threads otherwise). A non-zero exit, an error line in the log, a failed measure, a missing or unparsed result line or a NaN stops the build with the cell, corner and deck named.

@@ -39,3 +39,79 @@ Every figure is rounded to 3 significant digits. The ratio is ours over the kit'
 | HV_INV_X1 LEF | `lef/HV_INV_X1.lef` |
 | sg13g2_inv_1 LEF | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef` |
 | largest transient step | 2.00 ps |
+
+# CMP42_X1 and BPC51_X1 against the kit's standard cells
+
+We compare each counter with the same function built from sg13g2_stdcell cells, mapped by Yosys and ABC and timed by OpenSTA on the kit's Liberty. As with the inverter, our cells are thick-oxide cells and the kit cells thin-oxide ones. Our cells are read at tt (3.30 V, 25 C) and ss (3.00 V, 125 C), the kit cells at typ (1.20 V, 25 C) and slow (1.08 V, 125 C).
+
+## CMP42_X1
+
+| figure | CMP42_X1 | kit cells | ratio |
+|---|---|---|---|
+| area (um2) | 359 | 103 | 3.47 |
+| worst delay, tt and typ (ns) | 1.20 | 0.554 | 2.17 |
+| leakage, tt and typ (pW) | 7.57 | 1370 | 0.00552 |
+| leakage, ss and slow (pW) | 1000 | 6100 | 0.165 |
+
+The worst path of CMP42_X1 runs from X3 to S, and that of the kit cells from X1 to S.
+
+## BPC51_X1
+
+| figure | BPC51_X1 | kit cells | ratio |
+|---|---|---|---|
+| area (um2) | 821 | 174 | 4.71 |
+| worst delay, tt and typ (ns) | 1.94 | 0.394 | 4.94 |
+| leakage, tt and typ (pW) | 16.1 | 2290 | 0.00702 |
+| leakage, ss and slow (pW) | 2150 | 9870 | 0.218 |
+
+The worst path of BPC51_X1 runs from A2 to S, and that of the kit cells from A4 to S.
+
+Every figure is rounded to 3 significant digits. The ratio is ours over the kit cells', taken before rounding.
+
+## Method
+
+- The function of each counter is written as a Verilog module NAME_kit from the `[logic]` functions in `cells/NAME.toml`, with the port names of the cell. Yosys maps it onto sg13g2_stdcell with ABC on the kit's typical Liberty, with the script below.
+- Delays are timed by OpenSTA with a 0.1 ns transition on every input and a 10 fF load on every output. The command units are set to ns and pF, so these values do not depend on the units of a Liberty. The kit cells are timed on the typical Liberty, and one instance of our cell on `lib/jigsaw_hv_tt_3p30V_25C.lib`. Every path is unconstrained and no wire load model is set, so a net between kit cells carries its pin capacitances only. The worst delay is the largest data arrival time at any output, rising or falling, from `report_checks -unconstrained` to each output.
+- Leakage of the kit cells is the sum of `cell_leakage_power` over the mapped cells, from the typical Liberty and from the slow 125 C Liberty, which has the same cell names. Our leakage is the `cell_leakage_power` of the cell in `lib/jigsaw_hv_tt_3p30V_25C.lib` and `lib/jigsaw_hv_ss_3p00V_125C.lib`. Every value is converted from the leakage_power_unit of its Liberty (1pW in all four) to pW.
+- Area of the kit cells is the chip area of `stat -liberty`. Ours is the SIZE of the MACRO in `lef/NAME.lef`.
+
+```
+read_verilog function.v
+synth -top NAME_kit
+dfflibmap -liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+abc -liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+opt_clean
+stat -liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+tee -q -o stat.json stat -json -liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+write_verilog -noattr netlist.v
+```
+
+| kit cell | CMP42_X1 | BPC51_X1 |
+|---|---|---|
+| sg13g2_a21o_1 | 1 | 0 |
+| sg13g2_a21oi_1 | 1 | 1 |
+| sg13g2_a22oi_1 | 0 | 1 |
+| sg13g2_and2_1 | 1 | 0 |
+| sg13g2_inv_1 | 1 | 0 |
+| sg13g2_mux2_1 | 0 | 1 |
+| sg13g2_nand2_1 | 0 | 2 |
+| sg13g2_nor2_1 | 0 | 1 |
+| sg13g2_nor2b_1 | 1 | 1 |
+| sg13g2_o21ai_1 | 0 | 2 |
+| sg13g2_xnor2_1 | 3 | 5 |
+| sg13g2_xor2_1 | 1 | 1 |
+| cells | 9 | 15 |
+
+## Run
+
+| item | value |
+|---|---|
+| command | `make compare` |
+| Yosys | Yosys 0.69+post (git sha1 v0.69, Release, GNU /usr/bin/c++ 14.2.0) |
+| ABC | UC Berkeley, ABC 1.01 (compiled Jan  1 1970 00:00:01) |
+| OpenSTA | OpenSTA 3.1.0 |
+| kit Liberty, typ | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` |
+| kit Liberty, slow | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib` |
+| our Liberty, tt | `lib/jigsaw_hv_tt_3p30V_25C.lib` |
+| our Liberty, ss | `lib/jigsaw_hv_ss_3p00V_125C.lib` |
+| run folders | `build/compare/NAME/synthesis`, `kit_timing` and `our_timing`, each with its script and log |

@@ -51,7 +51,7 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - The plan's stages add to 104 to 180 min on a 2-core machine.
      - medium
      - Budgets in core-minutes, and ``.ci/run`` prints ``nproc`` and the wall and CPU time of each stage.
-     - the stage table of ``.ci/run``; a clean clone of the CI-cost issue run with ``.ci/run`` on two cores (``taskset -c 0,1``, ``nproc`` 2) took 14.6 min and 20.3 core-minutes with today's cells, so the risk stays open only for the stages still to come
+     - the stage table of ``.ci/run``; a clean clone of the characterisation issue run with ``.ci/run`` on two cores (``taskset -c 0,1``, ``nproc`` 2) took 54.7 min and 94.8 core-minutes with both counters characterised and signed off, while another clone ran on the other six cores, so the risk stays open for the critical-charge and block stages still to come
    * - DR-9
      - Three XOR-XNOR modules and three muxes make 42 transistors, not 40.
      - low
@@ -86,7 +86,7 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - BPC51_X1 at one corner with a 9 x 10 grid: the side-state sweep takes 9.3 core-minutes and the tables 12 to 34, so three corners of this cell alone take 64 to 130 core-minutes against 40 for the library.
      - high
      - The search runs outside CI (``make sides``) and is committed as ``sides/NAME.toml`` with the netlist's sha256. One session a pin and corner steps through the side states and slews in one transient a load, and CI simulates at each grid point only the kept states that are within 1% of the slowest there. reltol 1e-3 was compared with 1e-4 on each cell and kept 1e-4 (53% and 64% off on a transition).
-     - ``test_characterisation_refuses_a_bad_record_with_the_cell_name`` in ``tests/test_characterise.py`` and the record tests of ``tests/test_sweep.py`` (stale hash, missing, garbled); in the work tree of the characterisation issue, the search took 21.1 core-minutes for CMP42_X1 and 217.7 for BPC51_X1 outside CI, and ``make lib`` 19.4 core-minutes for the five cells at three corners (``build/characterise.log``)
+     - ``test_characterisation_refuses_a_bad_record_with_the_cell_name`` in ``tests/test_characterise.py`` and the record tests of ``tests/test_sweep.py`` (stale hash, missing, garbled); the search took 21.1 core-minutes for CMP42_X1 and 217.7 for BPC51_X1 outside CI; ``make lib`` spent 21.5 core-minutes of ngspice CPU for the five cells at three corners in ``build/characterise.log`` of a two-core clean clone (24.2 on six cores beside it, 19.4 in the work tree alone)
    * - DR-16
      - A3 to S falling, states P (1.82 ns) and Q (1.70 ns) at 10 fF: a slow slew moves P by -0.1 ns and Q by +0.3 ns, so a table taken from P alone reads 14% low there.
      - medium
@@ -101,7 +101,7 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - Signoff re-simulates every arc of the counters in several side states at each corner, about 11 core-minutes for BPC51_X1 and 13 for BPC61_X1, against 20 for the whole signoff stage with its faults.
      - high
      - The signoff stage gets 40 core-minutes, set again from the first run with both counters in the Liberty, and every stage's CPU time is recorded. The ``bpc51_swap`` fault's logic run is limited to the items of BPC51_X1, the only cell that its patch touches.
-     - the ``signoff`` row of the stage table of ``.ci/run``; the first full ``signoff run`` with both counters in the Liberty, in the work tree of the characterisation issue on 8 cores, took 17.5 min and 72.3 core-minutes (logic 410 s, arcs 413 s and faults 633 s of wall time), past its 40, with the fault's logic run still over every cell
+     - the ``signoff`` row of the stage table of ``.ci/run``; a clean clone of the characterisation issue on two cores (``taskset -c 0,1``) spent 64.0 core-minutes in signoff (logic 569 s, arcs 1460 s, faults 742 s of wall time) and one on six cores 64.3, past the 40 of this line, so ``budget:signoff`` stands in ``signoff/pending``
    * - SR-1
      - Transmission-gate outputs of CMP42_X1 and the counters connect an input pin through a channel to an output pin, so the driver of X3 charges the next cell's input through two gates. Liberty gives X3 a fixed small capacitance and a delay from an ideal ramp, so the routed path times too fast.
      - medium

@@ -26,7 +26,7 @@ The sweep was compared with a separate deck that holds one side state of BPC51_X
 
 ## Side states and the search
 
-For each arc, the side states are the levels of the other inputs under which the output follows the related pin. Each output of a pin gets one timing group for the pin, with no `when`. Its sense is `positive_unate` or `negative_unate` where every side state gives the same one, and `non_unate` otherwise (every XOR output of the counters). Each table entry holds the slowest side state at that entry, and each transition is that of the same state. A cell's `legal` function, where it has one, removes illegal input states from the arcs and from the leakage mean.
+For each arc, the side states are the levels of the other inputs under which the output follows the related pin. Each output of a pin gets one timing group for the pin, with no `when`. Its sense is `positive_unate` or `negative_unate` where every side state gives the same one, and `non_unate` otherwise (the XOR outputs of the counters and the arcs from a mux select). Each table entry holds the slowest side state at that entry, and each transition is that of the same state. A cell's `legal` function, where it has one, removes illegal input states from the arcs and from the leakage mean.
 
 The order of side states can change across the grid and across process corners. `make sides` (`python -m jigsaw.search`) therefore times every sensitising side state of every pin at the four corners of the grid (0.02 and 2.5 ns, 1 fF and 0.25 pF) at tt, ss and ff. It keeps, for each pin, the fewest states that bring every arc and edge within 1% of its slowest state at all twelve places, taking the state that was swept first among equals, so that near-equal delays do not inflate the set. The search is run outside CI whenever an extracted netlist changes, and its result is committed as `sides/NAME.toml` with the sha256 of the netlist. `make lib` refuses a record that is missing, garbled or made from another netlist, and names the cell.
 
@@ -57,7 +57,7 @@ From `make sides` and `make lib` in the work tree of the characterisation issue,
 | CMP42_X1 | 80 | 22 | 4 x 4 to 6 x 4 | 21.1 | 1.50, 1.26, 1.44 |
 | BPC51_X1 | 960 | 48 | 4 x 4 to 6 x 4 | 217.7 | 4.68, 4.40, 6.05 |
 
-`make lib` took 19.4 core-minutes of ngspice CPU for the five cells at three corners (190 s of wall time), against a budget of 40. The search is not run in CI. Its time for BPC51_X1 splits into 137 core-minutes for the twelve places, 39 for the grids at tt and 41 for the states of each grid point at ss and ff.
+`make lib` took 19.4 core-minutes of ngspice CPU for the five cells at three corners (190 s of wall time), against a budget of 40. In clean clones run side by side, `build/characterise.log` gave 21.5 core-minutes on two cores (658 s) and 24.2 on the other six (268 s). The search is not run in CI. Its time for BPC51_X1 splits into 137 core-minutes for the twelve places, 39 for the grids at tt and 41 for the states of each grid point at ss and ff.
 
 | figure | tt | ss | ff |
 |---|---|---|---|

@@ -145,15 +145,13 @@ def choose_reltol(context, candidates, ends, workers, joblist, log):
     return reltol, text
 
 
-def reused(cache, digest, corners, reltol):
-    """The search measurements of an earlier run on the same netlist, corners and reltol, or None."""
+def reused(cache, key):
+    """The search measurements that an earlier run left under the same key, or None."""
     try:
-        found_digest, found_reltol, measured, _ = pickle.loads(Path(cache).read_bytes())
+        found_key, measured, _ = pickle.loads(Path(cache).read_bytes())
     except (OSError, pickle.UnpicklingError, EOFError, ValueError, TypeError):
         return None
-    if found_digest != digest or found_reltol != reltol or sorted(measured) != corners:
-        return None
-    return measured
+    return measured if found_key == key else None
 
 
 def search_cell(spec, netlist, corners, run_dir, workers, joblist, log, dc_tables, reuse=False):
@@ -173,7 +171,7 @@ def search_cell(spec, netlist, corners, run_dir, workers, joblist, log, dc_table
     # SEARCH AT THE GRID CORNERS
     cache = Path(run_dir) / f"{spec.name}.search.pickle"
     digest = netlists.digest(netlist)
-    measured = reused(cache, digest, sorted(contexts), reltol) if reuse else None
+    measured = reused(cache, (digest, reltol, sorted(contexts), ends, candidates)) if reuse else None
     if measured is None:
         measured = {}
         for name, context in contexts.items():
@@ -183,9 +181,9 @@ def search_cell(spec, netlist, corners, run_dir, workers, joblist, log, dc_table
             cpu[f"search_{name}"] = context.cpu - before
             log(f"{spec.name}/{name}: searched {sum(len(found) for found in candidates.values())} side states, "
                 f"ngspice CPU {cpu[f'search_{name}'] / 60:.2f} core-min")
-        cache.write_bytes(pickle.dumps((digest, reltol, measured, cpu)))
+        cache.write_bytes(pickle.dumps(((digest, reltol, sorted(contexts), ends, candidates), measured, cpu)))
     else:
-        cpu.update(pickle.loads(cache.read_bytes())[3])
+        cpu.update(pickle.loads(cache.read_bytes())[2])
         log(f"{spec.name}: search reused from {cache}")
     kept = keep(measured, *ends)
     hazards = {}
@@ -314,7 +312,8 @@ def main(argv=None):
     parser.add_argument("--dc", default="build/dc", help="folder of the tables that make dc writes")
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--reuse-search", action="store_true",
-                        help="take the grid-corner search from the run folder where it matches the netlist")
+                        help="take the search, the grids and the covers that an earlier run left in the run "
+                             "folder, where they were made from the same netlist and settings")
     args = parser.parse_args(argv)
 
     run_dir = Path(args.run)

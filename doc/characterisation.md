@@ -28,7 +28,7 @@ The sweep was compared with a separate deck that holds one side state of BPC51_X
 
 For each arc, the side states are the levels of the other inputs under which the output follows the related pin. Each output of a pin gets one timing group for the pin, with no `when`. Its sense is `positive_unate` or `negative_unate` where every side state gives the same one, and `non_unate` otherwise (the XOR outputs of the counters and the arcs from a mux select). Each table entry holds the slowest side state at that entry, and each transition is that of the same state. A cell's `legal` function, where it has one, removes illegal input states from the arcs and from the leakage mean.
 
-The order of side states can change across the grid and across process corners. `make sides` (`python -m jigsaw.search`) therefore times every sensitising side state of every pin at the four corners of the grid (0.02 and 2.5 ns, 1 fF and 0.25 pF) at tt, ss and ff. It keeps, for each pin, the fewest states that bring every arc and edge within 1% of its slowest state at all twelve places, taking the state that was swept first among equals, so that near-equal delays do not inflate the set. The search is run outside CI whenever an extracted netlist changes, and its result is committed as `sides/NAME.toml` with the sha256 of the netlist. `make lib` refuses a record that is missing, garbled or made from another netlist, and names the cell.
+The order of side states can change across the grid and across process corners. `make sides` (`python -m jigsaw.search`) therefore times every sensitising side state of every pin at the four corners of the grid (0.02 and 2.5 ns, 1 fF and 0.25 pF) at tt, ss and ff. It keeps, for each pin, the fewest states that bring every arc and edge within 1% of its slowest state at all twelve places, taking the state that was swept first among equals, so that near-equal delays do not inflate the set. The search is run outside CI whenever an extracted netlist changes, and its result is committed as `sides/NAME.toml` with the sha256 of the netlist. Its run folder `build/sides/` keeps the measurements of each step, and `python -m jigsaw.search NAME --reuse-search` takes them again where they were made from the same netlist and settings, adding their CPU time as first spent. `make lib` refuses a record that is missing, garbled or made from another netlist, and names the cell.
 
 The grid of each pin is then chosen at tt on its kept states (below). Each grid point of each pin at each process corner also gets the fewest kept states that bring every arc and edge of the pin within 1% of its slowest kept state there, and only those are simulated in CI. `make lib` thus simulates a few states at each entry of each pin, and every entry is the largest over them. `doc/sides.md`, which `make sides` writes from the records, lists for each cell the states searched, the states kept for each arc with the places where each is within 1% of the slowest, the grid of each pin and the core-minutes of each step.
 

@@ -24,7 +24,7 @@ include $(DESIGN_CONFIG)
 BLOCK_OUT := $(ROOT)/build/block/$(DESIGN_NAME)
 export ROOT PLATFORM_DIR BLOCK_OUT
 
-.PHONY: all venv views extract dc sides lib leakage fullswing onehot update-views compare flow block bench-rtl block-checked \
+.PHONY: all venv views extract dc sides grids options lib leakage fullswing onehot update-views compare flow block bench-rtl block-checked \
 	update-block unit signoff test clean
 
 all: lib
@@ -52,6 +52,17 @@ dc: extract
 sides: dc
 	$(STAGE) sides $(PY) -m jigsaw.search $(filter $(CELLS),$(LOGIC_CELLS)) --corners $(call listed,$(CORNERS)) --out sides
 	$(PY) -m jigsaw.sides sides/*.toml --doc doc/sides.md
+
+# the grids of the committed side states chosen again at every corner, where only the simulator settings or the
+# grid rules changed; outside CI, commit sides/
+grids: dc
+	$(STAGE) grids $(PY) -m jigsaw.search $(filter $(CELLS),$(LOGIC_CELLS)) --regrid --corners $(call listed,$(CORNERS)) --out sides
+	$(PY) -m jigsaw.sides sides/*.toml --doc doc/sides.md
+
+# the transient options against the present ones on a fixed set of arcs, outside CI; see doc/characterisation.md
+OPTION_TRIALS ?= max_step=1 max_step=2 trtol=7 method=gear sized=1 reltol=0.001
+options: dc
+	$(PY) -m jigsaw.options BPC51_X1 CMP42_X1 --corners tt,ss $(addprefix --trial ,$(OPTION_TRIALS)) --run build/options
 
 lib: dc
 	$(STAGE) characterise $(PY) -m jigsaw.characterise $(CELLS) --corners $(call listed,$(CORNERS))
@@ -116,8 +127,13 @@ update-block:
 	cp $(BLOCK_OUT)/report.md $(BLOCK_OUT)/timing.rpt block/
 
 # TESTS AND SIGN-OFF
+# one pytest worker a core that this process may run on, each test in its own tmp_path; the tests of a module
+# run in one worker, so that its fixtures are made once, and the modules go out in the order of
+# tests/conftest.py; no cache is written into the repository
+UNIT_WORKERS ?= $(shell nproc)
+
 unit: lib fullswing onehot block
-	$(STAGE) unit-tests $(PY) -m pytest -q tests
+	$(STAGE) unit-tests $(PY) -m pytest -q -p no:cacheprovider -n $(UNIT_WORKERS) --dist loadscope --no-loadscope-reorder tests
 
 signoff: lib block
 	$(STAGE) signoff signoff run $(SIGNOFF_CONFIG)

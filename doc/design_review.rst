@@ -112,6 +112,26 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - high
      - The platform's technology LEF is the kit's with only the vias whose upper pad alone meets its layer's AREA along the layer's direction (``python -m jigsaw.platform``, run by ``make block``), so every island of a stack holds one whole pad.
      - ``tests/test_platform.py`` (the vias kept from the kit's LEF, a pad 0.005 um short of AREA dropped, a missing AREA or a garbled RECT refused); signoff's routed check on central_block
+   * - DR-21
+     - On a slow machine (a KVM Xeon at 2.0 GHz) the same commit took 195.5 core-minutes against 80.7 on the machine of the earlier landings, about 108 minutes on two of its cores at 90% use, past 60. The stage budgets added to 182 against a stated 180, and BPC61_X1 alone adds about 100 core-minutes.
+     - high
+     - The budgets are set for the slow machine and given for today's content (197 core-minutes) and for the full library (342) apart. The stage table names the processor beside ``nproc``, so that times are compared only on the same kind of processor, and ``budget:ci-2-core`` carries the estimate of each landing. BPC61_X1 enters only after a measured run of its extracted netlist.
+     - the stage table of ``.ci/run`` (``jigsaw/stages.py``, whose record opens with the processor line; ``tests/test_stages.py`` refuses a record without it and flags a stage just past its budget); ``budget:ci-2-core`` in ``signoff/pending``; ``plan:BPC61_X1`` for the measured run
+   * - DR-23
+     - Signoff ran abutment, logic and arcs side by side (766 s) and then its faults (1108 s). A counter's logic check is one single-thread transient a corner, so BPC61_X1's at ss would take about 22 minutes, and signoff about 29 minutes on any number of cores.
+     - medium
+     - The signoff wall budget is read as that critical path. The counters' worst delay becomes a budget figure, because signoff sizes each logic step from the largest delay in the Liberty, and the delay study comes before BPC61_X1.
+     - the signoff check times from ``report.json`` in each closing note; ``budget:signoff`` in ``signoff/pending``; ``plan:delay-study`` and ``plan:BPC61_X1``
+   * - DR-24
+     - Each legal state is solved once a corner at about 0.34 s with set-up on the slow machine. BPC61_X1's 512 states at three corners take 5.9 to 8.7 core-minutes, and one session a corner 2 to 3 minutes on one thread, so the full library needs 10 to 15 core-minutes against 7.
+     - medium
+     - The full library's DC budget is 15 core-minutes, and a cell with more than 256 states splits its session so that none runs past 2 minutes.
+     - the ``dc-states`` row of the stage table (7 core-minutes for today's cells, none of which has more than 256 states); ``plan:BPC61_X1`` for the split session
+   * - DR-25
+     - On the slow machine BPC51_X1 took 42 of the 50.3 core-minutes of characterisation, against 30 for the whole library, and BPC61_X1 would take about 56 more. The one option probed that gains much, reltol 1e-3, moved crossings by 13.5 ps.
+     - medium
+     - The budget of 30 holds only with a measured cheaper method that moves no delay by more than 0.5% or 0.5 ps and no transition by more than 1%, and the full library is budgeted at 70.
+     - the option study (``make options``, table in ``doc/characterisation.md``; ``tests/test_options.py`` for its limits and ``tests/test_old_options.py`` for one BPC51_X1 deck at the options before the study); ``budget:characterise`` in ``signoff/pending`` while it is over
    * - SR-1
      - Transmission-gate outputs of CMP42_X1 and the counters connect an input pin through a channel to an output pin, so the driver of X3 charges the next cell's input through two gates. Liberty gives X3 a fixed small capacitance and a delay from an ideal ramp, so the routed path times too fast.
      - medium

@@ -77,6 +77,8 @@ def build_cell(name, cells_dir, out_dir, table, template, log):
         hr2_breaks(current, total, spacer_columns, grid, sensitive_pairs, table.nm("HR.2"))
         device_shapes, terminals = geometry.devices(current, grid, ports)
         width = max(grid.width(total), hints["cell"].get("sites", 1) * SITE)
+        if widening == 0 and sensitive_pairs:
+            check_unrouted(name, current, grid, width, device_shapes, template, table, sensitive_pairs, out_dir)
         stages = stage_edges(ranges, grid, width) if spans else []
         wires, landings, counts = route.route_cell(name, terminals, template, width, stages, signal_pins,
                                                    device_shapes, log=statuses)
@@ -129,6 +131,22 @@ def build_cell(name, cells_dir, out_dir, table, template, log):
 
     log.append(f"{name}: width {width} nm, {len(placed)} units, generator {seconds:.2f} s of wall time")
     return width
+
+
+def check_unrouted(name, placed, grid, width, device_shapes, template, table, sensitive, out_dir):
+    """The checker's HR.2 on the frame and the placed devices, before any routing, with the net's label on
+    the diffusion of every contact column; a placement that breaks HR.2 stops the build here, and the routed
+    layout is still checked in whole."""
+    shapes = template.frame(width, has_pmos=any(p.unit.kind == "p" for p in placed)) + device_shapes
+    labels = sorted({(net, grid.contact_x(column), sum(grid.active_y(p.unit.kind, p.unit.w)) // 2)
+                     for p in placed for column, net in ((p.column, p.left), (p.column + 1, p.right))})
+    path = out_dir / "gds" / f"{name}.unrouted.gds"
+    gds.write(name, shapes, {}, path, labels)
+    problems = check.check_unrouted_gds(path, name, table, sensitive)
+    if problems:
+        raise BuildError(f"{name}: the checker refuses the placement before routing ({path} keeps it):\n  "
+                         + "\n  ".join(problems))
+    path.unlink()
 
 
 # COLUMNS AND STAGES
@@ -244,6 +262,14 @@ def build_one(name, cells_dir, out_dir, progress):
     return list(log), None
 
 
+def schematic_size(cells_dir, name):
+    """Bytes of a cell's CDL, which order the builds; a missing file is reported by the cell's own build."""
+    try:
+        return (cells_dir / f"{name}.cdl").stat().st_size
+    except OSError:
+        return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cells", nargs="*", help="cells to build (default: every cells/*.toml)")
@@ -268,7 +294,11 @@ def main(argv=None):
     try:
         with ProcessPoolExecutor(max(1, min(args.workers, len(names) or 1)), mp_context=context,
                                  max_tasks_per_child=1) as pool:
-            futures = [pool.submit(build_one, name, cells_dir, out_dir, args.progress) for name in names]
+            # the largest schematics start first, so that the longest build does not wait for a free worker;
+            # the log keeps the order of the names
+            futures = [None] * len(names)
+            for index in sorted(range(len(names)), key=lambda index: -schematic_size(cells_dir, names[index])):
+                futures[index] = pool.submit(build_one, names[index], cells_dir, out_dir, args.progress)
             for future in futures:
                 lines, error = future.result()
                 log += lines

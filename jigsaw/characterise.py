@@ -91,25 +91,27 @@ class Measured:
 
 
 def measure(context, sides_by_pin, slews, loads, label, workers=None, joblist=None, split_loads=False,
-            reltol=sweep.RELTOL):
+            reltol=sweep.RELTOL, settings=None):
     """Every side state of each pin at every slew and load; see measure_pins."""
     plans = {pin: (list(slews), list(loads), [[(side, slew) for side in states for slew in slews]] * len(loads))
              for pin, states in sides_by_pin.items()}
-    return measure_pins(context, plans, label, workers, joblist, split_loads, reltol)
+    return measure_pins(context, plans, label, workers, joblist, split_loads, reltol, settings)
 
 
-def measure_pins(context, plans, label, workers=None, joblist=None, split_loads=False, reltol=sweep.RELTOL):
+def measure_pins(context, plans, label, workers=None, joblist=None, split_loads=False, reltol=sweep.RELTOL,
+                 settings=None):
     """One sweep a pin, one transient a load; the slowest state of each arc and edge gives each point.
 
     plans maps a pin to (slews, loads, [[(side, slew), ...] for each load]). split_loads gives each
-    load a process of its own.
+    load a process of its own. settings are the transient options other than reltol, CHOSEN if not given.
     """
-    sweeps = prepare(context, plans, label, split_loads, reltol)
+    sweeps = prepare(context, plans, label, split_loads, reltol, settings)
     return collect(context, plans, sweeps, run_sweeps(sweeps, {context.corner.name: context}, workers, joblist))
 
 
-def prepare(context, plans, label, split_loads=False, reltol=sweep.RELTOL):
+def prepare(context, plans, label, split_loads=False, reltol=sweep.RELTOL, settings=None):
     spec = context.spec
+    settings = sweep.with_reltol(settings, reltol)
     sweeps = []
     for pin, (slews, loads, per_load) in plans.items():
         segments = [[sweep.Segment(side, slew) for side, slew in found] for found in per_load]
@@ -120,7 +122,7 @@ def prepare(context, plans, label, split_loads=False, reltol=sweep.RELTOL):
             try:
                 sweeps.append(sweep.job(spec, context.ports, context.netlist, context.corner, pin,
                                         [segments[k] for k in group], [loads[k] for k in group], folder,
-                                        label + part, reltol))
+                                        label + part, settings))
             except sweep.SweepError as error:
                 raise CharacteriseError(str(error)) from error
     context.jobs_done += 1
@@ -319,10 +321,34 @@ def grid_error(known, slews, loads):
     return totals[1], totals[2], totals[0]
 
 
-def choose_grid(points, name, log=print):
-    """Grid of slews and loads whose worst interpolation error between points is within the allowance.
+def grid_error_over(known, slews, loads):
+    """grid_error at every corner: per-interval ratios, the largest over the corners, and the worst record of
+    each corner as (ratio, record). known maps a corner to what grid_error takes."""
+    slew_total, load_total, worst = [0.0] * (len(slews) - 1), [0.0] * (len(loads) - 1), {}
+    if not known:
+        raise CharacteriseError("no corner was measured for the grid")
+    for corner, found in known.items():
+        slew_ratio, load_ratio, worst[corner] = grid_error(found, slews, loads)
+        slew_total = [max(a, b) for a, b in zip(slew_total, slew_ratio)]
+        load_total = [max(a, b) for a, b in zip(load_total, load_ratio)]
+    return slew_total, load_total, worst
 
-    points(slews, loads) gives {arc: {(slew, load): Point}} for every pair of the two lists.
+
+def worst_corner(worst):
+    """(corner, (ratio, record)) of the largest ratio; of equal ratios the first corner given stays."""
+    found = None
+    for corner, entry in worst.items():
+        if found is None or entry[0] > found[1][0]:
+            found = (corner, entry)
+    return found
+
+
+def choose_grid(points, name, log=print):
+    """Grid of slews and loads whose worst interpolation error between points is within the allowance at every
+    corner.
+
+    points(slews, loads) gives {corner: {arc: {(slew, load): Point}}} for every pair of the two lists.
+    Returns the slews, the loads, {corner: (ratio, record)} and everything measured, by corner.
     """
     slews = geometric(*SLEW_NS, START_POINTS)
     loads = geometric(*LOAD_PF, START_POINTS)
@@ -330,23 +356,28 @@ def choose_grid(points, name, log=print):
     while True:
         every_slew = sorted(set(slews) | set(midpoints(slews)))
         every_load = sorted(set(loads) | set(midpoints(loads)))
-        have = set().union(*(set(found) for found in known.values())) if known else set()
+        have = set()
+        for found in known.values():
+            for arc in found.values():
+                have |= set(arc)
         missing = {}
         for load in every_load:
             wanted = tuple(s for s in every_slew if (s, load) not in have)
             if wanted:
                 missing.setdefault(wanted, []).append(load)
         for wanted, group in missing.items():
-            for arc, found in points(list(wanted), group).items():
-                known.setdefault(arc, {}).update(found)
-        slew_total, load_total, worst = grid_error(known, slews, loads)
-        log(f"{name}: grid {len(slews)} x {len(loads)}, worst error ratio {worst[0]:.2f} {worst[1]}")
-        if worst[0] <= 1:
+            for corner, arcs in points(list(wanted), group).items():
+                for arc, found in arcs.items():
+                    known.setdefault(corner, {}).setdefault(arc, {}).update(found)
+        slew_total, load_total, worst = grid_error_over(known, slews, loads)
+        corner, (ratio, record) = worst_corner(worst)
+        log(f"{name}: grid {len(slews)} x {len(loads)}, worst error ratio {ratio:.2f} at {corner} {record}")
+        if ratio <= 1:
             return slews, loads, worst, known
         new_slews, new_loads = refine(slews, slew_total), refine(loads, load_total)
         if len(new_slews) > MAX_POINTS or len(new_loads) > MAX_POINTS:
-            raise CharacteriseError(f"{name}: interpolation error still {worst} "
-                                    f"with more than {MAX_POINTS} points on an axis")
+            raise CharacteriseError(f"{name}: interpolation error still {ratio:.2f} of the allowance at {corner} "
+                                    f"({record}) with more than {MAX_POINTS} points on an axis")
         slews, loads = new_slews, new_loads
 
 

@@ -99,9 +99,12 @@ def end_enclosure(rule, cuts, metal, limit, names, side=None):
     """Cuts that `metal` covers by less than `limit`, measured by projection, on more than one side or two opposite ones."""
     cut_name, metal_name = names
     lines = []
+    # the part of every cut that the metal leaves bare, found once: a cut less its metal is the cut's share
+    # of it, and a boolean of each cut with the whole metal took most of the checker's time
+    bare = cuts - metal
     for cut in cuts.each_merged():
         single = db.Region(cut)
-        if not (single - metal).is_empty():
+        if not (single & bare).is_empty():
             lines.append(f"{rule}: {cut_name} at {where(cut)} is not covered by {metal_name}")
             continue
         if not cut.is_box():
@@ -386,8 +389,11 @@ def hr_1(cell, table):
     return problems
 
 
-def extract(cell):
-    """Nets of the cell through Cont, Metal1, Via1 and Metal2, with the kit's 3.3 V devices and the wells as bulks."""
+def extract(cell, unrouted=False):
+    """Nets of the cell through Cont, Metal1, Via1 and Metal2, with the kit's 3.3 V devices and the wells as bulks.
+
+    An `unrouted` cell has a label on the diffusion of every contact column, and the parts of a net that
+    carry one label are one net, as the routing joins them later."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(cell.layout, cell.top, []))
 
     def layer(key):
@@ -423,6 +429,10 @@ def extract(cell):
     l2n.connect(metal1, labels)
     l2n.connect(ndiff, nwell)
     l2n.connect(pdiff, substrate)
+    if unrouted:
+        l2n.connect(ndiff, labels)
+        l2n.connect(pdiff, labels)
+        l2n.join_net_names("*")
     l2n.extract_netlist()
     return l2n, ndiff, pdiff
 
@@ -459,16 +469,16 @@ def net_names(l2n, name, schematic):
     return names, []
 
 
-def hr_2(cell, table, sensitive, schematic):
+def hr_2(cell, table, sensitive, schematic, unrouted=False):
     limit = table.nm("HR.2")
     if not sensitive:
         return []
-    l2n, ndiff, pdiff = extract(cell)
+    l2n, ndiff, pdiff = extract(cell, unrouted)
     names, problems = net_names(l2n, cell.name, schematic)
     if problems:
         return problems
 
-    source = "the schematic" if schematic is not None else "the Metal1 labels"
+    source = "the schematic" if schematic is not None else "the labels" if unrouted else "the Metal1 labels"
     for net_a, net_b in sensitive:
         missing = [net for net in (net_a, net_b) if net.upper() not in names]
         if missing:
@@ -565,6 +575,22 @@ def check_gds(path, cell, table, sensitive=(), schematic=None):
     if top is None:
         return [f"GDS: {path} has no cell {cell}"]
     return check_cell(layout, top, table, sensitive, schematic)
+
+
+def check_unrouted_gds(path, cell, table, sensitive):
+    """HR.2 problems of the placed devices of cell `cell` before any routing, in the GDS at `path`, whose
+    label on the diffusion of every contact column names its net. The routed layout is checked in whole
+    later; this finds a placement that breaks HR.2 before the routing is spent on it."""
+    layout, problem = read(path)
+    if problem:
+        return [problem]
+    top = layout.cell(cell)
+    if top is None:
+        return [f"GDS: {path} has no cell {cell}"]
+    try:
+        return hr_2(Cell(layout, top), table, list(sensitive), None, unrouted=True)
+    except (RuntimeError, RuleError) as error:
+        return [f"HR.2: the check could not run on {cell}: {error}"]
 
 
 def check_row(paths_in_order, table):

@@ -9,8 +9,9 @@ from .template import LAYERS
 DBU = 0.001
 
 
-def write(name, shapes, pins, path):
-    """Write one cell: `shapes` are Boxes, `pins` maps a port to its (x, y, box) label and pin shape."""
+def write(name, shapes, pins, path, labels=()):
+    """Write one cell: `shapes` are Boxes, `pins` maps a port to its (x, y, box) label and pin shape, and
+    `labels` are (text, x, y) labels with no pin shape."""
     layout = db.Layout()
     layout.dbu = DBU
     top = layout.create_cell(name)
@@ -22,6 +23,8 @@ def write(name, shapes, pins, path):
     for port, (x, y, pin) in sorted(pins.items()):
         top.shapes(index["Metal1.pin"]).insert(db.Box(pin.x1, pin.y1, pin.x2, pin.y2))
         top.shapes(index["Metal1.text"]).insert(db.Text(port, db.Trans(x, y)))
+    for text, x, y in labels:
+        top.shapes(index["Metal1.text"]).insert(db.Text(text, db.Trans(x, y)))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()

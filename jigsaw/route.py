@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 import z3
+from z3 import z3core
 
 from .geometry import OFFSET
 from .template import RAIL, SITE, TRACK, Box
@@ -13,6 +14,7 @@ RLIMIT = 400_000_000    # z3 resource limit of each check
 RAILS = ("VDD", "VSS")
 REACH = SITE            # farthest Metal2 column from the terminal that a jumper serves
 ENTRY = 4               # Metal2 columns after a stage edge where an incoming net may change track
+BUCKET = 2000           # nm of x in each bucket of the index that finds the pairs of wires to space
 
 
 class RoutingError(Exception):
@@ -60,6 +62,113 @@ class Result:
     bridges: int
     status: str
     entries: dict = field(default_factory=dict)
+
+
+# SPACING TERMS
+class Terms:
+    """The terms of Instance.apart, made with z3's C functions.
+
+    Checking sorts and wrapping every term in the Python API took as long as the solve. The calls here are
+    the ones the Python API makes for `a.x2 + gap <= b.x1`, Or, And, Implies and Solver.add, with the same
+    arguments and in the same order, so the solver gets the same terms with the same ids: a numeral, then
+    the sum or the comparison that takes it, and a number compared with a term is the term's >=, as Python
+    turns the comparison round. A sum or numeral that was made once is given again and not made again, as
+    z3 would return that same term, which stays alive in an assertion of the solver.
+    """
+
+    def __init__(self, solver):
+        self.solver = solver
+        self.context = solver.ctx.ref()
+        self.sort = z3.IntSort(solver.ctx)
+        self.numerals = {}
+        self.sums = {}
+        self.held = []
+
+    def operands(self, wire):
+        """(x1, x2, y1, y2, when) as ints, bools and z3 terms, or None where a value is of another kind."""
+        out = []
+        for value in (wire.x1, wire.x2, wire.y1, wire.y2):
+            if type(value) is int:
+                out.append(value)
+            elif isinstance(value, z3.ArithRef) and value.ctx == self.solver.ctx and value.is_int():
+                out.append(value.as_ast())
+            else:
+                return None
+        if type(wire.when) is bool:
+            out.append(wire.when)
+        elif z3.is_bool(wire.when) and wire.when.ctx == self.solver.ctx:
+            out.append(wire.when.as_ast())
+        else:
+            return None
+        return out
+
+    def hold(self, term):
+        z3core.Z3_inc_ref(self.context, term)
+        return term
+
+    def numeral(self, value):
+        if value not in self.numerals:
+            self.numerals[value] = self.hold(z3core.Z3_mk_numeral(self.context, str(value), self.sort.ast))
+        return self.numerals[value]
+
+    def plus(self, key, value, gap):
+        """`value + gap` of one coordinate of one wire."""
+        if type(value) is int:
+            return value + gap
+        if key not in self.sums:
+            terms = (z3.Ast * 2)(value, self.numeral(gap))
+            self.sums[key] = self.hold(z3core.Z3_mk_add(self.context, 2, terms))
+        return self.sums[key]
+
+    def at_most(self, left, right):
+        """`left <= right`: a bool for two ints, else a term."""
+        if type(left) is int:
+            if type(right) is int:
+                return left <= right
+            term = z3core.Z3_mk_ge(self.context, right, self.numeral(left))
+        elif type(right) is int:
+            term = z3core.Z3_mk_le(self.context, left, self.numeral(right))
+        else:
+            term = z3core.Z3_mk_le(self.context, left, right)
+        self.held.append(self.hold(term))
+        return term
+
+    def boolean(self, value):
+        if value is True:
+            return z3core.Z3_mk_true(self.context)
+        if value is False:
+            return z3core.Z3_mk_false(self.context)
+        return value
+
+    def join(self, make, values):
+        terms = [self.boolean(value) for value in values]
+        term = make(self.context, len(terms), (z3.Ast * len(terms))(*terms))
+        self.held.append(self.hold(term))
+        return term
+
+    def apart(self, i, a, j, b, gap):
+        """Wires i and j keep `gap` apart where both are drawn."""
+        ax1, ax2, ay1, ay2, a_when = a
+        bx1, bx2, by1, by2, b_when = b
+        sides = [self.at_most(self.plus((i, 1), ax2, gap), bx1), self.at_most(self.plus((j, 1), bx2, gap), ax1),
+                 self.at_most(self.plus((i, 3), ay2, gap), by1), self.at_most(self.plus((j, 3), by2, gap), ay1)]
+        apart = self.join(z3core.Z3_mk_or, sides)
+        both = self.join(z3core.Z3_mk_and, [a_when, b_when])
+        rule = z3core.Z3_mk_implies(self.context, both, apart)
+        self.held.append(self.hold(rule))
+        z3core.Z3_solver_assert(self.context, self.solver.solver, rule)
+        self.release(keep=True)
+
+    def release(self, keep=False):
+        """Let go of the terms held while they were made; the solver holds them now. The sums and numerals
+        are let go at the end unless `keep`."""
+        for term in self.held:
+            z3core.Z3_dec_ref(self.context, term)
+        self.held = []
+        if not keep:
+            for term in list(self.numerals.values()) + list(self.sums.values()):
+                z3core.Z3_dec_ref(self.context, term)
+            self.numerals, self.sums = {}, {}
 
 
 # RULES IN NM
@@ -560,9 +669,35 @@ class Instance:
         left, right = self.region.x1 - 2000, self.region.x2 + 2000
         fixed = [w for w in fixed if w.x2 > left and w.x1 < right]
         wires = self.wires
+        every = wires + fixed
+
+        # Each wire is spaced from every later wire of the list, in the order of the list, as by a loop over
+        # all pairs; buckets along x give the later wires that can come within the spacing of it.
+        buckets = {}
+        for j, b in enumerate(every):
+            bx1, bx2 = b.bounds[0], b.bounds[1]
+            for k in range(bx1 // BUCKET, bx2 // BUCKET + 1):
+                buckets.setdefault((b.layer, k), []).append(j)
+        terms = Terms(self.solver)
+        operands = [terms.operands(w) for w in every]
         for i, a in enumerate(wires):
-            for b in wires[i + 1:] + fixed:
-                self.apart(a, b)
+            gap = self.size.space[a.layer]
+            ax1, ax2, ay1, ay2 = a.bounds
+            near = set()
+            for k in range((ax1 - gap) // BUCKET, (ax2 + gap) // BUCKET + 1):
+                near.update(buckets.get((a.layer, k), ()))
+            for j in sorted(j for j in near if j > i):
+                b = every[j]
+                if a.net == b.net or a.layer != b.layer:
+                    continue
+                bx1, bx2, by1, by2 = b.bounds
+                if ax1 >= bx2 + gap or bx1 >= ax2 + gap or ay1 >= by2 + gap or by1 >= ay2 + gap:
+                    continue
+                if operands[i] is None or operands[j] is None:
+                    self.apart(a, b)
+                else:
+                    terms.apart(i, operands[i], j, operands[j], gap)
+        terms.release()
 
     def apart(self, a, b):
         if a.net == b.net or a.layer != b.layer:

@@ -10,7 +10,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from . import characterise as ch
-from . import logic, netlist as netlists, sides, spice
+from . import logic, netlist as netlists, sides, spice, sweep
 from .cell import CellError, read_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -155,10 +155,11 @@ def reused(cache, key):
 
 
 def search_cell(spec, netlist, corners, run_dir, workers, joblist, log, dc_tables, reuse=False):
-    """The record of one cell: kept side states from every corner, grid and its error at tt and ss."""
+    """The record of one cell: kept side states from every corner, and the grid of each pin chosen at every
+    corner."""
     contexts = ch.contexts_of(spec, netlist, corners, run_dir, dc_tables)
     if "tt" not in contexts:
-        raise ch.CharacteriseError(f"{spec.name}: the grid is chosen at tt, which is not among the corners")
+        raise ch.CharacteriseError(f"{spec.name}: reltol is chosen at tt, which is not among the corners")
     candidates = {pin: ch.sensitising(spec, pin) for pin in spec.inputs}
     candidates = {pin: found for pin, found in candidates.items() if found}
     if not candidates:
@@ -204,96 +205,114 @@ def search_cell(spec, netlist, corners, run_dir, workers, joblist, log, dc_table
     record = sides.Sides(spec.name, digest, [], arcs, reltol=reltol)
     record.errors["reltol"] = reltol_text
     record.hazards = {arc: len(found) for arc, found in sorted(hazards.items())}
+    record.cpu = cpu
+    searched = {pin: len(found) for pin, found in candidates.items()}
+    return grid_cell(record, spec, contexts, searched, run_dir, workers, joblist, log, reuse)
+
+
+def grid_cell(record, spec, contexts, searched, run_dir, workers, joblist, log, reuse=False):
+    """The grid of each pin of a record whose states are kept, chosen at every corner, with the states to
+    simulate at each grid point of each corner."""
     chosen = {pin: record.sides_of(pin) for pin in spec.inputs if record.sides_of(pin)}
     log(f"{spec.name}: kept {sum(len(found) for found in chosen.values())} side states: "
         + ", ".join(f"{pin} {len(found)}" for pin, found in chosen.items()))
+    settings = sweep.with_reltol(sweep.CHOSEN, record.reltol)
+    corners = list(contexts)
 
-    # GRID OF EACH PIN AT TT
+    # GRID OF EACH PIN AT EVERY CORNER
     # Each kept state is judged on its own surfaces. The slowest state can change between two
     # grid points, and the transition taken from it then jumps, which no grid would smooth.
     share = max(1, -(-workers // len(chosen)))
 
-    def grid_of(pin, context):
+    def grid_of(pin, copies):
         def points(slews, loads):
-            found = ch.measure(context, {pin: chosen[pin]}, slews, loads, f"grid_{pin}", share, joblist,
-                               split_loads=True, reltol=reltol)
-            return ch.points_by_state(found.timings, slews, loads, f"{spec.name}/tt")
-        return cached(Path(run_dir) / f"{spec.name}.grid_{pin}.pickle", (digest, reltol, chosen[pin], grid_settings()),
-                      reuse, lambda: ch.choose_grid(points, f"{spec.name} {pin}", log), context)
+            found = measure_corners(copies, {pin: chosen[pin]}, slews, loads, f"grid_{pin}", share, joblist,
+                                    record.reltol)
+            return {name: ch.points_by_state(measured.timings, slews, loads, f"{spec.name}/{name}")
+                    for name, measured in found.items()}
+        key = (record.netlist_sha256, settings, corners, chosen[pin], grid_settings())
+        return cached(Path(run_dir) / f"{spec.name}.grid_{pin}.pickle", key, reuse,
+                      lambda: ch.choose_grid(points, f"{spec.name} {pin}", log), copies)
 
-    grids, spent = per_pin(grid_of, typical, chosen)
-    cpu["grid_tt"] = spent
+    grids, spent = per_pin(grid_of, contexts, chosen)
+    record.cpu = {step: value for step, value in record.cpu.items() if not step.startswith(("grid", "cover"))}
+    record.cpu["grid"] = spent
+    record.pins = []
     for pin, (slews, loads, worst, known) in grids.items():
-        grid = sides.PinGrid(pin, slews, loads, chosen[pin], {}, {"tt": ch.describe_grid(worst, "tt")},
-                             len(candidates[pin]))
-        grid.cover["tt"] = point_cover(known, pin, chosen[pin], slews, loads)
+        grid = sides.PinGrid(pin, slews, loads, chosen[pin], {}, {}, searched[pin])
+        for name in corners:
+            grid.cover[name] = point_cover(known[name], pin, chosen[pin], slews, loads)
+            grid.errors[name] = ch.describe_grid(worst[name], name)
+            grid.ratios[name] = round(worst[name][0], 4)
         record.pins.append(grid)
-        log(f"{spec.name} {pin}: grid {len(slews)} x {len(loads)}, {grid.errors['tt']}")
-    record.errors["tt"] = worst_of({pin: found[2] for pin, found in grids.items()}, "tt")
-
-    # COVER AT SS AND FF, AND THE GRID ERROR AT SS
-    for name, context in contexts.items():
-        if name == "tt":
-            continue
-
-        def cover_of(pin, pin_context, name=name):
-            grid = record.grid(pin)
-            slews, loads = grid.slews, grid.loads
-            if name == "ss":
-                slews = sorted(set(slews) | set(ch.midpoints(slews)))
-                loads = sorted(set(loads) | set(ch.midpoints(loads)))
-            def run():
-                found = ch.measure(pin_context, {pin: chosen[pin]}, slews, loads, f"cover_{pin}", share, joblist,
-                                   split_loads=True, reltol=reltol)
-                return ch.points_by_state(found.timings, slews, loads, f"{spec.name}/{name}")
-            by_state = cached(Path(run_dir) / f"{spec.name}.cover_{name}_{pin}.pickle",
-                              (digest, reltol, chosen[pin], slews, loads), reuse, run, pin_context)
-            worst = ch.grid_error(by_state, grid.slews, grid.loads)[2] if name == "ss" else None
-            return point_cover(by_state, pin, chosen[pin], grid.slews, grid.loads), worst
-
-        covers, spent = per_pin(cover_of, context, chosen)
-        cpu[f"cover_{name}"] = spent
-        for pin, (rows, worst) in covers.items():
-            record.grid(pin).cover[name] = rows
-            if worst is not None:
-                record.grid(pin).errors[name] = ch.describe_grid(worst, name)
-        if name == "ss":
-            record.errors["ss"] = worst_of({pin: found[1] for pin, found in covers.items()}, "ss")
-            log(f"{spec.name}: {record.errors['ss']}")
+        log(f"{spec.name} {pin}: grid {len(slews)} x {len(loads)}; "
+            + "; ".join(grid.errors[name].split(": ", 1)[-1] + f" at {name}" for name in corners))
+    for name in corners:
+        record.errors[name] = worst_of({pin: found[2][name] for pin, found in grids.items()}, name)
+        log(f"{spec.name}: {record.errors[name]}")
     record.pins.sort(key=lambda grid: spec.inputs.index(grid.pin))
-    record.cpu = cpu
     return record
+
+
+def measure_corners(contexts, sides_by_pin, slews, loads, label, workers, joblist, reltol):
+    """ch.measure at every corner in one pool; {corner: Measured}."""
+    plans = {pin: (list(slews), list(loads), [[(side, slew) for side in states for slew in slews]] * len(loads))
+             for pin, states in sides_by_pin.items()}
+    prepared = {name: ch.prepare(context, plans, label, split_loads=True, reltol=reltol)
+                for name, context in contexts.items()}
+    every = [item for found in prepared.values() for item in found]
+    outcomes = dict(zip(map(id, every), ch.run_sweeps(every, contexts, workers, joblist)))
+    return {name: ch.collect(contexts[name], plans, found, [outcomes[id(item)] for item in found])
+            for name, found in prepared.items()}
+
+
+def regrid_cell(spec, netlist, corners, run_dir, workers, joblist, log, dc_tables, records, reuse=False):
+    """A new grid for the kept states of the committed record, which must have been searched on this netlist."""
+    contexts = ch.contexts_of(spec, netlist, corners, run_dir, dc_tables)
+    try:
+        record = sides.read(Path(records) / f"{spec.name}.toml", spec.name, netlist, spec.inputs, spec.outputs)
+    except sides.SidesError as error:
+        raise ch.CharacteriseError(str(error)) from error
+    searched = {grid.pin: grid.searched for grid in record.pins}
+    missing = sorted({pin for pin in spec.inputs if record.sides_of(pin)} - set(searched))
+    if missing:
+        raise ch.CharacteriseError(f"{spec.name}: {record.path} gives no searched count for {', '.join(missing)}")
+    for name in list(record.errors):
+        if name not in ("reltol",):
+            del record.errors[name]
+    return grid_cell(record, spec, contexts, searched, run_dir, workers, joblist, log, reuse)
 
 
 def grid_settings():
     return (ch.SLEW_NS, ch.LOAD_PF, ch.START_POINTS, ch.MAX_POINTS, ch.GRID_ERROR_PCT, ch.GRID_ERROR_PS)
 
 
-def cached(path, key, reuse, make, context):
+def cached(path, key, reuse, make, contexts):
     """make(), or with reuse the result that an earlier run left at path under the same key, whose CPU
-    time is then added to the context as that run spent it."""
+    time is then added to the contexts as that run spent it."""
     if reuse:
         try:
             found_key, result, spent = pickle.loads(Path(path).read_bytes())
             if found_key == key:
-                context.cpu += spent
+                next(iter(contexts.values())).cpu += spent
                 return result
         except (OSError, pickle.UnpicklingError, EOFError, ValueError, TypeError):
             pass
-    before = context.cpu
+    before = sum(context.cpu for context in contexts.values())
     result = make()
-    Path(path).write_bytes(pickle.dumps((key, result, context.cpu - before)))
+    Path(path).write_bytes(pickle.dumps((key, result, sum(context.cpu for context in contexts.values()) - before)))
     return result
 
 
-def per_pin(function, context, chosen):
-    """function(pin, context) for every pin at once, each on a copy of the context; returns the results by pin
-    and the ngspice CPU seconds of all of them."""
-    copies = {pin: replace(context, cpu=0.0, jobs_done=0) for pin in chosen}
+def per_pin(function, contexts, chosen):
+    """function(pin, contexts) for every pin at once, each on copies of the contexts of every corner; returns
+    the results by pin and the ngspice CPU seconds of all of them."""
+    copies = {pin: {name: replace(context, cpu=0.0, jobs_done=0) for name, context in contexts.items()}
+              for pin in chosen}
     with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
         futures = {pin: pool.submit(function, pin, copies[pin]) for pin in chosen}
         results = {pin: future.result() for pin, future in futures.items()}
-    return results, sum(copy.cpu for copy in copies.values())
+    return results, sum(context.cpu for found in copies.values() for context in found.values())
 
 
 def worst_of(worst_by_pin, corner):
@@ -311,6 +330,9 @@ def main(argv=None):
     parser.add_argument("--corners", default=",".join(c.name for c in spice.corners()))
     parser.add_argument("--dc", default="build/dc", help="folder of the tables that make dc writes")
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--regrid", action="store_true",
+                        help="keep the side states of the committed record, which must match the netlist, and "
+                             "choose only the grids again")
     parser.add_argument("--reuse-search", action="store_true",
                         help="take the search, the grids and the covers that an earlier run left in the run "
                              "folder, where they were made from the same netlist and settings")
@@ -336,8 +358,12 @@ def main(argv=None):
             if not spec.functions:
                 raise ch.CharacteriseError(f"{name} has no logic, so it has no side states")
             netlist = Path(args.extracted) / f"{name}.spice"
-            record = search_cell(spec, netlist, corners, run_dir, args.workers, joblist, log, args.dc,
-                                 args.reuse_search)
+            if args.regrid:
+                record = regrid_cell(spec, netlist, corners, run_dir, args.workers, joblist, log, args.dc,
+                                     args.out, args.reuse_search)
+            else:
+                record = search_cell(spec, netlist, corners, run_dir, args.workers, joblist, log, args.dc,
+                                     args.reuse_search)
             path = Path(args.out) / f"{name}.toml"
             sides.write(record, path, f"build/extracted/{name}.spice")
             sides.read(path, name, netlist, spec.inputs, spec.outputs)

@@ -39,6 +39,7 @@ class PinGrid:
     cover: dict                    # corner -> [slew][load] -> indices into states, the slowest at that entry
     errors: dict = field(default_factory=dict)        # corner -> worst interpolation error, in words
     searched: int = 0              # side states of the pin timed at the corners of the grid
+    ratios: dict = field(default_factory=dict)        # corner -> worst interpolation error over its allowance
 
     def needed(self, corner, load_index):
         """Segments of one load: each state with the slews at which it is among the slowest, state by state."""
@@ -118,6 +119,7 @@ def write(record, path, source):
                   f"loads = {numbers(grid.loads)}",
                   "states = [" + ", ".join(quoted(side_text(side)) for side in grid.states) + "]"]
         lines += ["[pin.errors]"] + [f"{corner} = {quoted(text)}" for corner, text in grid.errors.items()]
+        lines += ["[pin.ratios]"] + [f"{corner} = {ratio!r}" for corner, ratio in grid.ratios.items()]
         lines.append("[pin.cover]")
         for corner, rows in grid.cover.items():
             text = ", ".join("[" + ", ".join("[" + ", ".join(str(i) for i in entry) + "]" for entry in row) + "]"
@@ -166,7 +168,8 @@ def read(path, cell, netlist=None, inputs=None, outputs=None, corners=None):
             grid = PinGrid(entry["name"], axis(entry["slews"], "slews", name), axis(entry["loads"], "loads", name),
                            [parse_side(text, name) for text in entry["states"]],
                            {corner: rows for corner, rows in entry["cover"].items()}, dict(entry.get("errors", {})),
-                           int(entry["searched"]))
+                           int(entry["searched"]),
+                           {corner: float(ratio) for corner, ratio in entry.get("ratios", {}).items()})
             record.pins.append(grid)
         for entry in data["arc"]:
             kept = [Kept(parse_side(item["side"], where), list(item["slowest"])) for item in entry["kept"]]
@@ -219,6 +222,12 @@ def check_grid(grid, where, inputs, corners):
     for corner in corners or []:
         if corner not in grid.cover:
             raise SidesError(f"{where} names no side state to simulate at {corner}; run make sides")
+        if corner not in grid.ratios or corner not in grid.errors:
+            raise SidesError(f"{where} gives no grid error at {corner}, so its grid was not chosen there; "
+                             f"run make sides")
+    for corner, ratio in grid.ratios.items():
+        if not math.isfinite(ratio) or ratio < 0:
+            raise SidesError(f"{where}: the grid error at {corner} is {ratio}")
     for corner, rows in grid.cover.items():
         shape = len(rows) == len(grid.slews) and all(isinstance(row, list) and len(row) == len(grid.loads)
                                                      for row in rows)
@@ -258,13 +267,17 @@ def document(records):
         out += [f"| total | {sum(record.cpu.values()) / 60:.2f} |", ""]
         corners = list(record.pins[0].cover) if record.pins else []
         out += ["| pin | grid (slews x loads) | kept states | " + " | ".join(f"segments {c}" for c in corners)
-                + " | worst interpolation error, tt |",
-                "|---|---|---|" + "---|" * len(corners) + "---|"]
+                + " | " + " | ".join(f"error {c}" for c in corners) + " |",
+                "|---|---|---|" + "---|" * (2 * len(corners))]
         for grid in record.pins:
             counts = [str(sum(len(entry) for row in grid.cover[c] for entry in row)) for c in corners]
+            ratios = [f"{grid.ratios[c]:.2f}" if c in grid.ratios else "not measured" for c in corners]
             out.append(f"| {grid.pin} | {len(grid.slews)} x {len(grid.loads)} | {len(grid.states)} | "
-                       + " | ".join(counts) + f" | {grid.errors.get('tt', '').split(': ', 1)[-1]} |")
-        out += ["", f"Grid error at ss: {record.errors.get('ss', 'not measured').split(': ', 1)[-1]}.", ""]
+                       + " | ".join(counts) + " | " + " | ".join(ratios) + " |")
+        out += ["", "The errors are the worst interpolation error between grid points over its allowance (5% or "
+                "2 ps, whichever is larger). The worst of each corner:", ""]
+        out += [f"- {corner}: {record.errors.get(corner, 'not measured').split(': ', 1)[-1]}" for corner in corners]
+        out.append("")
         if record.hazards:
             out += ["Hazards at tt (side states and input edges in which an output crosses VDD/2 more than "
                     "once or crosses and returns): " + ", ".join(f"{arc} {count}" for arc, count in

@@ -6,10 +6,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-# core-minutes, from the plan's budget table
-BUDGETS = {"generator": 8, "dc-states": 7, "characterise": 40, "block": 10, "unit-tests": 5, "signoff": 40}
-WHOLE_RUN = 120
+# core-minutes on the slow machine, from the plan's budget table for today's content
+BUDGETS = {"generator": 8, "dc-states": 7, "characterise": 30, "qcrit": 10, "block": 10, "unit-tests": 7,
+           "signoff": 125}
+WHOLE_RUN = 197
 LINE = re.compile(r"^(\S+)\s+(\d+(?:\.\d+)?) s\s+(\d+(?:\.\d+)?) s\s+exit (\d+)$")
+PROCESSOR = re.compile(r"^processor: (\S.*), (\d+(?:\.\d+)?) MHz, nproc (\d+)$")
 
 
 class StageError(Exception):
@@ -28,14 +30,33 @@ class Stage:
         return self.cpu / 60
 
 
+@dataclass
+class Machine:
+    model: str
+    clock: float                   # MHz
+    cores: int
+
+    def __str__(self):
+        return f"{self.model}, {self.clock:.0f} MHz, nproc {self.cores}"
+
+
 def read(path):
+    """(Machine, [Stage, ...]); the first line names the processor, because figures are compared only between
+    runs on the same kind of processor."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise StageError(f"cannot read the stage times {path}: {error.strerror}") from error
+    if not lines:
+        raise StageError(f"{path}: no stage was recorded")
+    found = PROCESSOR.match(lines[0].strip())
+    if not found:
+        raise StageError(f"{path}:1: the record does not begin with the processor line "
+                         f"'processor: MODEL, CLOCK MHz, nproc N', so its times cannot be compared")
+    machine = Machine(found.group(1), float(found.group(2)), int(found.group(3)))
     stages = []
-    for number, line in enumerate(lines, 1):
+    for number, line in enumerate(lines[1:], 2):
         match = LINE.match(line.strip())
         if not match:
             raise StageError(f"{path}:{number}: unparsed stage line '{line}'")
@@ -43,11 +64,12 @@ def read(path):
         stages.append(Stage(name, float(wall), float(cpu), int(status)))
     if not stages:
         raise StageError(f"{path}: no stage was recorded")
-    return stages
+    return machine, stages
 
 
-def table(stages):
-    rows = [f"{'stage':<12} {'wall s':>9} {'CPU s':>9} {'core-min':>9} {'budget':>7}  exit"]
+def table(machine, stages):
+    rows = [f"processor: {machine}",
+            f"{'stage':<12} {'wall s':>9} {'CPU s':>9} {'core-min':>9} {'budget':>7}  exit"]
     for stage in stages:
         budget = BUDGETS.get(stage.name)
         over = "  over budget" if budget is not None and stage.core_minutes > budget else ""
@@ -65,7 +87,7 @@ def main(argv=None):
     parser.add_argument("stages", nargs="?", default="build/stages.txt")
     args = parser.parse_args(argv)
     try:
-        print(table(read(args.stages)), end="")
+        print(table(*read(args.stages)), end="")
     except StageError as error:
         print(f"error: {error}")
         return 1

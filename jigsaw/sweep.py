@@ -1,7 +1,7 @@
 """One copy of a cell stepped through many side states and slews in one transient, and its waves read."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy
@@ -13,12 +13,7 @@ SIDE_RAMP_NS = 0.1                 # side inputs move between states on this ram
 SLEW_SPAN = 0.6                    # 20% to 80% of a straight ramp
 SETTLE_FRACTION = 0.01             # output within 1% of its rail before the next edge
 STEP_NS = 0.01
-# A 0.5 ns step ceiling at reltol 1e-4 kept delays within 1% and transitions within 2 ps of reltol
-# 1e-5 with a 0.01 ns ceiling on CMP42_X1, at a sixth of the cost. PWL corners are breakpoints, so no
-# edge is stepped over. make sides records which reltol each cell may use.
 RELTOL = 1e-4
-MAX_STEP_NS = 0.5
-OPTIONS = ".option trtol=1"
 DONE = "done"
 
 
@@ -28,6 +23,52 @@ class SweepError(Exception):
 
 def ramp_ns(slew):
     return slew / SLEW_SPAN
+
+
+# SIMULATOR SETTINGS
+@dataclass(frozen=True)
+class Settings:
+    """Transient options of a sweep. make sides records which reltol each cell may use."""
+    reltol: float = RELTOL
+    max_step: float = 0.5          # ns
+    trtol: float = 1.0
+    method: str = "trap"
+    sized: bool = False            # each window sized to its load, else the cell's window_ns
+
+    def options(self):
+        return f".option trtol={self.trtol:g} method={self.method}"
+
+    def text(self):
+        window = "sized windows" if self.sized else "fixed windows"
+        return (f"reltol {self.reltol:g}, largest step {self.max_step:g} ns, trtol {self.trtol:g}, {self.method}, "
+                f"{window}")
+
+
+# A 0.5 ns step ceiling at reltol 1e-4 kept delays within 1% and transitions within 2 ps of reltol
+# 1e-5 with a 0.01 ns ceiling on CMP42_X1, at a sixth of the cost. PWL corners are breakpoints, so no
+# edge is stepped over.
+PRESENT = Settings()
+CHOSEN = PRESENT
+
+
+def with_reltol(settings, reltol):
+    return replace(settings or CHOSEN, reltol=reltol)
+
+
+# Sized windows keep half of window_ns at no load and all of it at the grid's largest load. On
+# BPC51_X1 at ss the outputs settled within 1% of their rail 3.8 ns after the ramp at 40 fF and
+# 8.3 ns at 0.25 pF, against 7.0 ns and 12 ns of window.
+SIZED_SHARE = 0.5
+SIZED_FULL_LOAD_PF = 0.25
+
+
+def sized_window(window_ns, load):
+    return window_ns * (SIZED_SHARE + (1 - SIZED_SHARE) * min(1.0, load / SIZED_FULL_LOAD_PF))
+
+
+def window_of(spec, settings, load):
+    """Settling time after each ramp at one load, ns."""
+    return sized_window(spec.window_ns, load) if settings.sized else spec.window_ns
 
 
 def state_key(values):
@@ -119,7 +160,7 @@ def pwl_points(timeline, name, vdd):
     return [(time * 1e-9, level * vdd) for time, level in timeline.sources[name]]
 
 
-def deck(spec, ports, netlist, corner, timelines, loads, reltol=RELTOL, max_step=MAX_STEP_NS):
+def deck(spec, ports, netlist, corner, timelines, loads, settings=CHOSEN):
     """One copy of the cell, every output loaded alike; one transient a load with a plan of its own, each
     written to wave_K.txt. Later loads change the capacitors and the PWL sources with alter."""
     if len(timelines) != len(loads) or not loads:
@@ -127,7 +168,7 @@ def deck(spec, ports, netlist, corner, timelines, loads, reltol=RELTOL, max_step
     vdd = corner.vdd
     first = timelines[0]
     lines = [f"* {spec.name} sweep of {first.pin} at {corner.name}",
-             spice.header(corner, reltol=reltol), f".include {Path(netlist).resolve()}", OPTIONS,
+             spice.header(corner, reltol=settings.reltol), f".include {Path(netlist).resolve()}", settings.options(),
              f"vdd vdd 0 {spice.number(vdd)}"]
     for name in first.inputs:
         points = " ".join(f"{time:.10g} {spice.number(level)}" for time, level in pwl_points(first, name, vdd))
@@ -158,7 +199,7 @@ def deck(spec, ports, netlist, corner, timelines, loads, reltol=RELTOL, max_step
                 points = " ".join(f"{time:.10g} {spice.number(level)}"
                                   for time, level in pwl_points(timeline, name, vdd))
                 control.append(f"alter @v{name.lower()}[pwl] = [ {points} ]")
-        control += [f"tran {STEP_NS:g}n {timeline.stop:.10g}n 0 {spice.number(max_step)}n",
+        control += [f"tran {STEP_NS:g}n {timeline.stop:.10g}n 0 {spice.number(settings.max_step)}n",
                     f"wrdata {wave_name(index)} {' '.join(vectors(spec, timeline.pin))}"]
     control += [f'echo "{DONE} 1" > {spice.RESULTS}', "quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
@@ -373,11 +414,11 @@ class Sweep:
     job: spice.Job
 
 
-def job(spec, ports, netlist, corner, pin, segments, loads, folder, label, reltol=RELTOL):
+def job(spec, ports, netlist, corner, pin, segments, loads, folder, label, settings=CHOSEN):
     """A sweep of one pin; segments is one list for every load, or a list of lists, one a load."""
     per_load = segments if segments and isinstance(segments[0], list) else [segments] * len(loads)
-    timelines = [plan(spec.inputs, pin, found, spec.window_ns) for found in per_load]
-    text = deck(spec, ports, netlist, corner, timelines, loads, reltol)
+    timelines = [plan(spec.inputs, pin, found, window_of(spec, settings, load)) for found, load in zip(per_load, loads)]
+    text = deck(spec, ports, netlist, corner, timelines, loads, settings)
     return Sweep(spec, corner, pin, timelines, list(loads),
                  spice.Job(f"{spec.name}/{corner.name}/{label}/{pin}", Path(folder), text, [DONE]))
 

@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from jigsaw import build, geometry
+from jigsaw import build, geometry, place, route
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "cells"
@@ -71,3 +71,24 @@ def test_stage_edge_pair_in_two_rows_needs_no_spacer():
 def test_stage_edge_takes_the_nearest_pair_in_either_order(pairs):
     placed, spans = two_stages(1)
     assert build.stage_spacers(placed, spans, pairs, 3) == [2, 2]
+
+
+# HR.2 BEFORE ROUTING
+def test_placement_that_breaks_hr2_stops_before_routing(tmp_path, monkeypatch):
+    # the hr2_constraint fault: the placement model leaves out the pair r2, r3
+    model_for = place.model_for
+
+    def without_pair(all_units, columns, misalignment, sensitive, columns_apart, wire=None):
+        kept = [pair for pair in sensitive if set(pair) != {"r2", "r3"}]
+        return model_for(all_units, columns, misalignment, kept, columns_apart, wire)
+
+    def no_routing(*args, **kwargs):
+        raise AssertionError("the placement was routed")
+
+    monkeypatch.setattr(place, "model_for", without_pair)
+    monkeypatch.setattr(route, "route_cell", no_routing)
+    lines, error = build.build_one("ROTATE4", CASES, tmp_path, False)
+    assert "the checker refuses the placement before routing" in error, error
+    assert "HR.2: drains of r2 and r3 in the NMOS row" in error, error
+    assert (tmp_path / "gds" / "ROTATE4.unrouted.gds").is_file()
+    assert not (tmp_path / "gds" / "ROTATE4.gds").exists()

@@ -98,7 +98,7 @@ def fake_points(surface, calls):
             for load in loads:
                 value = surface(slew, load)
                 found[(slew, load)] = ch.Point(value, value, value, value, 0, 0)
-        return {("A", "Y"): found}
+        return {"tt": {("A", "Y"): found}}
     return points
 
 
@@ -106,7 +106,7 @@ def test_grid_search_stops_within_the_allowance():
     calls = []
     slews, loads, worst, known = ch.choose_grid(fake_points(lambda s, l: 0.05 + 0.5 * s + 4 * l + 0.2 * s * s, calls),
                                                 "FAKE", log=lambda message: None)
-    assert worst[0] <= 1
+    assert worst["tt"][0] <= 1
     assert slews[0] == ch.SLEW_NS[0] and slews[-1] == ch.SLEW_NS[1]
     assert len(slews) > ch.START_POINTS and len(loads) == ch.START_POINTS   # curvature lies in slew only
     asked = [(s, l) for call_slews, call_loads in calls for s in call_slews for l in call_loads]

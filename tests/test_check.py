@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from jigsaw import rules
-from jigsaw.check import EXTRA_DECK, LAYERS, check_gds, check_row, limit_nm, limit_um
+from jigsaw.check import EXTRA_DECK, LAYERS, check_gds, check_row, check_unrouted_gds, limit_nm, limit_um
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "check"
@@ -182,7 +182,9 @@ def nmos(x, left, right):
     return boxes
 
 
-def write_pair_case(near_left, path):
+def write_pair_case(near_left, path, routed=True):
+    """X between two drains of Z, nearer to one of them; unrouted, the drains of Z are not joined by Metal1 and
+    each carries the label of Z."""
     far, near = 1400, 1200
     first, second = (near, far) if near_left else (far, near)
     middle = 600 + 1130 + first
@@ -199,12 +201,13 @@ def write_pair_case(near_left, path):
     for part in (nmos(600, "VSS", "Z"), nmos(middle, "X", "VSS"), nmos(right, "Z", "VSS")):
         for key, boxes in part.items():
             shapes[key].extend(boxes)
-    shapes["Metal1"].append([600 + 980 - 80, 3000, right + 150 + 80, 3160])
+    if routed:
+        shapes["Metal1"].append([600 + 980 - 80, 3000, right + 150 + 80, 3160])
     for key, boxes in shapes.items():
         for box in boxes:
             top.shapes(layout.layer(*LAYERS[key])).insert(db.Box(*box))
     text = top.shapes(layout.layer(*LAYERS["Metal1.text"]))
-    for name, x in (("Z", 600 + 980), ("X", middle + 150)):
+    for name, x in (("Z", 600 + 980), ("X", middle + 150)) + (() if routed else (("Z", right + 150),)):
         text.insert(db.Text(name, db.Trans(x, 1600)))
     layout.write(str(path))
     return path
@@ -216,6 +219,21 @@ def test_hr2_reports_the_nearest_pair(near_left, table, tmp_path):
     problems = [p for p in check_gds(path, "CASE", table, [("X", "Z")]) if p.startswith("HR.2")]
     assert len(problems) == 1, problems
     assert "are 1200 nm apart" in problems[0], problems
+
+
+@pytest.mark.parametrize("near_left", [True, False], ids=["near-left", "near-right"])
+def test_unrouted_hr2_joins_the_drains_of_one_label(near_left, table, tmp_path):
+    # before routing only the labels tell that the two drains of Z are one net
+    path = write_pair_case(near_left, tmp_path / "pair.gds", routed=False)
+    problems = check_unrouted_gds(path, "CASE", table, [("X", "Z")])
+    assert len(problems) == 1 and problems[0].startswith("HR.2: drains of X and Z in the NMOS row"), problems
+    assert "are 1200 nm apart" in problems[0], problems
+
+
+def test_unrouted_hr2_needs_the_labels(table, tmp_path):
+    path = write_pair_case(True, tmp_path / "pair.gds", routed=False)
+    problems = check_unrouted_gds(path, "CASE", table, [("X", "Y")])
+    assert problems == ["HR.2: net Y is not among the nets named by the labels, pair (X, Y)"]
 
 
 # END ENCLOSURE REPORTS THE LEAST OF UNEQUAL SIDES

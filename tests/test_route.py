@@ -1,10 +1,11 @@
 from pathlib import Path
 
 import pytest
+import z3
 
 from jigsaw import build, geometry, route, rules
 from jigsaw.geometry import OFFSET
-from jigsaw.template import SITE, Template
+from jigsaw.template import SITE, Box, Template
 
 CASES = Path(__file__).parent / "cases" / "cells"
 
@@ -165,3 +166,35 @@ def test_no_metal2_on_a_pin_column_of_the_compressor():
     gds = Path(__file__).resolve().parent.parent / "build" / "gds" / "CMP42_X1.gds"
     assert gds.is_file(), f"{gds} is missing; run make views"
     pin_columns_clear(gds, "CMP42_X1")
+
+
+# SPACING TERMS
+def spacing_assertions(template, monkeypatch, fast):
+    """Assertions, with their z3 ids, of the spacing of wires whose sides are numbers and terms."""
+    monkeypatch.setattr(z3.z3, "_main_ctx", None)
+    instance = route.Instance(route.Region("CASE", 0, 6000, []), template,
+                              [Box("Metal1", 900, 0, 1060, 400, "d"), Box("Metal2", 0, 0, 100, 100, "e")], route.RLIMIT)
+    x, y, on, off = z3.Int("x"), z3.Int("y"), z3.Bool("on"), z3.Bool("off")
+    instance.add("a", "Metal1", x, x + 160, 100, 260, (0, 2000, 100, 260), on)
+    instance.add("b", "Metal1", 500, 660, y, y + 160, (500, 660, 0, 1000))
+    instance.add("c", "Metal1", 300, 460, 100, 260, (300, 460, 100, 260))
+    instance.add("c", "Metal1", x - 200, x, y, y + z3.If(on, 160, 320), (0, 2000, 0, 1000), z3.And(on, off))
+    instance.add("f", "Metal1", 5000, 5160, 0, 160, (5000, 5160, 0, 160))
+    instance.add("g", "Metal2", x, x + 200, -y, 400, (0, 2000, -1000, 400), off)
+    instance.add("h", "Metal1", 1000, 1160, 500, 660, (1000, 1160, 500, 660))
+    if fast:
+        instance.space()
+    else:
+        fixed = [route.Wire(b.net, b.layer, b.x1, b.x2, b.y1, b.y2, (b.x1, b.x2, b.y1, b.y2), True, "fixed")
+                 for b in instance.obstacles]
+        for i, a in enumerate(instance.wires):
+            for b in instance.wires[i + 1:] + fixed:
+                instance.apart(a, b)
+    return [(term.get_id(), term.sexpr()) for term in instance.solver.assertions()]
+
+
+def test_spacing_terms_are_those_of_the_python_api(template, monkeypatch):
+    # the terms made with z3's C functions are the ones the Python API makes, with the same ids
+    slow = spacing_assertions(template, monkeypatch, fast=False)
+    assert len(slow) == 10
+    assert spacing_assertions(template, monkeypatch, fast=True) == slow

@@ -253,7 +253,8 @@ def record(netlist_hash):
     other = sides.ArcSides("A", "Y", "fall", 4, [sides.Kept(Q, ["ss 2.5 ns 0.25 pF"])])
     cover = [[[0], [0, 1]], [[1], [0]], [[0], [1]]]
     grid = sides.PinGrid("A", [0.02, 0.5, 2.5], [0.001, 0.25], [P, Q], {"tt": cover, "ss": cover},
-                         {"tt": "worst 0.5 of the allowance"}, 4)
+                         {"tt": "worst 0.5 of the allowance", "ss": "worst 0.7 of the allowance"}, 4,
+                         {"tt": 0.5, "ss": 0.7})
     return sides.Sides("AND3", netlist_hash, [grid], [arc, other], 1e-4, {"tt": "worst 0.5 of the allowance"},
                        {"A to Y": 1}, {"search_tt": 12.0})
 
@@ -267,6 +268,7 @@ def test_record_reads_back(tmp_path):
     assert found.sides_of("A") == [P, Q] and found.reltol == 1e-4
     grid = found.grid("A")
     assert grid.slews == [0.02, 0.5, 2.5] and grid.loads == [0.001, 0.25] and grid.states == [P, Q]
+    assert grid.ratios == {"tt": 0.5, "ss": 0.7}
     assert found.hazards == {"A to Y": 1} and found.cpu == {"search_tt": 12.0}
     # state by state, each with the slews at which it is among the slowest at that load
     assert grid.needed("tt", 0) == [(P, 0.02), (P, 2.5), (Q, 0.5)]
@@ -382,13 +384,14 @@ def test_cached_result_is_reused_only_under_its_key(tmp_path):
         return {"grid": len(calls)}
 
     path = tmp_path / "step.pickle"
-    assert search.cached(path, ("a", 1), True, make, context) == {"grid": 1}
-    assert search.cached(path, ("a", 1), True, make, context) == {"grid": 1}
+    contexts = {"tt": context}
+    assert search.cached(path, ("a", 1), True, make, contexts) == {"grid": 1}
+    assert search.cached(path, ("a", 1), True, make, contexts) == {"grid": 1}
     assert len(calls) == 1 and context.cpu == 60.0      # the reused result brings its CPU time along
-    assert search.cached(path, ("a", 2), True, make, context) == {"grid": 2}
-    assert search.cached(path, ("a", 2), False, make, context) == {"grid": 3}
+    assert search.cached(path, ("a", 2), True, make, contexts) == {"grid": 2}
+    assert search.cached(path, ("a", 2), False, make, contexts) == {"grid": 3}
     path.write_bytes(b"garbled")
-    assert search.cached(path, ("a", 2), True, make, context) == {"grid": 4}
+    assert search.cached(path, ("a", 2), True, make, contexts) == {"grid": 4}
 
 
 def test_side_state_document_is_current():
@@ -412,3 +415,12 @@ def test_reltol_comparison_of_other_edges_fails():
         search.differences([timing(P, 1.0)], [timing(Q, 1.0)])
     with pytest.raises(ch.CharacteriseError, match="did not time the same edges twice"):
         search.differences([], [])
+
+
+def test_record_whose_grid_was_not_chosen_at_a_corner_fails(tmp_path):
+    path = tmp_path / "AND3.toml"
+    sides.write(record("0" * 64), path, "AND3.spice")
+    path.write_text(path.read_text().replace("[pin.ratios]\ntt = 0.5\nss = 0.7\n", "[pin.ratios]\ntt = 0.5\n"))
+    assert sides.read(path, "AND3", None, ["A", "B", "C"], ["Y"], ["tt"]).grid("A").ratios == {"tt": 0.5}
+    with pytest.raises(sides.SidesError, match="AND3: .*pin A gives no grid error at ss"):
+        sides.read(path, "AND3", None, ["A", "B", "C"], ["Y"], ["tt", "ss"])

@@ -2,6 +2,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 from jigsaw import build, cell, dc, onehot, spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +25,7 @@ def test_swap_pins_moves_only_device_terminals():
     assert swap_pins(text, "A1", "A2") == ".SUBCKT X A1 A2 Y VDD VSS\nMN1 Y A2 A1 VSS sg13_hv_nmos w=1u l=0.45u\n.ENDS\n"
 
 
+@pytest.mark.long
 def test_counter_is_symmetric_in_a1_and_a2(tmp_path):
     original = ROOT / "build" / "extracted" / f"{CELL}.spice"
     assert original.is_file(), f"{original} is missing; run make extract"

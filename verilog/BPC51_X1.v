@@ -36,11 +36,11 @@ module BPC51_X1 (A1, A2, A3, A4, A5, Xi, Yi, Zi, Xo, Yo, S, C);
     // cell_rise and cell_fall at index_1[2] = 0.3 ns, index_2[2] = 0.02299 pF
     (A3 => Yo) = (1.5485, 1.4946);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (A4 => Yo) = (1.2828, 1.2882);
+    (A4 => Yo) = (1.2826, 1.2883);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
     (A5 => Yo) = (0.7095, 0.6922);
-    // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.03968 pF
-    (Xi => Yo) = (0.5482, 0.5233);
+    // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
+    (Xi => Yo) = (0.4768, 0.4460);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
     (A1 => S) = (1.9147, 1.6848);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
@@ -48,11 +48,11 @@ module BPC51_X1 (A1, A2, A3, A4, A5, Xi, Yi, Zi, Xo, Yo, S, C);
     // cell_rise and cell_fall at index_1[2] = 0.3 ns, index_2[2] = 0.02299 pF
     (A3 => S) = (1.9455, 1.8936);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (A4 => S) = (1.6851, 1.6268);
+    (A4 => S) = (1.6850, 1.6271);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (A5 => S) = (0.9836, 0.8959);
-    // cell_rise and cell_fall at index_1[3] = 0.5 ns, index_2[2] = 0.03968 pF
-    (Yi => S) = (0.5922, 0.5216);
+    (A5 => S) = (0.9835, 0.8959);
+    // cell_rise and cell_fall at index_1[3] = 0.5 ns, index_2[2] = 0.0063 pF
+    (Yi => S) = (0.4378, 0.3743);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
     (A1 => C) = (1.4740, 1.6853);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
@@ -60,13 +60,13 @@ module BPC51_X1 (A1, A2, A3, A4, A5, Xi, Yi, Zi, Xo, Yo, S, C);
     // cell_rise and cell_fall at index_1[2] = 0.3 ns, index_2[2] = 0.02299 pF
     (A3 => C) = (1.6827, 1.7162);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (A4 => C) = (1.4160, 1.4649);
+    (A4 => C) = (1.4163, 1.4649);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
     (A5 => C) = (0.6787, 0.7514);
-    // cell_rise and cell_fall at index_1[3] = 0.5 ns, index_2[2] = 0.03968 pF
-    (Yi => C) = (0.5254, 0.5499);
-    // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.03968 pF
-    (Zi => C) = (0.4393, 0.4756);
+    // cell_rise and cell_fall at index_1[3] = 0.5 ns, index_2[2] = 0.0063 pF
+    (Yi => C) = (0.3936, 0.3891);
+    // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.0063 pF
+    (Zi => C) = (0.3043, 0.3387);
   endspecify
 endmodule
 `endcelldefine

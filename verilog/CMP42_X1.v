@@ -20,28 +20,28 @@ module CMP42_X1 (X1, X2, X3, X4, CI, S, CA, CO);
     (X1 => S) = (1.1614, 1.2424);
     // cell_rise and cell_fall at index_1[3] = 0.5 ns, index_2[2] = 0.03968 pF
     (X2 => S) = (1.0960, 1.1575);
-    // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (X3 => S) = (1.3760, 1.2883);
+    // cell_rise and cell_fall at index_1[3] = 0.5 ns, index_2[2] = 0.02299 pF
+    (X3 => S) = (1.3759, 1.2883);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
     (X4 => S) = (1.0874, 0.9930);
-    // cell_rise and cell_fall at index_1[3] = 1 ns, index_2[2] = 0.03968 pF
-    (CI => S) = (0.7505, 0.7863);
+    // cell_rise and cell_fall at index_1[3] = 0.5 ns, index_2[2] = 0.03968 pF
+    (CI => S) = (0.6188, 0.6631);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.03968 pF
     (X1 => CA) = (1.2933, 1.1160);
     // cell_rise and cell_fall at index_1[3] = 0.5 ns, index_2[2] = 0.03968 pF
     (X2 => CA) = (1.2085, 1.0708);
-    // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (X3 => CA) = (1.3485, 0.9098);
+    // cell_rise and cell_fall at index_1[3] = 0.5 ns, index_2[2] = 0.02299 pF
+    (X3 => CA) = (1.3485, 0.9099);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
     (X4 => CA) = (1.0111, 0.7620);
-    // cell_rise and cell_fall at index_1[3] = 1 ns, index_2[2] = 0.03968 pF
-    (CI => CA) = (0.6429, 0.7111);
+    // cell_rise and cell_fall at index_1[3] = 0.5 ns, index_2[2] = 0.03968 pF
+    (CI => CA) = (0.5735, 0.5878);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.03968 pF
     (X1 => CO) = (0.6563, 0.7367);
     // cell_rise and cell_fall at index_1[3] = 0.5 ns, index_2[2] = 0.03968 pF
     (X2 => CO) = (0.5827, 0.6368);
-    // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (X3 => CO) = (0.5473, 0.5490);
+    // cell_rise and cell_fall at index_1[3] = 0.5 ns, index_2[2] = 0.02299 pF
+    (X3 => CO) = (0.5474, 0.5489);
   endspecify
 endmodule
 `endcelldefine

@@ -8,8 +8,8 @@ module HV_INV_X1 (A, Y);
   assign Y = ~A;
 
   specify
-    // cell_rise and cell_fall at index_1[5] = 0.75 ns, index_2[4] = 0.01465 pF
-    (A => Y) = (0.2492, 0.1590);
+    // cell_rise and cell_fall at index_1[5] = 0.5 ns, index_2[5] = 0.01465 pF
+    (A => Y) = (0.2043, 0.1450);
   endspecify
 endmodule
 `endcelldefine

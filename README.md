@@ -14,6 +14,8 @@ make test     # unit tests, the rebuild and signoff run
 make compare  # HV_INV_X1 against sg13g2_inv_1, and the counters against kit cells, written to doc/compare.md
 make dc         # every legal input state of every cell solved once at tt, ss and ff, into build/dc
 make sides      # the side-state search and the grid of each pin, outside CI, into sides/ and doc/sides.md
+make grids      # the grids of the committed side states chosen again at tt, ss and ff, outside CI
+make options    # the transient options against the present ones on a fixed set of arcs, outside CI
 make fullswing  # FS.1 on every extracted cell with logic, judged on the DC tables at tt and ss
 make onehot     # the 1-hot groups and outputs of every cell with [onehot], from the DC tables at tt and ss
 make leakage    # leakage of every state at tt of every cell with logic, best and worst first, from the DC tables
@@ -21,7 +23,7 @@ make block      # central_block placed, routed and timed, its bench before and a
 make flow DESIGN_CONFIG=path/config.mk   # another design through the same flow on platform/jigsaw_hv
 ```
 
-`.ci/run` runs `make test` and prints the open items, the generator and characterisation logs, and the wall and CPU time of each stage beside its budget from the plan, with the total in core-minutes.
+`.ci/run` runs `make test` and prints the open items, the generator and characterisation logs, and the wall and CPU time of each stage beside its budget from the plan, with the total in core-minutes. The budgets are set for the slowest machine that CI has run on, so the table opens with the processor, its clock and `nproc`, and times are compared only between runs on the same kind of processor. The unit tests run in parallel workers, one a core.
 
 ## Sign-off
 

@@ -20,9 +20,9 @@ Inputs are driven by HV_INV_X1 and every output carries 26.7 fF, with a virtual 
 
 | corner | slack (ns) | arrival (ns) | from | to | through |
 |---|---|---|---|---|---|
-| tt | 6.088 | 3.912 | a1_1 | cmp_ca | counter_1/Yo fall, counter_0/C fall, compressor/CA rise |
-| ss | 3.769 | 6.231 | a1_1 | cmp_ca | counter_1/Yo fall, counter_0/C fall, compressor/CA rise |
-| ff | 7.314 | 2.686 | a1_1 | cmp_ca | counter_1/Yo fall, counter_0/C fall, compressor/CA rise |
+| tt | 6.087 | 3.913 | a1_1 | cmp_ca | counter_1/Yo fall, counter_0/C fall, compressor/CA rise |
+| ss | 3.773 | 6.227 | a1_1 | cmp_ca | counter_1/Yo fall, counter_0/C fall, compressor/CA rise |
+| ff | 7.313 | 2.687 | a1_1 | cmp_ca | counter_1/Yo fall, counter_0/C fall, compressor/CA rise |
 
 ## Testbench
 

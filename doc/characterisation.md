@@ -22,6 +22,25 @@ One ngspice session times one input pin of one cell at one corner, on a single c
 
 Time steps are left to ngspice's truncation-error control at reltol 1e-4 with `trtol=1` and a step ceiling of 0.5 ns, because PWL corners are breakpoints. On eight side states of CMP42_X1 (pin X1, slews of 0.02 and 2.5 ns, loads of 1 fF and 0.25 pF), this kept every delay within 1% and every transition within 2 ps of reltol 1e-5 with a 10 ps ceiling, at a sixth of the run time. reltol 1e-3 was tried on every cell as the plan allows, and `make sides` records the comparison: it was 53% off on a transition of CMP42_X1 and 64% on one of BPC51_X1, so every cell uses 1e-4.
 
+### Option study
+
+`make options` (`python -m jigsaw.options`) runs a fixed set of arcs with the present options and then with each trial, one option changed at a time, and compares every delay and transition of the two runs edge by edge. The set is every kept side state of every pin of BPC51_X1 and CMP42_X1 at the first and last slew and load of the pin's grid, at tt and ss (2544 timed edges). A trial is kept only where no delay moves by more than 0.5% or 0.5 ps and no transition by more than 1%. The study runs outside CI. The table below comes from two runs in the work tree of the CI-cost issue on an 8-core AMD EPYC at 2445 MHz that was shared with other runs at the time, so the CPU figures are only good for comparing the trials with each other.
+
+| trial | CPU against present | worst delay move | worst transition move | edges past the allowance (delay, transition) | kept |
+|---|---|---|---|---|---|
+| present: reltol 1e-4, `trtol=1`, trap, largest step 0.5 ns, fixed 12 ns windows | 1.00 (7.01 core-min) | - | - | - | - |
+| largest step 1 ns | 0.94 | -2.86 ps (0.31%), CMP42_X1 ss X1 to CO rise at 2.5 ns, 1 fF | +3.51 ps (2.1%), BPC51_X1 ss A2 to S fall at 0.02 ns, 1 fF | 0, 126 | no |
+| largest step 2 ns | 0.88 | +1.36 ps (0.23%), CMP42_X1 tt X1 to CO fall at 2.5 ns, 1 fF | +1.89 ps (2.3%), CMP42_X1 tt CI to S fall at 2.5 ns, 1 fF | 0, 113 | no |
+| `trtol=7` (the ngspice default) | 0.63 | +28 ps (6.3%), CMP42_X1 tt X1 to CO rise at 2.5 ns, 1 fF | +78.4 ps (63%), CMP42_X1 ss X3 to CO rise at 2.5 ns, 1 fF | 318, 1452 | no |
+| gear integration | 1.28 | -1.07 ps (1.2%), BPC51_X1 tt Yi to S rise at 2.5 ns, 1 fF | -3.28 ps (2.0%), BPC51_X1 ss A2 to S fall at 2.5 ns, 1 fF | 2, 153 | no |
+| windows sized to the load (half of 12 ns at no load, all of it at 0.25 pF) | 0.98 | -1.67 ps (0.26%), BPC51_X1 ss A5 to Yo fall at 0.02 ns, 1 fF | +3.88 ps (2.3%), BPC51_X1 ss A2 to S fall at 0.02 ns, 1 fF | 0, 116 | no |
+| reltol 1e-3 | 0.51 | +58.2 ps (13%), CMP42_X1 tt X1 to CO rise at 2.5 ns, 1 fF | +98.5 ps (120%), BPC51_X1 tt Xi to Yo rise at 2.5 ns, 1 fF | 566, 1636 | no |
+| reltol 1e-5, as a finer reference | 1.90 (second run, 6.79 core-min present) | +4.73 ps (0.85%), CMP42_X1 tt X1 to CO rise at 2.5 ns, 1 fF | -4.15 ps (3.9%), CMP42_X1 ss X3 to S fall at 0.02 ns, 1 fF | 6, 1114 | no |
+
+No trial was kept, so `make lib` runs with the present options. Every trial that changes the time steps moves some transitions at 1 fF by about 2%, and only those (no delay moved past its allowance with a larger step ceiling or sized windows). At that load an output edge of about 100 ps holds six or seven time points, so a 20% or 80% crossing interpolated between them shifts by a few picoseconds whenever the points fall elsewhere. The reltol 1e-5 run shows that the present decks are themselves that far from a finer simulation: 1114 of the 2544 transitions differ from it by more than 1%, by up to 3.9%. The 1% bar therefore lies below the present decks' own accuracy at light load, and a cheaper option can only pass it with a finer transition measurement on both sides of the comparison. The sized windows gained 2% because the quiet time after each edge is stepped at the 0.5 ns ceiling, and the larger ceilings gain 6% and 12% for the same reason.
+
+`tests/test_old_options.py` simulates one load deck of BPC51_X1 at tt again with the options as they were before the study and compares its entries with the Liberty within the same limits, and `tests/test_options.py` holds the comparison's own cases.
+
 The sweep was compared with a separate deck that holds one side state of BPC51_X1 (A2, A5 and Yi high), lets A1 rise and fall from the DC state, and times every output with `meas` at 0.5 ns and 20 fF (`test_counter_delay_from_the_sweep_matches_a_single_edge_deck` in `tests/test_crosscheck.py`). All eight delays agreed within 0.06%.
 
 ## Side states and the search
@@ -30,7 +49,7 @@ For each arc, the side states are the levels of the other inputs under which the
 
 The order of side states can change across the grid and across process corners. `make sides` (`python -m jigsaw.search`) therefore times every sensitising side state of every pin at the four corners of the grid (0.02 and 2.5 ns, 1 fF and 0.25 pF) at tt, ss and ff. It keeps, for each pin, the fewest states that bring every arc and edge within 1% of its slowest state at all twelve places, taking the state that was swept first among equals, so that near-equal delays do not inflate the set. The search is run outside CI whenever an extracted netlist changes, and its result is committed as `sides/NAME.toml` with the sha256 of the netlist. Its run folder `build/sides/` keeps the measurements of each step, and `python -m jigsaw.search NAME --reuse-search` takes them again where they were made from the same netlist and settings, adding their CPU time as first spent. `make lib` refuses a record that is missing, garbled or made from another netlist, and names the cell.
 
-The grid of each pin is then chosen at tt on its kept states (below). Each grid point of each pin at each process corner also gets the fewest kept states that bring every arc and edge of the pin within 1% of its slowest kept state there, and only those are simulated in CI. `make lib` thus simulates a few states at each entry of each pin, and every entry is the largest over them. `doc/sides.md`, which `make sides` writes from the records, lists for each cell the states searched, the states kept for each arc with the places where each is within 1% of the slowest, the grid of each pin and the core-minutes of each step.
+The grid of each pin is then chosen at tt, ss and ff on its kept states (below). Each grid point of each pin at each process corner also gets the fewest kept states that bring every arc and edge of the pin within 1% of its slowest kept state there, and only those are simulated in CI. `make lib` thus simulates a few states at each entry of each pin, and every entry is the largest over them. `doc/sides.md`, which `make sides` writes from the records, lists for each cell the states searched, the states kept for each arc with the places where each is within 1% of the slowest, the grid of each pin and the core-minutes of each step.
 
 ## Grid
 
@@ -38,7 +57,7 @@ The grid of input slews (0.02 to 2.5 ns) and loads (1 fF to 0.25 pF) of each pin
 
 Delays are judged on their largest over the kept states, as the tables hold them. Transitions are judged on each kept state's own surface, wherever that state is the slowest at one of the probe's grid points. The slowest state can change between two grid points, and the transition taken from it then jumps, which no grid would smooth. A transition of a state that is never the slowest is not judged.
 
-The grid is chosen at tt and reused at ss and ff. The error is measured at ss on the same grid and recorded, not used.
+The grid of a pin is chosen at tt, ss and ff together: at every iteration each point is simulated at the three corners, an interval is split where its error is past the allowance at any of them, and the search stops only when all three are within it. The same grid then serves every corner. `sides/NAME.toml` records for each pin the worst error at each corner as a share of the allowance, and `make lib` refuses a record that lacks a corner. `make grids` (`python -m jigsaw.search --regrid`) chooses the grids again on the committed side states, where only the simulator settings or the grid rules have changed and the netlist has not.
 
 ## Leakage and Verilog
 

@@ -16,23 +16,25 @@ Netlist sha256 `2e6f2f6f5aba9864`. reltol 0.0001: 0.001 against 0.0001 on 8 side
 | search_tt | 46.07 |
 | search_ss | 39.24 |
 | search_ff | 52.01 |
-| grid_tt | 38.66 |
-| cover_ss | 31.44 |
-| cover_ff | 9.89 |
-| total | 217.73 |
+| grid | 143.13 |
+| total | 280.87 |
 
-| pin | grid (slews x loads) | kept states | segments tt | segments ss | segments ff | worst interpolation error, tt |
-|---|---|---|---|---|---|---|
-| A1 | 4 x 5 | 7 | 89 | 85 | 98 | 54.7 ps (3.6%) in delay_rise of A1 to C at 1.5 ns, 0.00365 pF, 0.72 of the allowance (5% or 2 ps) |
-| A2 | 4 x 5 | 8 | 82 | 75 | 95 | 7.97 ps (2.9%) in transition_fall of A2 to Yo in A1=1,A3=1,A4=1,A5=0,Xi=0,Yi=0,Zi=0 at 0.5 ns, 0.01465 pF, 0.59 of the allowance (5% or 2 ps) |
-| A3 | 5 x 5 | 10 | 84 | 84 | 106 | 35.8 ps (3.2%) in delay_fall of A3 to Xo at 1.5 ns, 0.00365 pF, 0.64 of the allowance (5% or 2 ps) |
-| A4 | 4 x 5 | 10 | 91 | 100 | 93 | 38.9 ps (4.3%) in delay_fall of A4 to Xo at 1.5 ns, 0.00365 pF, 0.86 of the allowance (5% or 2 ps) |
-| A5 | 4 x 5 | 7 | 69 | 61 | 62 | 26.5 ps (3.6%) in delay_rise of A5 to C at 1.5 ns, 0.00365 pF, 0.73 of the allowance (5% or 2 ps) |
-| Xi | 4 x 4 | 2 | 28 | 26 | 28 | 12 ps (4.6%) in transition_fall of Xi to Yo in A1=0,A2=0,A3=0,A4=0,A5=0,Yi=0,Zi=0 at 2.5 ns, 0.02299 pF, 0.91 of the allowance (5% or 2 ps) |
-| Yi | 6 x 4 | 3 | 48 | 48 | 53 | 19.7 ps (4.4%) in delay_fall of Yi to C at 1 ns, 0.00365 pF, 0.88 of the allowance (5% or 2 ps) |
-| Zi | 5 x 4 | 1 | 20 | 20 | 20 | 9.18 ps (3.5%) in delay_rise of Zi to C at 0.3 ns, 0.00365 pF, 0.70 of the allowance (5% or 2 ps) |
+| pin | grid (slews x loads) | kept states | segments tt | segments ss | segments ff | error tt | error ss | error ff |
+|---|---|---|---|---|---|---|---|---|
+| A1 | 4 x 5 | 7 | 89 | 85 | 98 | 0.72 | 0.55 | 0.55 |
+| A2 | 4 x 5 | 8 | 82 | 75 | 95 | 0.59 | 0.55 | 0.60 |
+| A3 | 5 x 5 | 10 | 84 | 84 | 106 | 0.64 | 0.60 | 0.69 |
+| A4 | 5 x 5 | 10 | 116 | 123 | 113 | 0.76 | 0.57 | 0.49 |
+| A5 | 5 x 5 | 7 | 85 | 76 | 84 | 0.65 | 0.76 | 0.64 |
+| Xi | 5 x 5 | 2 | 44 | 44 | 44 | 0.82 | 0.68 | 0.84 |
+| Yi | 6 x 5 | 3 | 60 | 60 | 67 | 0.87 | 0.92 | 0.74 |
+| Zi | 5 x 5 | 1 | 25 | 25 | 25 | 0.68 | 0.95 | 0.77 |
 
-Grid error at ss: 72.4 ps (5.5%) in delay_rise of A4 to Xo at 1.5 ns, 0.00365 pF, 1.11 of the allowance (5% or 2 ps).
+The errors are the worst interpolation error between grid points over its allowance (5% or 2 ps, whichever is larger). The worst of each corner:
+
+- tt: 18.9 ps (4.3%) in delay_fall of Yi to C at 1 ns, 0.002325 pF, 0.87 of the allowance (5% or 2 ps)
+- ss: 3.41 ps (4.8%) in transition_fall of Zi to C in A1=0,A2=0,A3=0,A4=0,A5=0,Xi=0,Yi=0 at 0.3 ns, 0.001 pF, 0.95 of the allowance (5% or 2 ps)
+- ff: 1.68 ps (4.3%) in transition_rise of Xi to Yo in A1=0,A2=0,A3=0,A4=0,A5=1,Yi=0,Zi=0 at 0.3 ns, 0.001 pF, 0.84 of the allowance (5% or 2 ps)
 
 Hazards at tt (side states and input edges in which an output crosses VDD/2 more than once or crosses and returns): A1 to C 4, A1 to S 8, A3 to C 4, A3 to S 4, A4 to C 4, A4 to S 8, A4 to Yo 8.
 
@@ -162,20 +164,22 @@ Netlist sha256 `f644a97b66066c02`. reltol 0.0001: 0.001 against 0.0001 on 8 side
 | search_tt | 1.42 |
 | search_ss | 1.49 |
 | search_ff | 1.71 |
-| grid_tt | 7.28 |
-| cover_ss | 6.16 |
-| cover_ff | 2.80 |
-| total | 21.10 |
+| grid | 25.64 |
+| total | 30.51 |
 
-| pin | grid (slews x loads) | kept states | segments tt | segments ss | segments ff | worst interpolation error, tt |
-|---|---|---|---|---|---|---|
-| X1 | 4 x 4 | 5 | 48 | 48 | 48 | 28 ps (3.5%) in delay_rise of X1 to CO at 1.5 ns, 0.02299 pF, 0.70 of the allowance (5% or 2 ps) |
-| X2 | 6 x 4 | 7 | 92 | 84 | 97 | 1.67 ps (3.5%) in transition_rise of X2 to CO in X1=1,X3=0,X4=0,CI=1 at 0.4 ns, 0.001 pF, 0.70 of the allowance (5% or 2 ps) |
-| X3 | 5 x 5 | 4 | 85 | 75 | 89 | 3.01 ps (4.3%) in transition_rise of X3 to CO in X1=0,X2=1,X4=1,CI=0 at 0.3 ns, 0.001 pF, 0.87 of the allowance (5% or 2 ps) |
-| X4 | 4 x 5 | 4 | 74 | 75 | 72 | 67.2 ps (3.6%) in delay_fall of X4 to S at 1.5 ns, 0.1448 pF, 0.71 of the allowance (5% or 2 ps) |
-| CI | 6 x 4 | 2 | 24 | 24 | 29 | 10.3 ps (4.8%) in transition_fall of CI to S in X1=0,X2=1,X3=0,X4=0 at 0.3 ns, 0.02299 pF, 0.96 of the allowance (5% or 2 ps) |
+| pin | grid (slews x loads) | kept states | segments tt | segments ss | segments ff | error tt | error ss | error ff |
+|---|---|---|---|---|---|---|---|---|
+| X1 | 4 x 4 | 5 | 48 | 48 | 48 | 0.70 | 0.60 | 0.76 |
+| X2 | 6 x 4 | 7 | 92 | 84 | 97 | 0.70 | 0.70 | 0.70 |
+| X3 | 6 x 5 | 4 | 100 | 90 | 104 | 0.77 | 0.86 | 0.90 |
+| X4 | 5 x 5 | 4 | 94 | 95 | 92 | 0.82 | 0.63 | 0.61 |
+| CI | 7 x 4 | 2 | 28 | 28 | 33 | 0.76 | 0.85 | 0.82 |
 
-Grid error at ss: 8.99 ps (9.8%) in transition_fall of X4 to CA in X1=0,X2=0,X3=0,CI=1 at 1.5 ns, 0.001 pF, 1.96 of the allowance (5% or 2 ps).
+The errors are the worst interpolation error between grid points over its allowance (5% or 2 ps, whichever is larger). The worst of each corner:
+
+- tt: 2.57 ps (4.1%) in transition_fall of X4 to CA in X1=0,X2=0,X3=0,CI=1 at 1 ns, 0.001 pF, 0.82 of the allowance (5% or 2 ps)
+- ss: 51.3 ps (4.3%) in transition_fall of X3 to CO in X1=0,X2=1,X4=0,CI=1 at 0.02 ns, 0.1448 pF, 0.86 of the allowance (5% or 2 ps)
+- ff: 30.6 ps (4.5%) in transition_fall of X3 to CO in X1=0,X2=1,X4=0,CI=1 at 2.5 ns, 0.1448 pF, 0.90 of the allowance (5% or 2 ps)
 
 Hazards at tt (side states and input edges in which an output crosses VDD/2 more than once or crosses and returns): X4 to CA 8.
 
@@ -239,16 +243,18 @@ Netlist sha256 `4134d1928755e5ea`. reltol 0.0001: 0.001 against 0.0001 on 1 side
 | search_tt | 0.00 |
 | search_ss | 0.00 |
 | search_ff | 0.00 |
-| grid_tt | 0.11 |
-| cover_ss | 0.07 |
-| cover_ff | 0.03 |
-| total | 0.22 |
+| grid | 0.34 |
+| total | 0.36 |
 
-| pin | grid (slews x loads) | kept states | segments tt | segments ss | segments ff | worst interpolation error, tt |
-|---|---|---|---|---|---|---|
-| A | 10 x 9 | 1 | 90 | 90 | 90 | 35.5 ps (4.9%) in delay_fall of A to Y at 2.25 ns, 0.09226 pF, 0.99 of the allowance (5% or 2 ps) |
+| pin | grid (slews x loads) | kept states | segments tt | segments ss | segments ff | error tt | error ss | error ff |
+|---|---|---|---|---|---|---|---|---|
+| A | 10 x 11 | 1 | 110 | 110 | 110 | 0.88 | 0.73 | 0.89 |
 
-Grid error at ss: 2.45 ps (8%) in transition_rise of A to Y in - at 0.04 ns, 0.001 pF, 1.22 of the allowance (5% or 2 ps).
+The errors are the worst interpolation error between grid points over its allowance (5% or 2 ps, whichever is larger). The worst of each corner:
+
+- tt: 1.75 ps (19%) in delay_fall of A to Y at 2 ns, 0.001662 pF, 0.88 of the allowance (5% or 2 ps)
+- ss: 4.38 ps (3.6%) in delay_fall of A to Y at 0.2 ns, 0.008386 pF, 0.73 of the allowance (5% or 2 ps)
+- ff: 1.77 ps (10%) in delay_fall of A to Y at 2.5 ns, 0.004975 pF, 0.89 of the allowance (5% or 2 ps)
 
 | arc | edge | searched | kept state | slowest at |
 |---|---|---|---|---|

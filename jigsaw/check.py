@@ -566,14 +566,22 @@ def read(path):
     return layout, None
 
 
-def check_gds(path, cell, table, sensitive=(), schematic=None):
-    """Problems of cell `cell` in the GDS at `path`, each beginning with its rule's name."""
+def read_cell(path, cell):
+    """(layout, top cell, None), or (None, None, problem)."""
     layout, problem = read(path)
     if problem:
-        return [problem]
+        return None, None, problem
     top = layout.cell(cell)
     if top is None:
-        return [f"GDS: {path} has no cell {cell}"]
+        return None, None, f"GDS: {path} has no cell {cell}"
+    return layout, top, None
+
+
+def check_gds(path, cell, table, sensitive=(), schematic=None):
+    """Problems of cell `cell` in the GDS at `path`, each beginning with its rule's name."""
+    layout, top, problem = read_cell(path, cell)
+    if problem:
+        return [problem]
     return check_cell(layout, top, table, sensitive, schematic)
 
 
@@ -581,12 +589,9 @@ def check_unrouted_gds(path, cell, table, sensitive):
     """HR.2 problems of the placed devices of cell `cell` before any routing, in the GDS at `path`, whose
     label on the diffusion of every contact column names its net. The routed layout is checked in whole
     later; this finds a placement that breaks HR.2 before the routing is spent on it."""
-    layout, problem = read(path)
+    layout, top, problem = read_cell(path, cell)
     if problem:
         return [problem]
-    top = layout.cell(cell)
-    if top is None:
-        return [f"GDS: {path} has no cell {cell}"]
     try:
         return hr_2(Cell(layout, top), table, list(sensitive), None, unrouted=True)
     except (RuntimeError, RuleError) as error:

@@ -277,9 +277,7 @@ def regrid_cell(spec, netlist, corners, run_dir, workers, joblist, log, dc_table
     missing = sorted({pin for pin in spec.inputs if record.sides_of(pin)} - set(searched))
     if missing:
         raise ch.CharacteriseError(f"{spec.name}: {record.path} gives no searched count for {', '.join(missing)}")
-    for name in list(record.errors):
-        if name not in ("reltol",):
-            del record.errors[name]
+    record.errors = {name: text for name, text in record.errors.items() if name == "reltol"}
     return grid_cell(record, spec, contexts, searched, run_dir, workers, joblist, log, reuse)
 
 

@@ -31,11 +31,7 @@ def xor2(tmp_path_factory):
     workers = len(os.sched_getaffinity(0))
     dc.solve([spec], CASES, corners, folder / "dc", workers)
     with pytest.MonkeyPatch.context() as patch:
-        # The grid is shrunk for run time and is not the library's setting.
-        patch.setattr(characterise, "SLEW_NS", (0.05, 0.8))
-        patch.setattr(characterise, "LOAD_PF", (0.002, 0.05))
-        patch.setattr(characterise, "START_POINTS", 3)
-        patch.setattr(characterise, "GRID_ERROR_PCT", 20.0)
+        shrunk(patch)
         record = search.search_cell(spec, CASES / "XOR2.spice", corners, folder / "search", workers,
                                     folder / "jobs.txt", lambda message: None, folder / "dc")
         sides.write(record, folder / "XOR2.toml", "XOR2.spice")
@@ -72,6 +68,38 @@ def test_xor2_has_one_non_unate_arc_a_pin(xor2, pin):
     found = timings(xor2.cell, pin)
     assert [(timing.sense, timing.when) for timing in found] == [("non_unate", "")]
     assert all(table.input_edge == "either" for table in found[0].tables.values())
+
+
+# GRIDS AGAIN
+def shrunk(patch):
+    # The grid is shrunk for run time and is not the library's setting.
+    patch.setattr(characterise, "SLEW_NS", (0.05, 0.8))
+    patch.setattr(characterise, "LOAD_PF", (0.002, 0.05))
+    patch.setattr(characterise, "START_POINTS", 3)
+    patch.setattr(characterise, "GRID_ERROR_PCT", 20.0)
+
+
+def test_regrid_keeps_the_side_states_of_the_record(xor2, tmp_path):
+    spec = characterise.read_spec("XOR2", CASES)
+    with pytest.MonkeyPatch.context() as patch:
+        shrunk(patch)
+        record = search.regrid_cell(spec, CASES / "XOR2.spice", [spice.corner("tt")], tmp_path / "grid",
+                                    len(os.sched_getaffinity(0)), None, lambda message: None, xor2.folder / "dc",
+                                    xor2.folder)
+    assert [arc.kept for arc in record.arcs] == [arc.kept for arc in xor2.record.arcs]
+    assert [(grid.pin, grid.states, grid.searched) for grid in record.pins] == \
+        [(grid.pin, grid.states, grid.searched) for grid in xor2.record.pins]
+    assert all(set(grid.ratios) == {"tt"} and grid.ratios["tt"] <= 1 for grid in record.pins)
+
+
+def test_regrid_refuses_a_record_of_another_netlist(xor2, tmp_path):
+    text = (xor2.folder / "XOR2.toml").read_text()
+    stale = text.replace(xor2.record.netlist_sha256, "0" * 64)
+    assert stale != text
+    (tmp_path / "XOR2.toml").write_text(stale)
+    with pytest.raises(characterise.CharacteriseError, match="XOR2: .* is stale"):
+        search.regrid_cell(characterise.read_spec("XOR2", CASES), CASES / "XOR2.spice", [spice.corner("tt")],
+                           tmp_path / "grid", 1, None, lambda message: None, xor2.folder / "dc", tmp_path)
 
 
 # VIEWS

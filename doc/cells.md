@@ -90,7 +90,7 @@ The FS.1 test judges the DC tables of the netlist that `signoff extract` writes 
 
 ### Characterisation
 
-CMP42_X1 is characterised at tt, ss and ff (`doc/characterisation.md`). Each of its 13 arcs is one timing group with no `when`, `non_unate` for S and for X1 to X3 to CA, and `positive_unate` for X4 and CI to CA and for every pin to CO. The search of `make sides` timed the 16 side states of each pin at the twelve places and kept 22 (`doc/sides.md`). Its grids run from 4 x 4 (X1) to 6 x 4 (X2, CI), and the worst interpolation error at tt is 0.96 of the allowance (10.3 ps, 4.8%, in the fall transition of CI to S). In the work tree of the characterisation issue, `make lib` simulated 323, 306 and 335 side-state segments at tt, ss and ff in 4.2 core-minutes. Its worst delay at tt with 0.1 ns inputs and 10 fF on each output is 1.20 ns, from X3 to S (`doc/compare.md`).
+CMP42_X1 is characterised at tt, ss and ff (`doc/characterisation.md`). Each of its 13 arcs is one timing group with no `when`, `non_unate` for S and for X1 to X3 to CA, and `positive_unate` for X4 and CI to CA and for every pin to CO. The search of `make sides` timed the 16 side states of each pin at the twelve places and kept 22 (`doc/sides.md`). Its grids, chosen at tt, ss and ff together, run from 4 x 4 (X1) to 7 x 4 (CI), and the worst interpolation error is 0.90 of the allowance (X3 at ff). In the work tree of the CI-cost issue, `make lib` simulated 362, 345 and 374 side-state segments at tt, ss and ff in 5.0 core-minutes. Its worst delay at tt with 0.1 ns inputs and 10 fF on each output is 1.20 ns, from X3 to S (`doc/compare.md`).
 
 CA glitches through VDD/2 and back when X4 changes with X1 to X3 and CI low (eight side states and edges at tt). The XOR4 select and the mux data change together in these states, and the function holds CA at 0.
 
@@ -189,7 +189,7 @@ Since the CI-cost issue, every check below except the symmetry test judges the D
 
 ### Characterisation
 
-BPC51_X1 is characterised at tt, ss and ff. Its 23 arcs are timing groups with no `when`, `non_unate` for Xo, Yo, S and Yi to C, and `positive_unate` for A1 to A5 and Zi to C. The search timed 960 side states (128 a pin, 64 for Zi) at the twelve places in 137 core-minutes, kept 48, and chose grids of 4 x 4 to 6 x 4 points (`doc/sides.md`). The worst interpolation error is 0.91 of the allowance at tt (12 ps, 4.6%, in a fall transition of Xi to Yo) and 1.11 at ss (72.4 ps, 5.5%, in the rise delay of A4 to Xo at 1.5 ns and 3.65 fF). `make lib` simulates 511, 499 and 555 side-state segments at tt, ss and ff, 15.1 core-minutes in the work tree of the characterisation issue. The worst delay at tt with 0.1 ns inputs and 10 fF on each output is 1.94 ns, from A2 to S (`doc/compare.md`).
+BPC51_X1 is characterised at tt, ss and ff. Its 23 arcs are timing groups with no `when`, `non_unate` for Xo, Yo, S and Yi to C, and `positive_unate` for A1 to A5 and Zi to C. The search timed 960 side states (128 a pin, 64 for Zi) at the twelve places in 137 core-minutes, and kept 48. Its grids, chosen at tt, ss and ff together, hold 4 x 5 to 6 x 5 points (`doc/sides.md`), and the worst interpolation error is 0.95 of the allowance (3.41 ps, 4.8%, in a fall transition of Zi to C at ss). `make lib` simulates 585, 572 and 632 side-state segments at tt, ss and ff, 26.6 core-minutes in the work tree of the CI-cost issue. The worst delay at tt with 0.1 ns inputs and 10 fF on each output is 1.94 ns, from A2 to S (`doc/compare.md`).
 
 Hazards were seen at tt on C, S and Yo when A1, A3 or A4 changes in some side states (40 side states and edges in all, listed by arc in `doc/sides.md`). Each glitch crosses VDD/2 and returns, or crosses more than once before the output settles, and each output settles at its function's level within the window.
 

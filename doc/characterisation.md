@@ -68,15 +68,15 @@ HV_TAP and HV_FILL have no signal pin. Their Liberty holds the area, `dont_touch
 
 ## Results
 
-From `make sides` and `make lib` in the work tree of the characterisation issue, on 8 cores:
+From `make grids` and `make lib` in the work tree of the CI-cost issue, on an 8-core AMD EPYC at 2445 MHz. The grids were chosen while other runs shared the machine, and `make lib` ran alone:
 
-| cell | side states searched | kept | grids | search and grid, core-min | `make lib`, core-min (tt, ss, ff) |
+| cell | side states searched | kept | grids | grid search at three corners, core-min | `make lib`, core-min (tt, ss, ff) |
 |---|---|---|---|---|---|
-| HV_INV_X1 | 1 | 1 | 10 x 9 | 0.2 | 0.01, 0.01, 0.01 |
-| CMP42_X1 | 80 | 22 | 4 x 4 to 6 x 4 | 21.1 | 1.50, 1.26, 1.44 |
-| BPC51_X1 | 960 | 48 | 4 x 4 to 6 x 4 | 217.7 | 4.68, 4.40, 6.05 |
+| HV_INV_X1 | 1 | 1 | 10 x 11 | 0.3 | 0.01, 0.01, 0.02 |
+| CMP42_X1 | 80 | 22 | 4 x 4 to 7 x 4 | 25.6 | 1.69, 1.54, 1.76 |
+| BPC51_X1 | 960 | 48 | 4 x 5 to 6 x 5 | 143.1 | 9.19, 8.11, 9.28 |
 
-`make lib` took 19.4 core-minutes of ngspice CPU for the five cells at three corners (190 s of wall time), against a budget of 40. In clean clones run side by side, `build/characterise.log` gave 21.5 core-minutes on two cores (658 s) and 24.2 on the other six (268 s). The search is not run in CI. Its time for BPC51_X1 splits into 137 core-minutes for the twelve places, 39 for the grids at tt and 41 for the states of each grid point at ss and ff.
+`make lib` took 31.6 core-minutes of ngspice CPU for the five cells at three corners (286 s of wall time), against a budget of 30 on the slowest machine. The grids chosen at three corners hold more points than those chosen at tt alone, so BPC51_X1 simulates 585, 572 and 632 side-state segments at tt, ss and ff where it simulated 511, 499 and 555. The side-state search itself was not run again, because the netlists did not change: the twelve places of BPC51_X1 took 137 core-minutes when it was made.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -86,7 +86,7 @@ From `make sides` and `make lib` in the work tree of the characterisation issue,
 | CMP42_X1 `cell_leakage_power` | 7.57 pW | 1004 pW | 30.8 pW |
 | BPC51_X1 `cell_leakage_power` | 16.1 pW | 2153 pW | 63.6 pW |
 
-The worst interpolation errors between grid points at tt are 0.99 of the allowance for HV_INV_X1, 0.96 for CMP42_X1 and 0.91 for BPC51_X1. Measured on the same grids at ss they are 1.22, 1.96 and 1.11, so the ss tables hold errors up to 9.8% (8.99 ps in a fall transition of X4 to CA of CMP42_X1 at 1.5 ns and 1 fF) between points. `doc/sides.md` names the arc and entry of each.
+The worst interpolation errors between grid points are within the allowance at every corner for every pin, at most 0.89 of it for HV_INV_X1 (ff), 0.90 for CMP42_X1 (X3 at ff) and 0.95 for BPC51_X1 (Zi at ss). `doc/sides.md` gives the worst error of each pin at each corner and names the arc and entry of each cell's worst.
 
 ## DC states
 

@@ -112,9 +112,17 @@ def test_document_has_every_figure_and_the_command():
 
 
 # INVERTER BENCH AND DOCUMENT
-def test_inverter_bench(tmp_path):
-    text = compare.inverter_part(tmp_path)
-    results = spice.parse_results((tmp_path / "HV_INV_X1" / spice.RESULTS).read_text(), "bench")
+@pytest.fixture(scope="module")
+def compared(tmp_path_factory):
+    """The run folder and the document of one make compare, which simulates the inverter bench once."""
+    folder = tmp_path_factory.mktemp("compare")
+    assert compare.main(["--out", str(folder / "run"), "--doc", str(folder / "compare.md")]) == 0
+    return folder / "run", (folder / "compare.md").read_text()
+
+
+def test_inverter_bench(compared):
+    run, text = compared
+    results = spice.parse_results((run / "HV_INV_X1" / spice.RESULTS).read_text(), "bench")
     kit = compare.figures(results, compare.cells()[1], 5.4432)
 
     # The kit's Liberty (typ 1.20 V, 25 C) gives 64 ps for sg13g2_inv_1 at four of its own
@@ -122,14 +130,10 @@ def test_inverter_bench(tmp_path):
     assert kit["fo4_mean"] == pytest.approx(64, rel=0.25)
     for _, label, unit in compare.FIGURES:
         assert f"| {label} ({unit}) |" in text
-    assert (ROOT / "doc" / "compare.md").read_text().startswith(text), \
-        "the inverter part of doc/compare.md is not the output of this run; run make compare"
 
 
-def test_document_is_current(tmp_path):
-    document = tmp_path / "compare.md"
-    assert compare.main(["--out", str(tmp_path / "run"), "--doc", str(document)]) == 0
-    text = document.read_text()
+def test_document_is_current(compared):
+    _, text = compared
     for name in compare.COUNTERS:
         assert f"## {name}" in text
     assert text == (ROOT / "doc" / "compare.md").read_text(), "doc/compare.md is not the output of this run; run make compare"

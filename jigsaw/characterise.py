@@ -93,9 +93,14 @@ class Measured:
 def measure(context, sides_by_pin, slews, loads, label, workers=None, joblist=None, split_loads=False,
             reltol=sweep.RELTOL, settings=None):
     """Every side state of each pin at every slew and load; see measure_pins."""
-    plans = {pin: (list(slews), list(loads), [[(side, slew) for side in states for slew in slews]] * len(loads))
-             for pin, states in sides_by_pin.items()}
+    plans = every_point(sides_by_pin, slews, loads)
     return measure_pins(context, plans, label, workers, joblist, split_loads, reltol, settings)
+
+
+def every_point(sides_by_pin, slews, loads):
+    """Plans of measure_pins that simulate every side state of each pin at every slew and load."""
+    return {pin: (list(slews), list(loads), [[(side, slew) for side in states for slew in slews]] * len(loads))
+            for pin, states in sides_by_pin.items()}
 
 
 def measure_pins(context, plans, label, workers=None, joblist=None, split_loads=False, reltol=sweep.RELTOL,

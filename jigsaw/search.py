@@ -256,8 +256,7 @@ def grid_cell(record, spec, contexts, searched, run_dir, workers, joblist, log, 
 
 def measure_corners(contexts, sides_by_pin, slews, loads, label, workers, joblist, reltol):
     """ch.measure at every corner in one pool; {corner: Measured}."""
-    plans = {pin: (list(slews), list(loads), [[(side, slew) for side in states for slew in slews]] * len(loads))
-             for pin, states in sides_by_pin.items()}
+    plans = ch.every_point(sides_by_pin, slews, loads)
     prepared = {name: ch.prepare(context, plans, label, split_loads=True, reltol=reltol)
                 for name, context in contexts.items()}
     every = [item for found in prepared.values() for item in found]

@@ -123,6 +123,7 @@ def build_cell(name, cells_dir, out_dir, table, template, log):
         os.replace(trial, refused)
         raise BuildError(f"{name}: the checker refuses the layout ({refused} keeps it):\n  " + "\n  ".join(problems))
     os.replace(trial, path)
+    write_hr2_report(name, path, out_dir, table, sensitive, cells_dir / f"{name}.cdl")
     landings = {port: (box.x1, box.y1, box.x2, box.y2) for port, (_, _, box) in pins.items()
                 if port not in route.RAILS}
     lef.write(out_dir / "lef" / f"{name}.lef",
@@ -131,6 +132,20 @@ def build_cell(name, cells_dir, out_dir, table, template, log):
 
     log.append(f"{name}: width {width} nm, {len(placed)} units, generator {seconds:.2f} s of wall time")
     return width
+
+
+def write_hr2_report(name, gds_path, out_dir, table, sensitive, schematic):
+    """The drain spacings of the HR.2 pairs, measured by the checker on the checked GDS, for the datasheets."""
+    report = out_dir / "check" / f"{name}.hr2.tsv"
+    if not sensitive:
+        report.unlink(missing_ok=True)
+        return
+    records, problems = check.hr_2_spacings_gds(gds_path, name, table, sensitive, schematic)
+    if problems:
+        raise BuildError(f"{name}: the HR.2 spacings cannot be measured on {gds_path}:\n  " + "\n  ".join(problems))
+    shown = gds_path.resolve()
+    shown = shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else shown
+    check.write_spacings(report, shown, records)
 
 
 def check_unrouted(name, placed, grid, width, device_shapes, template, table, sensitive, out_dir):

@@ -7,6 +7,8 @@ reader and NetlistComparer) when a schematic is given, and by its Metal1 label (
 
 import math
 import re
+from dataclasses import dataclass, field
+from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
@@ -63,6 +65,11 @@ def listed(rule, lines):
     if len(lines) <= SHOWN:
         return lines
     return lines[:SHOWN] + [f"{rule}: {len(lines) - SHOWN} more of the same"]
+
+
+def nm(value):
+    """A length in nm as written in lines and reports: whole numbers without a decimal point."""
+    return str(int(value)) if value == int(value) else f"{value:.1f}"
 
 
 def pairs(rule, text, found, limit):
@@ -469,24 +476,76 @@ def net_names(l2n, name, schematic):
     return names, []
 
 
-def hr_2(cell, table, sensitive, schematic, unrouted=False):
-    limit = table.nm("HR.2")
-    if not sensitive:
-        return []
+@dataclass(frozen=True)
+class Spacing:
+    """The least distance between the drains of an HR.2 pair in one row, or row "none" and no spacing."""
+    net_a: str
+    net_b: str
+    row: str                    # NMOS, PMOS or none
+    spacing_nm: float | None    # floored to 0.1 nm
+    limit_nm: int
+    under: bool = field(default=False, compare=False)   # found by the check at the limit
+    at: str | None = field(default=None, compare=False)
+
+
+def squared_distance(point, edge):
+    """Exact squared distance from a point to an edge."""
+    x, y = point.x, point.y
+    x1, y1, x2, y2 = edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y
+    dx, dy = x2 - x1, y2 - y1
+    length = dx * dx + dy * dy
+    along = (x - x1) * dx + (y - y1) * dy
+    if length == 0 or along <= 0:
+        return Fraction((x - x1) ** 2 + (y - y1) ** 2)
+    if along >= length:
+        return Fraction((x - x2) ** 2 + (y - y2) ** 2)
+    cross = (x - x1) * dy - (y - y1) * dx
+    return Fraction(cross * cross, length)
+
+
+def pair_distance(pair):
+    """Exact squared distance of the two edges of an edge pair.
+
+    EdgePair.distance() gives 0 for the single points that a check clips from two corners near its limit,
+    so the distance is taken from the end points. Drains of two nets never overlap, so the edges never cross."""
+    first, second = pair.first, pair.second
+    return min(squared_distance(first.p1, second), squared_distance(first.p2, second),
+               squared_distance(second.p1, first), squared_distance(second.p2, first))
+
+
+def nearest_drains(first, second, limit):
+    """(squared distance, edge pair, under the limit) of the nearest edges of two drain regions.
+
+    The check runs at the limit first, where it gives the edge pair that the HR.2 line names, and again with
+    a reach longer than the diagonal of both regions when nothing lies under the limit."""
+    box = first.bbox() + second.bbox()
+    reach = math.isqrt(box.width() ** 2 + box.height() ** 2) + 2
+    for distance in (limit, max(limit, reach)):
+        found = first.separation_check(second, distance, False, db.Metrics.Euclidian, None, None, None, False)
+        if not found.is_empty():
+            squared, pair = min(((pair_distance(pair), pair) for pair in found.each()), key=lambda item: item[0])
+            return squared, pair, distance == limit
+    raise RuntimeError(f"no edge of the drains lies within {reach} nm of the other net's drains")
+
+
+def measured_pairs(cell, limit, sensitive, schematic, unrouted=False):
+    """For each HR.2 pair in turn, its Spacing records and its problems."""
     l2n, ndiff, pdiff = extract(cell, unrouted)
     names, problems = net_names(l2n, cell.name, schematic)
     if problems:
-        return problems
+        yield [], problems
+        return
 
     source = "the schematic" if schematic is not None else "the labels" if unrouted else "the Metal1 labels"
     for net_a, net_b in sensitive:
         missing = [net for net in (net_a, net_b) if net.upper() not in names]
         if missing:
             nets = f"net {missing[0]} is" if len(missing) == 1 else f"nets {net_a} and {net_b} are"
-            problems.append(f"HR.2: {nets} not among the nets named by {source}, pair ({net_a}, {net_b})")
+            yield [], [f"HR.2: {nets} not among the nets named by {source}, pair ({net_a}, {net_b})"]
             continue
+
         # The template has one NMOS and one PMOS row, so the device type tells the row.
-        seen = {net_a: False, net_b: False}
+        records, seen = [], {net_a: False, net_b: False}
         for row, diffusion, gates in (("NMOS", ndiff, cell.ngate), ("PMOS", pdiff, cell.pgate)):
             drains = {}
             for net in (net_a, net_b):
@@ -494,13 +553,33 @@ def hr_2(cell, table, sensitive, schematic, unrouted=False):
                 seen[net] |= not drains[net].is_empty()
             if drains[net_a].is_empty() or drains[net_b].is_empty():
                 continue
-            close = drains[net_a].separation_check(drains[net_b], limit, False, db.Metrics.Euclidian,
-                                                   None, None, None, False)
-            if not close.is_empty():
-                nearest = min(close.each(), key=lambda pair: pair.distance())
-                problems.append(f"HR.2: drains of {net_a} and {net_b} in the {row} row are {nearest.distance()} nm "
-                                f"apart at {where(nearest)}, least {limit} nm")
-        problems += [f"HR.2: net {net} has no diffusion next to a gate" for net, found in seen.items() if not found]
+            squared, pair, under = nearest_drains(drains[net_a], drains[net_b], limit)
+            tenths = math.isqrt(math.floor(100 * squared))
+            records.append(Spacing(net_a, net_b, row, tenths / 10, limit, under, where(pair)))
+        if not records:
+            records.append(Spacing(net_a, net_b, "none", None, limit))
+        yield records, [f"HR.2: net {net} has no diffusion next to a gate" for net, found in seen.items() if not found]
+
+
+def hr_2_spacings(cell, table, sensitive, schematic, unrouted=False):
+    """Spacing records of every HR.2 pair in every row, and the problems that kept pairs from being measured."""
+    records, problems = [], []
+    for found, lines in measured_pairs(cell, table.nm("HR.2"), list(sensitive), schematic, unrouted):
+        records += found
+        problems += lines
+    return records, problems
+
+
+def hr_2(cell, table, sensitive, schematic, unrouted=False):
+    limit = table.nm("HR.2")
+    if not sensitive:
+        return []
+    problems = []
+    for records, lines in measured_pairs(cell, limit, sensitive, schematic, unrouted):
+        problems += [f"HR.2: drains of {record.net_a} and {record.net_b} in the {record.row} row are "
+                     f"{nm(record.spacing_nm)} nm apart at {record.at}, least {record.limit_nm} nm"
+                     for record in records if record.under]
+        problems += lines
     return problems
 
 
@@ -598,6 +677,17 @@ def check_unrouted_gds(path, cell, table, sensitive):
         return [f"HR.2: the check could not run on {cell}: {error}"]
 
 
+def hr_2_spacings_gds(path, cell, table, sensitive, schematic=None):
+    """(Spacing records, problems) of the HR.2 pairs of cell `cell` in the GDS at `path`."""
+    layout, top, problem = read_cell(path, cell)
+    if problem:
+        return [], [problem]
+    try:
+        return hr_2_spacings(Cell(layout, top), table, sensitive, schematic)
+    except (RuntimeError, RuleError) as error:
+        return [], [f"HR.2: the spacings could not be measured on {cell}: {error}"]
+
+
 def check_row(paths_in_order, table):
     """Problems of the cells placed side by side by their prBoundary boxes, checked as one row."""
     paths = [Path(path) for path in paths_in_order]
@@ -648,3 +738,57 @@ def check_row(paths_in_order, table):
     if problems:
         return problems
     return check_cell(row, top, table)
+
+
+# HR.2 SPACING REPORT
+REPORT_COLUMNS = ("net_a", "net_b", "row", "spacing_nm", "limit_nm")
+ROWS = ("NMOS", "PMOS", "none")
+
+
+class ReportError(Exception):
+    pass
+
+
+def write_spacings(path, gds_path, records):
+    """The HR.2 spacing report of one cell, a TSV that names the GDS it was measured on."""
+    lines = [f"# written by python -m jigsaw.build (make views) from {gds_path}", "\t".join(REPORT_COLUMNS)]
+    for record in records:
+        spacing = "-" if record.spacing_nm is None else nm(record.spacing_nm)
+        lines.append("\t".join((record.net_a, record.net_b, record.row, spacing, str(record.limit_nm))))
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read_spacings(path):
+    """The Spacing records of a report written by write_spacings."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ReportError(f"cannot read the HR.2 report {path}: {error}") from error
+    if not lines or not lines[0].startswith("# written by "):
+        raise ReportError(f"{path}: the first line must name the command that wrote the report")
+    if len(lines) < 2 or lines[1].split("\t") != list(REPORT_COLUMNS):
+        raise ReportError(f"{path}: line 2 must be the header {' '.join(REPORT_COLUMNS)}, tab-separated")
+
+    records = []
+    for number, line in enumerate(lines[2:], start=3):
+        fields = line.split("\t")
+        if len(fields) != len(REPORT_COLUMNS):
+            raise ReportError(f"{path}:{number}: {len(fields)} fields, the header has {len(REPORT_COLUMNS)}")
+        net_a, net_b, row, spacing, limit = fields
+        if not net_a or not net_b or row not in ROWS:
+            raise ReportError(f"{path}:{number}: two net names and a row of {', '.join(ROWS)} are needed")
+        try:
+            limit = int(limit)
+            spacing = None if spacing == "-" else float(spacing)
+        except ValueError:
+            raise ReportError(f"{path}:{number}: '{line}' holds a garbled number") from None
+        if limit <= 0 or spacing is not None and not (math.isfinite(spacing) and spacing >= 0):
+            raise ReportError(f"{path}:{number}: '{line}' holds a length out of range")
+        if (row == "none") != (spacing is None):
+            raise ReportError(f"{path}:{number}: row {row} with spacing '{fields[3]}', "
+                              f"only row none goes without a spacing")
+        records.append(Spacing(net_a, net_b, row, spacing, limit))
+    return records

@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from jigsaw import build, geometry, place, route
+from jigsaw import build, check, geometry, place, route, rules
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "cells"
@@ -28,7 +28,12 @@ def test_missing_cell_fails(tmp_path, capsys):
 
 
 def test_views_of_the_inverter(tmp_path):
+    # the inverter has no HR.2 pairs, so a report left from an earlier build goes
+    stale = tmp_path / "check" / "HV_INV_X1.hr2.tsv"
+    stale.parent.mkdir()
+    stale.write_text("")
     assert build.main(["HV_INV_X1", "--out", str(tmp_path)]) == 0
+    assert not stale.exists()
     log = (tmp_path / "generator.log").read_text()
     assert "HV_INV_X1: placement at 2 columns, misalignment 0: OPTIMAL" in log
     assert "SIZE 1.920 BY 9.240" in (tmp_path / "lef" / "HV_INV_X1.lef").read_text()
@@ -92,3 +97,42 @@ def test_placement_that_breaks_hr2_stops_before_routing(tmp_path, monkeypatch):
     assert "HR.2: drains of r2 and r3 in the NMOS row" in error, error
     assert (tmp_path / "gds" / "ROTATE4.unrouted.gds").is_file()
     assert not (tmp_path / "gds" / "ROTATE4.gds").exists()
+
+
+# HR.2 SPACING REPORT
+BUFFER = """* HV_BUF_T: Y = A through two inverters
+.SUBCKT HV_BUF_T A Y VDD VSS
+MN0 ab A VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+MP0 ab A VDD VDD sg13_hv_pmos w=2.0u l=0.4u ng=1 m=1
+MN1 Y ab VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+MP1 Y ab VDD VDD sg13_hv_pmos w=2.0u l=0.4u ng=1 m=1
+.ENDS
+"""
+
+BUFFER_HINTS = """[cell]
+class = "core"
+ports = { A = "input", Y = "output", VDD = "inout", VSS = "inout" }
+
+[placement]
+sensitive = [["ab", "Y", "input and output of the second inverter"]]
+"""
+
+
+def test_build_writes_the_hr2_report(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "HV_BUF_T.cdl").write_text(BUFFER)
+    (cells / "HV_BUF_T.toml").write_text(BUFFER_HINTS)
+    out = tmp_path / "out"
+    assert build.main(["HV_BUF_T", "--cells-dir", str(cells), "--out", str(out)]) == 0
+
+    report = out / "check" / "HV_BUF_T.hr2.tsv"
+    gds = out / "gds" / "HV_BUF_T.gds"
+    assert report.read_text().splitlines()[0] == f"# written by python -m jigsaw.build (make views) from {gds.resolve()}"
+    records = check.read_spacings(report)
+    assert [(record.net_a, record.net_b, record.row) for record in records] == [("ab", "Y", "NMOS"), ("ab", "Y", "PMOS")]
+    assert all(record.spacing_nm >= record.limit_nm == 1500 for record in records), records
+
+    # the report holds what the checker measures on the GDS
+    measured, problems = check.hr_2_spacings_gds(gds, "HV_BUF_T", rules.load(), [("ab", "Y")], cells / "HV_BUF_T.cdl")
+    assert problems == [] and measured == records

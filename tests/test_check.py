@@ -8,7 +8,8 @@ import klayout.db as db
 import pytest
 
 from jigsaw import rules
-from jigsaw.check import EXTRA_DECK, LAYERS, check_gds, check_row, check_unrouted_gds, limit_nm, limit_um
+from jigsaw.check import (EXTRA_DECK, LAYERS, Cell, ReportError, Spacing, check_gds, check_row, check_unrouted_gds,
+                          hr_2, hr_2_spacings, limit_nm, limit_um, read_spacings, write_spacings)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "check"
@@ -234,6 +235,170 @@ def test_unrouted_hr2_needs_the_labels(table, tmp_path):
     path = write_pair_case(True, tmp_path / "pair.gds", routed=False)
     problems = check_unrouted_gds(path, "CASE", table, [("X", "Y")])
     assert problems == ["HR.2: net Y is not among the nets named by the labels, pair (X, Y)"]
+
+
+# HR.2 SPACINGS
+def transistor(shapes, labels, x, y, left, right, kind="n"):
+    """One transistor on an Activ of its own, 1130 x 1000 nm from (x, y), gate 450 nm long from x + 340.
+    The drain of `left` spans x to x + 340 and that of `right` x + 790 to x + 1130."""
+    def add(key, box):
+        shapes.setdefault(key, []).append(box)
+
+    gate = x + 340
+    add("Activ", [x, y, x + 1130, y + 1000])
+    add("GatPoly", [gate, y - 180, gate + 450, y + 1180])
+    for net, middle in ((left, x + 150), (right, x + 980)):
+        add("Cont", [middle - 80, y + 420, middle + 80, y + 580])
+        add("Metal1", [middle - 80, y + 300, middle + 80, y + 900])
+        if net:
+            labels.append((net, middle, y + 500))
+    if kind == "p":
+        add("pSD", [x - 300, y - 300, x + 1430, y + 1300])
+        add("NWell", [x - 600, y - 600, x + 1730, y + 1600])
+
+
+def devices_cell(devices, path):
+    """A cell of separate transistors, each given as (x, y, left, right, kind), nets named by label."""
+    shapes, labels = {"prBoundary": [[0, 0, 20000, 8000]]}, []
+    for device in devices:
+        transistor(shapes, labels, *device)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("CASE")
+    for key, boxes in shapes.items():
+        for box in boxes:
+            top.shapes(layout.layer(*LAYERS[key])).insert(db.Box(*box))
+    text = top.shapes(layout.layer(*LAYERS["Metal1.text"]))
+    for name, x, y in labels:
+        text.insert(db.Text(name, db.Trans(x, y)))
+    layout.write(str(path))
+    layout = db.Layout()
+    layout.read(str(path))
+    return Cell(layout, layout.cell("CASE"))
+
+
+def case_cell(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return Cell(layout, layout.cell("CASE"))
+
+
+# dx and dy from the right edge and top of the P drain to the left edge and bottom of the Q drain
+@pytest.mark.parametrize("dx, dy, spacing", [
+    (1200, 0, 1200),        # side by side
+    (1200, 500, 1300),      # corner to corner, 5-12-13
+    (1800, 2400, 3000),     # corner to corner past the limit, 3-4-5
+    (1495, 120, 1499.8),    # corner to corner just inside the limit, 1499.808 nm
+])
+def test_hr2_spacing_from_drawn_drains(dx, dy, spacing, table, tmp_path):
+    # P is the right drain of a device at (1000, 1000), so its edges lie at x = 2130 and y = 2000
+    cell = devices_cell([(1000, 1000, None, "P", "n"), (2130 + dx, 2000 + dy, "Q", None, "n")], tmp_path / "dx.gds")
+    records, problems = hr_2_spacings(cell, table, [("P", "Q")], None)
+    assert problems == []
+    assert records == [Spacing("P", "Q", "NMOS", spacing, 1500)]
+    swapped, _ = hr_2_spacings(cell, table, [("Q", "P")], None)
+    assert swapped == [Spacing("Q", "P", "NMOS", spacing, 1500)]
+
+    lines = hr_2(cell, table, [("P", "Q")], None)
+    if spacing < 1500:
+        assert len(lines) == 1 and f"drains of P and Q in the NMOS row are {spacing:g} nm apart" in lines[0], lines
+    else:
+        assert lines == []
+
+
+@pytest.mark.parametrize("order", [
+    [("P", "Q"), ("Q", "R")],
+    [("Q", "R"), ("P", "Q")],
+    [("R", "Q"), ("Q", "P")],
+], ids=["forward", "reversed", "swapped"])
+def test_hr2_spacings_of_two_pairs(order, table, tmp_path):
+    # P drain ends at x = 2130, Q drain spans 3330 to 3670, R drain starts at 5670
+    cell = devices_cell([(1000, 1000, None, "P", "n"), (3330, 1000, "Q", None, "n"), (5670, 1000, "R", None, "n")],
+                        tmp_path / "three.gds")
+    records, problems = hr_2_spacings(cell, table, order, None)
+    expected = {frozenset("PQ"): 1200, frozenset("QR"): 2000}
+    assert problems == []
+    assert records == [Spacing(a, b, "NMOS", expected[frozenset((a, b))], 1500) for a, b in order]
+
+
+@pytest.mark.parametrize("near_left", [True, False], ids=["near-left", "near-right"])
+@pytest.mark.parametrize("pair", [("X", "Z"), ("Z", "X")], ids=["XZ", "ZX"])
+def test_hr2_spacing_is_the_least_of_the_drain_pieces(near_left, pair, table, tmp_path):
+    # the drains of Z lie 1200 and 1400 nm from the drain of X, one on each side
+    cell = case_cell(write_pair_case(near_left, tmp_path / "pair.gds"))
+    records, problems = hr_2_spacings(cell, table, [pair], None)
+    assert problems == []
+    assert records == [Spacing(*pair, "NMOS", 1200, 1500)]
+
+
+@pytest.mark.parametrize("variant, spacing", [("inside_labels", 1500), ("past_labels", 1495)])
+def test_hr2_at_the_limit(variant, spacing, table, tmp_path):
+    # the drain of X ends at the first gate (x = 1340), that of Z starts after the second gate (2840 or 2835)
+    case = tomllib.loads((CASES / "layouts" / "hr_2.toml").read_text())
+    cell = case_cell(write_case(case, variant, tmp_path / "CASE.gds"))
+    records, problems = hr_2_spacings(cell, table, [("X", "Z")], None)
+    assert problems == []
+    assert records == [Spacing("X", "Z", "NMOS", spacing, 1500)]
+    expected = [] if spacing == 1500 else ["HR.2: drains of X and Z in the NMOS row are 1495 nm apart "
+                                           "at (2087, 1500), least 1500 nm"]
+    assert hr_2(cell, table, [("X", "Z")], None) == expected
+
+
+def test_hr2_pair_in_no_common_row(table, tmp_path):
+    cell = devices_cell([(1000, 1000, None, "X", "n"), (1000, 5000, "Z", None, "p")], tmp_path / "rows.gds")
+    records, problems = hr_2_spacings(cell, table, [("X", "Z")], None)
+    assert problems == []
+    assert records == [Spacing("X", "Z", "none", None, 1500)]
+    assert hr_2(cell, table, [("X", "Z")], None) == []
+
+
+def test_hr2_spacings_name_a_missing_net(table, tmp_path):
+    cell = devices_cell([(1000, 1000, None, "X", "n")], tmp_path / "one.gds")
+    records, problems = hr_2_spacings(cell, table, [("X", "Y")], None)
+    assert records == []
+    assert problems == ["HR.2: net Y is not among the nets named by the Metal1 labels, pair (X, Y)"]
+
+
+# HR.2 SPACING REPORT
+REPORTED = [Spacing("x12", "x12b", "NMOS", 2370, 1500), Spacing("x12", "x12b", "PMOS", 1499.8, 1500),
+            Spacing("k0", "k3", "none", None, 1500)]
+
+
+def test_spacing_report_reads_back(tmp_path):
+    path = tmp_path / "check" / "CASE.hr2.tsv"
+    write_spacings(path, "build/gds/CASE.gds", REPORTED)
+    lines = path.read_text().splitlines()
+    assert lines[:2] == ["# written by python -m jigsaw.build (make views) from build/gds/CASE.gds",
+                         "net_a\tnet_b\trow\tspacing_nm\tlimit_nm"]
+    assert lines[3] == "x12\tx12b\tPMOS\t1499.8\t1500"
+    assert read_spacings(path) == REPORTED
+
+
+BAD_REPORTS = {
+    "no-header": "# written by python -m jigsaw.build (make views) from build/gds/CASE.gds\n"
+                 "x12\tx12b\tNMOS\t2370\t1500\n",
+    "no-comment": "net_a\tnet_b\trow\tspacing_nm\tlimit_nm\nx12\tx12b\tNMOS\t2370\t1500\n",
+    "garbled-number": "# written by python -m jigsaw.build (make views) from build/gds/CASE.gds\n"
+                      "net_a\tnet_b\trow\tspacing_nm\tlimit_nm\nx12\tx12b\tNMOS\t23o0\t1500\n",
+    "short-line": "# written by python -m jigsaw.build (make views) from build/gds/CASE.gds\n"
+                  "net_a\tnet_b\trow\tspacing_nm\tlimit_nm\nx12\tx12b\tNMOS\t2370\n",
+    "row-without-spacing": "# written by python -m jigsaw.build (make views) from build/gds/CASE.gds\n"
+                           "net_a\tnet_b\trow\tspacing_nm\tlimit_nm\nx12\tx12b\tNMOS\t-\t1500\n",
+    "empty": "",
+}
+
+
+@pytest.mark.parametrize("text", list(BAD_REPORTS.values()), ids=list(BAD_REPORTS))
+def test_bad_spacing_report_is_refused(text, tmp_path):
+    path = tmp_path / "CASE.hr2.tsv"
+    path.write_text(text)
+    with pytest.raises(ReportError, match="CASE.hr2.tsv"):
+        read_spacings(path)
+
+
+def test_missing_spacing_report_is_refused(tmp_path):
+    with pytest.raises(ReportError, match="cannot read"):
+        read_spacings(tmp_path / "CASE.hr2.tsv")
 
 
 # END ENCLOSURE REPORTS THE LEAST OF UNEQUAL SIDES

@@ -25,7 +25,7 @@ Series-stack diffusion nodes get no contact, so nothing has to reach them.
 
 Nets that cross a stage edge leave on a track of the left stage and enter the right stage on that track, or change track on a jumper in the first four columns. If the right stage is UNSAT with those tracks, it is routed again with its entry tracks free, and the left stage is routed again so that it leaves on them. Both are still one instance a stage.
 
-Each stage is placed on its own, so the placement model keeps HR.2 only between drains of one stage. Where a sensitive pair has drains in two neighbouring stages, the generator puts spacer columns at the stage edge until they are HR.2 apart, before any routing. BPC51_X1 needs five. The checker's HR.2 then runs on the placed devices, with the net's label on the diffusion of every contact column, so that a placement that breaks HR.2 stops the build before any routing; the routed cell is still checked in whole.
+Each stage is placed on its own, so the placement model keeps HR.2 only between drains of one stage. Where a sensitive pair has drains in two neighbouring stages, the generator puts spacer columns at the stage edge until they are HR.2 apart, before any routing. BPC51_X1 needs five. The checker's HR.2 then runs on the placed devices, with the net's label on the diffusion of every contact column, so that a placement that breaks HR.2 stops the build before any routing; the routed cell is still checked in whole. Once the checker accepts the routed cell, it measures on the GDS the least Euclidean distance between the drains of every HR.2 pair in each row, and the build writes these spacings to `build/check/NAME.hr2.tsv` for the datasheets. A pair whose nets have drains in no common row is listed with row `none` and no spacing.
 
 ## Before a solve
 

@@ -24,8 +24,8 @@ include $(DESIGN_CONFIG)
 BLOCK_OUT := $(ROOT)/build/block/$(DESIGN_NAME)
 export ROOT PLATFORM_DIR BLOCK_OUT
 
-.PHONY: all venv views extract dc sides grids options lib leakage fullswing onehot update-views compare flow block bench-rtl block-checked \
-	update-block unit signoff test clean
+.PHONY: all venv views extract dc sides grids options lib leakage fullswing onehot update-views compare qcrit-screen datasheets flow block \
+	bench-rtl block-checked update-block unit signoff test clean
 
 all: lib
 
@@ -83,6 +83,16 @@ update-views: lib
 
 compare: extract
 	$(STAGE) compare $(PY) -m jigsaw.compare --out build/compare --doc doc/compare.md
+
+# the critical-charge screen and bisection of every node at tt, run when a netlist changes and not in CI; commit
+# qcrit/, whose brackets signoff strikes again
+qcrit-screen: dc
+	$(STAGE) qcrit-screen $(PY) -m jigsaw.qcrit screen $(filter $(CELLS),$(LOGIC_CELLS)) --out qcrit
+
+# the datasheet of every cell from the committed Liberty and LEF, the DC tables, the HR.2 reports and qcrit/;
+# commit doc/datasheet
+datasheets: dc
+	$(PY) -m jigsaw.datasheet $(CELLS) --out doc/datasheet
 
 # BLOCK FLOW
 # Yosys links the netlist, OpenROAD places, routes and extracts it, KLayout streams the GDS and OpenSTA

@@ -67,27 +67,59 @@ def read(path):
     return machine, stages
 
 
-def table(machine, stages):
+def read_inside(path):
+    """Stages run inside another one (the critical-charge brackets inside signoff), in the stage line format,
+    summed by the name before its first dash."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise StageError(f"cannot read the times of the stages inside signoff {path}: {error.strerror}") from error
+    summed = {}
+    for number, line in enumerate(lines, 1):
+        match = LINE.match(line.strip())
+        if not match:
+            raise StageError(f"{path}:{number}: unparsed stage line '{line}'")
+        name, wall, cpu, status = match.groups()
+        group = name.split("-")[0]
+        found = summed.setdefault(group, Stage(group, 0.0, 0.0, 0))
+        found.wall += float(wall)
+        found.cpu += float(cpu)
+        found.status = max(found.status, int(status))
+    if not summed:
+        raise StageError(f"{path}: no stage was recorded")
+    return list(summed.values())
+
+
+def row(stage):
+    budget = BUDGETS.get(stage.name)
+    over = "  over budget" if budget is not None and stage.core_minutes > budget else ""
+    return (f"{stage.name:<12} {stage.wall:9.1f} {stage.cpu:9.1f} {stage.core_minutes:9.2f} "
+            f"{budget if budget is not None else '-':>7}  {stage.status}{over}")
+
+
+def table(machine, stages, inside=()):
     rows = [f"processor: {machine}",
             f"{'stage':<12} {'wall s':>9} {'CPU s':>9} {'core-min':>9} {'budget':>7}  exit"]
-    for stage in stages:
-        budget = BUDGETS.get(stage.name)
-        over = "  over budget" if budget is not None and stage.core_minutes > budget else ""
-        rows.append(f"{stage.name:<12} {stage.wall:9.1f} {stage.cpu:9.1f} {stage.core_minutes:9.2f} "
-                    f"{budget if budget is not None else '-':>7}  {stage.status}{over}")
+    rows += [row(stage) for stage in stages]
     wall = sum(stage.wall for stage in stages)
     cpu = sum(stage.cpu for stage in stages)
     over = "  over budget" if cpu / 60 > WHOLE_RUN else ""
     rows.append(f"{'total':<12} {wall:9.1f} {cpu:9.1f} {cpu / 60:9.2f} {WHOLE_RUN:>7}{over}")
+    if inside:
+        rows.append("inside signoff, counted in its row")
+        rows += [row(stage) for stage in inside]
     return "\n".join(rows) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("stages", nargs="?", default="build/stages.txt")
+    parser.add_argument("--inside", help="stages run inside signoff, such as build/inside-signoff.txt")
     args = parser.parse_args(argv)
     try:
-        print(table(*read(args.stages)), end="")
+        inside = read_inside(args.inside) if args.inside else ()
+        print(table(*read(args.stages), inside), end="")
     except StageError as error:
         print(f"error: {error}")
         return 1

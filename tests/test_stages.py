@@ -102,3 +102,29 @@ def test_garbled_or_empty_record_fails(tmp_path, text, message):
 def test_missing_record_fails(tmp_path, capsys):
     assert stages.main([str(tmp_path / "stages.txt")]) == 1
     assert "cannot read the stage times" in capsys.readouterr().out
+
+
+# STAGES INSIDE SIGNOFF
+def test_inside_rows_are_summed_by_name_and_kept_out_of_the_total(tmp_path):
+    path = written(tmp_path, "signoff   20.5 s  2400.0 s  exit 0\n")
+    inside = tmp_path / "inside.txt"
+    inside.write_text("qcrit-BPC51_X1 30.0 s 420.0 s exit 0\nqcrit-CMP42_X1 10.0 s 180.6 s exit 0\n")
+    lines = stages.table(*stages.read(path), stages.read_inside(inside)).splitlines()
+    assert lines[3].split() == ["total", "20.5", "2400.0", "40.00", "197"]
+    assert lines[5].split() == ["qcrit", "40.0", "600.6", "10.01", "10", "0", "over", "budget"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("qcrit-HV_INV_X1 1.0 s exit 0\n", "inside.txt:1: unparsed stage line"),
+    ("", "no stage was recorded"),
+])
+def test_garbled_or_empty_inside_record_fails(tmp_path, text, message):
+    inside = tmp_path / "inside.txt"
+    inside.write_text(text)
+    with pytest.raises(stages.StageError, match=message):
+        stages.read_inside(inside)
+
+
+def test_missing_inside_record_fails(tmp_path):
+    with pytest.raises(stages.StageError, match="cannot read the times of the stages inside signoff"):
+        stages.read_inside(tmp_path / "inside.txt")

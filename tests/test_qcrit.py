@@ -1,0 +1,237 @@
+import math
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from jigsaw import cell as cells
+from jigsaw import qcrit
+from jigsaw import spice, sweep
+
+ROOT = Path(__file__).resolve().parent.parent
+EXTRACTED = ROOT / "build" / "extracted"
+CASES = Path(__file__).parent / "cases" / "qcrit"
+INVERTER = "HV_INV_X1"
+
+
+def inverter_netlist(tmp_path, edit=None):
+    """The extracted inverter alone, as signoff hands it to a bench, with an optional edit of its text."""
+    source = EXTRACTED / f"{INVERTER}.spice"
+    assert source.is_file(), f"{source} is missing; run make extract first"
+    text = qcrit.subckt_text(source.read_text(), INVERTER)
+    if edit:
+        text = edit(text)
+    path = tmp_path / "cells.spice"
+    path.write_text(f"* test netlist\n{text}")
+    return path
+
+
+def header(tmp_path, extra=""):
+    path = tmp_path / "header.spice"
+    path.write_text(spice.header(spice.corner("tt"), reltol=sweep.PRESENT.reltol) + extra)
+    return path
+
+
+def inverter_setup(netlist):
+    spec = cells.read_spec(INVERTER)
+    return qcrit.setup_of(spec, netlist, netlist, spice.corner("tt"), ROOT / "cells")
+
+
+# PICKING THE WEAKEST
+def test_weakest_of_unequal_responses_in_both_orders():
+    strong = (("A", 0),), qcrit.Response(False, 0.30, 0.2)
+    weak = (("A", 1),), qcrit.Response(False, 0.55, 0.1)
+    assert qcrit.weakest([strong, weak]) == weak
+    assert qcrit.weakest([weak, strong]) == weak
+
+
+def test_weakest_of_two_upsets_is_the_larger_area_in_both_orders():
+    short = (("A", 0),), qcrit.Response(True, 1.9, 0.4)
+    long = (("A", 1),), qcrit.Response(True, 1.7, 0.9)
+    assert qcrit.weakest([short, long]) == long
+    assert qcrit.weakest([long, short]) == long
+
+
+def test_weakest_of_nothing_fails():
+    with pytest.raises(qcrit.QcritError):
+        qcrit.weakest([])
+
+
+def test_representatives_cover_every_class_with_few_states():
+    states = [(("A", 0),), (("A", 1),), (("A", 2),)]
+    classes = {("n1", states[0]): "a", ("n1", states[1]): "b", ("n1", states[2]): "a",
+               ("n2", states[0]): "x", ("n2", states[1]): "y", ("n2", states[2]): "y"}
+    chosen = qcrit.representatives(classes, states, ["n1", "n2"])
+    assert chosen == {states[0]: ["n1", "n2"], states[1]: ["n1", "n2"]}
+
+
+# SWITCH LEVEL
+def test_switch_levels_of_an_inverter_follow_its_input(tmp_path):
+    from jigsaw import netlist as netlists
+    circuit = netlists.read_netlist(inverter_netlist(tmp_path), INVERTER)
+    start = {net: False for net in circuit.spelling}
+    for level in (False, True):
+        fixed = {"vdd": True, "vss": False, "a": level}
+        assert qcrit.switch_levels(circuit, fixed, start)["y"] is (not level)
+
+
+# PULSE SIZE AND SENSE
+def capacitance_integral(tmp_path, netlist, volts):
+    """Charge that brings the output of the inverter copy from 0 V to volts, C(V) integrated from an AC
+    analysis at each bias, fC."""
+    points = [volts * k / 10 for k in range(11)]
+    lines = ["* output capacitance of the inverter copy", header(tmp_path).read_text().rstrip(),
+             f".include {netlist}", "vdd vdd 0 3.3", "va in_a 0 3.3",
+             f"xcell in_a out_y vdd 0 {INVERTER}"]
+    ports = spice.subckt_ports(netlist, INVERTER)
+    for copy in range(qcrit.LOADS):
+        pins = {"A": "out_y", "Y": f"load_{copy}", "VDD": "vdd", "VSS": "0"}
+        lines.append(f"xload_{copy} {' '.join(pins[port] for port in ports)} {INVERTER}")
+    lines += ["vy out_y 0 dc 0 ac 1", ".control"]
+    for index, bias in enumerate(points):
+        lines += [f"alter vy dc = {bias:.6g}", "ac lin 1 1meg 1meg", f"let c{index} = -imag(i(vy))/(2*pi*1e6)",
+                  f'echo "c{index} $&c{index}" >> {spice.RESULTS}']
+    lines += [f'echo "done 1" >> {spice.RESULTS}', "quit", ".endc", ".end"]
+    job = spice.Job("capacitance", tmp_path / "ac", "\n".join(lines) + "\n", expect=["done"])
+    results = spice.run(job)
+    values = [results[f"c{index}"] for index in range(len(points))]
+    return sum((values[k] + values[k + 1]) / 2 * (points[k + 1] - points[k]) for k in range(10)) * 1e15
+
+
+def test_critical_charge_with_restoring_device_off_is_charge_to_half_supply(tmp_path):
+    # The NMOS that holds Y low for A = 1 gets its gate on VSS, so nothing restores Y and its critical
+    # charge is the charge that lifts it to VDD/2. Y starts at 0 V by an initial condition.
+    def off(text):
+        lines = []
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0].startswith("X") and "sg13_hv_nmos" in words and "A" in words[1:5]:
+                words[2] = "VSS"
+                line = " ".join(words)
+            lines.append(line)
+        return "\n".join(lines) + "\n"
+
+    netlist = inverter_netlist(tmp_path, off)
+    assert netlist.read_text() != inverter_netlist(tmp_path / "..", None).read_text()
+    setup = replace(inverter_setup(netlist), restored=False)
+    header_text = header(tmp_path, ".ic v(out_y)=0\n").read_text()
+    low, high, _ = qcrit.bisect(setup, {(("A", 1),): ["Y"]}, {"Y": True}, [netlist], header_text,
+                                tmp_path / "strikes", workers=1)
+    expected = capacitance_integral(tmp_path, netlist, 3.3 / 2)
+    assert high["Y"] is not None and high["Y"] - low["Y"] == pytest.approx(1.0)
+    print(f"restoring device off: held {low['Y']:g} fC, upset {high['Y']:g} fC, C(V) integral {expected:.2f} fC")
+    assert math.isclose(high["Y"], expected, rel_tol=0.2), (low["Y"], high["Y"], expected)
+
+
+def test_charge_out_of_a_low_node_never_upsets(tmp_path):
+    netlist = inverter_netlist(tmp_path)
+    setup = inverter_setup(netlist)
+    run = qcrit.Run((("A", 1),), [qcrit.Strike("Y", False, qcrit.TOP_FC)], tmp_path / "wrong_sense")
+    qcrit.run_all(setup, [run], [netlist], header(tmp_path).read_text(), workers=1)
+    assert not run.responses[0].upset
+
+
+# BRACKET CHECK
+def inverter_record(tmp_path, netlist, held, upset, name="record.toml"):
+    record = qcrit.Record(INVERTER, "tt", qcrit.subckt_hash(netlist, INVERTER),
+                          qcrit.subckt_hash(netlist, INVERTER),
+                          [qcrit.Node("Y", (("A", 0),), 1, held, upset, 2)], source="a test")
+    path = tmp_path / name
+    qcrit.write(record, path)
+    return path
+
+
+def check(tmp_path, record, netlist):
+    return qcrit.check_record(INVERTER, record, netlist, header(tmp_path), tmp_path / "check", ROOT / "cells",
+                              workers=2)
+
+
+@pytest.fixture(scope="module")
+def interval(tmp_path_factory):
+    """The critical charge of Y with A = 0, to 1 fC, from a bisection of the extracted inverter."""
+    folder = tmp_path_factory.mktemp("interval")
+    netlist = inverter_netlist(folder)
+    low, high, _ = qcrit.bisect(inverter_setup(netlist), {(("A", 0),): ["Y"]}, {"Y": False}, [netlist],
+                                header(folder).read_text(), folder / "strikes", workers=1)
+    assert high["Y"] is not None
+    return low["Y"], high["Y"]
+
+
+def test_bracket_just_inside_the_interval_passes(tmp_path, interval):
+    netlist = inverter_netlist(tmp_path)
+    low, high = interval
+    record, broken = check(tmp_path, inverter_record(tmp_path, netlist, low - 0.25, high + 0.25), netlist)
+    assert not broken.items and record.least().held_fc == low - 0.25
+
+
+def test_bracket_just_past_the_upper_end_fails(tmp_path, interval):
+    netlist = inverter_netlist(tmp_path)
+    low, high = interval
+    with pytest.raises(qcrit.QcritError, match=re.escape(f"Y upsets at {high + 0.25:g} fC")):
+        check(tmp_path, inverter_record(tmp_path, netlist, high + 0.25, high + 1.25), netlist)
+
+
+def test_bracket_just_past_the_lower_end_fails(tmp_path, interval):
+    netlist = inverter_netlist(tmp_path)
+    low, high = interval
+    with pytest.raises(qcrit.QcritError, match=re.escape(f"Y holds {low - 0.25:g} fC")):
+        check(tmp_path, inverter_record(tmp_path, netlist, low - 1.25, low - 0.25), netlist)
+
+
+def test_stale_netlist_hash_fails(tmp_path):
+    netlist = inverter_netlist(tmp_path)
+    record = inverter_record(tmp_path, netlist, 80, 95)
+    original = netlist.read_text()
+    changed = inverter_netlist(tmp_path, lambda text: text.replace("w=2u", "w=2.2u"))
+    assert changed.read_text() != original
+    with pytest.raises(qcrit.QcritError, match="another netlist"):
+        check(tmp_path, record, changed)
+
+
+def test_missing_record_fails(tmp_path):
+    netlist = inverter_netlist(tmp_path)
+    with pytest.raises(qcrit.QcritError, match="no critical-charge record"):
+        check(tmp_path, tmp_path / "none.toml", netlist)
+
+
+@pytest.mark.parametrize("case", sorted(path.name for path in CASES.glob("garbled_*.toml")))
+def test_garbled_record_fails(tmp_path, case):
+    netlist = inverter_netlist(tmp_path)
+    text = (CASES / case).read_text().replace("@HASH@", qcrit.subckt_hash(netlist, INVERTER))
+    (tmp_path / case).write_text(text)
+    with pytest.raises(qcrit.QcritError):
+        check(tmp_path, tmp_path / case, netlist)
+
+
+def test_missing_netlist_fails(tmp_path):
+    netlist = inverter_netlist(tmp_path)
+    record = inverter_record(tmp_path, netlist, 80, 95)
+    with pytest.raises(qcrit.QcritError, match="cannot read netlist"):
+        check(tmp_path, record, tmp_path / "missing.spice")
+
+
+def test_garbled_netlist_fails(tmp_path):
+    netlist = inverter_netlist(tmp_path)
+    record = inverter_record(tmp_path, netlist, 80, 95)
+    cut = tmp_path / "cut.spice"
+    cut.write_text("\n".join(line for line in netlist.read_text().splitlines() if not line.startswith(".ends")))
+    with pytest.raises(qcrit.QcritError, match="no complete .subckt"):
+        check(tmp_path, record, cut)
+
+
+def test_check_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert qcrit.main(["check", INVERTER]) == 1
+    assert "runs as a signoff bench" in capsys.readouterr().err
+
+
+# COMMITTED RECORDS
+@pytest.mark.parametrize("name", ["HV_INV_X1", "CMP42_X1", "BPC51_X1"])
+def test_committed_record_matches_the_built_netlist(name):
+    spec = cells.read_spec(name)
+    record = qcrit.read(ROOT / "qcrit" / f"{name}.toml", name, spec.inputs)
+    assert record.netlist == qcrit.subckt_hash(EXTRACTED / f"{name}.spice", name), \
+        f"qcrit/{name}.toml is stale; run make qcrit-screen"
+    assert record.load == qcrit.subckt_hash(EXTRACTED / f"{INVERTER}.spice", INVERTER)

@@ -19,6 +19,8 @@ make options    # the transient options against the present ones on a fixed set 
 make fullswing  # FS.1 on every extracted cell with logic, judged on the DC tables at tt and ss
 make onehot     # the 1-hot groups and outputs of every cell with [onehot], from the DC tables at tt and ss
 make leakage    # leakage of every state at tt of every cell with logic, best and worst first, from the DC tables
+make qcrit-screen  # critical charge of every node at tt: classes, screen, bisection and brackets, into qcrit/ (outside CI)
+make datasheets # doc/datasheet/NAME.md and NAME.png of every cell, from the committed views, the DC tables, the HR.2 reports and qcrit/
 make block      # central_block placed, routed and timed, its bench before and after routing, checked against block/report.md
 make flow DESIGN_CONFIG=path/config.mk   # another design through the same flow on platform/jigsaw_hv
 ```

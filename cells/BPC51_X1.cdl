@@ -45,27 +45,27 @@ MNK3T k3 A3 h2 VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 MPK3T k3 a3b h2 VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
 MNK3Z k3 a3b VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 * ENCODER STAGE A4: r = 1-HOT OF (A1+A2+A3+A4) MOD 4
-MNR0A r0 A4 k3 VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
-MPR0A r0 a4b k3 VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
-MNR0B r0 a4b k0 VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
-MPR0B r0 A4 k0 VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
-MNR1A r1 A4 k0 VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
-MPR1A r1 a4b k0 VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
-MNR1B r1 a4b k1 VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
-MPR1B r1 A4 k1 VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
-MNR2A r2 A4 k1 VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
-MPR2A r2 a4b k1 VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
-MNR2B r2 a4b k2 VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
-MPR2B r2 A4 k2 VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
-MNR3A r3 A4 k2 VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
-MPR3A r3 a4b k2 VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
-MNR3B r3 a4b k3 VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
-MPR3B r3 A4 k3 VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
+MNR0A r0 A4 k3 VSS sg13_hv_nmos w=1.2u l=0.45u ng=1 m=2
+MPR0A r0 a4b k3 VDD sg13_hv_pmos w=2u l=0.4u ng=1 m=2
+MNR0B r0 a4b k0 VSS sg13_hv_nmos w=1.2u l=0.45u ng=1 m=2
+MPR0B r0 A4 k0 VDD sg13_hv_pmos w=2u l=0.4u ng=1 m=2
+MNR1A r1 A4 k0 VSS sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1
+MPR1A r1 a4b k0 VDD sg13_hv_pmos w=2u l=0.4u ng=1 m=1
+MNR1B r1 a4b k1 VSS sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1
+MPR1B r1 A4 k1 VDD sg13_hv_pmos w=2u l=0.4u ng=1 m=1
+MNR2A r2 A4 k1 VSS sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1
+MPR2A r2 a4b k1 VDD sg13_hv_pmos w=2u l=0.4u ng=1 m=1
+MNR2B r2 a4b k2 VSS sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1
+MPR2B r2 A4 k2 VDD sg13_hv_pmos w=2u l=0.4u ng=1 m=1
+MNR3A r3 A4 k2 VSS sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1
+MPR3A r3 a4b k2 VDD sg13_hv_pmos w=2u l=0.4u ng=1 m=1
+MNR3B r3 a4b k3 VSS sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1
+MPR3B r3 A4 k3 VDD sg13_hv_pmos w=2u l=0.4u ng=1 m=1
 * XO = s0 = r1 | r3
 MNS0A s0b r1 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 MNS0B s0b r3 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
-MPS0A ns0 r1 VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
-MPS0B s0b r3 ns0 VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
+MPS0A ns0 r1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 m=1
+MPS0B s0b r3 ns0 VDD sg13_hv_pmos w=2u l=0.4u ng=1 m=1
 MNOUTXO Xo s0b VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 MPOUTXO Xo s0b VDD VDD sg13_hv_pmos w=2.0u l=0.4u ng=1 m=1
 * s1' = r2 | r3

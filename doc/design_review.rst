@@ -21,7 +21,7 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - The generator's checker stops the build on a broken HR.2, and signoff scores a failed build as no catch, so the two hardening faults could never count as caught.
      - high
      - Both hardening faults are own tests given as ``command`` and ``says``.
-     - the ``open_ring`` and ``hr2_constraint`` faults of ``signoff/jigsaw.toml`` (caught by the checker, which prints HR.1 and HR.2); ``test_counter_pair_r2_r3_binds_in_the_nmos_row`` in ``tests/test_solvers.py``
+     - the ``open_ring`` and ``hr2_constraint`` faults of ``signoff/jigsaw.toml`` (caught by the checker, which prints HR.1 and HR.2); ``test_counter_pair_h1_h2_binds_in_each_row`` in ``tests/test_solvers.py``
    * - DR-3
      - ``bpm6x6`` needs HV_AND2_X1 and tie cells, and a one-site gap without HV_FILL breaks TGO.e and NW.b.
      - high
@@ -132,6 +132,11 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - medium
      - The budget of 30 holds only with a measured cheaper method that moves no delay by more than 0.5% or 0.5 ps and no transition by more than 1%, and the full library is budgeted at 70.
      - the option study (``make options``, table in ``doc/characterisation.md``; ``tests/test_options.py`` for its limits and ``tests/test_old_options.py`` for one BPC51_X1 deck at the options before the study); ``budget:characterise`` in ``signoff/pending`` while it is over
+   * - DR-26
+     - The first critical-charge screen of BPC51_X1 on the 4-inverter load found r0 at 26 fC and r2, r1, r3 and s0b at 41 to 49 fC, under the 50 fC limit. A 1-hot line of R is held only through one transmission gate, and r0 drives no gate.
+     - high
+     - The R rotator uses NMOS w = 1.2 um and PMOS w = 2.0 um with two of each device on r0, and the s0 NOR's PMOS w = 2.0 um. The least held charge is now 57 fC (r2), and the cell is 93.60 um wide against 88.80.
+     - ``make qcrit-screen`` (``qcrit/BPC51_X1.toml``, ``doc/hardening.md``); the ``qcrit_BPC51_X1`` row of ``signoff/jigsaw.toml``, which strikes every recorded bracket again
    * - SR-1
      - Transmission-gate outputs of CMP42_X1 and the counters connect an input pin through a channel to an output pin, so the driver of X3 charges the next cell's input through two gates. Liberty gives X3 a fixed small capacitance and a delay from an ideal ramp, so the routed path times too fast.
      - medium

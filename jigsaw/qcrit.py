@@ -58,6 +58,8 @@ ATTEMPTS = (
     Steps(0.001, 0.001),
     Steps(0.01, 0.05),
     Steps(0.001, 0.005, "method=gear"),
+    Steps(0.001, 0.001, "method=gear"),
+    Steps(0.0001, 0.0002, "method=gear"),
 )
 
 
@@ -535,7 +537,9 @@ def screen_cell(name, out, cells_dir, extracted, dc_dir, workers, log):
         for strike, response in zip(run.strikes, run.responses):
             screened[strike.node].append((run.state, response))
     count = {node: len({classes[(node, state)] for state in states}) for node in nodes}
-    log(f"{name}: {len(nodes)} nodes, {sum(count.values())} classes, screen in {len(runs)} transients")
+    strikes = sum(len(run.strikes) for run in runs)
+    log(f"{name}: {len(nodes)} nodes, {sum(count.values())} classes, screen of {strikes} strikes in {len(runs)} "
+        f"input states")
 
     # bisection in each node's weakest state, the nodes of one state in one transient a step
     worst = {node: weakest(screened[node])[0] for node in nodes}

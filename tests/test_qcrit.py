@@ -3,6 +3,7 @@ import re
 from dataclasses import replace
 from pathlib import Path
 
+import numpy
 import pytest
 
 from jigsaw import cell as cells
@@ -235,3 +236,74 @@ def test_committed_record_matches_the_built_netlist(name):
     assert record.netlist == qcrit.subckt_hash(EXTRACTED / f"{name}.spice", name), \
         f"qcrit/{name}.toml is stale; run make qcrit-screen"
     assert record.load == qcrit.subckt_hash(EXTRACTED / f"{INVERTER}.spice", INVERTER)
+
+
+# JUDGING ONE STRIKE
+def synthetic(setup, shapes):
+    """A wave of the watched nets: each net's level at every time point, from shapes (net -> function of ns)."""
+    time_ns = numpy.linspace(0.0, qcrit.LEAD_NS + qcrit.SLOT_NS, 801)
+    columns = {f"v({qcrit.observed_name(net, setup.spec)})": numpy.array([shapes[net](t) for t in time_ns])
+               for net in setup.observed}
+    return sweep.Wave(Path("synthetic"), time_ns * 1e-9, columns)
+
+
+def bump(rail, height, start=qcrit.LEAD_NS + 0.1, end=qcrit.LEAD_NS + 0.5):
+    return lambda t: rail + height if start <= t <= end else rail
+
+
+@pytest.fixture(scope="module")
+def counter_setup():
+    return qcrit.setup_of(cells.read_spec("BPC51_X1"), EXTRACTED / "BPC51_X1.spice",
+                          EXTRACTED / f"{INVERTER}.spice", spice.corner("tt"), ROOT / "cells")
+
+
+def quiet(setup, hot=("h0", "k0", "r0")):
+    return {net: (lambda t: 3.3) if net in hot else (lambda t: 0.0) for net in setup.observed}
+
+
+@pytest.mark.parametrize("height, upset", [(1.64, False), (1.66, True)])
+def test_output_just_short_of_and_just_past_half_supply(counter_setup, height, upset):
+    shapes = quiet(counter_setup)
+    shapes["Xo"] = bump(0.0, height)
+    response = qcrit.judge(counter_setup, synthetic(counter_setup, shapes))
+    assert response.upset is upset
+    assert response.peak == pytest.approx(height / 1.65)
+
+
+@pytest.mark.parametrize("height, upset", [(-1.64, False), (-1.66, True)])
+def test_high_output_falling_just_short_of_and_past_half_supply(counter_setup, height, upset):
+    shapes = quiet(counter_setup, hot=("h0", "k0", "r0", "S"))
+    shapes["S"] = bump(3.3, height)
+    assert qcrit.judge(counter_setup, synthetic(counter_setup, shapes)).upset is upset
+
+
+def test_output_pushed_past_its_own_rail_is_no_upset(counter_setup):
+    shapes = quiet(counter_setup)
+    shapes["Xo"] = bump(0.0, -5.0)
+    assert not qcrit.judge(counter_setup, synthetic(counter_setup, shapes)).upset
+
+
+@pytest.mark.parametrize("line, height, upset", [("r1", 1.64, False), ("r1", 1.66, True),
+                                                 ("r0", -1.64, False), ("r0", -1.66, True)])
+def test_one_hot_group_with_two_or_no_hot_lines_is_an_upset(counter_setup, line, height, upset):
+    shapes = quiet(counter_setup)
+    shapes[line] = bump(3.3 if line == "r0" else 0.0, height)
+    assert qcrit.judge(counter_setup, synthetic(counter_setup, shapes)).upset is upset
+
+
+@pytest.mark.parametrize("left, fails", [(0.16, False), (0.17, True)])
+def test_net_not_back_at_its_rail_by_the_end_fails(counter_setup, left, fails):
+    shapes = quiet(counter_setup)
+    shapes["Yo"] = bump(0.0, left, end=qcrit.LEAD_NS + qcrit.SLOT_NS + 1)
+    if fails:
+        with pytest.raises(qcrit.QcritError, match="Yo has not recovered"):
+            qcrit.judge(counter_setup, synthetic(counter_setup, shapes))
+    else:
+        assert not qcrit.judge(counter_setup, synthetic(counter_setup, shapes)).upset
+
+
+def test_net_off_its_rail_before_the_strike_fails(counter_setup):
+    shapes = quiet(counter_setup)
+    shapes["C"] = lambda t: 1.0
+    with pytest.raises(qcrit.QcritError, match="C does not hold a rail before the strike"):
+        qcrit.judge(counter_setup, synthetic(counter_setup, shapes))

@@ -98,10 +98,10 @@ def test_hr2_pushes_the_drains_apart():
 
 
 def counter_stage(pairs_left_out=()):
-    """The stage of BPC51_X1 that drives r2 and r3, placed with its HR.2 pairs less those left out."""
+    """The stage of BPC51_X1 that drives h1 and h2, placed with its HR.2 pairs less those left out."""
     hints = tomllib.loads((CELLS / "BPC51_X1.toml").read_text())["placement"]
     circuit = cdl.read(CELLS / "BPC51_X1.cdl", "BPC51_X1")
-    stage = next(group for group in hints["stages"] if "MNR2A" in group)
+    stage = next(group for group in hints["stages"] if "MNH1A" in group)
     devices = [d for d in circuit.devices if d.name in stage]
     sensitive = [pair for pair in hints["sensitive"] if tuple(pair[:2]) not in pairs_left_out]
     placed, _, _ = place.place(cdl.Circuit("STAGE", circuit.ports, devices), {"sensitive": sensitive})
@@ -117,11 +117,12 @@ def nearest(placed, row, net_a, net_b):
     return min(abs(a - b) for a in where[net_a] for b in where[net_b])
 
 
-def test_counter_pair_r2_r3_binds_in_the_nmos_row():
+@pytest.mark.parametrize("row", ["n", "p"])
+def test_counter_pair_h1_h2_binds_in_each_row(row):
     # the pair that the hr2_constraint fault deletes from the model
     apart = place.hr2_columns(rules.load().nm("HR.2"))
-    assert nearest(counter_stage([("r2", "r3")]), "n", "r2", "r3") < apart
-    assert nearest(counter_stage(), "n", "r2", "r3") >= apart
+    assert nearest(counter_stage([("h1", "h2")]), row, "h1", "h2") < apart
+    assert nearest(counter_stage(), row, "h1", "h2") >= apart
 
 
 @pytest.mark.parametrize("wide_row", ["n", "p"])

@@ -41,7 +41,7 @@ The project needs the machine's `signoff` command, which judges the whole librar
 | HV_TAP | substrate and well tie, LEF CLASS CORE WELLTAP | 0.96 x 9.24 | drawn; Liberty with area and leakage, rail bench |
 | HV_FILL | one-site filler, LEF CLASS CORE SPACER | 0.48 x 9.24 | drawn; Liberty with area and leakage, rail bench |
 | CMP42_X1 | 4-2 compressor: S, CA, CO | 38.88 x 9.24 | drawn and characterised; DRC, LVS, LEF, abutment, FS.1, logic, Liberty and arcs pass |
-| BPC51_X1 | 5_1 borrow parallel counter: Xo, Yo, S, C | 88.80 x 9.24 | drawn and characterised; DRC, LVS, LEF, abutment, FS.1, the 1-hot test, logic, Liberty and arcs pass |
+| BPC51_X1 | 5_1 borrow parallel counter: Xo, Yo, S, C | 93.60 x 9.24 | drawn and characterised; DRC, LVS, LEF, abutment, FS.1, the 1-hot test, logic, Liberty and arcs pass |
 
 All five are placed and routed in `central_block`, whose DRC and LVS pass in signoff's routed check (`doc/block.md`). The other cells of the plan are listed in `signoff/pending`.
 

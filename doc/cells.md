@@ -10,7 +10,7 @@ All cells use `sg13_hv_nmos` at l = 0.45 um and `sg13_hv_pmos` at l = 0.40 um, t
 | HV_TAP | ties VSS to the substrate and VDD to the NWell | none | 0.96 |
 | HV_FILL | fills a one-site gap and closes the rings | none | 0.48 |
 | CMP42_X1 | 4-2 compressor: S, CA, CO | 48, NMOS w = 0.6 (1.0 in the output inverters), PMOS w = 1.2 (2.0) | 38.88 |
-| BPC51_X1 | 5_1 borrow parallel counter: Xo, Yo, S, C | 102, NMOS w = 0.6 (1.0 in the output inverters), PMOS w = 1.2 (2.0) | 88.80 |
+| BPC51_X1 | 5_1 borrow parallel counter: Xo, Yo, S, C | 106, NMOS w = 0.6 (1.0 in the output inverters, 1.2 in the R rotator), PMOS w = 1.2 (2.0 in the output inverters, the R rotator and the s0 NOR) | 93.60 |
 
 ## Rules for every cell
 
@@ -96,7 +96,7 @@ CA glitches through VDD/2 and back when X4 changes with X1 to X3 and CI low (eig
 
 ## BPC51_X1
 
-BPC51_X1 is the 5_1 borrow parallel counter of "An Extra-Regular, Compact, Low-Power Multiplier Design Using Triple-Expansion Schemes and Borrow Parallel Counter Circuits" (section 4). It counts A1+A2+A3+A4+2·A5 = s0 + 2·s1 + 4·Q (equation E1) and adds s0, s1 and Q of three neighbouring counters in an embedded full adder. The copy of the paper has the text but not the figures, so the netlist in `cells/BPC51_X1.cdl` is designed here from the seven components that the section names. It has 102 transistors against the paper's 78.
+BPC51_X1 is the 5_1 borrow parallel counter of "An Extra-Regular, Compact, Low-Power Multiplier Design Using Triple-Expansion Schemes and Borrow Parallel Counter Circuits" (section 4). It counts A1+A2+A3+A4+2·A5 = s0 + 2·s1 + 4·Q (equation E1) and adds s0, s1 and Q of three neighbouring counters in an embedded full adder. The copy of the paper has the text but not the figures, so the netlist in `cells/BPC51_X1.cdl` is designed here from the seven components that the section names. It has 106 transistors against the paper's 78.
 
 | pin | direction | function |
 |---|---|---|
@@ -114,13 +114,13 @@ The paper's Zo equals Xi, so the cell has no Zo pin. A block wires Xo of one cou
 
 - Inverters make the complement of every input (a1b to a5b, xib, yib, zib).
 - The 1-hot encoder is a chain of three rotators. The first turns A1 and a1b into the group h (h0, h1, h2) of A1+A2, the second turns h into the group k (k0 to k3) of A1+A2+A3, and the third rotates k by A4 into R (r0 to r3), the 1-hot code of (A1+A2+A3+A4) mod 4. Each line of a rotator is a 2:1 mux of full transmission gates, and a line whose other input would be a constant 0 has a transmission gate and an NMOS to VSS instead.
-- s0 = r1 | r3 is a NOR and the output inverter, which drives Xo. r0 drives no gate, because the Q generator reads k3 & A4 rather than r0 & A1, which keeps A1 inside the first stage. Its four transistors stay so that R is a whole 1-hot code, which the 1-hot test checks. Without them the cell would have 98.
+- s0 = r1 | r3 is a NOR and the output inverter, which drives Xo. r0 drives no gate, because the Q generator reads k3 & A4 rather than r0 & A1, which keeps A1 inside the first stage. Its transistors stay so that R is a whole 1-hot code, which the 1-hot test checks.
 - s1' = r2 | r3 is a NOR (s1pb) and an inverter (s1p).
 - The Q generator is one complex gate, qb = !(k3 & A4 | A5 & s1p), and an inverter makes q. k3 & A4 is the state with all four weight-1 inputs high, which R alone cannot tell from none.
 - Adding-A5 is a mux selected by A5 that passes s1p or s1pb into s1b, the complement of s1 = s1' ^ A5, and an inverter makes s1. The Yo mux, selected by Xi, passes s1 or s1b into yob, and the output inverter drives Yo.
 - The full adder is two muxes selected by Yi. The S mux passes q or qb into sb, and the C mux passes qb or zib into cb. The output inverters drive S and C.
 
-Every mux leg is a full transmission gate and every other node is the output of a static gate, so every node that drives a gate, and every line of the three 1-hot groups, settles at a rail. Output inverters use NMOS w = 1.0 um and PMOS w = 2.0 um, and every other device NMOS w = 0.6 um and PMOS w = 1.2 um.
+Every mux leg is a full transmission gate and every other node is the output of a static gate, so every node that drives a gate, and every line of the three 1-hot groups, settles at a rail. Output inverters use NMOS w = 1.0 um and PMOS w = 2.0 um. The R rotator uses NMOS w = 1.2 um and PMOS w = 2.0 um, with two of each device on r0, and the PMOS of the s0 NOR use w = 2.0 um, for critical charge (below). Every other device uses NMOS w = 0.6 um and PMOS w = 1.2 um.
 
 ### Transistor count
 
@@ -131,7 +131,7 @@ The paper gives the total of 78 and says that about two thirds are NMOS, but not
 | input inverters | 16 | complements for the transmission gates and for the output inverters of C (zib) |
 | encoder stage A2 (group h) | 10 | FS.1 and the 1-hot test: a PMOS beside each of the 4 NMOS pass devices, and an NMOS to VSS for the constant 0 of h0 and of h2 |
 | encoder stage A3 (group k) | 14 | as above, 6 NMOS pass devices with their PMOS and 2 NMOS to VSS |
-| encoder stage A4 (group R) | 16 | as above, 8 NMOS pass devices with their PMOS |
+| encoder stage A4 (group R) | 20 | as above, 8 NMOS pass devices with their PMOS, and r0's four devices twice (m = 2) for critical charge |
 | s0 and Xo | 6 | SR-1: Xo is an inverter output |
 | s1' | 6 | NOR and inverter, both levels feed the Adding-A5 mux |
 | Q generator | 10 | a static complex gate and its inverter |
@@ -139,9 +139,23 @@ The paper gives the total of 78 and says that about two thirds are NMOS, but not
 | Yo | 6 | mux and the SR-1 output inverter |
 | S | 6 | mux and the SR-1 output inverter |
 | C | 6 | mux and the SR-1 output inverter |
-| total | 102 | 53 NMOS, 49 PMOS |
+| total | 106 | 55 NMOS, 51 PMOS |
 
-Against the paper, the 18 PMOS beside the encoder's pass devices are the FS.1 cost, the four output inverters (8) are the SR-1 cost, and the rest is the static logic that takes the place of the paper's R restoration.
+Against the paper, the 18 PMOS beside the encoder's pass devices are the FS.1 cost, the four output inverters (8) are the SR-1 cost, the second copies of r0's devices (4) are the critical-charge cost, and the rest is the static logic that takes the place of the paper's R restoration.
+
+### Critical charge
+
+The first screen of the cell as drawn with NMOS w = 0.6 um and PMOS w = 1.2 um throughout (`make qcrit-screen`, 184 classes of 38 nodes, bench of `doc/hardening.md`) found five nodes under the 50 fC limit. Each hot line of R is held only through a transmission gate from a line of k, so a strike that drains it meets the small capacitance of the line and one gate's resistance. r0 drives no gate and had the least capacitance of all. The NOR of s0 is held high through two stacked PMOS.
+
+| node | weakest state (A1..A5, Xi, Yi, Zi) | held before (fC) | change | held after (fC) |
+|---|---|---|---|---|
+| r0 | 00000000 | 26 | R rotator w doubled (PMOS 2.0 um), r0's devices twice | 68 |
+| r2 | 11000000 | 41 | R rotator w doubled | 57 |
+| r1 | 00101010 | 42 | R rotator w doubled | 60 |
+| r3 | 11100000 | 48 | R rotator w doubled | 63 |
+| s0b | 00000000 before, 01111101 after | 49 | s0 NOR PMOS w = 2.0 um | 70 |
+
+The widths were chosen on copies of the extracted netlist with scaled devices before the layout was changed. The R rotator at NMOS w = 1.2 um and PMOS w = 2.0 um alone left r0 at 40 fC, and a 1.2 um MOS capacitor on r0 at 49 fC. The cell grew from 88.80 um to 93.60 um. The R rotator is placed in four stages (r0, then the A4 inverter with r1, then r2, then r3), because z3 gave no answer within its resource limit on the stages of two lines with the wider devices.
 
 ### 1-hot groups and sensitive pairs
 
@@ -156,26 +170,28 @@ The three groups are named in `[onehot]` of `cells/BPC51_X1.toml`. Every pair of
 
 ### Layout
 
-The cell is placed in twelve stages, left to right, and routed one z3 instance a stage. Each stage is a CP-SAT model of its own with the HR.2 pairs of its nets. Where a pair has drains in two neighbouring stages, spacer columns at the stage edge keep them HR.2 apart (five in this cell).
+The cell is placed in fourteen stages, left to right, and routed one z3 instance a stage. Each stage is a CP-SAT model of its own with the HR.2 pairs of its nets. Where a pair has drains in two neighbouring stages, spacer columns at the stage edge keep them HR.2 apart (seven in this cell).
 
 | stage | devices | contents | placement | routing |
 |---|---|---|---|---|
-| 1 | 14 | A1 and A2 inverters, group h | 12 columns, OPTIMAL in 0.05 s | SAT in 6.0 s |
-| 2 | 9 | A3 inverter, k0, k1 | 9 columns, OPTIMAL in 0.02 s | SAT in 5.3 s |
-| 3 | 7 | k2, k3 | 7 columns, OPTIMAL in 0.01 s | SAT in 3.2 s |
-| 4 | 10 | A4 inverter, r0, r1 | 10 columns, OPTIMAL in 0.02 s | SAT in 4.4 s |
-| 5 | 8 | r2, r3 | 9 columns, OPTIMAL in 0.02 s | SAT in 8.2 s |
-| 6 | 6 | s0 and Xo | 4 columns, OPTIMAL in 0.00 s | SAT in 1.5 s |
-| 7 | 6 | s1' | 4 columns, OPTIMAL in 0.00 s | SAT in 1.5 s |
-| 8 | 10 | Q generator | 7 columns, OPTIMAL in 0.01 s | SAT in 7.5 s |
-| 9 | 8 | A5 inverter, Adding-A5 | 6 columns, OPTIMAL in 0.01 s | SAT in 3.6 s |
-| 10 | 8 | Xi inverter, Yo | 7 columns, OPTIMAL in 0.01 s | SAT in 1.8 s |
-| 11 | 8 | Yi inverter, S | 7 columns, OPTIMAL in 0.01 s | SAT in 2.8 s |
-| 12 | 8 | Zi inverter, C | 5 columns, OPTIMAL in 0.01 s | SAT in 2.6 s |
+| 1 | 14 | A1 and A2 inverters, group h | 12 columns, OPTIMAL in 0.03 s | SAT in 2.5 s |
+| 2 | 9 | A3 inverter, k0, k1 | 9 columns, OPTIMAL in 0.01 s | SAT in 2.7 s |
+| 3 | 7 | k2, k3 | 7 columns, OPTIMAL in 0.01 s | SAT in 2.0 s |
+| 4 | 4 (8 with m = 2) | r0 | 6 columns, OPTIMAL in 0.01 s | SAT in 2.4 s |
+| 5 | 6 | A4 inverter, r1 | 6 columns, OPTIMAL in 0.00 s | SAT in 3.7 s |
+| 6 | 4 | r2 | 4 columns, OPTIMAL in 0.00 s | SAT in 1.0 s |
+| 7 | 4 | r3 | 4 columns, OPTIMAL in 0.00 s | SAT in 0.7 s |
+| 8 | 6 | s0 and Xo | 4 columns, OPTIMAL in 0.00 s | SAT in 0.9 s |
+| 9 | 6 | s1' | 4 columns, OPTIMAL in 0.00 s | SAT in 0.7 s |
+| 10 | 10 | Q generator | 7 columns, OPTIMAL in 0.01 s | SAT in 1.7 s |
+| 11 | 8 | A5 inverter, Adding-A5 | 6 columns, OPTIMAL in 0.01 s | SAT in 2.1 s |
+| 12 | 8 | Xi inverter, Yo | 7 columns, OPTIMAL in 0.01 s | SAT in 1.8 s |
+| 13 | 8 | Yi inverter, S | 7 columns, OPTIMAL in 0.01 s | SAT in 1.1 s |
+| 14 | 8 | Zi inverter, C | 5 columns, OPTIMAL in 0.01 s | SAT in 0.8 s |
 
-Every placement solve before the accepted one ended proven INFEASIBLE, and every routing instance used 3.5 to 21 million resource units against a limit of 400 million a check. The densest vertical cut holds 8 nets (A4, a4b, k1, k2, k3, r1, r2, r3) at x = 43.2 um, against 9 channel tracks. The cell is 88.80 um wide (820.5 um2) with 207 Metal2 jumpers, no poly bridge and no widening, in 139 s of generator wall time.
+Every placement solve before the accepted one ended proven INFEASIBLE, and every routing instance used 3.6 to 32 million resource units against a limit of 400 million a check. Stages 4 and 12 each needed one spacer column before they routed. The cell is 93.60 um wide (864.9 um2) with 220 Metal2 jumpers and no poly bridge, in 54 s of generator wall time (`make dc` in the work tree of the critical-charge issue).
 
-The first orders that were tried failed. With the group k in one stage of 16 devices, z3 reached its resource limit when the stage was routed again with free entry tracks. With R in one stage of 18 devices, the placement ended UNKNOWN at 18 columns after proving 17 infeasible. Each group is therefore split in two stages.
+The first orders that were tried failed. With the group k in one stage of 16 devices, z3 reached its resource limit when the stage was routed again with free entry tracks. With R in one stage of 18 devices, the placement ended UNKNOWN at 18 columns after proving 17 infeasible. Each group was therefore split in two stages, and R, with the wider devices of the critical-charge change, in four.
 
 ### Checks on the extracted netlist
 

@@ -143,7 +143,7 @@ update-block:
 UNIT_WORKERS ?= $(shell nproc)
 
 unit: lib fullswing onehot block
-	$(STAGE) unit-tests $(PY) -m pytest -q -p no:cacheprovider -n $(UNIT_WORKERS) --dist loadscope --no-loadscope-reorder tests
+	$(STAGE) unit-tests $(PY) -m pytest -q -rx -p no:cacheprovider -n $(UNIT_WORKERS) --dist loadscope --no-loadscope-reorder tests
 
 signoff: lib block
 	$(STAGE) signoff signoff run $(SIGNOFF_CONFIG)

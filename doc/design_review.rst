@@ -26,7 +26,7 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - ``bpm6x6`` needs HV_AND2_X1 and tie cells, and a one-site gap without HV_FILL breaks TGO.e and NW.b.
      - high
      - The central set (HV_INV_X1, HV_TAP, HV_FILL, BPC51_X1, CMP42_X1) routes first in ``central_block``.
-     - HV_FILL is drawn and passes drc and abutment; ``central_block`` fills its rows with 590 HV_FILL and passes signoff's routed check (``block/report.md``)
+     - HV_FILL is drawn and passes drc and abutment; ``central_block`` fills its rows with HV_FILL (560 after the critical-charge change) and passes signoff's routed check (``block/report.md``)
    * - DR-4
      - Screening every node in every state for critical charge takes about 34 min on 8 cores against 5.
      - high
@@ -135,7 +135,7 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
    * - DR-26
      - The first critical-charge screen of BPC51_X1 on the 4-inverter load found r0 at 26 fC and r2, r1, r3 and s0b at 41 to 49 fC, under the 50 fC limit. A 1-hot line of R is held only through one transmission gate, and r0 drives no gate.
      - high
-     - The R rotator uses NMOS w = 1.2 um and PMOS w = 2.0 um with two of each device on r0, and the s0 NOR's PMOS w = 2.0 um. The least held charge is now 57 fC (r2), and the cell is 93.60 um wide against 88.80.
+     - The R rotator uses NMOS w = 1.2 um and PMOS w = 2.0 um with two of each device on r0, and the s0 NOR's PMOS w = 2.0 um. The least held charge is now 57 fC (r2). The cell is 93.60 um wide against 88.80, its worst delay at tt 1.99 ns against 1.94 and its mean leakage at tt 18.1 pW against 16.1.
      - ``make qcrit-screen`` (``qcrit/BPC51_X1.toml``, ``doc/hardening.md``); the ``qcrit_BPC51_X1`` row of ``signoff/jigsaw.toml``, which strikes every recorded bracket again
    * - SR-1
      - Transmission-gate outputs of CMP42_X1 and the counters connect an input pin through a channel to an output pin, so the driver of X3 charges the next cell's input through two gates. Liberty gives X3 a fixed small capacitance and a delay from an ideal ramp, so the routed path times too fast.

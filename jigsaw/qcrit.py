@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy
 
 from . import cell as cells
-from . import dc, spice, sweep
+from . import dc, sides, spice, sweep
 from . import netlist as netlists
 from . import onehot
 
@@ -142,22 +142,11 @@ def deck(setup, state, strikes, includes, header_text, steps=None):
     lines = [f"* {spec.name} strikes in state {dc.state_text(state)}", header_text.rstrip("\n")]
     lines += [f".include {path}" for path in includes]
     steps = steps or ATTEMPTS[0]
-    lines += [sweep.PRESENT.options() + (f" {steps.options}" if steps.options else ""), f"vdd vdd 0 {spice.number(vdd)}"]
+    options = sweep.PRESENT.options() + (f" {steps.options}" if steps.options else "")
+    lines += [options, f"vdd vdd 0 {spice.number(vdd)}"]
     for pin, level in state:
         lines.append(f"v{pin.lower()} in_{pin.lower()} 0 {spice.number(level * vdd)}")
-    nodes = []
-    for port in setup.ports:
-        if port == "VDD":
-            nodes.append("vdd")
-        elif port == "VSS":
-            nodes.append("0")
-        elif port in spec.inputs:
-            nodes.append(f"in_{port.lower()}")
-        elif port in spec.outputs:
-            nodes.append(f"out_{port.lower()}")
-        else:
-            raise QcritError(f"{spec.name}: extracted port {port} is not in cells/{spec.name}.toml")
-    lines.append(f"xcell {' '.join(nodes)} {spec.name}")
+    lines.append(sweep.instance(spec, setup.ports, spec.inputs))
 
     # loads
     for output in spec.outputs:
@@ -467,15 +456,13 @@ def read(path, cell, inputs=None):
 
 
 def parse_state(text, path, inputs):
-    pairs = []
-    for word in text.split(","):
-        pin, equals, level = word.partition("=")
-        if not equals or level not in ("0", "1"):
-            raise QcritError(f"{path}: garbled state '{text}'")
-        pairs.append((pin, int(level)))
-    if inputs is not None and [pin for pin, _ in pairs] != list(inputs):
-        raise QcritError(f"{path}: state '{text}' does not give the inputs {', '.join(inputs)} in order")
-    return tuple(pairs)
+    try:
+        pairs = sides.parse_side(text, path)
+    except sides.SidesError as error:
+        raise QcritError(str(error)) from None
+    if not pairs or (inputs is not None and [pin for pin, _ in pairs] != list(inputs)):
+        raise QcritError(f"{path}: state '{text}' does not give the inputs {', '.join(inputs or ())} in order")
+    return pairs
 
 
 # CELL SET-UP

@@ -173,19 +173,7 @@ def deck(spec, ports, netlist, corner, timelines, loads, settings=CHOSEN):
     for name in first.inputs:
         points = " ".join(f"{time:.10g} {spice.number(level)}" for time, level in pwl_points(first, name, vdd))
         lines.append(f"v{name.lower()} in_{name.lower()} 0 pwl({points})")
-    nodes = []
-    for port in ports:
-        if port == "VDD":
-            nodes.append("vdd")
-        elif port == "VSS":
-            nodes.append("0")
-        elif port in first.inputs:
-            nodes.append(f"in_{port.lower()}")
-        elif port in spec.outputs:
-            nodes.append(f"out_{port.lower()}")
-        else:
-            raise SweepError(f"{spec.name}: extracted port {port} is not in cells/{spec.name}.toml")
-    lines.append(f"xcell {' '.join(nodes)} {spec.name}")
+    lines.append(instance(spec, ports, first.inputs))
     lines += [f"cload_{name.lower()} out_{name.lower()} 0 {spice.number(loads[0])}p" for name in spec.outputs]
 
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
@@ -203,6 +191,23 @@ def deck(spec, ports, netlist, corner, timelines, loads, settings=CHOSEN):
                     f"wrdata {wave_name(index)} {' '.join(vectors(spec, timeline.pin))}"]
     control += [f'echo "{DONE} 1" > {spice.RESULTS}', "quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
+
+
+def instance(spec, ports, inputs):
+    """The cell as xcell, its inputs on in_NAME, its outputs on out_NAME and its rails on vdd and 0."""
+    nodes = []
+    for port in ports:
+        if port == "VDD":
+            nodes.append("vdd")
+        elif port == "VSS":
+            nodes.append("0")
+        elif port in inputs:
+            nodes.append(f"in_{port.lower()}")
+        elif port in spec.outputs:
+            nodes.append(f"out_{port.lower()}")
+        else:
+            raise SweepError(f"{spec.name}: extracted port {port} is not in cells/{spec.name}.toml")
+    return f"xcell {' '.join(nodes)} {spec.name}"
 
 
 def wave_name(index):

@@ -143,3 +143,17 @@ def test_tap_sheet_from_the_build(tmp_path):
         assert f"\n## {heading}\n" in text
     assert "0.96 um wide and 9.24 um high" in text
     assert (tmp_path / "HV_TAP.png").stat().st_size <= 100_000
+
+
+def test_committed_sheets_match_the_build(tmp_path):
+    # the text of each committed datasheet, written again from the committed views and records and this build;
+    # the pictures are written too but not compared, because KLayout's rendering may differ between machines
+    for name in NAMES:
+        built(ROOT / "build" / "dc" / f"{name}.tt.tsv")
+    assert datasheet.main(list(NAMES) + ["--out", str(tmp_path)]) == 0
+    for name in NAMES:
+        committed = ROOT / "doc" / "datasheet" / f"{name}.md"
+        assert committed.is_file(), f"{committed.relative_to(ROOT)} is missing; run make datasheets"
+        assert (tmp_path / f"{name}.md").read_text() == committed.read_text(), \
+            f"doc/datasheet/{name}.md is stale; run make datasheets and commit doc/datasheet"
+        assert committed.with_suffix(".png").stat().st_size <= 100_000

@@ -22,51 +22,51 @@ module BPC51_X1 (A1, A2, A3, A4, A5, Xi, Yi, Zi, Xo, Yo, S, C);
 
   specify
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (A1 => Xo) = (1.1368, 1.1494);
+    (A1 => Xo) = (1.3366, 1.1682);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (A2 => Xo) = (1.1240, 1.1311);
-    // cell_rise and cell_fall at index_1[2] = 0.3 ns, index_2[2] = 0.02299 pF
-    (A3 => Xo) = (0.9183, 0.8962);
+    (A2 => Xo) = (1.3089, 1.1338);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (A4 => Xo) = (0.7558, 0.7626);
+    (A3 => Xo) = (1.1695, 0.9474);
+    // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.03968 pF
+    (A4 => Xo) = (1.1149, 0.8006);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (A1 => Yo) = (1.7646, 1.7519);
+    (A1 => Yo) = (1.9046, 1.9154);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (A2 => Yo) = (1.7501, 1.6961);
-    // cell_rise and cell_fall at index_1[2] = 0.3 ns, index_2[2] = 0.02299 pF
-    (A3 => Yo) = (1.5485, 1.4946);
+    (A2 => Yo) = (1.8485, 1.8690);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (A4 => Yo) = (1.2826, 1.2883);
+    (A3 => Yo) = (1.6581, 1.6844);
+    // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.03968 pF
+    (A4 => Yo) = (1.5363, 1.5260);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (A5 => Yo) = (0.7095, 0.6922);
+    (A5 => Yo) = (0.6988, 0.6912);
+    // cell_rise and cell_fall at index_1[3] = 0.3 ns, index_2[2] = 0.02299 pF
+    (Xi => Yo) = (0.4234, 0.3880);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (Xi => Yo) = (0.4768, 0.4460);
+    (A1 => S) = (1.9861, 1.7954);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (A1 => S) = (1.9147, 1.6848);
+    (A2 => S) = (2.1765, 2.1452);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (A2 => S) = (2.1025, 2.0954);
-    // cell_rise and cell_fall at index_1[2] = 0.3 ns, index_2[2] = 0.02299 pF
-    (A3 => S) = (1.9455, 1.8936);
+    (A3 => S) = (2.0738, 2.0046);
+    // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.03968 pF
+    (A4 => S) = (1.8562, 1.9221);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (A4 => S) = (1.6850, 1.6271);
+    (A5 => S) = (1.0095, 0.9087);
+    // cell_rise and cell_fall at index_1[3] = 0.3 ns, index_2[2] = 0.03968 pF
+    (Yi => S) = (0.5323, 0.4597);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (A5 => S) = (0.9835, 0.8959);
-    // cell_rise and cell_fall at index_1[3] = 0.5 ns, index_2[2] = 0.0063 pF
-    (Yi => S) = (0.4378, 0.3743);
+    (A1 => C) = (1.5155, 1.7516);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (A1 => C) = (1.4740, 1.6853);
+    (A2 => C) = (1.9324, 1.9420);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (A2 => C) = (1.8846, 1.8732);
-    // cell_rise and cell_fall at index_1[2] = 0.3 ns, index_2[2] = 0.02299 pF
-    (A3 => C) = (1.6827, 1.7162);
+    (A3 => C) = (1.7918, 1.8393);
+    // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.03968 pF
+    (A4 => C) = (1.7258, 1.6476);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (A4 => C) = (1.4163, 1.4649);
-    // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.02299 pF
-    (A5 => C) = (0.6787, 0.7514);
-    // cell_rise and cell_fall at index_1[3] = 0.5 ns, index_2[2] = 0.0063 pF
-    (Yi => C) = (0.3936, 0.3891);
+    (A5 => C) = (0.6929, 0.7735);
+    // cell_rise and cell_fall at index_1[3] = 0.3 ns, index_2[2] = 0.03968 pF
+    (Yi => C) = (0.4468, 0.4664);
     // cell_rise and cell_fall at index_1[2] = 0.5 ns, index_2[2] = 0.0063 pF
-    (Zi => C) = (0.3043, 0.3387);
+    (Zi => C) = (0.2858, 0.3215);
   endspecify
 endmodule
 `endcelldefine

@@ -7,12 +7,12 @@ Three BPC51_X1 counters with their embedded full adders, a CMP42_X1 and an HV_IN
 |---|---|
 | die | 135.36 x 64.68 um |
 | core | 120.00 x 46.20 um, 5 rows |
-| cell area | 2927 um2, 53% of the core (fillers excluded) |
+| cell area | 3060 um2, 55% of the core (fillers excluded) |
 | HV_TAP at row ends | 10, none inside the rows (0) |
-| HV_FILL | 590 |
-| wire | 2182 um, 158 vias |
-| violations after each detailed routing iteration | 2, 0 |
-| leakage at tt (OpenSTA) | 56.4 pW |
+| HV_FILL | 560 |
+| wire | 2222 um, 156 vias |
+| violations after each detailed routing iteration | 5, 1, 0 |
+| leakage at tt (OpenSTA) | 62.6 pW |
 
 ## Worst path at each corner
 
@@ -20,9 +20,9 @@ Inputs are driven by HV_INV_X1 and every output carries 26.7 fF, with a virtual 
 
 | corner | slack (ns) | arrival (ns) | from | to | through |
 |---|---|---|---|---|---|
-| tt | 6.087 | 3.913 | a1_1 | cmp_ca | counter_1/Yo fall, counter_0/C fall, compressor/CA rise |
-| ss | 3.773 | 6.227 | a1_1 | cmp_ca | counter_1/Yo fall, counter_0/C fall, compressor/CA rise |
-| ff | 7.313 | 2.687 | a1_1 | cmp_ca | counter_1/Yo fall, counter_0/C fall, compressor/CA rise |
+| tt | 5.913 | 4.087 | a1_1 | cmp_ca | counter_1/Yo fall, counter_0/C fall, compressor/CA rise |
+| ss | 3.511 | 6.489 | a1_1 | cmp_ca | counter_1/Yo fall, counter_0/C fall, compressor/CA rise |
+| ff | 7.173 | 2.827 | a1_1 | cmp_ca | counter_1/Yo fall, counter_0/C fall, compressor/CA rise |
 
 ## Testbench
 

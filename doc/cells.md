@@ -155,7 +155,7 @@ The first screen of the cell as drawn with NMOS w = 0.6 um and PMOS w = 1.2 um t
 | r3 | 11100000 | 48 | R rotator w doubled | 63 |
 | s0b | 00000000 before, 01111101 after | 49 | s0 NOR PMOS w = 2.0 um | 70 |
 
-The widths were chosen on copies of the extracted netlist with scaled devices before the layout was changed. The R rotator at NMOS w = 1.2 um and PMOS w = 2.0 um alone left r0 at 40 fC, and a 1.2 um MOS capacitor on r0 at 49 fC. The cell grew from 88.80 um to 93.60 um. The R rotator is placed in four stages (r0, then the A4 inverter with r1, then r2, then r3), because z3 gave no answer within its resource limit on the stages of two lines with the wider devices.
+The widths were chosen on copies of the extracted netlist with scaled devices before the layout was changed. The R rotator at NMOS w = 1.2 um and PMOS w = 2.0 um alone left r0 at 40 fC, and a 1.2 um MOS capacitor on r0 at 49 fC. The cell grew from 88.80 um to 93.60 um, its worst delay at tt (`doc/compare.md`) from 1.94 ns to 1.99 ns, and its mean leakage at tt from 16.1 pW to 18.1 pW. The R rotator is placed in four stages (r0, then the A4 inverter with r1, then r2, then r3), because z3 gave no answer within its resource limit on the stages of two lines with the wider devices.
 
 ### 1-hot groups and sensitive pairs
 
@@ -205,7 +205,7 @@ Since the CI-cost issue, every check below except the symmetry test judges the D
 
 ### Characterisation
 
-BPC51_X1 is characterised at tt, ss and ff. Its 23 arcs are timing groups with no `when`, `non_unate` for Xo, Yo, S and Yi to C, and `positive_unate` for A1 to A5 and Zi to C. The search timed 960 side states (128 a pin, 64 for Zi) at the twelve places in 137 core-minutes, and kept 48. Its grids, chosen at tt, ss and ff together, hold 4 x 5 to 6 x 5 points (`doc/sides.md`), and the worst interpolation error is 0.95 of the allowance (3.41 ps, 4.8%, in a fall transition of Zi to C at ss). `make lib` simulates 585, 572 and 632 side-state segments at tt, ss and ff, 26.6 core-minutes in the work tree of the CI-cost issue. The worst delay at tt with 0.1 ns inputs and 10 fF on each output is 1.94 ns, from A2 to S (`doc/compare.md`).
+BPC51_X1 is characterised at tt, ss and ff. Its 23 arcs are timing groups with no `when`, `non_unate` for Xo, Yo, S and Yi to C, and `positive_unate` for A1 to A5 and Zi to C. The search timed 960 side states (128 a pin, 64 for Zi) at the twelve places in 129.8 core-minutes, and kept 49. Its grids, chosen at tt, ss and ff together, hold 4 x 5 to 7 x 5 points (`doc/sides.md`), and the worst interpolation error is 0.96 of the allowance (6.25 ps, 4.8%, in a rise transition of A5 to C at ss). `make lib` simulates 578, 559 and 623 side-state segments at tt, ss and ff, 20.7 core-minutes in the work tree of the critical-charge issue. The worst delay at tt with 0.1 ns inputs and 10 fF on each output is 1.99 ns, from A2 to S (`doc/compare.md`).
 
 Hazards were seen at tt on C, S and Yo when A1, A3 or A4 changes in some side states (40 side states and edges in all, listed by arc in `doc/sides.md`). Each glitch crosses VDD/2 and returns, or crosses more than once before the output settles, and each output settles at its function's level within the window.
 

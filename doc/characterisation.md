@@ -68,15 +68,15 @@ HV_TAP and HV_FILL have no signal pin. Their Liberty holds the area, `dont_touch
 
 ## Results
 
-From `make grids` and `make lib` in the work tree of the CI-cost issue, on an 8-core AMD EPYC at 2445 MHz. The grids were chosen while other runs shared the machine, and `make lib` ran alone:
+From `make grids` in the work tree of the CI-cost issue, and from `make sides` on BPC51_X1 and `make lib` in the work tree of the critical-charge issue, whose change of BPC51_X1 needed a new search, on an 8-core AMD EPYC at 2445 MHz. `make lib` ran alone:
 
 | cell | side states searched | kept | grids | grid search at three corners, core-min | `make lib`, core-min (tt, ss, ff) |
 |---|---|---|---|---|---|
 | HV_INV_X1 | 1 | 1 | 10 x 11 | 0.3 | 0.01, 0.01, 0.02 |
 | CMP42_X1 | 80 | 22 | 4 x 4 to 7 x 4 | 25.6 | 1.69, 1.54, 1.76 |
-| BPC51_X1 | 960 | 48 | 4 x 5 to 6 x 5 | 143.1 | 9.19, 8.11, 9.28 |
+| BPC51_X1 | 960 | 49 | 4 x 5 to 7 x 5 | 117.2 | 7.39, 6.09, 7.18 |
 
-`make lib` took 31.6 core-minutes of ngspice CPU for the five cells at three corners (286 s of wall time), against a budget of 30 on the slowest machine. The grids chosen at three corners hold more points than those chosen at tt alone, so BPC51_X1 simulates 585, 572 and 632 side-state segments at tt, ss and ff where it simulated 511, 499 and 555. The side-state search itself was not run again, because the netlists did not change: the twelve places of BPC51_X1 took 137 core-minutes when it was made.
+`make lib` took 25.0 core-minutes of ngspice CPU for the five cells at three corners (225 s of wall time), against a budget of 30 on the slowest machine. BPC51_X1 simulates 578, 559 and 623 side-state segments at tt, ss and ff. Its search timed the twelve places in 129.8 core-minutes and chose the grids in 117.2 more (2778 s of wall time for `make sides` on the one cell).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -84,9 +84,9 @@ From `make grids` and `make lib` in the work tree of the CI-cost issue, on an 8-
 | HV_INV_X1 leakage, A low | 0.393 pW | 26.2 pW | 0.0345 pW |
 | HV_INV_X1 leakage, A high | 0.880 pW | 118 pW | 3.93 pW |
 | CMP42_X1 `cell_leakage_power` | 7.57 pW | 1004 pW | 30.8 pW |
-| BPC51_X1 `cell_leakage_power` | 16.1 pW | 2153 pW | 63.6 pW |
+| BPC51_X1 `cell_leakage_power` | 18.1 pW | 2522 pW | 80.2 pW |
 
-The worst interpolation errors between grid points are within the allowance at every corner for every pin, at most 0.89 of it for HV_INV_X1 (ff), 0.90 for CMP42_X1 (X3 at ff) and 0.95 for BPC51_X1 (Zi at ss). `doc/sides.md` gives the worst error of each pin at each corner and names the arc and entry of each cell's worst.
+The worst interpolation errors between grid points are within the allowance at every corner for every pin, at most 0.89 of it for HV_INV_X1 (ff), 0.90 for CMP42_X1 (X3 at ff) and 0.96 for BPC51_X1 (A5 at ss). `doc/sides.md` gives the worst error of each pin at each corner and names the arc and entry of each cell's worst.
 
 ## DC states
 

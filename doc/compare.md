@@ -59,10 +59,10 @@ The worst path of CMP42_X1 runs from X3 to S, and that of the kit cells from X1 
 
 | figure | BPC51_X1 | kit cells | ratio |
 |---|---|---|---|
-| area (um2) | 821 | 174 | 4.71 |
-| worst delay, tt and typ (ns) | 1.94 | 0.394 | 4.94 |
-| leakage, tt and typ (pW) | 16.1 | 2290 | 0.00702 |
-| leakage, ss and slow (pW) | 2150 | 9870 | 0.218 |
+| area (um2) | 865 | 174 | 4.97 |
+| worst delay, tt and typ (ns) | 1.99 | 0.394 | 5.06 |
+| leakage, tt and typ (pW) | 18.1 | 2290 | 0.00792 |
+| leakage, ss and slow (pW) | 2520 | 9870 | 0.256 |
 
 The worst path of BPC51_X1 runs from A2 to S, and that of the kit cells from A4 to S.
 

@@ -33,7 +33,7 @@ A one-site filler cannot hold two ring sides 0.36 wide with Act.b between them, 
 
 The kit's latch-up rules bound the distance from a device to a tie: LU.a allows at most 20 um from any P+ Activ in NWell to an nSD-NWell tie, and LU.b the same from any N+ Activ in PWell to a pSD-PWell tie. In this template the ties are the rings of every cell. The NMOS row lies between the ptap ring on the VSS rail (top edge at 0.18) and the inner ptap ring (2.32), so no NMOS Activ is farther than 1.07 from a ptap. The PMOS row lies between the inner ntap ring (top edge at 6.08) and the ntap ring on the VDD rail (bottom edge at 9.06), so no PMOS Activ is farther than 1.49 from an ntap. Both figures hold in every cell, whatever its width, because the rings run along the whole cell.
 
-HV_TAP therefore adds nothing to latch-up, and no spacing between HV_TAP cells follows from LU.a or LU.b. An earlier version of this table set 38.4 um, which leaves no row segment for BPC51_X1 (88.8 um), so OpenROAD's detailed placement failed at 40 and 50 um. The block flow now places HV_TAP only at the two ends of every row (`platform/jigsaw_hv/tapcell.tcl`), so that every row cell stands between two HV_TAP cells as in signoff's drc of a lone cell, and a row closes with a full tie. In `central_block` that puts the taps of a row 120 um apart, and the kit's deck ran LU.a and LU.b on the routed block in signoff's routed check with no error (`build/signoff/jigsaw/routed/extra.log` and `front.log`).
+HV_TAP therefore adds nothing to latch-up, and no spacing between HV_TAP cells follows from LU.a or LU.b. An earlier version of this table set 38.4 um, which left no row segment for BPC51_X1 (then 88.8 um), so OpenROAD's detailed placement failed at 40 and 50 um. The block flow now places HV_TAP only at the two ends of every row (`platform/jigsaw_hv/tapcell.tcl`), so that every row cell stands between two HV_TAP cells as in signoff's drc of a lone cell, and a row closes with a full tie. In `central_block` that puts the taps of a row 120 um apart, and the kit's deck ran LU.a and LU.b on the routed block in signoff's routed check with no error (`build/signoff/jigsaw/routed/extra.log` and `front.log`).
 
 ## Height
 

@@ -20,8 +20,8 @@ from .compare import shown, significant
 
 ROOT = spice.ROOT
 SLEW_NS = 0.1                      # input transition of the delay figure
-LOAD_CELL = "HV_INV_X1"
-LOADS = 4                          # LOAD_CELL inputs on the output of the delay figure
+LOAD_CELL = qcrit.LOAD_CELL
+LOADS = qcrit.LOADS               # LOAD_CELL inputs on the output of the delay figure, as on the strikes
 LEAKAGE_CORNERS = ("tt", "ss")
 NO_PAPER = "none"
 PICTURE_PX = 800                   # long side of the layout picture

@@ -155,7 +155,7 @@ The first screen of the cell as drawn with NMOS w = 0.6 um and PMOS w = 1.2 um t
 | r3 | 11100000 | 48 | R rotator w doubled | 63 |
 | s0b | 00000000 before, 01111101 after | 49 | s0 NOR PMOS w = 2.0 um | 70 |
 
-The widths were chosen on copies of the extracted netlist with scaled devices before the layout was changed. The R rotator at NMOS w = 1.2 um and PMOS w = 2.0 um alone left r0 at 40 fC, and a 1.2 um MOS capacitor on r0 at 49 fC. The cell grew from 88.80 um to 93.60 um, its worst delay at tt (`doc/compare.md`) from 1.94 ns to 1.99 ns, and its mean leakage at tt from 16.1 pW to 18.1 pW. The R rotator is placed in four stages (r0, then the A4 inverter with r1, then r2, then r3), because z3 gave no answer within its resource limit on the stages of two lines with the wider devices.
+The widths were chosen on copies of the extracted netlist with scaled devices before the layout was changed. The R rotator at NMOS w = 1.2 um and PMOS w = 2.0 um alone left r0 at 40 fC, and a 1.2 um MOS capacitor on r0 at 49 fC. The cell grew from 88.80 um to 93.60 um, its worst delay at tt (`doc/compare.md`) from 1.94 ns to 1.99 ns, and its mean leakage at tt from 16.1 pW to 18.1 pW. The wider gates of the R rotator raised the pin capacitance of A4 at tt from 31.1 fF to 44.5 fF, and A1, which feeds the rotators through their pass devices, from 66.3 fF to 75.6 fF. The R rotator is placed in four stages (r0, then the A4 inverter with r1, then r2, then r3), because z3 gave no answer within its resource limit on the stages of two lines with the wider devices.
 
 ### 1-hot groups and sensitive pairs
 

@@ -42,4 +42,6 @@ Records in `qcrit/`, from `make qcrit-screen` in the work tree of the critical-c
 | CMP42_X1 | 16 | 88 | 60 | cob (60), cab (61), sb (61), x4b (80), CO (90) | 1.9 |
 | BPC51_X1 | 38 | 184 | 57 | r2 (57), cb (58), r1 (60), h0 (61), r3 (63) | 12.3 |
 
+`make qcrit-screen` wrote the same three records again in 263 s of wall time and 13.3 core-minutes, the first run of the records' make target. In the clean-clone CI run of the critical-charge issue on 8 cores, the three bracket benches took 34.7 s of wall time and 1.15 core-minutes inside signoff, against the budget of 10.
+
 Six nodes of BPC51_X1 and two of CMP42_X1 held 1024 fC. The weakest nodes are the inverter inputs of the outputs and the lines of R, each held through one transmission gate or a PMOS stack. BPC51_X1 as first drawn had five nodes under 50 fC (r0 at 26 fC), and its R rotator and s0 NOR were widened for it (`doc/cells.md`, "Critical charge").

@@ -117,6 +117,11 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - high
      - The budgets are set for the slow machine and given for today's content (197 core-minutes) and for the full library (342) apart. The stage table names the processor beside ``nproc``, so that times are compared only on the same kind of processor, and ``budget:ci-2-core`` carries the estimate of each landing. BPC61_X1 enters only after a measured run of its extracted netlist.
      - the stage table of ``.ci/run`` (``jigsaw/stages.py``, whose record opens with the processor line; ``tests/test_stages.py`` refuses a record without it and flags a stage just past its budget); ``budget:ci-2-core`` in ``signoff/pending``; ``plan:BPC61_X1`` for the measured run
+   * - DR-22
+     - Signoff's routed check needs every row cell of the library in its one routed block. Until ``bpm6x6`` exists that block is ``central_block``, so a new row cell that is not placed in it fails ``signoff run``. If the mapping study needed BPC61_X1, FA_1H or ONEHOT4_ENC, the fixed order would put ``bpm6x6`` before the cells that it needs.
+     - high
+     - Every new row cell enters the routed block in its own landing on a checked path. HV_AND2_X1 and HV_BUF_X2 stand in front of counter inputs of ``central_block`` and HV_TIEHI and HV_TIELO drive two of its constant inputs, which the block's testbench holds at the ties' levels. The mapping study (``doc/bpm6x6.md``) lists the cells that ``bpm6x6`` needs, and a cell of the later list that it needs moves ahead of the block.
+     - signoff's routed check on ``central_block`` with the four cells placed; the block's testbench on the structural and routed netlists; ``plan:bpm6x6`` in ``signoff/pending`` with the cells the study found
    * - DR-23
      - Signoff ran abutment, logic and arcs side by side (766 s) and then its faults (1108 s). A counter's logic check is one single-thread transient a corner, so BPC61_X1's at ss would take about 22 minutes, and signoff about 29 minutes on any number of cores.
      - medium

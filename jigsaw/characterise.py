@@ -487,6 +487,13 @@ def characterise_cell(spec, netlist, area, corners, run_dir, workers, joblist, l
             cells[name] = liberty.Cell(spec.name, area, spec.kind, [], leakage_rows(context),
                                        note="no logic; leakage is the rail current at DC")
         return cells, "no logic, no arcs"
+    if not spec.inputs:
+        # a tie cell: constant outputs, so no arc, no side state and no input capacitance
+        for name, context in contexts.items():
+            pins = [liberty.Pin(output, "output", function=spec.functions[output].text) for output in spec.outputs]
+            cells[name] = liberty.Cell(spec.name, area, spec.kind, pins, leakage_rows(context),
+                                       note="constant output; leakage is the rail current at DC")
+        return cells, "constant output, no arcs"
 
     try:
         record = sides.read(Path(sides_dir) / f"{spec.name}.toml", spec.name, netlist, spec.inputs, spec.outputs,

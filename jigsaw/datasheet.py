@@ -344,9 +344,11 @@ def area_part(width, height, lef_path):
     return lines + source(f"`make views`, LEF `{shown(lef_path)}`")
 
 
-def delay_part(name, delays, liberty_paths):
+def delay_part(name, delays, liberty_paths, constant=False):
     lines = ["## Delay", ""]
-    if not delays:
+    if constant:
+        lines.append(f"{name} has no input, so its constant output has no timing arc.")
+    elif not delays:
         lines.append(f"{name} has no signal pin, so it has no timing arc.")
     else:
         lines += [f"The worst arc at each corner is the largest `cell_rise` or `cell_fall` over every arc of the cell, "
@@ -451,10 +453,11 @@ def sheet(name, sources, folder):
         library = sources.library(corner)
         liberty_paths.append(library.path)
         timed = timed_outputs(library, name)
-        if timed != set(spec.outputs):
+        expected = set(spec.outputs) if spec.inputs else set()
+        if timed != expected:
             raise DatasheetError(f"{library.path}: {name} has timing arcs on {', '.join(sorted(timed)) or 'no pin'}, "
-                                 f"where {hints_path} gives the outputs {', '.join(spec.outputs) or 'none'}")
-        if spec.outputs:
+                                 f"where {hints_path} gives the timed outputs {', '.join(sorted(expected)) or 'none'}")
+        if expected:
             load = load_pf(library)
             delays[corner.name] = (worst_arc(library, name, SLEW_NS, load), load)
 
@@ -464,7 +467,7 @@ def sheet(name, sources, folder):
     lef_path = sources.lef / f"{name}.lef"
     width, height = lef.read_size(lef_path, name)
     lines += area_part(width, height, lef_path)
-    lines += delay_part(name, delays, liberty_paths)
+    lines += delay_part(name, delays, liberty_paths, constant=bool(spec.outputs) and not spec.inputs)
 
     # DC tables and the critical-charge record
     netlist = sources.extracted / f"{name}.spice"

@@ -164,6 +164,49 @@ def check(cell, netlist, hints, tables, corners=("tt", "ss"), rules_dir=RULES):
     return Result(cell, fraction, [table.corner for table in found], states, judge(readings))
 
 
+# OUTPUT LEVELS
+LOGIC_BAR = 0.10                   # signoff's logic check: an output within 10% of VDD of its rail
+
+
+@dataclass(frozen=True)
+class OutputReading:
+    output: str
+    state: tuple
+    corner: str
+    vdd: float
+    expected: int                  # level that the output's function gives
+    volts: float
+
+    @property
+    def level(self):
+        """Distance from the expected rail as a fraction of VDD."""
+        return abs(self.volts - self.expected * self.vdd) / self.vdd
+
+    def passes(self, fraction=LOGIC_BAR):
+        return self.level < fraction
+
+
+def output_levels(cell, netlist, hints, tables, corners=("tt", "ss", "ff")):
+    """Every output of every legal state at every corner against the level of its function, worst first."""
+    spec, states, circuit = read_cell(cell, netlist, hints)
+    found = tables_of(spec, netlist, tables, corners, spec.outputs)
+    readings = []
+    for table in found:
+        for state in states:
+            for output in spec.outputs:
+                expected = spec.functions[output](state)
+                readings.append(OutputReading(output, tuple(state.items()), table.corner.name,
+                                              table.corner.vdd, int(expected), table.volts(state, output)))
+    if not readings:
+        raise FullSwingError(f"{cell}: no output level was read")
+    return worst_first(readings)
+
+
+def worst_first(readings):
+    """Readings furthest from their expected rail first; equals keep their order."""
+    return sorted(readings, key=lambda reading: -reading.level)
+
+
 def arguments(description, out, argv):
     """Command line of a judge of the DC tables of the extracted cells."""
     parser = argparse.ArgumentParser(description=description)

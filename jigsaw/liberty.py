@@ -137,8 +137,12 @@ def check(library):
                         raise LibertyError(f"{cell.name}/{pin.name}: input capacitance {value}")
             if pin.direction == "output" and not pin.function:
                 raise LibertyError(f"{cell.name}/{pin.name}: output with no function")
-            if pin.direction == "output" and not pin.timings:
+            inputs = [other for other in cell.pins if other.direction == "input"]
+            if pin.direction == "output" and not pin.timings and inputs:
                 raise LibertyError(f"{cell.name}/{pin.name}: output with no timing arc")
+            if pin.direction == "output" and not inputs and pin.function.strip() not in ("0", "1"):
+                raise LibertyError(f"{cell.name}/{pin.name}: a cell with no input must have a constant output, "
+                                   f"not '{pin.function}'")
             for timing in pin.timings:
                 check_timing(cell, pin, timing)
 

@@ -460,7 +460,8 @@ def parse_state(text, path, inputs):
         pairs = sides.parse_side(text, path)
     except sides.SidesError as error:
         raise QcritError(str(error)) from None
-    if not pairs or (inputs is not None and [pin for pin, _ in pairs] != list(inputs)):
+    # a tie cell has no input, so its one state is '-'
+    if (not pairs and (inputs is None or list(inputs))) or (inputs is not None and [pin for pin, _ in pairs] != list(inputs)):
         raise QcritError(f"{path}: state '{text}' does not give the inputs {', '.join(inputs or ())} in order")
     return pairs
 

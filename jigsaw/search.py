@@ -354,6 +354,9 @@ def main(argv=None):
             spec = read_spec(name, args.cells_dir)
             if not spec.functions:
                 raise ch.CharacteriseError(f"{name} has no logic, so it has no side states")
+            if not spec.inputs:
+                log(f"{name}: constant outputs and no input, so no arc and no side-state record")
+                continue
             netlist = Path(args.extracted) / f"{name}.spice"
             if args.regrid:
                 record = regrid_cell(spec, netlist, corners, run_dir, args.workers, joblist, log, args.dc,

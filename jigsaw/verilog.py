@@ -61,7 +61,7 @@ def module(spec, cell):
             guard = f"if ({condition(timing.when)}) " if timing.when else ""
             paths.append(where + f"    {guard}({timing.related_pin} => {pin.name}) = "
                          f"({rise_value:.4f}, {fall_value:.4f});\n")
-    if spec.functions and not paths:
+    if spec.functions and spec.inputs and not paths:
         raise VerilogError(f"{spec.name}: no timing arc for the specify block")
     if paths:
         out.append("\n  specify\n" + "".join(paths) + "  endspecify\n")

@@ -136,3 +136,19 @@ def test_build_writes_the_hr2_report(tmp_path):
     # the report holds what the checker measures on the GDS
     measured, problems = check.hr_2_spacings_gds(gds, "HV_BUF_T", rules.load(), [("ab", "Y")], cells / "HV_BUF_T.cdl")
     assert problems == [] and measured == records
+
+
+# MIXED WIDTHS AT THE 0.83 UM PITCH
+# At the 0.83 um contact pitch the generator draws a GatPoly to Activ space under Gat.d where a gate pad meets the
+# step between Activ of two widths, as in a NAND2 of 1.2 um beside an inverter of 1.0 um, or beside a 0.6 um diode;
+# the checker refuses both layouts, and HV_AND2_X1 and HV_TIEHI are drawn at the 0.96 um pitch until it is mended
+PITCH_830_MISS = pytest.mark.xfail(reason="the generator draws Gat.d spaces of 40 nm at the 0.83 um pitch (listed miss)",
+                                   strict=False)
+
+
+@PITCH_830_MISS
+@pytest.mark.parametrize("cell", ["NAND_INV_830", "DIODE_830"])
+def test_mixed_widths_build_at_the_830_pitch(tmp_path, cell):
+    lines, error = build.build_one(cell, CASES, tmp_path, False)
+    assert not error, error
+    assert (tmp_path / "gds" / f"{cell}.gds").is_file()

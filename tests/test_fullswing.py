@@ -232,3 +232,71 @@ def test_unreadable_values_fail(word):
 def test_transient_fallback_is_no_operating_point(tmp_path):
     with pytest.raises(spice.SimulationError, match="LEAKAGE_ONLY/tt/dc: Note: Transient op started in state A=0"):
         run_case("LEAKAGE_ONLY", tmp_path)
+
+
+# OUTPUT LEVELS OF THE TIE CELLS
+CORNERS = ("tt", "ss", "ff")
+
+
+def solve_ties(cell, tmp_path):
+    solve(cell, tmp_path, CORNERS)
+    return fs.output_levels(cell, CASES / f"{cell}.spice", CASES / f"{cell}.toml", tmp_path, CORNERS)
+
+
+@pytest.mark.parametrize("cell, output, level", [("HV_TIEHI", "HI", 1), ("HV_TIELO", "LO", 0)])
+def test_tie_output_at_its_rail_at_every_corner(cell, output, level):
+    readings = fs.output_levels(cell, EXTRACTED / f"{cell}.spice", ROOT / "cells" / f"{cell}.toml", TABLES,
+                                CORNERS)
+    assert sorted(reading.corner for reading in readings) == sorted(CORNERS)
+    for reading in readings:
+        assert (reading.output, reading.expected) == (output, level)
+        assert reading.passes(), f"{cell} {output} at {reading.corner}: {reading.volts:.4f} V"
+        assert reading.volts == pytest.approx(level * reading.vdd, abs=0.01 * reading.vdd)
+
+
+def test_tie_levels_just_inside_the_bar_pass(tmp_path):
+    readings = solve_ties("TIES_INSIDE", tmp_path)
+    assert len(readings) == 6
+    assert all(reading.passes() for reading in readings)
+    tt = {reading.output: reading.volts for reading in readings if reading.corner == "tt"}
+    assert tt == pytest.approx({"HI": 2.98, "LO": 0.32}, abs=1e-4)
+
+
+def test_tie_levels_just_past_the_bar_fail(tmp_path):
+    readings = solve_ties("TIES_PAST", tmp_path)
+    assert len(readings) == 6
+    assert not any(reading.passes() for reading in readings)
+    assert {reading.corner for reading in readings} == set(CORNERS)
+
+
+def test_tie_output_of_the_other_level_fails(tmp_path):
+    readings = solve_ties("TIES_SWAPPED", tmp_path)
+    assert not any(reading.passes() for reading in readings)
+    assert all(reading.level > 0.9 for reading in readings)
+
+
+def out_reading(output, volts, expected):
+    return fs.OutputReading(output, (), "tt", 3.3, expected, volts)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_output_first_in_either_order(order):
+    near, far = out_reading("HI", 3.2, 1), out_reading("LO", 0.4, 0)
+    readings = [near, far] if order == 0 else [far, near]
+    assert fs.worst_first(readings)[0] is far
+
+
+def test_tie_missing_corner_table_fails(tmp_path):
+    solve("TIES_INSIDE", tmp_path, ("tt", "ss"))
+    with pytest.raises(fs.FullSwingError, match="TIES_INSIDE: no DC table .*TIES_INSIDE.ff.tsv"):
+        fs.output_levels("TIES_INSIDE", CASES / "TIES_INSIDE.spice", CASES / "TIES_INSIDE.toml", tmp_path, CORNERS)
+
+
+def test_tie_garbled_table_fails(tmp_path):
+    solve("TIES_INSIDE", tmp_path, CORNERS)
+    table = tmp_path / "TIES_INSIDE.ff.tsv"
+    lines = table.read_text().splitlines()
+    lines[-1] = lines[-1].rsplit("\t", 1)[0] + "\tnot-a-number"
+    table.write_text("\n".join(lines) + "\n")
+    with pytest.raises(fs.FullSwingError):
+        fs.output_levels("TIES_INSIDE", CASES / "TIES_INSIDE.spice", CASES / "TIES_INSIDE.toml", tmp_path, CORNERS)

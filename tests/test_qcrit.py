@@ -307,3 +307,11 @@ def test_net_off_its_rail_before_the_strike_fails(counter_setup):
     shapes["C"] = lambda t: 1.0
     with pytest.raises(qcrit.QcritError, match="C does not hold a rail before the strike"):
         qcrit.judge(counter_setup, synthetic(counter_setup, shapes))
+
+
+def test_tie_cell_state_is_a_dash():
+    assert qcrit.parse_state("-", "record.toml", []) == ()
+    with pytest.raises(qcrit.QcritError, match="does not give the inputs A"):
+        qcrit.parse_state("-", "record.toml", ["A"])
+    with pytest.raises(qcrit.QcritError, match="does not give the inputs"):
+        qcrit.parse_state("A=1", "record.toml", [])

@@ -224,6 +224,69 @@ Hazards at tt (side states and input edges in which an output crosses VDD/2 more
 | X3 to CO | fall | 8 | X1=0,X2=1,X4=0,CI=1 | tt 0.02/0.001, tt 0.02/0.25, tt 2.5/0.001, tt 2.5/0.25, ss 0.02/0.001, ss 0.02/0.25, ss 2.5/0.001, ss 2.5/0.25, ff 0.02/0.001, ff 0.02/0.25, ff 2.5/0.001, ff 2.5/0.25 |
 | | | | X1=0,X2=1,X4=0,CI=0 | tt 0.02/0.001, tt 2.5/0.001, ss 0.02/0.001, ss 2.5/0.001, ff 0.02/0.001, ff 2.5/0.001 |
 
+## HV_AND2_X1
+
+Netlist sha256 `f438783b0692d0da`. reltol 0.0001: 0.001 against 0.0001 on 1 side states of A, worst 138% (transition of X rise in B=1 at 2.5 ns, 0.001 pF: 159.8 ps against 67.18 ps).
+
+2 side states were timed at the 12 places (A 1, B 1), and 2 kept.
+
+| step | ngspice CPU (core-min) |
+|---|---|
+| reltol_tt | 0.01 |
+| search_tt | 0.01 |
+| search_ss | 0.01 |
+| search_ff | 0.01 |
+| grid | 0.73 |
+| total | 0.76 |
+
+| pin | grid (slews x loads) | kept states | segments tt | segments ss | segments ff | error tt | error ss | error ff |
+|---|---|---|---|---|---|---|---|---|
+| A | 8 x 6 | 1 | 48 | 48 | 48 | 0.62 | 0.67 | 0.97 |
+| B | 9 x 7 | 1 | 63 | 63 | 63 | 0.86 | 0.34 | 0.95 |
+
+The errors are the worst interpolation error between grid points over its allowance (5% or 2 ps, whichever is larger). The worst of each corner:
+
+- tt: 1.73 ps (5.9%) in delay_rise of B to X at 2.25 ns, 0.01047 pF, 0.87 of the allowance (5% or 2 ps)
+- ss: 1.5 ps (3.4%) in transition_fall of A to X in B=1 at 0.2 ns, 0.001 pF, 0.67 of the allowance (5% or 2 ps)
+- ff: 1.95 ps (15%) in delay_rise of A to X at 1.75 ns, 0.00365 pF, 0.97 of the allowance (5% or 2 ps)
+
+| arc | edge | searched | kept state | slowest at |
+|---|---|---|---|---|
+| A to X | rise | 1 | B=1 | tt 0.02/0.001, tt 0.02/0.25, tt 2.5/0.001, tt 2.5/0.25, ss 0.02/0.001, ss 0.02/0.25, ss 2.5/0.001, ss 2.5/0.25, ff 0.02/0.001, ff 0.02/0.25, ff 2.5/0.001, ff 2.5/0.25 |
+| A to X | fall | 1 | B=1 | tt 0.02/0.001, tt 0.02/0.25, tt 2.5/0.001, tt 2.5/0.25, ss 0.02/0.001, ss 0.02/0.25, ss 2.5/0.001, ss 2.5/0.25, ff 0.02/0.001, ff 0.02/0.25, ff 2.5/0.001, ff 2.5/0.25 |
+| B to X | rise | 1 | A=1 | tt 0.02/0.001, tt 0.02/0.25, tt 2.5/0.001, tt 2.5/0.25, ss 0.02/0.001, ss 0.02/0.25, ss 2.5/0.001, ss 2.5/0.25, ff 0.02/0.001, ff 0.02/0.25, ff 2.5/0.001, ff 2.5/0.25 |
+| B to X | fall | 1 | A=1 | tt 0.02/0.001, tt 0.02/0.25, tt 2.5/0.001, tt 2.5/0.25, ss 0.02/0.001, ss 0.02/0.25, ss 2.5/0.001, ss 2.5/0.25, ff 0.02/0.001, ff 0.02/0.25, ff 2.5/0.001, ff 2.5/0.25 |
+
+## HV_BUF_X2
+
+Netlist sha256 `abc8175572b64721`. reltol 0.0001: 0.001 against 0.0001 on 1 side states of A, worst 39.4% (transition of X rise in - at 2.5 ns, 0.001 pF: 106.9 ps against 76.72 ps).
+
+1 side states were timed at the 12 places (A 1), and 1 kept.
+
+| step | ngspice CPU (core-min) |
+|---|---|
+| reltol_tt | 0.00 |
+| search_tt | 0.01 |
+| search_ss | 0.01 |
+| search_ff | 0.01 |
+| grid | 0.25 |
+| total | 0.27 |
+
+| pin | grid (slews x loads) | kept states | segments tt | segments ss | segments ff | error tt | error ss | error ff |
+|---|---|---|---|---|---|---|---|---|
+| A | 8 x 5 | 1 | 40 | 40 | 40 | 0.55 | 0.53 | 0.58 |
+
+The errors are the worst interpolation error between grid points over its allowance (5% or 2 ps, whichever is larger). The worst of each corner:
+
+- tt: 9.07 ps (2.7%) in transition_fall of A to X in - at 1.25 ns, 0.1448 pF, 0.55 of the allowance (5% or 2 ps)
+- ss: 12.6 ps (2.6%) in transition_fall of A to X in - at 1.5 ns, 0.1448 pF, 0.53 of the allowance (5% or 2 ps)
+- ff: 8.4 ps (2.9%) in transition_rise of A to X in - at 2.5 ns, 0.1448 pF, 0.58 of the allowance (5% or 2 ps)
+
+| arc | edge | searched | kept state | slowest at |
+|---|---|---|---|---|
+| A to X | rise | 1 | - | tt 0.02/0.001, tt 0.02/0.25, tt 2.5/0.001, tt 2.5/0.25, ss 0.02/0.001, ss 0.02/0.25, ss 2.5/0.001, ss 2.5/0.25, ff 0.02/0.001, ff 0.02/0.25, ff 2.5/0.001, ff 2.5/0.25 |
+| A to X | fall | 1 | - | tt 0.02/0.001, tt 0.02/0.25, tt 2.5/0.001, tt 2.5/0.25, ss 0.02/0.001, ss 0.02/0.25, ss 2.5/0.001, ss 2.5/0.25, ff 0.02/0.001, ff 0.02/0.25, ff 2.5/0.001, ff 2.5/0.25 |
+
 ## HV_INV_X1
 
 Netlist sha256 `4134d1928755e5ea`. reltol 0.0001: 0.001 against 0.0001 on 1 side states of A, worst 151% (transition of Y rise in - at 2.5 ns, 0.001 pF: 607.8 ps against 242.6 ps).

@@ -1,0 +1,67 @@
+Written by `python -m jigsaw.datasheet` (`make datasheets`) from the sources named under each section. Do not edit it by hand.
+
+# HV_TIELO
+
+HV_TIELO drives LO to VSS through the channel of an NMOS whose gate node hi is held at VDD by a PMOS on LO, with a diode-connected PMOS that pulls hi up from power-up. No gate is tied to a rail.
+
+## Function and ports
+
+| pin | direction | function | capacitance at tt (fF) |
+|---|---|---|---|
+| LO | output | `0` |  |
+| VDD | inout | power |  |
+| VSS | inout | ground |  |
+
+Source: `cells/HV_TIELO.toml`, and `make lib`, Liberty `lib/jigsaw_hv_tt_3p30V_25C.lib`
+
+## Transistor count
+
+HV_TIELO has 3 transistors. It is not taken from a paper, so there is no paper count to compare with.
+
+Source: `cells/HV_TIELO.cdl`
+
+## Area
+
+The cell is 2.88 um wide and 9.24 um high, 26.61 um2.
+
+Source: `make views`, LEF `lef/HV_TIELO.lef`
+
+## Delay
+
+HV_TIELO has no input, so its constant output has no timing arc.
+
+Source: `make lib`, Liberty `lib/jigsaw_hv_tt_3p30V_25C.lib`, `lib/jigsaw_hv_ss_3p00V_125C.lib` and `lib/jigsaw_hv_ff_3p60V_m40C.lib`
+
+## Standby leakage
+
+The power drawn from VDD in every legal input state, with the states of the least and the greatest.
+
+| corner | states | least (pW) | in state | mean (pW) | greatest (pW) | in state |
+|---|---|---|---|---|---|---|
+| tt | 1 | 0.0000243 | no input | 0.0000243 | 0.0000243 | no input |
+| ss | 1 | 0.00000325 | no input | 0.00000325 | 0.00000325 | no input |
+
+Source: `make dc` from `build/extracted/HV_TIELO.spice`, sha256 c5035756f3d5…
+
+## Critical charge
+
+Each node was struck at tt by a double-exponential current with time constants of 5 ps (rise) and 50 ps (fall), with 4 HV_INV_X1 inputs on each output, in the input state where the node is weakest. The node holds the held charge and upsets at the upset charge. The weakest node comes first.
+
+| node | level | state | held (fC) | upset (fC) |
+|---|---|---|---|---|
+| LO | 0 | - | 106.92 | 110.09 |
+| hi | 1 | - | 1024 | none |
+
+Source: `make qcrit-screen`, record `qcrit/HV_TIELO.toml` on the netlist with sha256 808650fec8a0…
+
+## HR.2 pairs
+
+HV_TIELO has no sensitive pair, so the checker writes no HR.2 report for it.
+
+Source: `[placement] sensitive` of `cells/HV_TIELO.toml`
+
+## Layout
+
+![HV_TIELO layout](HV_TIELO.png)
+
+Source: `make views`, GDS `build/gds/HV_TIELO.gds`, drawn by KLayout with the kit's `sg13g2.lyp`

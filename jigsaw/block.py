@@ -241,9 +241,9 @@ def report(flow, paths, leakage, benches, die, core):
     core_w, core_h = core[2] - core[0], core[3] - core[1]
     rows = [
         "# central_block", "",
-        "Three BPC51_X1 counters with their embedded full adders, a CMP42_X1 and an HV_INV_X1, placed and "
-        "routed by OpenROAD on the `jigsaw_hv` platform and timed by OpenSTA with parasitics from OpenROAD's "
-        "extraction (`make block`).", "",
+        "Three BPC51_X1 counters with their embedded full adders, a CMP42_X1, an HV_INV_X1, an HV_AND2_X1, an "
+        "HV_BUF_X2, an HV_TIEHI and an HV_TIELO, placed and routed by OpenROAD on the `jigsaw_hv` platform and "
+        "timed by OpenSTA with parasitics from OpenROAD's extraction (`make block`).", "",
         "| figure | value |", "|---|---|",
         f"| die | {width:.2f} x {height:.2f} um |",
         f"| core | {core_w:.2f} x {core_h:.2f} um, {round(core_h / 9.24)} rows |",

@@ -17,6 +17,7 @@ from . import spice
 ROOT = Path(__file__).resolve().parent.parent
 STATE = "state"
 SUPPLY = "I(VDD)"                  # current the cell draws from its VDD pin, A
+RESOLUTION_A = 1e-15               # least supply current that the operating point resolves
 VECTORS_PER_PRINT = 24
 DIGITS = 10                        # printed and written, so a hot line's last microvolts are kept
 PRINTED = re.compile(r"^(\S+) = (\S+)$")
@@ -61,7 +62,16 @@ class Table:
 
     def leakage_pw(self, state):
         """Power drawn from VDD in this state, pW."""
-        return self.supply(state) * self.corner.vdd * 1e12
+        current = self.supply(state)
+
+        # A tie cell or a tap has no device with a drain-to-source voltage, and its solved current is noise of
+        # either sign near 1e-17 A, which is taken as no leakage.
+        if abs(current) < RESOLUTION_A:
+            return 0.0
+        if current < 0:
+            raise DcError(f"{self.cell} at {self.corner.name} in state {state_text(self.key(state))}: "
+                          f"{current:.3g} A flows back into VDD")
+        return current * self.corner.vdd * 1e12
 
     def key(self, state):
         return tuple(state.items()) if isinstance(state, dict) else tuple(state)

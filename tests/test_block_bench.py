@@ -38,7 +38,7 @@ def run_bench(tmp_path, netlist, vectors=SHORT):
 def test_netlist_passes_a_limited_run(tmp_path):
     done = run_bench(tmp_path, NETLIST)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert f"LIMITED by +vectors, {SHORT} of 2097152 vectors checked" in done.stdout
+    assert f"LIMITED by +vectors, {SHORT} of 1048576 vectors checked" in done.stdout
     assert "PASS" not in done.stdout
 
 

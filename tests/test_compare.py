@@ -1,5 +1,4 @@
 import re
-import re
 from pathlib import Path
 
 import pytest
@@ -18,12 +17,21 @@ def bench_cell(key, name, vdd, netlist=CASES / "swapped_ports.spice"):
 
 OURS = bench_cell("hv", "HV_INV_X1", 3.3)
 KIT = bench_cell("kit", "sg13g2_inv_1", 1.2)
+PAIR = compare.Pair("fo4", cell.read_spec("HV_INV_X1"), OURS, KIT)
 
 RESULTS = {
-    "hv_ileak_low": 1e-13, "hv_ileak_high": 3e-13, "hv_tplh": 135e-12, "hv_tphl": 125e-12,
+    "hv_ileak_a0": 1e-13, "hv_ileak_a1": 3e-13, "hv_tplh": 135e-12, "hv_tphl": 125e-12,
     "hv_qrise": 19.8e-15, "hv_qfall": -19.8e-15,
-    "kit_ileak_low": 34e-12, "kit_ileak_high": 45e-12, "kit_tplh": 70e-12, "kit_tphl": 69e-12,
+    "kit_ileak_a0": 34e-12, "kit_ileak_a1": 45e-12, "kit_tplh": 70e-12, "kit_tphl": 69e-12,
     "kit_qrise": 4.5e-15, "kit_qfall": -4.5e-15,
+}
+
+# HV_AND2_X1 with its A arcs slower than its B arcs
+AND2 = compare.Pair("load", cell.read_spec("HV_AND2_X1"), OURS, KIT)
+AND2_RESULTS = {
+    **{f"hv_ileak_{state}": 3e-13 for state in ("a0_b0", "a0_b1", "a1_b0", "a1_b1")},
+    "hv_tplh_a": 150e-12, "hv_tphl_a": 190e-12, "hv_qrise_a": 20e-15, "hv_qfall_a": -20e-15,
+    "hv_tplh_b": 140e-12, "hv_tphl_b": 170e-12, "hv_qrise_b": 19e-15, "hv_qfall_b": -19e-15,
 }
 
 
@@ -63,7 +71,7 @@ def test_missing_netlist_names_the_extraction(tmp_path):
 
 # RESULTS
 def test_garbled_results_fail():
-    names = compare.result_names(OURS) + compare.result_names(KIT)
+    names = sum(compare.result_names(PAIR, OURS) + compare.result_names(PAIR, KIT), [])
     with pytest.raises(spice.SimulationError, match="unparsed result line 5"):
         spice.parse_results((CASES / "garbled_results.txt").read_text(), "compare", names)
 
@@ -72,20 +80,61 @@ def test_missing_result_fails():
     results = dict(RESULTS)
     del results["kit_qfall"]
     with pytest.raises(compare.CompareError, match="no result kit_qfall"):
-        compare.figures(results, KIT, 5.4432)
+        compare.figures(results, PAIR, KIT, 5.4432)
 
 
 def test_negative_delay_fails():
     with pytest.raises(compare.CompareError, match="FO4 delay, Y rising is -1"):
-        compare.figures(dict(RESULTS, hv_tplh=-1e-12), OURS, 14.5152)
+        compare.figures(dict(RESULTS, hv_tplh=-1e-12), PAIR, OURS, 14.5152)
 
 
 def test_figures_in_table_units():
-    found = compare.figures(RESULTS, OURS, 14.5152)
+    found = compare.figures(RESULTS, PAIR, OURS, 14.5152)
     assert found["fo4_mean"] == pytest.approx(130.0)
     assert found["cin_rise"] == pytest.approx(6.0)
     assert found["cin_fall"] == pytest.approx(6.0)
-    assert found["leak_high"] == pytest.approx(0.99)
+    assert found["leak_a1"] == pytest.approx(0.99)
+
+
+def swapped(results):
+    """The results with the A and B arcs exchanged."""
+    return {re.sub(r"_(a|b)$", lambda match: "_b" if match.group(1) == "a" else "_a", name): value
+            for name, value in results.items()}
+
+
+@pytest.mark.parametrize("results, pin", [(AND2_RESULTS, "A"), (swapped(AND2_RESULTS), "B")])
+def test_worst_delay_of_unequal_arcs_both_ways(results, pin):
+    found = compare.figures(results, AND2, OURS, 39.9168)
+    assert found["delay_worst"] == pytest.approx(190.0)
+    assert found[f"delay_fall_{pin}"] == pytest.approx(190.0)
+    assert found["cin_rise_B" if pin == "A" else "cin_rise_A"] == pytest.approx(19 / 3.3)
+
+
+def tie_pair(name):
+    return compare.Pair("tie", cell.read_spec(name), OURS, KIT)
+
+
+@pytest.mark.parametrize("name, level, passes", [
+    ("HV_TIEHI", 2.971, True), ("HV_TIEHI", 2.969, False), ("HV_TIELO", 0.329, True), ("HV_TIELO", 0.331, False),
+])
+def test_tie_level_just_inside_and_past_the_bar(name, level, passes):
+    results = {"hv_ileak_dc": 1e-18, "hv_level": level}
+    if passes:
+        assert compare.figures(results, tie_pair(name), OURS, 31.0464)["level"] == level
+    else:
+        with pytest.raises(compare.CompareError, match="more than 10% of VDD"):
+            compare.figures(results, tie_pair(name), OURS, 31.0464)
+
+
+@pytest.mark.parametrize("current, leakage", [(-0.9e-15, 0.0), (0.9e-15, 0.0), (1.1e-15, 1.1e-15 * 3.3e12)])
+def test_tie_leakage_under_the_resolution_is_zero(current, leakage):
+    found = compare.figures({"hv_ileak_dc": current, "hv_level": 3.3}, tie_pair("HV_TIEHI"), OURS, 31.0464)
+    assert found["leak_dc"] == pytest.approx(leakage, abs=0)
+
+
+def test_tie_current_back_into_vdd_fails():
+    with pytest.raises(compare.CompareError, match="HV_INV_X1: -1.1e-15 A flows back into VDD"):
+        compare.figures({"hv_ileak_dc": -1.1e-15, "hv_level": 3.3}, tie_pair("HV_TIEHI"), OURS, 31.0464)
 
 
 @pytest.mark.parametrize("value, text", [
@@ -97,11 +146,11 @@ def test_three_significant_digits(value, text):
 
 # DOCUMENT
 def test_document_has_every_figure_and_the_command():
-    measured = {"hv": compare.figures(RESULTS, OURS, 14.5152), "kit": compare.figures(RESULTS, KIT, 5.4432)}
-    text = compare.document(OURS, KIT, measured, "ngspice-45")
+    measured = {"hv": compare.figures(RESULTS, PAIR, OURS, 14.5152), "kit": compare.figures(RESULTS, PAIR, KIT, 5.4432)}
+    text = compare.document(PAIR, measured, "ngspice-45", generated=True)
     rows = {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]]
             for line in text.splitlines() if line.startswith("| ")}
-    for key, label, unit in compare.FIGURES:
+    for key, label, unit in compare.figure_list(PAIR):
         mine, kit = measured["hv"][key], measured["kit"][key]
         expected = [compare.significant(mine), compare.significant(kit), compare.significant(mine / kit)]
         assert rows[f"{label} ({unit})"] == expected
@@ -111,31 +160,122 @@ def test_document_has_every_figure_and_the_command():
     assert "generated by `make compare` (jigsaw/compare.py)" in text.splitlines()[2]
 
 
-# INVERTER BENCH AND DOCUMENT
+# DECKS
+def deck_lines(name):
+    return compare.deck(compare.pair(name)).splitlines()
+
+
+@pytest.mark.parametrize("name, edges", [("HV_INV_X1", ("fall", "rise")), ("HV_BUF_X2", ("rise", "fall"))])
+def test_chain_measures_follow_the_sense(name, edges):
+    rising, falling = edges
+    lines = deck_lines(name)
+    assert f"  meas tran hv_tplh trig v(hv_pin) val=1.65 {rising}=1 targ v(hv_n3) val=1.65 rise=1" in lines
+    assert f"  meas tran hv_tphl trig v(hv_pin) val=1.65 {falling}=1 targ v(hv_n3) val=1.65 fall=1" in lines
+    assert "Vhv_pin hv_n2 hv_pin 0" in lines
+
+
+def test_and2_copies_hold_the_other_input_high():
+    lines = deck_lines("HV_AND2_X1")
+    assert "X0 x a b vdd vss sg13g2_and2_1" in lines
+    assert "Xhv_a hv_a_pin hv_vdd hv_a_out hv_vdd 0 hv_cell" in lines
+    assert "Xkit_b kit_vdd kit_b_pin kit_b_out kit_vdd 0 kit_cell" in lines
+    assert "Ckit_a kit_a_out 0 1e-14" in lines
+    # 0.1 ns from 20 % to 80 % is 166.7 ps from 0 to 100 %
+    assert "Vhv_a_in hv_a_in 0 PULSE(0 3.3 2e-10 1.66667e-10 1.66667e-10 1.5e-09 3.33333e-09)" in lines
+    assert "  meas tran kit_tphl_b trig v(kit_b_pin) val=0.6 fall=1 targ v(kit_b_out) val=0.6 fall=1" in lines
+    assert sum(line.startswith("Xhv_leak_") for line in lines) == 4
+
+
+def test_tie_deck_has_no_transient():
+    lines = deck_lines("HV_TIELO")
+    assert "X0 lo vdd vss sg13g2_tielo" in lines
+    assert "  let kit_level = v(kit_lo_dc)" in lines
+    assert not any(line.startswith("  tran") or "meas" in line for line in lines)
+
+
+def test_cell_without_a_kit_cell_fails():
+    with pytest.raises(compare.CompareError, match="HV_FILL has no kit cell"):
+        compare.pair("HV_FILL")
+
+
+def test_missing_kit_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="kit 'ihp-sg13g2' is not installed"):
+        compare.pair("HV_BUF_X2", pdk_root=tmp_path / "nokit")
+
+
+# BENCHES AND DOCUMENT
 @pytest.fixture(scope="module")
 def compared(tmp_path_factory):
-    """The run folder and the document of one make compare, which simulates the inverter bench once."""
+    """The run folder and the document of one make compare, which simulates every pair once."""
     folder = tmp_path_factory.mktemp("compare")
-    assert compare.main(["--out", str(folder / "run"), "--doc", str(folder / "compare.md")]) == 0
+    # one ngspice run at a time, as the test workers take one core each
+    assert compare.main(["--out", str(folder / "run"), "--doc", str(folder / "compare.md"), "--workers", "1"]) == 0
     return folder / "run", (folder / "compare.md").read_text()
+
+
+def kit_figures(run, name, area):
+    found = compare.pair(name)
+    results = spice.parse_results((run / name / spice.RESULTS).read_text(), "bench")
+    return compare.figures(results, found, found.theirs, area)
 
 
 def test_inverter_bench(compared):
     run, text = compared
-    results = spice.parse_results((run / "HV_INV_X1" / spice.RESULTS).read_text(), "bench")
-    kit = compare.figures(results, compare.cells()[1], 5.4432)
+    kit = kit_figures(run, "HV_INV_X1", 5.4432)
 
     # The kit's Liberty (typ 1.20 V, 25 C) gives 64 ps for sg13g2_inv_1 at four of its own
     # input capacitances and the slews of this chain.
     assert kit["fo4_mean"] == pytest.approx(64, rel=0.25)
-    for _, label, unit in compare.FIGURES:
+    for _, label, unit in compare.figure_list(compare.pair("HV_INV_X1")):
         assert f"| {label} ({unit}) |" in text
+
+
+def test_and2_bench_against_both_liberties(compared):
+    run, _ = compared
+    found = compare.pair("HV_AND2_X1")
+    results = spice.parse_results((run / "HV_AND2_X1" / spice.RESULTS).read_text(), "bench")
+    sides = ((found.ours, 39.9168, compare.our_liberty("tt"), 0.02),
+             (found.theirs, 9.072, compare.kit_liberty("typ"), 0.05))
+
+    # Every delay is taken at 0.1 ns and 10 fF. Our tables come from the same extracted netlist, while
+    # the kit's are 1 % to 3 % slower than its schematic netlist, which has no parasitics.
+    for cell, area, path, tolerance in sides:
+        measured = compare.figures(results, found, cell, area)
+        liberty = synthesis.read_liberty(path)
+        for pin in ("A", "B"):
+            for edge, table in (("rise", "cell_rise"), ("fall", "cell_fall")):
+                expected = table_delay(liberty, cell.name, output="X", related=pin, kinds=(table,)) * 1e3
+                assert measured[f"delay_{edge}_{pin}"] == pytest.approx(expected, rel=tolerance), (cell.name, pin, edge)
+
+
+@pytest.mark.parametrize("name, ours, kit", [
+    ("HV_INV_X1", (1.92, 9.24), (1.44, 3.78)), ("HV_AND2_X1", (4.32, 9.24), (2.4, 3.78)),
+    ("HV_BUF_X2", (3.84, 9.24), (2.4, 3.78)), ("HV_TIEHI", (3.36, 9.24), (1.92, 3.78)),
+    ("HV_TIELO", (2.88, 9.24), (1.92, 3.78)),
+])
+def test_area_rows_against_the_sizes(compared, name, ours, kit):
+    _, text = compared
+    section = text.split(f"# {name} against ", 1)[1].split("\n# ", 1)[0]
+    row = f"| area (um2) | {compare.significant(ours[0] * ours[1])} | {compare.significant(kit[0] * kit[1])} |"
+    assert row in section
+
+
+def test_tie_sections(compared):
+    _, text = compared
+    for name, row in (("HV_TIEHI", "| HI level at DC (V) | 3.30 | 1.20 | - |"),
+                      ("HV_TIELO", "| LO level at DC (V) | 0 | ")):
+        section = text.split(f"# {name} against ", 1)[1].split("\n# ", 1)[0]
+        assert row in section
+        assert f"{name} has no input, so there is no delay and no input capacitance" in section
+        assert "delay" not in section.split("## Method")[0]
 
 
 def test_document_is_current(compared):
     _, text = compared
     for name in compare.COUNTERS:
         assert f"## {name}" in text
+    for name, (kit, _, _) in compare.PAIRS.items():
+        assert f"# {name} against {kit}\n" in text
     assert text == (ROOT / "doc" / "compare.md").read_text(), "doc/compare.md is not the output of this run; run make compare"
 
 
@@ -375,12 +515,14 @@ def test_whole_path_on_our_inverter(tmp_path):
     assert ours.figures["delay"] == pytest.approx(table_delay(found.ours_tt, "HV_INV_X1"), abs=1e-4)
 
 
-def table_delay(library, name, slew=0.1, load=0.01):
-    """The larger of cell_rise and cell_fall to Y, interpolated linearly on both axes."""
-    pin = next(group for group in library.cells[name].groups if group.kind == "pin" and group.args == ["Y"])
+def table_delay(library, name, slew=0.1, load=0.01, output="Y", related=None, kinds=("cell_rise", "cell_fall")):
+    """The largest of the delay tables to an output, interpolated linearly on both axes."""
+    pin = next(group for group in library.cells[name].groups if group.kind == "pin" and group.args == [output])
     found = []
     for timing in (group for group in pin.groups if group.kind == "timing"):
-        for table in (group for group in timing.groups if group.kind in ("cell_rise", "cell_fall")):
+        if related and timing.simple.get("related_pin") != [related]:
+            continue
+        for table in (group for group in timing.groups if group.kind in kinds):
             slews, loads = ([float(value) for value in table.complex[index][0].split(",")]
                             for index in ("index_1", "index_2"))
             values = [[float(value) for value in row.split(",")] for row in table.complex["values"]]
@@ -389,7 +531,7 @@ def table_delay(library, name, slew=0.1, load=0.01):
             a, b = (slew - slews[i]) / (slews[i + 1] - slews[i]), (load - loads[j]) / (loads[j + 1] - loads[j])
             found.append((1 - a) * (1 - b) * values[i][j] + a * (1 - b) * values[i + 1][j]
                          + (1 - a) * b * values[i][j + 1] + a * b * values[i + 1][j + 1])
-    assert len(found) == 2, f"{name}: {len(found)} delay tables to Y"
+    assert len(found) == len(kinds), f"{name}: {len(found)} delay tables to {output}"
     return max(found)
 
 

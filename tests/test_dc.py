@@ -248,3 +248,31 @@ def test_counter_table_agrees_with_a_separate_op_deck(tmp_path):
     for index, net in enumerate(nets):
         assert values[f"net{index}"] == pytest.approx(table.volts(STATE, net), abs=1e-3), net
     assert values["drawn"] == pytest.approx(table.supply(STATE), rel=0.01)
+
+
+# LEAKAGE UNDER THE RESOLUTION
+def with_current(current):
+    table = read_count2()
+    state = next(iter(table.rows))
+    table.rows[state] = (current, table.rows[state][1])
+    return table, state
+
+
+@pytest.mark.parametrize("current, expected", [(0.9e-15, 0.0), (-0.9e-15, 0.0), (1.1e-15, 1.1e-15 * 3.3e12),
+                                               (0.0, 0.0)])
+def test_supply_current_under_the_resolution_is_no_leakage(current, expected):
+    table, state = with_current(current)
+    assert table.leakage_pw(state) == pytest.approx(expected, abs=0)
+
+
+def test_supply_current_back_into_vdd_past_the_resolution_fails():
+    table, state = with_current(-1.1e-15)
+    with pytest.raises(dc.DcError, match="flows back into VDD"):
+        table.leakage_pw(state)
+
+
+@pytest.mark.parametrize("name", ["HV_TIEHI", "HV_TIELO", "HV_TAP", "HV_FILL"])
+def test_tie_and_tap_leak_nothing_that_the_operating_point_resolves(name):
+    for corner in ("tt", "ss", "ff"):
+        table = dc.read(dc.table_path(BUILT, name, corner), name, spice.corner(corner), EXTRACTED / f"{name}.spice")
+        assert [table.leakage_pw(state) for state in table.rows] == [0.0]

@@ -9,13 +9,20 @@ export KIT_TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_
 # the kit's, with only the vias whose upper pad meets its layer's AREA (python -m jigsaw.platform)
 export TECH_LEF = $(ROOT)/build/platform/sg13g2_tech_router.lef
 export SC_LEF = $(ROOT)/lef/jigsaw_hv_site.lef $(ROOT)/lef/HV_INV_X1.lef $(ROOT)/lef/HV_TAP.lef \
-                $(ROOT)/lef/HV_FILL.lef $(ROOT)/lef/CMP42_X1.lef $(ROOT)/lef/BPC51_X1.lef
+                $(ROOT)/lef/HV_FILL.lef $(ROOT)/lef/CMP42_X1.lef $(ROOT)/lef/BPC51_X1.lef \
+                $(ROOT)/lef/HV_AND2_X1.lef $(ROOT)/lef/HV_BUF_X2.lef $(ROOT)/lef/HV_TIEHI.lef $(ROOT)/lef/HV_TIELO.lef
 export TYP_LIB_FILES = $(ROOT)/lib/jigsaw_hv_tt_3p30V_25C.lib
 export SLOW_LIB_FILES = $(ROOT)/lib/jigsaw_hv_ss_3p00V_125C.lib
 export FAST_LIB_FILES = $(ROOT)/lib/jigsaw_hv_ff_3p60V_m40C.lib
 export LIB_FILES = $(TYP_LIB_FILES)
 export GDS_FILES = $(ROOT)/build/gds/HV_INV_X1.gds $(ROOT)/build/gds/HV_TAP.gds $(ROOT)/build/gds/HV_FILL.gds \
-                   $(ROOT)/build/gds/CMP42_X1.gds $(ROOT)/build/gds/BPC51_X1.gds
+                   $(ROOT)/build/gds/CMP42_X1.gds $(ROOT)/build/gds/BPC51_X1.gds $(ROOT)/build/gds/HV_AND2_X1.gds \
+                   $(ROOT)/build/gds/HV_BUF_X2.gds $(ROOT)/build/gds/HV_TIEHI.gds $(ROOT)/build/gds/HV_TIELO.gds
+
+# TIE AND BUFFER CELLS
+export TIEHI_CELL_AND_PORT = HV_TIEHI HI
+export TIELO_CELL_AND_PORT = HV_TIELO LO
+export MIN_BUF_CELL_AND_PORTS = HV_BUF_X2 A X
 
 # FLOORPLAN
 export PLACE_SITE = jigsaw_hv

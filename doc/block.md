@@ -1,17 +1,18 @@
 # central_block
 
-`central_block` is the first block routed from our cells. It chains three BPC51_X1 counters as in the borrow counter paper (section 4, a full adder embedded in three contiguous counters), so that the embedded full adder of each counter adds s0 of the counter two columns up, s1 of the counter one column up and its own Q. A CMP42_X1 adds the two weight-8 results of the chain, and an HV_INV_X1 drives its CI from an active-low input. Every input is a block pin, so the block needs no tie cell, and it holds every row cell of the library (HV_TAP and HV_FILL are placed by the flow).
+`central_block` is the first block routed from our cells. It chains three BPC51_X1 counters as in the borrow counter paper (section 4, a full adder embedded in three contiguous counters), so that the embedded full adder of each counter adds s0 of the counter two columns up, s1 of the counter one column up and its own Q. A CMP42_X1 adds the two weight-8 results of the chain, and an HV_INV_X1 drives its CI from an active-low input. An HV_AND2_X1 forms A1 of counter_0 from two inputs, as for a partial product, and an HV_BUF_X2 drives xi_2 to Xi of counter_2 and Zi of counter_1. Two inputs are constants inside the block: an HV_TIEHI holds A5 of counter_2 high, which adds a constant 8 as the correction term of a signed array would, and an HV_TIELO holds X4 of the compressor low, which leaves it three data inputs and CI. The block therefore holds every row cell of the library (HV_TAP and HV_FILL are placed by the flow), as signoff's routed check needs.
 
 The netlist is `block/central_block.v`. Counter `counter_c` sits in column c, so its A1 to A4 weigh 2^c and its A5 2^(c+1). Zi of a counter takes Xo of the counter two columns up, because the cell has no Zo pin (the paper's Zo equals Xi).
 
 | port | dir | weight |
 |---|---|---|
-| a1_0..a4_0, a5_0 | in | 1, and 2 for a5 |
+| a1_0a, a1_0b | in | 1 for a1_0a & a1_0b |
+| a2_0..a4_0, a5_0 | in | 1, and 2 for a5 |
 | a1_1..a4_1, a5_1 | in | 2, and 4 for a5 |
-| a1_2..a4_2, a5_2 | in | 4, and 8 for a5 |
+| a1_2..a4_2 | in | 4 |
 | xi_2 | in | 8, also Zi of counter_1 |
 | zi_2, yi_2 | in | two bits a and b of weight 16, given as zi_2 = a and yi_2 = a ^ b |
-| cmp_x3, cmp_x4 | in | 8 |
+| cmp_x3 | in | 8 |
 | cmp_ci_n | in | 8 when low |
 | xo_0 | out | 1 |
 | xo_1, yo_0 | out | 2 each for xo_1 and yo_0 ^ xo_1 |
@@ -21,7 +22,9 @@ The netlist is `block/central_block.v`. Counter `counter_c` sits in column c, so
 | c_2 | out | 32 |
 | xo_2, yo_2, yo_1 | out | carries between the counters, checked against the cell functions |
 
-The testbench (`block/tb_central_block.v`) applies all 2^21 input vectors, holds each for 10 ns (the longest path through the models' specify delays is 3.61 ns) and checks that the weighted sum of the outputs equals the weighted sum of the inputs and that no output is X or Z. Because the sums cannot tell apart two outputs of the same weight (cmp_ca and cmp_co, or c_1 and s_2), it also compares every output with the cell functions chained as in the netlist. It stops at the first mismatch with a non-zero exit, and a full run ends with `central_block: PASS, all 2097152 vectors checked`. `+vectors=N` gives a shorter run, which ends with a LIMITED line instead. The vectors count up in binary, so a short run never moves a3_2 and the inputs above it. Two planted bugs in `tests/faults/` (Yi and Zi of counter_0 swapped, CA and CO of the compressor swapped) must fail the short run (`tests/test_block_bench.py`).
+The tied nets keep the names of the ports they replace: a5_2 (HV_TIEHI, weight 8) and cmp_x4 (HV_TIELO, weight 8).
+
+The testbench (`block/tb_central_block.v`) applies all 2^20 input vectors, holds each for 10 ns (the longest path through the models' specify delays, taking the larger of rise and fall on each arc, is 3.68 ns) and checks that the weighted sum of the outputs equals the weighted sum of the inputs, with a5_2 at 1 and cmp_x4 at 0, and that no output is X or Z. Because the sums cannot tell apart two outputs of the same weight (cmp_ca and cmp_co, or c_1 and s_2), it also compares every output with the cell functions chained as in the netlist, with the same two constants. It stops at the first mismatch with a non-zero exit, and a full run ends with `central_block: PASS, all 1048576 vectors checked`. `+vectors=N` gives a shorter run, which ends with a LIMITED line instead. The vectors count up in binary, so a short run of 4096 vectors never moves a2_2 and the inputs above it. Two planted bugs in `tests/faults/` (Yi and Zi of counter_0 swapped, CA and CO of the compressor swapped) must fail the short run (`tests/test_block_bench.py`).
 
 ## Flow
 
@@ -55,10 +58,15 @@ Inputs are driven by HV_INV_X1 and every output is loaded with four HV_INV_X1 in
 
 Each signal pin of the LEFs is its Via1 landing and 0.5 um of its own Metal1 around it, with the rest of the net in OBS (DR-18). Pin access of the whole block took 24 to 43 s of CPU in the runs of `make block` made for this block (`build/block/central_block/flow.log`), against more than 11 minutes for BPC51_X1 alone in the design review's probe, which had the whole Metal1 tree in the port (DR-18).
 
-The full flow of OpenROAD-flow-scripts was not run on this platform. Its synthesis and repair steps need a buffer and tie cells, which the library does not have yet (HV_BUF_X2, HV_TIEHI and HV_TIELO in `signoff/pending`).
+The full flow of OpenROAD-flow-scripts was not run on this platform. The buffer and tie cells that its synthesis and repair steps need now exist (HV_BUF_X2, HV_TIEHI and HV_TIELO), and the platform names them in TIEHI_CELL_AND_PORT, TIELO_CELL_AND_PORT and MIN_BUF_CELL_AND_PORTS, but that flow has not been tried with them. Our own flow links the structural netlist with no remapping, so it reads none of the three.
 
 ## Results
 
 `block/report.md` holds the size, utilisation, wire, vias, routing violations after each iteration, the worst path and slack at each corner, the leakage at tt and the bench results of the last `make block`, and `block/timing.rpt` the three paths in full. The tests in `tests/test_block.py` compare the cell area with the sum of the LEF sizes, the wire length and via count with a sum over the DEF's routes, the leakage with the sum of the cells' `cell_leakage_power`, and each cell delay of the worst path at tt and ss with a lookup in our Liberty tables at the reported slew and load (within 0.5%).
+
+Three of these comparisons are listed misses on the last `make block`:
+
+- counter_0's Yi to C delay is 0.90% under the lookup at tt and 0.60% under at ss, because OpenSTA reduces the routed net to an effective load.
+- The leakage from OpenSTA is 66.8 pW against 65.8 pW summed without HV_TIEHI (1.6%, bar 1%), because OpenSTA weights the state-dependent leakage of counter_0 and the compressor by the probabilities of the AND output and of the tied X4. The sum also refuses HV_TIEHI, whose `cell_leakage_power` at tt is below zero (-1.9e-05 pW).
 
 Not checked here: antennas and metal density, which signoff's routed check notes as left out, and hold, which a block with no register does not have.

@@ -11,6 +11,10 @@ All cells use `sg13_hv_nmos` at l = 0.45 um and `sg13_hv_pmos` at l = 0.40 um, t
 | HV_FILL | fills a one-site gap and closes the rings | none | 0.48 |
 | CMP42_X1 | 4-2 compressor: S, CA, CO | 48, NMOS w = 0.6 (1.0 in the output inverters), PMOS w = 1.2 (2.0) | 38.88 |
 | BPC51_X1 | 5_1 borrow parallel counter: Xo, Yo, S, C | 106, NMOS w = 0.6 (1.0 in the output inverters, 1.2 in the R rotator), PMOS w = 1.2 (2.0 in the output inverters, the R rotator and the s0 NOR) | 93.60 |
+| HV_AND2_X1 | X = A & B | 6, NAND2 with NMOS w = 1.2 and PMOS w = 1.2, then HV_INV_X1's pair | 4.32 |
+| HV_BUF_X2 | X = A | 4, HV_INV_X1's pair, then twice that pair in parallel (m = 2) | 3.84 |
+| HV_TIEHI | HI = 1 | 3, NMOS w = 1.0, PMOS w = 2.0 | 3.36 |
+| HV_TIELO | LO = 0 | 3, NMOS w = 1.0, PMOS w = 2.0 | 2.88 |
 
 ## Rules for every cell
 
@@ -210,3 +214,22 @@ BPC51_X1 is characterised at tt, ss and ff. Its 23 arcs are timing groups with n
 Hazards were seen at tt on C, S and Yo when A1, A3 or A4 changes in some side states (40 side states and edges in all, listed by arc in `doc/sides.md`). Each glitch crosses VDD/2 and returns, or crosses more than once before the output settles, and each output settles at its function's level within the window.
 
 A1 has a pin capacitance of 66 fF at tt, four times that of A2, because A1 also drives the source of the h2 transmission gate and charges the 1-hot lines through it (SR-1 in `doc/design_review.rst`).
+
+## HV_AND2_X1, HV_BUF_X2 and the tie cells
+
+These cells serve the multiplier block `bpm6x6`: HV_AND2_X1 forms its 36 partial products, HV_BUF_X2 drives the fan-out of each operand bit to six AND gates, and the tie cells drive the constant inputs of the counters (`doc/bpm6x6.md`).
+
+HV_AND2_X1 is a NAND2 and an inverter. The series NMOS of the NAND2 are 1.2 um wide, so that its falling edge is close to that of HV_INV_X1, and the inverter is sized as HV_INV_X1. HV_BUF_X2 is the library's first X2 drive. Its first inverter is HV_INV_X1's pair and its second is that pair with m = 2, which the generator draws as two parallel devices of each kind.
+
+A tie output is driven through a channel, never straight from a rail, and no gate is tied to a rail. In HV_TIEHI the PMOS MPHI pulls HI to VDD with its gate on node lo. The NMOS MNHOLD, gated by HI, holds lo at VSS, and the diode-connected NMOS MNDIODE keeps lo within a threshold of VSS from power-up, so that MPHI conducts before HI has risen. HV_TIELO is the dual, with MNLO on LO, MPHOLD gated by LO and the diode-connected PMOS MPDIODE on node hi. At DC every device has zero drain-to-source voltage, so the leakage of both ties is below the resolution of the operating point (an I(VDD) under 1e-17 A, reported with its sign as solved).
+
+| cell | transistors | area (um2) | worst delay at tt (ps) | leakage at tt, least and greatest (pW) | leakage at ss (pW) | least held charge (fC) |
+|---|---|---|---|---|---|---|
+| HV_AND2_X1 | 6 | 39.9 | 249, B to X falling | 0.965, 1.57 | 127, 177 | 62, node nb |
+| HV_BUF_X2 | 4 | 35.5 | 183, A to X falling | 1.65, 2.15 | 170, 261 | 94, node ab |
+| HV_TIEHI | 3 | 31.0 | none | -0.0000193 | 0.000000976 | 94, HI |
+| HV_TIELO | 3 | 26.6 | none | 0.0000243 | 0.00000325 | 106.92, LO |
+
+The delays are the worst arc at an input transition of 0.1 ns and a load of four HV_INV_X1 inputs, and the leakage the least and greatest over the input states, both from the datasheets (`doc/datasheet/`) of the views of `make update-views` in the work tree of the small-cells issue. The held charges come from `make qcrit-screen`. The tie outputs settle within 1% of VDD of their rail at tt, ss and ff (`tests/test_fullswing.py`, against the logic check's bar of 10% of VDD).
+
+HV_AND2_X1 and HV_TIEHI are drawn at the 0.96 um contact pitch (`pitch = 960` in their `[placement]`). At 0.83 um the generator drew a GatPoly to Activ space of 40 nm (Gat.d, least 70 nm) where a gate pad meets the step between Activ of two widths, and the checker refused both layouts. The two cases stand in `tests/test_build.py` as a listed miss.

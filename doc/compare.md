@@ -24,7 +24,7 @@ Every figure is rounded to 3 significant digits. The ratio is ours over the kit'
 
 - FO4 delay is measured on a chain of 5 stages of the same cell. Every stage output drives four copies of the cell (the next stage and three dummies), and every dummy output drives four more copies. The chain input is a 100 ps ramp. Two stages shape the edge, and stage 3 is measured from 50 % of its input to 50 % of its output.
 - Input capacitance is the charge through a 0 V source in series with the input of stage 3, divided by VDD. The current is integrated from the start of the chain input edge over 1.60 ns, by which time every node has settled. This counts the Miller charge that flows after the input edge has ended, so it is higher than a pin capacitance taken over the input ramp alone.
-- Leakage is the VDD current times VDD at an operating point, on a separate unloaded copy of the cell for each state of A. With A high, the thin-oxide kit cell also draws gate current from its A input, which is not counted here.
+- Leakage is the VDD current times VDD at an operating point, on a separate unloaded copy of the cell for each state of A. With A high, the thin-oxide kit cell also draws gate current from its A input, which is not counted here. A current under 1e-15 A, which the operating point does not resolve, is taken as no leakage, as in the DC tables.
 - Area is the SIZE of the MACRO in the LEF.
 
 ## Run
@@ -39,6 +39,163 @@ Every figure is rounded to 3 significant digits. The ratio is ours over the kit'
 | HV_INV_X1 LEF | `lef/HV_INV_X1.lef` |
 | sg13g2_inv_1 LEF | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef` |
 | largest transient step | 2.00 ps |
+| run folder | `build/compare/HV_INV_X1` |
+
+# HV_AND2_X1 against sg13g2_and2_1
+
+We compare our HV_AND2_X1, drawn on the kit's thick-oxide devices and run at 3.3 V, with the kit's sg13g2_and2_1 on thin-oxide devices at 1.2 V. Both cells are simulated in one deck and one ngspice process, at the tt corner and 25 C. Our netlist is extracted from the layout with capacitances only, while the kit's netlist is a schematic netlist with no parasitics.
+
+## Results
+
+| figure | HV_AND2_X1 at 3.3 V | sg13g2_and2_1 at 1.2 V | ratio |
+|---|---|---|---|
+| delay, A to X rising (ps) | 145 | 124 | 1.17 |
+| delay, A to X falling (ps) | 172 | 112 | 1.53 |
+| delay, B to X rising (ps) | 143 | 129 | 1.11 |
+| delay, B to X falling (ps) | 191 | 120 | 1.60 |
+| delay, worst (ps) | 191 | 129 | 1.48 |
+| input capacitance, A rising (fF) | 6.63 | 3.00 | 2.21 |
+| input capacitance, A falling (fF) | 6.63 | 3.00 | 2.21 |
+| input capacitance, B rising (fF) | 6.12 | 2.95 | 2.07 |
+| input capacitance, B falling (fF) | 6.10 | 2.89 | 2.11 |
+| leakage, A low and B low (pW) | 0.965 | 114 | 0.00843 |
+| leakage, A low and B high (pW) | 1.35 | 111 | 0.0122 |
+| leakage, A high and B low (pW) | 1.24 | 109 | 0.0114 |
+| leakage, A high and B high (pW) | 1.57 | 127 | 0.0124 |
+| area (um2) | 39.9 | 9.07 | 4.40 |
+
+Every figure is rounded to 3 significant digits. The ratio is ours over the kit's, taken before rounding.
+
+## Method
+
+- Delay is measured on one copy of the cell for each input, with the other inputs held where X follows the input (B high for A, A high for B). The input is a linear ramp with a 0.1 ns transition from 20 % to 80 % of VDD, the slew thresholds of both Liberties, so it takes 167 ps from 0 to 100 %. X drives a 10 fF capacitor, and the delay is taken from 50 % of the input to 50 % of the output. These are the input transition and the load at which the counters are timed below.
+- Input capacitance is the charge through a 0 V source in series with the driven input of each copy, divided by VDD. The current is integrated from the start of the input edge over 1.67 ns, by which time every node has settled, so the Miller charge of the output edge is counted.
+- Leakage is the VDD current times VDD at an operating point, on a separate unloaded copy of the cell for each state of A and B. With an input high, the thin-oxide kit cell also draws gate current from that input, which is not counted here. A current under 1e-15 A, which the operating point does not resolve, is taken as no leakage, as in the DC tables.
+- Area is the SIZE of the MACRO in the LEF.
+
+## Run
+
+| item | value |
+|---|---|
+| command | `make compare` |
+| simulator | ngspice-45, one thread |
+| HV_AND2_X1 netlist | `build/extracted/HV_AND2_X1.spice`, extracted from our layout, capacitances only |
+| sg13g2_and2_1 netlist | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice`, schematic netlist of the kit, no parasitics |
+| models | `cornerMOShv.lib` section `mos_tt`, `cornerMOSlv.lib` section `mos_tt` |
+| HV_AND2_X1 LEF | `lef/HV_AND2_X1.lef` |
+| sg13g2_and2_1 LEF | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef` |
+| largest transient step | 2.00 ps |
+| run folder | `build/compare/HV_AND2_X1` |
+
+# HV_BUF_X2 against sg13g2_buf_2
+
+We compare our HV_BUF_X2, drawn on the kit's thick-oxide devices and run at 3.3 V, with the kit's sg13g2_buf_2 on thin-oxide devices at 1.2 V. Both cells are simulated in one deck and one ngspice process, at the tt corner and 25 C. Our netlist is extracted from the layout with capacitances only, while the kit's netlist is a schematic netlist with no parasitics.
+
+## Results
+
+| figure | HV_BUF_X2 at 3.3 V | sg13g2_buf_2 at 1.2 V | ratio |
+|---|---|---|---|
+| FO4 delay, X rising (ps) | 177 | 77.5 | 2.29 |
+| FO4 delay, X falling (ps) | 177 | 77.0 | 2.29 |
+| FO4 delay, mean (ps) | 177 | 77.3 | 2.29 |
+| input capacitance, A rising (fF) | 7.72 | 3.30 | 2.34 |
+| input capacitance, A falling (fF) | 7.72 | 3.30 | 2.34 |
+| input capacitance, mean (fF) | 7.72 | 3.30 | 2.34 |
+| leakage, A low (pW) | 2.15 | 195 | 0.0111 |
+| leakage, A high (pW) | 1.65 | 130 | 0.0127 |
+| area (um2) | 35.5 | 9.07 | 3.91 |
+
+Every figure is rounded to 3 significant digits. The ratio is ours over the kit's, taken before rounding.
+
+## Method
+
+- FO4 delay is measured on a chain of 5 stages of the same cell. Every stage output drives four copies of the cell (the next stage and three dummies), and every dummy output drives four more copies. The chain input is a 100 ps ramp. Two stages shape the edge, and stage 3 is measured from 50 % of its input to 50 % of its output.
+- Input capacitance is the charge through a 0 V source in series with the input of stage 3, divided by VDD. The current is integrated from the start of the chain input edge over 1.60 ns, by which time every node has settled. This counts the Miller charge that flows after the input edge has ended, so it is higher than a pin capacitance taken over the input ramp alone.
+- The FO4 delay is simulated again in a separate flat deck with a piecewise-linear input and `.meas` statements, where the outputs of the two shaping stages and of the measured one each drive four inputs of the cell, as in the chain. Its rise and fall delays and their mean must agree with this table within 2 % (`test_fo4_of_a_separate_deck` in `tests/test_buffer_fo4.py`).
+- Leakage is the VDD current times VDD at an operating point, on a separate unloaded copy of the cell for each state of A. With A high, the thin-oxide kit cell also draws gate current from its A input, which is not counted here. A current under 1e-15 A, which the operating point does not resolve, is taken as no leakage, as in the DC tables.
+- Area is the SIZE of the MACRO in the LEF.
+
+## Run
+
+| item | value |
+|---|---|
+| command | `make compare` |
+| simulator | ngspice-45, one thread |
+| HV_BUF_X2 netlist | `build/extracted/HV_BUF_X2.spice`, extracted from our layout, capacitances only |
+| sg13g2_buf_2 netlist | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice`, schematic netlist of the kit, no parasitics |
+| models | `cornerMOShv.lib` section `mos_tt`, `cornerMOSlv.lib` section `mos_tt` |
+| HV_BUF_X2 LEF | `lef/HV_BUF_X2.lef` |
+| sg13g2_buf_2 LEF | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef` |
+| largest transient step | 2.00 ps |
+| run folder | `build/compare/HV_BUF_X2` |
+
+# HV_TIEHI against sg13g2_tiehi
+
+We compare our HV_TIEHI, drawn on the kit's thick-oxide devices and run at 3.3 V, with the kit's sg13g2_tiehi on thin-oxide devices at 1.2 V. Both cells are simulated in one deck and one ngspice process, at the tt corner and 25 C. Our netlist is extracted from the layout with capacitances only, while the kit's netlist is a schematic netlist with no parasitics.
+
+## Results
+
+| figure | HV_TIEHI at 3.3 V | sg13g2_tiehi at 1.2 V | ratio |
+|---|---|---|---|
+| HI level at DC (V) | 3.30 | 1.20 | - |
+| leakage (pW) | 0 | 58.0 | 0 |
+| area (um2) | 31.0 | 7.26 | 4.28 |
+
+Every figure is rounded to 3 significant digits. The ratio is ours over the kit's, taken before rounding.
+
+## Method
+
+- HV_TIEHI has no input, so there is no delay and no input capacitance to compare.
+- The output level is the voltage of HI at an operating point, on an unloaded copy of each cell. It is given without a ratio, since each cell's level is its own rail.
+- Leakage is the VDD current times VDD at the same operating point. Every node of our tie cells sits at a rail at DC, so no device has a voltage between drain and source. Their VDD current is then at the rounding level of the operating point, and the figure says only that it is negligible.
+- Area is the SIZE of the MACRO in the LEF.
+
+## Run
+
+| item | value |
+|---|---|
+| command | `make compare` |
+| simulator | ngspice-45, one thread |
+| HV_TIEHI netlist | `build/extracted/HV_TIEHI.spice`, extracted from our layout, capacitances only |
+| sg13g2_tiehi netlist | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice`, schematic netlist of the kit, no parasitics |
+| models | `cornerMOShv.lib` section `mos_tt`, `cornerMOSlv.lib` section `mos_tt` |
+| HV_TIEHI LEF | `lef/HV_TIEHI.lef` |
+| sg13g2_tiehi LEF | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef` |
+| run folder | `build/compare/HV_TIEHI` |
+
+# HV_TIELO against sg13g2_tielo
+
+We compare our HV_TIELO, drawn on the kit's thick-oxide devices and run at 3.3 V, with the kit's sg13g2_tielo on thin-oxide devices at 1.2 V. Both cells are simulated in one deck and one ngspice process, at the tt corner and 25 C. Our netlist is extracted from the layout with capacitances only, while the kit's netlist is a schematic netlist with no parasitics.
+
+## Results
+
+| figure | HV_TIELO at 3.3 V | sg13g2_tielo at 1.2 V | ratio |
+|---|---|---|---|
+| LO level at DC (V) | 0 | 0.0000000101 | - |
+| leakage (pW) | 0 | 57.8 | 0 |
+| area (um2) | 26.6 | 7.26 | 3.67 |
+
+Every figure is rounded to 3 significant digits. The ratio is ours over the kit's, taken before rounding.
+
+## Method
+
+- HV_TIELO has no input, so there is no delay and no input capacitance to compare.
+- The output level is the voltage of LO at an operating point, on an unloaded copy of each cell. It is given without a ratio, since each cell's level is its own rail.
+- Leakage is the VDD current times VDD at the same operating point. Every node of our tie cells sits at a rail at DC, so no device has a voltage between drain and source. Their VDD current is then at the rounding level of the operating point, and the figure says only that it is negligible.
+- Area is the SIZE of the MACRO in the LEF.
+
+## Run
+
+| item | value |
+|---|---|
+| command | `make compare` |
+| simulator | ngspice-45, one thread |
+| HV_TIELO netlist | `build/extracted/HV_TIELO.spice`, extracted from our layout, capacitances only |
+| sg13g2_tielo netlist | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice`, schematic netlist of the kit, no parasitics |
+| models | `cornerMOShv.lib` section `mos_tt`, `cornerMOSlv.lib` section `mos_tt` |
+| HV_TIELO LEF | `lef/HV_TIELO.lef` |
+| sg13g2_tielo LEF | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef` |
+| run folder | `build/compare/HV_TIELO` |
 
 # CMP42_X1 and BPC51_X1 against the kit's standard cells
 

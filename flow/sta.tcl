@@ -11,6 +11,15 @@ link_design $design
 read_spef $out/$design.spef
 read_sdc $::env(SDC_FILE)
 
+# TIE OUTPUTS
+# OpenSTA takes a tie output as a free input at one half, which weighs the leakage and switching of the cells it
+# drives wrongly; it is held at its level here
+foreach {cell duty} {HV_TIEHI 1 HV_TIELO 0} {
+  foreach instance [get_cells -quiet -filter "ref_name == $cell"] {
+    set_power_activity -pins [get_pins -of_objects $instance -filter "direction == output"] -activity 0 -duty $duty
+  }
+}
+
 # PATHS
 set timing $out/timing.rpt
 set file [open $timing w]

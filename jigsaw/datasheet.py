@@ -376,6 +376,9 @@ def leakage_part(tables, netlist):
              "The power drawn from VDD in every legal input state, with the states of the least and the greatest.", ""]
     lines += table_lines(("corner", "states", "least (pW)", "in state", "mean (pW)", "greatest (pW)", "in state"),
                          rows)
+    if any(table.leakage_pw(state) == 0 for table in tables.values() for state in table.rows):
+        lines += ["", f"A leakage of 0 is a supply current under {dc.RESOLUTION_A:g} A, which the operating point "
+                      f"does not resolve."]
     digest = next(iter(tables.values())).netlist_hash
     return lines + source(f"`make dc` from `{shown(netlist)}`, sha256 {sha(digest)}")
 

@@ -9,7 +9,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import verilog
+from . import logic, verilog
 
 TIMEOUT = 300                      # s, one Yosys or OpenSTA run
 TAIL = 15                          # log lines quoted when a run fails
@@ -178,10 +178,15 @@ def cell_of(library, name):
 
 
 def cell_leakage(library, name):
-    """cell_leakage_power of one cell in pW; a missing or zero value fails, never reads as 0."""
+    """cell_leakage_power of one cell in pW; a missing value fails, never reads as 0.
+
+    Only a cell with no input pin (a tie, tap or filler) may leak 0, where every device has zero drain-to-source
+    voltage and the operating point resolves no current."""
     where = f"cell {name} in {library.path}"
-    value = number(attribute(cell_of(library, name).simple, "cell_leakage_power", where), where)
-    if not value > 0:
+    found = cell_of(library, name)
+    value = number(attribute(found.simple, "cell_leakage_power", where), where)
+    inputs = [group for group in found.groups if group.kind == "pin" and group.simple.get("direction") == ["input"]]
+    if not (value > 0 or (value == 0 and not inputs)):
         raise SynthesisError(f"cell {name} in {library.path} has cell_leakage_power {value:g}, expected above 0")
     return value * leakage_scale(library)
 
@@ -191,6 +196,99 @@ def leakage_sum(library, counts):
     if not counts:
         raise SynthesisError(f"no cells to sum the leakage of from {library.path}")
     return sum(count * cell_leakage(library, name) for name, count in sorted(counts.items()))
+
+
+def state_leakage(library, specs, instances, inputs):
+    """Leakage of each instance in pW as OpenSTA's report_power weighs its leakage_power groups.
+
+    instances are (name, cell, {pin: net or None}), specs maps each cell to its CellSpec, and inputs maps each
+    primary input net to its probability of 1. Net probabilities follow the [logic] functions in topological
+    order, the inputs of a cell taken as independent. A cell with leakage_power groups leaks the sum of value x
+    P(when), plus cell_leakage_power x (1 - the P(when) of its groups above zero) as OpenSTA adds it; a cell with
+    none leaks its cell_leakage_power, which may be 0."""
+    def chance(function, levels):
+        total = 0.0
+        for state in logic.states(function.names):
+            if function(state):
+                weight = 1.0
+                for pin, level in state.items():
+                    weight *= levels[pin] if level else 1.0 - levels[pin]
+                total += weight
+        return total
+
+    # CONNECTIONS
+    for net, level in inputs.items():
+        if not 0.0 <= level <= 1.0:
+            raise SynthesisError(f"input {net} has probability {level:g}, outside 0 to 1")
+    drivers, names = {}, set()
+    for name, cell, pins in instances:
+        spec = specs.get(cell)
+        if spec is None:
+            raise SynthesisError(f"instance {name}: cell {cell} has no spec")
+        if name in names:
+            raise SynthesisError(f"instance {name} is given twice")
+        names.add(name)
+        stray = sorted(set(pins) - set(spec.inputs) - set(spec.outputs))
+        if stray:
+            raise SynthesisError(f"instance {name}: {cell} has no signal pin {', '.join(stray)}")
+        open_inputs = [pin for pin in spec.inputs if pins.get(pin) is None]
+        if open_inputs:
+            raise SynthesisError(f"instance {name}: input {', '.join(open_inputs)} is not connected")
+        for pin in spec.outputs:
+            net = pins.get(pin)
+            if net is not None and (net in drivers or net in inputs):
+                raise SynthesisError(f"net {net} has a second driver, {name}/{pin}")
+            if net is not None:
+                drivers[net] = f"{name}/{pin}"
+    loads = {pins[pin] for _, cell, pins in instances for pin in specs[cell].inputs}
+    undriven = sorted(loads - set(drivers) - set(inputs))
+    if undriven:
+        raise SynthesisError(f"net {', '.join(undriven)} has no driver")
+
+    # NET PROBABILITIES
+    levels = dict(inputs)
+    waiting = list(instances)
+    while waiting:
+        ready = [item for item in waiting if all(item[2][pin] in levels for pin in specs[item[1]].inputs)]
+        if not ready:
+            raise SynthesisError(f"a combinational loop through {', '.join(sorted(n for n, _, _ in waiting))}")
+        for _, cell, pins in ready:
+            spec = specs[cell]
+            values = {pin: levels[pins[pin]] for pin in spec.inputs}
+            for pin in spec.outputs:
+                if pins.get(pin) is not None:
+                    levels[pins[pin]] = chance(spec.functions[pin], values)
+        done = {name for name, _, _ in ready}
+        waiting = [item for item in waiting if item[0] not in done]
+
+    # LEAKAGE
+    scale, found = leakage_scale(library), {}
+    for name, cell, pins in instances:
+        spec, where = specs[cell], f"cell {cell} in {library.path}"
+        group = cell_of(library, cell)
+        leakage = number(attribute(group.simple, "cell_leakage_power", where), where)
+        values = {pin: levels[pins[pin]] for pin in spec.inputs}
+        states = [g for g in group.groups if g.kind == "leakage_power"]
+        weighted, covered = 0.0, 0.0
+        for state in states:
+            # OpenSTA versions differ on a group without when, so one is refused rather than guessed at
+            text = attribute(state.simple, "when", f"a leakage_power group of {where}")
+            value = number(attribute(state.simple, "value", f"leakage_power '{text}' of {where}"), where)
+            try:
+                condition = logic.Expression(text)
+            except logic.LogicError as error:
+                raise SynthesisError(f"{where}: when '{text}': {error}") from None
+            unknown = sorted(set(condition.names) - set(spec.inputs))
+            if unknown:
+                raise SynthesisError(f"{where}: when '{text}' names {', '.join(unknown)}, not an input")
+            duty = chance(condition, values)
+            weighted += value * duty
+            if value > 0:
+                covered += duty
+        if states:
+            leakage = weighted + leakage * (1.0 - covered)
+        found[name] = leakage * scale
+    return found
 
 
 def nominal(library, name):

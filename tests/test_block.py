@@ -5,6 +5,8 @@ import pytest
 
 from conftest import ROOT
 from jigsaw import block, lef, synthesis
+from jigsaw.cell import CellSpec, read_spec
+from jigsaw.logic import Expression
 
 FIXTURES = ROOT / "tests" / "fixtures" / "block"
 BUILT = ROOT / "build" / "block" / "central_block"
@@ -161,12 +163,13 @@ def test_wire_and_vias_by_hand():
     assert vias == flow.vias
 
 
-# A listed miss on two counts. The tt Liberty gives HV_TIEHI a cell_leakage_power of -1.93e-05 pW, which
-# leakage_sum refuses. OpenSTA also weights the state-dependent leakage of counter_0 and the compressor by the
-# probabilities of the AND output (0.25) and of the tied X4, 65.77 pW summed without HV_TIEHI against 66.82 pW
-# from OpenSTA (1.6%), past the 1% bar, which stays.
-@pytest.mark.xfail(reason="HV_TIEHI's tt leakage is below zero, and OpenSTA's leakage is 1.6% above the sum of "
-                          "cell_leakage_power with the AND output and the ties (listed miss)", strict=False)
+# A listed miss. cell_leakage_power is the mean over the input states, so the plain sum takes every state as
+# equally likely, while OpenSTA weights each leakage_power group by the probability of its when condition. The
+# AND output puts counter_0's A1 at a probability of 0.25 and counter_0's C puts the compressor's X1 at 0.406,
+# ties hold counter_2's A5 at 1 and the compressor's X4 at 0, so OpenSTA's figure lies above the plain sum by
+# more than the 1% bar, which stays; test_leakage_with_state_probabilities weighs the states as OpenSTA does.
+@pytest.mark.xfail(reason="the plain sum of cell_leakage_power takes every input state as equally likely, and "
+                          "OpenSTA's state-weighted leakage is more than 1% above it (listed miss)", strict=False)
 def test_leakage_by_hand():
     library = synthesis.read_liberty(ROOT / "lib" / "jigsaw_hv_tt_3p30V_25C.lib")
     counts = {}
@@ -177,6 +180,100 @@ def test_leakage_by_hand():
     assert counts == {"BPC51_X1": 3, "CMP42_X1": 1, "HV_INV_X1": 1, "HV_AND2_X1": 1, "HV_BUF_X2": 1,
                       "HV_TIEHI": 1, "HV_TIELO": 1}
     assert leakage * 1e12 == pytest.approx(synthesis.leakage_sum(library, counts), rel=0.01)
+
+
+DIRECTIONS = ("input", "output", "inout")
+
+
+def read_netlist(text):
+    """Port directions and (name, cell, {pin: net}) instances of one flat structural Verilog module."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/|`[^\n]*", " ", text, flags=re.S)
+    module = re.fullmatch(r"\s*module\s+\w+\s*\((.*?)\)\s*;(.*)\bendmodule\s*", text, re.S)
+    if not module:
+        raise ValueError("no single module ... endmodule")
+    ports, direction = {}, None
+    for item in module.group(1).split(","):
+        words = item.split()
+        if words and words[0] in DIRECTIONS:
+            direction, words = words[0], words[1:]
+        if len(words) != 1 or not re.fullmatch(r"\w+", words[0]):
+            raise ValueError(f"unreadable port '{item.strip()}'")
+        ports[words[0]] = direction
+    instances = []
+    for statement in module.group(2).split(";"):
+        statement = " ".join(statement.split())
+        declared = re.fullmatch(r"(input|output|inout|wire) (\w+(?: ?, ?\w+)*)", statement)
+        placed = re.fullmatch(r"(\w+) (\w+) ?\((.*)\)", statement)
+        if not statement:
+            continue
+        if declared:
+            for name in re.findall(r"\w+", declared.group(2)):
+                if declared.group(1) != "wire" and name not in ports:
+                    raise ValueError(f"{name} is declared {declared.group(1)} but is no port")
+                if declared.group(1) != "wire":
+                    ports[name] = declared.group(1)
+        elif placed:
+            pins = {}
+            for connection in filter(None, placed.group(3).split(",")):
+                pin = re.fullmatch(r" ?\.(\w+) ?\( ?(\w*) ?\) ?", connection)
+                if not pin or pin.group(1) in pins:
+                    raise ValueError(f"instance {placed.group(2)}: unreadable connection '{connection.strip()}'")
+                pins[pin.group(1)] = pin.group(2) or None
+            instances.append((placed.group(2), placed.group(1), pins))
+        else:
+            raise ValueError(f"unreadable statement '{statement}'")
+    undeclared = sorted(name for name, direction in ports.items() if direction is None)
+    if undeclared:
+        raise ValueError(f"port {', '.join(undeclared)} has no direction")
+    return ports, instances
+
+
+def test_netlist_of_both_port_styles():
+    ansi = "`timescale 1ns/1ps\nmodule m (input a, b, output y);\n  wire n;  // a & b\n" \
+           "  AND2 g (.A(a), .B(b), .X(n));\n  INV i (.A(n), .Y(y), .Z());\nendmodule\n"
+    plain = "module m (a, b, y);\n input a;\n input b;\n output y;\n AND2 g (.A(a),\n .B(b),\n .X(n));\n" \
+            " INV i (.A(n), .Y(y), .Z());\n TAP t ();\nendmodule\n"
+    ports = {"a": "input", "b": "input", "y": "output"}
+    instances = [("g", "AND2", {"A": "a", "B": "b", "X": "n"}), ("i", "INV", {"A": "n", "Y": "y", "Z": None})]
+    assert read_netlist(ansi) == (ports, instances)
+    assert read_netlist(plain) == (ports, instances + [("t", "TAP", {})])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("module m (a, y);\n input a;\n INV i (.A(a), .Y(y));\nendmodule\n", "port y has no direction"),
+    ("module m (input a, output y);\n INV i (a, y);\nendmodule\n", "unreadable connection 'a'"),
+    ("module m (input a, output y);\n assign y = !a;\nendmodule\n", "unreadable statement"),
+    ("module m (input a, output y);\n INV i (.A(a), .Y(y));\n", "no single module"),
+], ids=["no-direction", "by-position", "assign", "no-endmodule"])
+def test_netlist_garbled_fails(text, message):
+    with pytest.raises(ValueError, match=message):
+        read_netlist(text)
+
+
+def built_block():
+    """Ports and instances of the routed netlist, whose logic must be exactly that of block/central_block.v."""
+    ports, routed = read_netlist((BUILT / "central_block.routed.v").read_text())
+    _, source = read_netlist((ROOT / "block" / "central_block.v").read_text())
+    logic = {name: (cell, pins) for name, cell, pins in routed if cell not in ("HV_TAP", "HV_FILL")}
+    assert logic == {name: (cell, pins) for name, cell, pins in source}
+    return ports, routed
+
+
+def test_leakage_with_state_probabilities():
+    # the only activity that the flow sets holds the tie outputs at their levels, so OpenSTA takes each primary
+    # input at its default duty of 0.5
+    assert not re.search(r"activity|read_vcd|read_saif", (ROOT / "block" / "central_block.sdc").read_text())
+    script = (ROOT / "flow" / "sta.tcl").read_text()
+    assert re.findall(r"^\s*(set_power_activity.*|read_vcd.*|read_saif.*)$", script, re.M) == [
+        'set_power_activity -pins [get_pins -of_objects $instance -filter "direction == output"] -activity 0 -duty $duty']
+    assert "foreach {cell duty} {HV_TIEHI 1 HV_TIELO 0}" in script
+    ports, routed = built_block()
+    library = synthesis.read_liberty(ROOT / "lib" / "jigsaw_hv_tt_3p30V_25C.lib")
+    specs = {cell: read_spec(cell) for cell in {cell for _, cell, _ in routed}}
+    inputs = {net: 0.5 for net, direction in ports.items() if direction == "input"}
+    found = synthesis.state_leakage(library, specs, routed, inputs)
+    _, leakage = block.parse_sta((BUILT / "sta.log").read_text())
+    assert leakage * 1e12 == pytest.approx(sum(found.values()), rel=1e-5)
 
 
 def table_delay(library, cell, output, related, kind, slew, load):
@@ -233,3 +330,82 @@ def test_timing_log_with_a_slew_violation_fails(sta_text):
                                                   "jigsaw: power tt")
     with pytest.raises(block.BlockError, match="slew or capacitance"):
         block.parse_sta(text)
+
+
+# LEAKAGE BY STATE
+INVERTER = CellSpec("INV", "core", {"A": "input", "Y": "output"}, {"Y": Expression("!A")})
+AND = CellSpec("AND2", "core", {"A": "input", "B": "input", "X": "output"}, {"X": Expression("A&B")})
+TIE = CellSpec("TIEHI", "core", {"HI": "output"}, {"HI": Expression("1")})
+SPECS = {spec.name: spec for spec in (INVERTER, AND, TIE)}
+
+
+def tiny_liberty(tmp_path, low=1.0, high=3.0, tie=0.0, cell_leakage=2.0, garble=("", "")):
+    """INV with a leakage_power group per input state, AND2 and TIEHI with none."""
+    text = f"""library (tiny) {{
+  leakage_power_unit : "1pW";
+  cell (INV) {{
+    cell_leakage_power : {cell_leakage};
+    leakage_power () {{ when : "!A"; value : {low}; }}
+    leakage_power () {{ when : "A"; value : {high}; }}
+  }}
+  cell (AND2) {{ cell_leakage_power : 5; }}
+  cell (TIEHI) {{ cell_leakage_power : {tie}; }}
+}}
+"""
+    assert garble[0] in text
+    path = tmp_path / "tiny.lib"
+    path.write_text(text.replace(*garble, 1))
+    return synthesis.read_liberty(path)
+
+
+def and_into_inverter():
+    return [("g", "AND2", {"A": "a", "B": "b", "X": "n"}), ("i", "INV", {"A": "n", "Y": "y"})]
+
+
+# P(n) = 0.25 from the AND, so the inverter leaks 0.75 x !A + 0.25 x A
+@pytest.mark.parametrize("low, high, expected", [(1.0, 3.0, 1.5), (3.0, 1.0, 2.5)], ids=["low-first", "high-first"])
+def test_state_leakage_weights_each_state_by_its_probability(tmp_path, low, high, expected):
+    library = tiny_liberty(tmp_path, low, high)
+    found = synthesis.state_leakage(library, SPECS, and_into_inverter(), {"a": 0.5, "b": 0.5})
+    assert found == {"g": pytest.approx(5.0), "i": pytest.approx(expected)}
+
+
+def test_state_leakage_takes_a_tie_as_its_constant_and_its_zero_leakage(tmp_path):
+    library = tiny_liberty(tmp_path, tie=0.0)
+    instances = [("t", "TIEHI", {"HI": "n"}), ("i", "INV", {"A": "n", "Y": "y"})]
+    assert synthesis.state_leakage(library, SPECS, instances, {}) == {"t": 0.0, "i": pytest.approx(3.0)}
+
+
+def test_state_leakage_fills_uncovered_states_with_cell_leakage(tmp_path):
+    library = tiny_liberty(tmp_path, high=0.0, cell_leakage=2.0)
+    found = synthesis.state_leakage(library, SPECS, [("i", "INV", {"A": "a", "Y": "y"})], {"a": 0.25})
+    assert found["i"] == pytest.approx(0.75 * 1.0 + 0.25 * 2.0)
+
+
+@pytest.mark.parametrize("level, fails", [(1.0, False), (1.001, True), (0.0, False), (-0.001, True)])
+def test_state_leakage_input_probability_limits(tmp_path, level, fails):
+    library = tiny_liberty(tmp_path)
+    instances = [("i", "INV", {"A": "a", "Y": "y"})]
+    if fails:
+        with pytest.raises(synthesis.SynthesisError, match="outside 0 to 1"):
+            synthesis.state_leakage(library, SPECS, instances, {"a": level})
+    else:
+        assert synthesis.state_leakage(library, SPECS, instances, {"a": level})["i"] == pytest.approx(
+            3.0 if level else 1.0)
+
+
+def test_state_leakage_with_an_undriven_net_fails(tmp_path):
+    with pytest.raises(synthesis.SynthesisError, match="net b has no driver"):
+        synthesis.state_leakage(tiny_liberty(tmp_path), SPECS, and_into_inverter(), {"a": 0.5})
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('when : "A";', 'when : "B";', "when 'B' names B, not an input"),
+    ('when : "A";', 'when : "A&";', "when 'A&': function 'A&' ends too early"),
+    ("value : 3.0;", "value : 3.x;", "'3.x' is not a number"),
+    ('when : "A";', "", "has no when attributes"),
+], ids=["unknown-pin", "garbled-when", "garbled-value", "no-when"])
+def test_state_leakage_with_a_bad_leakage_group_fails(tmp_path, old, new, message):
+    library = tiny_liberty(tmp_path, garble=(old, new))
+    with pytest.raises(synthesis.SynthesisError, match=re.escape(message)):
+        synthesis.state_leakage(library, SPECS, [("i", "INV", {"A": "a", "Y": "y"})], {"a": 0.5})

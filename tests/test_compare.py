@@ -561,3 +561,34 @@ def test_kit_delay_against_a_virtual_clock(tmp_path):
     assert slack, log
     assert 10 - float(slack.group(1)) == pytest.approx(kit.figures["delay"], rel=0.01)
     assert 0.2 < kit.figures["delay"] < 2.0
+
+
+TIE_CELL = """  cell (tiny_tiehi) {
+    area : 4;
+    cell_leakage_power : LEAK;
+    pin (HI) {
+      direction : output;
+      function : "1";
+    }
+  }
+}
+"""
+
+
+def with_tie(tmp_path, leakage):
+    text = (CASES / "tiny.lib").read_text().rstrip()
+    assert text.endswith("}")
+    path = tmp_path / "tiny_tie.lib"
+    path.write_text(text[:-1] + TIE_CELL.replace("LEAK", leakage))
+    return synthesis.read_liberty(path)
+
+
+def test_cell_with_no_input_may_leak_nothing(tmp_path):
+    tiny = with_tie(tmp_path, "0")
+    assert synthesis.leakage_sum(tiny, {"tiny_tiehi": 2, "tiny_inv": 1}) == pytest.approx(1500)
+    with pytest.raises(synthesis.SynthesisError, match="tiny_tiehi .* cell_leakage_power -0.001, expected above 0"):
+        synthesis.leakage_sum(with_tie(tmp_path, "-0.001"), {"tiny_tiehi": 1})
+    path = tmp_path / "tiny_inv_zero.lib"
+    path.write_text(garble((CASES / "tiny.lib").read_text(), "cell_leakage_power : 1.5;", "cell_leakage_power : 0;"))
+    with pytest.raises(synthesis.SynthesisError, match="tiny_inv .* cell_leakage_power 0, expected above 0"):
+        synthesis.leakage_sum(synthesis.read_liberty(path), {"tiny_inv": 1})

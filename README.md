@@ -2,7 +2,7 @@
 
 Radiation-hardened 3.3 V arithmetic cells for IHP SG13G2, drawn on the kit's thick-oxide devices (`sg13_hv_nmos`, `sg13_hv_pmos`) for an always-on detector front end that must idle at minimal leakage. Every cell carries its own closed ptap ring around the NMOS and ntap ring around the PMOS.
 
-Each cell starts as a CDL schematic in `cells/`, written directly. Our generator (`jigsaw/`) places the transistors with CP-SAT stage by stage, routes each stage with z3 on Metal1 trunks and risers, poly bridges and Metal2 jumpers, checks the result with a separate checker, and writes the GDS with `klayout.db` and the LEF from the same shapes. `signoff extract` then writes each cell's netlist with parasitics, and our characteriser runs ngspice on that netlist at tt, ss and ff to write the Liberty and Verilog views. The template is described in `doc/template.md`, the router in `doc/routing.md`, the cells in `doc/cells.md`, the characterisation in `doc/characterisation.md`, the comparison with the kit's inverter and with the counters built from kit cells in `doc/compare.md`, the first routed block and the OpenROAD platform in `doc/block.md`, and the design review of the plan in `doc/design_review.rst`.
+Each cell starts as a CDL schematic in `cells/`, written directly. Our generator (`jigsaw/`) places the transistors with CP-SAT stage by stage, routes each stage with z3 on Metal1 trunks and risers, poly bridges and Metal2 jumpers, checks the result with a separate checker, and writes the GDS with `klayout.db` and the LEF from the same shapes. `signoff extract` then writes each cell's netlist with parasitics, and our characteriser runs ngspice on that netlist at tt, ss and ff to write the Liberty and Verilog views. The template is described in `doc/template.md`, the router in `doc/routing.md`, the cells in `doc/cells.md`, the characterisation in `doc/characterisation.md`, the comparison with the kit's inverter and with the counters built from kit cells in `doc/compare.md`, the 6x6 multiplier's mapping onto the counters in `doc/bpm6x6.md`, the first routed block and the OpenROAD platform in `doc/block.md`, and the design review of the plan in `doc/design_review.rst`.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ On a fresh machine with the kit under `$PDK_ROOT` and OpenROAD-flow-scripts unde
 ```
 make          # local venv with what the project imports, then every view
 make test     # unit tests, the rebuild and signoff run
-make compare  # HV_INV_X1 against sg13g2_inv_1, and the counters against kit cells, written to doc/compare.md
+make compare  # HV_INV_X1, HV_AND2_X1, HV_BUF_X2 and the tie cells against their kit cells, and the counters against kit cells, written to doc/compare.md
 make dc         # every legal input state of every cell solved once at tt, ss and ff, into build/dc
 make sides      # the side-state search and the grid of each pin, outside CI, into sides/ and doc/sides.md
 make grids      # the grids of the committed side states chosen again at tt, ss and ff, outside CI
@@ -42,8 +42,12 @@ The project needs the machine's `signoff` command, which judges the whole librar
 | HV_FILL | one-site filler, LEF CLASS CORE SPACER | 0.48 x 9.24 | drawn; Liberty with area and leakage, rail bench |
 | CMP42_X1 | 4-2 compressor: S, CA, CO | 38.88 x 9.24 | drawn and characterised; DRC, LVS, LEF, abutment, FS.1, logic, Liberty and arcs pass |
 | BPC51_X1 | 5_1 borrow parallel counter: Xo, Yo, S, C | 93.60 x 9.24 | drawn and characterised; DRC, LVS, LEF, abutment, FS.1, the 1-hot test, logic, Liberty and arcs pass |
+| HV_AND2_X1 | X = A & B | 4.32 x 9.24 | drawn and characterised; DRC, LVS, LEF, abutment, FS.1, logic, Liberty and arcs pass |
+| HV_BUF_X2 | X = A | 3.84 x 9.24 | drawn and characterised; DRC, LVS, LEF, abutment, FS.1, logic, Liberty and arcs pass |
+| HV_TIEHI | HI = 1 | 3.36 x 9.24 | drawn; Liberty with area, function and leakage; DRC, LVS, LEF, abutment, FS.1 and logic pass |
+| HV_TIELO | LO = 0 | 2.88 x 9.24 | drawn; Liberty with area, function and leakage; DRC, LVS, LEF, abutment, FS.1 and logic pass |
 
-All five are placed and routed in `central_block`, whose DRC and LVS pass in signoff's routed check (`doc/block.md`). The other cells of the plan are listed in `signoff/pending`.
+All nine are placed and routed in `central_block`, whose DRC and LVS pass in signoff's routed check (`doc/block.md`). The other cells of the plan are listed in `signoff/pending`.
 
 ## Layout
 

@@ -12,7 +12,7 @@ Three BPC51_X1 counters with their embedded full adders, a CMP42_X1, an HV_INV_X
 | HV_FILL | 530 |
 | wire | 2274 um, 161 vias |
 | violations after each detailed routing iteration | 1, 1, 0 |
-| leakage at tt (OpenSTA) | 66.8 pW |
+| leakage at tt (OpenSTA) | 67.2 pW |
 
 ## Worst path at each corner
 

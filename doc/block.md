@@ -39,7 +39,7 @@ The testbench (`block/tb_central_block.v`) applies all 2^20 input vectors, holds
 | worst path at tt, ss and ff with the extracted parasitics, leakage at tt | OpenSTA | `flow/sta.tcl` |
 | bench, report | Icarus Verilog, Python | `block/tb_central_block.v`, `jigsaw/block.py report` |
 
-Inputs are driven by HV_INV_X1 and every output is loaded with four HV_INV_X1 inputs (26.7 fF at tt), timed against a virtual clock of 10 ns (`block/central_block.sdc`). The extraction rules of the kit's platform give one set of parasitics, which serves all three corners, so the ss and ff paths differ from tt only in the cells.
+Inputs are driven by HV_INV_X1 and every output is loaded with four HV_INV_X1 inputs (26.7 fF at tt), timed against a virtual clock of 10 ns (`block/central_block.sdc`). The extraction rules of the kit's platform give one set of parasitics, which serves all three corners, so the ss and ff paths differ from tt only in the cells. For `report_power`, `flow/sta.tcl` holds each tie output at its level with `set_power_activity`, because OpenSTA 3.1.0 otherwise takes a tie output as a free input at a duty of 0.5 and weighs the cells it drives as if that input switched.
 
 ## Platform
 
@@ -62,11 +62,11 @@ The full flow of OpenROAD-flow-scripts was not run on this platform. The buffer 
 
 ## Results
 
-`block/report.md` holds the size, utilisation, wire, vias, routing violations after each iteration, the worst path and slack at each corner, the leakage at tt and the bench results of the last `make block`, and `block/timing.rpt` the three paths in full. The tests in `tests/test_block.py` compare the cell area with the sum of the LEF sizes, the wire length and via count with a sum over the DEF's routes, the leakage with the sum of the cells' `cell_leakage_power`, and each cell delay of the worst path at tt and ss with a lookup in our Liberty tables at the reported slew and load (within 0.5%).
+`block/report.md` holds the size, utilisation, wire, vias, routing violations after each iteration, the worst path and slack at each corner, the leakage at tt and the bench results of the last `make block`, and `block/timing.rpt` the three paths in full. The tests in `tests/test_block.py` compare the cell area with the sum of the LEF sizes, the wire length and via count with a sum over the DEF's routes, the leakage with the sum of the cells' `cell_leakage_power` and with a sum weighted by state probabilities, and each cell delay of the worst path at tt and ss with a lookup in our Liberty tables at the reported slew and load (within 0.5%).
 
 Three of these comparisons are listed misses on the last `make block`:
 
 - counter_0's Yi to C delay is 0.90% under the lookup at tt and 0.60% under at ss, because OpenSTA reduces the routed net to an effective load.
-- The leakage from OpenSTA is 66.8 pW against 65.8 pW summed without HV_TIEHI (1.6%, bar 1%), because OpenSTA weights the state-dependent leakage of counter_0 and the compressor by the probabilities of the AND output and of the tied X4. The sum also refuses HV_TIEHI, whose `cell_leakage_power` at tt is below zero (-1.9e-05 pW).
+- The leakage from OpenSTA is 67.2 pW against 65.8 pW in the plain sum of `cell_leakage_power` (2.2%, bar 1%), because `cell_leakage_power` is the mean over the input states and OpenSTA weighs each state by its probability: the AND output puts counter_0's A1 at 0.25, and the ties hold counter_2's A5 at 1 and the compressor's X4 at 0. A second sum that weighs the `leakage_power` groups by the state probabilities, propagated through the cells' `[logic]` functions from inputs at 0.5, agrees with OpenSTA within 1e-5.
 
 Not checked here: antennas and metal density, which signoff's routed check notes as left out, and hold, which a block with no register does not have.

@@ -221,14 +221,14 @@ These cells serve the multiplier block `bpm6x6`: HV_AND2_X1 forms its 36 partial
 
 HV_AND2_X1 is a NAND2 and an inverter. The series NMOS of the NAND2 are 1.2 um wide, so that its falling edge is close to that of HV_INV_X1, and the inverter is sized as HV_INV_X1. HV_BUF_X2 is the library's first X2 drive. Its first inverter is HV_INV_X1's pair and its second is that pair with m = 2, which the generator draws as two parallel devices of each kind.
 
-A tie output is driven through a channel, never straight from a rail, and no gate is tied to a rail. In HV_TIEHI the PMOS MPHI pulls HI to VDD with its gate on node lo. The NMOS MNHOLD, gated by HI, holds lo at VSS, and the diode-connected NMOS MNDIODE keeps lo within a threshold of VSS from power-up, so that MPHI conducts before HI has risen. HV_TIELO is the dual, with MNLO on LO, MPHOLD gated by LO and the diode-connected PMOS MPDIODE on node hi. At DC every device has zero drain-to-source voltage, so the leakage of both ties is below the resolution of the operating point (an I(VDD) under 1e-17 A, reported with its sign as solved).
+A tie output is driven through a channel, never straight from a rail, and no gate is tied to a rail. In HV_TIEHI the PMOS MPHI pulls HI to VDD with its gate on node lo. The NMOS MNHOLD, gated by HI, holds lo at VSS, and the diode-connected NMOS MNDIODE keeps lo within a threshold of VSS from power-up, so that MPHI conducts before HI has risen. HV_TIELO is the dual, with MNLO on LO, MPHOLD gated by LO and the diode-connected PMOS MPDIODE on node hi. At DC every device has zero drain-to-source voltage, and the supply current that ngspice solves for either tie is noise of either sign near 1e-17 A. A supply current under 1e-15 A is taken as no leakage in the DC tables, the Liberty, the datasheets and `doc/compare.md`, so both ties leak 0 pW, as do HV_TAP and HV_FILL. A current past that floor that flows back into VDD fails.
 
 | cell | transistors | area (um2) | worst delay at tt (ps) | leakage at tt, least and greatest (pW) | leakage at ss (pW) | least held charge (fC) |
 |---|---|---|---|---|---|---|
 | HV_AND2_X1 | 6 | 39.9 | 249, B to X falling | 0.965, 1.57 | 127, 177 | 62, node nb |
 | HV_BUF_X2 | 4 | 35.5 | 183, A to X falling | 1.65, 2.15 | 170, 261 | 94, node ab |
-| HV_TIEHI | 3 | 31.0 | none | -0.0000193 | 0.000000976 | 94, HI |
-| HV_TIELO | 3 | 26.6 | none | 0.0000243 | 0.00000325 | 106.92, LO |
+| HV_TIEHI | 3 | 31.0 | none | 0 | 0 | 94, HI |
+| HV_TIELO | 3 | 26.6 | none | 0 | 0 | 106.92, LO |
 
 The delays are the worst arc at an input transition of 0.1 ns and a load of four HV_INV_X1 inputs, and the leakage the least and greatest over the input states, both from the datasheets (`doc/datasheet/`) of the views of `make update-views` in the work tree of the small-cells issue. The held charges come from `make qcrit-screen`. The tie outputs settle within 1% of VDD of their rail at tt, ss and ff (`tests/test_fullswing.py`, against the logic check's bar of 10% of VDD).
 

@@ -40,6 +40,8 @@ The power drawn from VDD in every legal input state, with the states of the leas
 | tt | 1 | 0 | no input | 0 | 0 | no input |
 | ss | 1 | 0 | no input | 0 | 0 | no input |
 
+A leakage of 0 is a supply current under 1e-15 A, which the operating point does not resolve.
+
 Source: `make dc` from `build/extracted/HV_TAP.spice`, sha256 8bf295585bb1…
 
 ## Critical charge

@@ -38,8 +38,10 @@ The power drawn from VDD in every legal input state, with the states of the leas
 
 | corner | states | least (pW) | in state | mean (pW) | greatest (pW) | in state |
 |---|---|---|---|---|---|---|
-| tt | 1 | 0.0000243 | no input | 0.0000243 | 0.0000243 | no input |
-| ss | 1 | 0.00000325 | no input | 0.00000325 | 0.00000325 | no input |
+| tt | 1 | 0 | no input | 0 | 0 | no input |
+| ss | 1 | 0 | no input | 0 | 0 | no input |
+
+A leakage of 0 is a supply current under 1e-15 A, which the operating point does not resolve.
 
 Source: `make dc` from `build/extracted/HV_TIELO.spice`, sha256 c5035756f3d5…
 

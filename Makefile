@@ -24,7 +24,7 @@ include $(DESIGN_CONFIG)
 BLOCK_OUT := $(ROOT)/build/block/$(DESIGN_NAME)
 export ROOT PLATFORM_DIR BLOCK_OUT
 
-.PHONY: all venv views extract dc sides grids options lib leakage fullswing onehot update-views compare qcrit-screen datasheets flow block \
+.PHONY: all venv views extract dc sides grids options lib leakage fullswing onehot update-views compare mapping qcrit-screen datasheets flow block \
 	bench-rtl block-checked update-block unit signoff test clean
 
 all: lib
@@ -83,6 +83,10 @@ update-views: lib
 
 compare: extract
 	$(STAGE) compare $(PY) -m jigsaw.compare --out build/compare --doc doc/compare.md
+
+# the mapping of bpm6x6 onto our cells, proven over every operand pair; see doc/bpm6x6.md
+mapping: venv
+	$(STAGE) mapping $(PY) -m jigsaw.mapping block/bpm6x6_mapping.toml
 
 # the critical-charge screen and bisection of every node at tt, run when a netlist changes and not in CI; commit
 # qcrit/, whose brackets signoff strikes again
@@ -148,7 +152,7 @@ unit: lib fullswing onehot block
 signoff: lib block
 	$(STAGE) signoff signoff run $(SIGNOFF_CONFIG)
 
-test: unit signoff
+test: mapping unit signoff
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ All cells use `sg13_hv_nmos` at l = 0.45 um and `sg13_hv_pmos` at l = 0.40 um, t
 | CMP42_X1 | 4-2 compressor: S, CA, CO | 48, NMOS w = 0.6 (1.0 in the output inverters), PMOS w = 1.2 (2.0) | 38.88 |
 | BPC51_X1 | 5_1 borrow parallel counter: Xo, Yo, S, C | 106, NMOS w = 0.6 (1.0 in the output inverters, 1.2 in the R rotator), PMOS w = 1.2 (2.0 in the output inverters, the R rotator and the s0 NOR) | 93.60 |
 | HV_AND2_X1 | X = A & B | 6, NAND2 with NMOS w = 1.2 and PMOS w = 1.2, then HV_INV_X1's pair | 4.32 |
-| HV_BUF_X2 | X = A | 4, HV_INV_X1's pair, then twice that pair in parallel (m = 2) | 3.84 |
+| HV_BUF_X2 | X = A | 6, HV_INV_X1's pair, then that pair with m = 2 | 3.84 |
 | HV_TIEHI | HI = 1 | 3, NMOS w = 1.0, PMOS w = 2.0 | 3.36 |
 | HV_TIELO | LO = 0 | 3, NMOS w = 1.0, PMOS w = 2.0 | 2.88 |
 
@@ -226,7 +226,7 @@ A tie output is driven through a channel, never straight from a rail, and no gat
 | cell | transistors | area (um2) | worst delay at tt (ps) | leakage at tt, least and greatest (pW) | leakage at ss (pW) | least held charge (fC) |
 |---|---|---|---|---|---|---|
 | HV_AND2_X1 | 6 | 39.9 | 249, B to X falling | 0.965, 1.57 | 127, 177 | 62, node nb |
-| HV_BUF_X2 | 4 | 35.5 | 183, A to X falling | 1.65, 2.15 | 170, 261 | 94, node ab |
+| HV_BUF_X2 | 6 | 35.5 | 183, A to X falling | 1.65, 2.15 | 170, 261 | 94, node ab |
 | HV_TIEHI | 3 | 31.0 | none | 0 | 0 | 94, HI |
 | HV_TIELO | 3 | 26.6 | none | 0 | 0 | 106.92, LO |
 

@@ -26,7 +26,7 @@ A 1 pC strike pulls a small node far past the rails (a floating stack node of BP
 
 ### Sign-off
 
-Signoff runs `python -m jigsaw.qcrit check NAME` as a bench of each cell at tt (`qcrit_inv`, `qcrit_cmp42`, `qcrit_bpc51` in `signoff/jigsaw.toml`), on its own extracted netlists. The check strikes every node at both ends of its recorded bracket, one transient a strike, and fails when a node upsets at the lower end or holds at the upper one, when the record is missing or garbled, or when either hash differs from the netlist that signoff hands it. It prints the least held charge of the cell, which the `[[spec]]` rows judge against 50 fC. Its wall and CPU time go to `build/inside-signoff.txt`, which the stage table shows under signoff's row against the budget of 10 core-minutes.
+Signoff runs `python -m jigsaw.qcrit check NAME` as a bench of each cell at tt (`qcrit_inv`, `qcrit_cmp42`, `qcrit_bpc51`, `qcrit_and2`, `qcrit_buf2`, `qcrit_tiehi` and `qcrit_tielo` in `signoff/jigsaw.toml`), on its own extracted netlists. The check strikes every node at both ends of its recorded bracket, one transient a strike, and fails when a node upsets at the lower end or holds at the upper one, when the record is missing or garbled, or when either hash differs from the netlist that signoff hands it. It prints the least held charge of the cell, which the `[[spec]]` rows judge against 50 fC. Its wall and CPU time go to `build/inside-signoff.txt`, which the stage table shows under signoff's row against the budget of 10 core-minutes.
 
 ### Second calculation
 
@@ -34,13 +34,17 @@ Signoff runs `python -m jigsaw.qcrit check NAME` as a bench of each cell at tt (
 
 ### Results
 
-Records in `qcrit/`, from `make qcrit-screen` in the work tree of the critical-charge issue (AMD EPYC at 2445 MHz, 8 workers).
+Records in `qcrit/`, from `make qcrit-screen` in the work tree of the critical-charge issue (AMD EPYC at 2445 MHz, 8 workers), and for HV_AND2_X1, HV_BUF_X2 and the tie cells from `python -m jigsaw.qcrit screen` with 3 workers in the work tree of the small-cells issue. A tie cell has no input, so each node is struck in its one state. A held charge with two decimals is a bracket above 100 fC, kept 1% beyond the confirmed end.
 
 | cell | nodes | classes | least held (fC) | weakest nodes (held fC) | screen (core-min of ngspice) |
 |---|---|---|---|---|---|
 | HV_INV_X1 | 1 | 2 | 88 | Y (88) | 0.0 |
 | CMP42_X1 | 16 | 88 | 60 | cob (60), cab (61), sb (61), x4b (80), CO (90) | 1.9 |
 | BPC51_X1 | 38 | 184 | 57 | r2 (57), cb (58), r1 (60), h0 (61), r3 (63) | 12.3 |
+| HV_AND2_X1 | 3 | 10 | 62 | nb (62), ns (70), X (89) | 0.1 |
+| HV_BUF_X2 | 2 | 4 | 94 | ab (94), X (129.69) | 0.1 |
+| HV_TIEHI | 2 | 2 | 94 | HI (94); lo holds 1024 | 0.0 |
+| HV_TIELO | 2 | 2 | 106.92 | LO (106.92); hi holds 1024 | 0.0 |
 
 `make qcrit-screen` wrote the same three records again in 263 s of wall time and 13.3 core-minutes, the first run of the records' make target. In the clean-clone CI run of the critical-charge issue on 8 cores, the three bracket benches took 34.7 s of wall time and 1.15 core-minutes inside signoff, against the budget of 10.
 

@@ -221,7 +221,7 @@ These cells serve the multiplier block `bpm6x6`: HV_AND2_X1 forms its 36 partial
 
 HV_AND2_X1 is a NAND2 and an inverter. The series NMOS of the NAND2 are 1.2 um wide, so that its falling edge is close to that of HV_INV_X1, and the inverter is sized as HV_INV_X1. HV_BUF_X2 is the library's first X2 drive. Its first inverter is HV_INV_X1's pair and its second is that pair with m = 2, which the generator draws as two parallel devices of each kind.
 
-A tie output is driven through a channel, never straight from a rail, and no gate is tied to a rail. In HV_TIEHI the PMOS MPHI pulls HI to VDD with its gate on node lo. The NMOS MNHOLD, gated by HI, holds lo at VSS, and the diode-connected NMOS MNDIODE keeps lo within a threshold of VSS from power-up, so that MPHI conducts before HI has risen. HV_TIELO is the dual, with MNLO on LO, MPHOLD gated by LO and the diode-connected PMOS MPDIODE on node hi. At DC every device has zero drain-to-source voltage, and the supply current that ngspice solves for either tie is noise of either sign near 1e-17 A. A supply current under 1e-15 A is taken as no leakage in the DC tables, the Liberty, the datasheets and `doc/compare.md`, so both ties leak 0 pW, as do HV_TAP and HV_FILL. A current past that floor that flows back into VDD fails.
+A tie output is driven through a channel, never straight from a rail, and no gate is tied to a rail. In HV_TIEHI the PMOS MPHI pulls HI to VDD with its gate on node lo. The NMOS MNHOLD, gated by HI, holds lo at VSS, and the diode-connected NMOS MNDIODE keeps lo within a threshold of VSS from power-up, so that MPHI conducts before HI has risen. HV_TIELO is the dual, with MNLO on LO, MPHOLD gated by LO and the diode-connected PMOS MPDIODE on node hi. At DC every device has zero drain-to-source voltage, and the supply current that ngspice solves for either tie is noise of either sign near 1e-17 A. A supply current under 1e-15 A is taken as no leakage in the DC tables, the Liberty, the datasheets and `doc/compare.md`, so both ties leak 0 pW, as do HV_TAP and HV_FILL. A current past that floor that flows back into VDD fails. The ties have no input, so they have no timing arc, no side-state record in `sides/` and no `specify` block, and their Liberty gives the area, the function and the leakage.
 
 | cell | transistors | area (um2) | worst delay at tt (ps) | leakage at tt, least and greatest (pW) | leakage at ss (pW) | least held charge (fC) |
 |---|---|---|---|---|---|---|

@@ -64,17 +64,19 @@ The grid of a pin is chosen at tt, ss and ff together: at every iteration each p
 - `leakage_power` of every legal input state is VDD times the current that the cell draws from VDD in that state's row of the DC table (below), and `cell_leakage_power` is their mean. The characteriser refuses a table in which an output lies further than 10% of VDD from the level that the cell's function gives.
 - The Verilog `specify` delays are the tt `cell_rise` and `cell_fall` entries at the middle index of each axis of the arc's own grid (`index_1[n/2]`, `index_2[m/2]`), named in a comment above each path.
 
-HV_TAP and HV_FILL have no signal pin. Their Liberty holds the area, `dont_touch`, `dont_use`, the rail pins and the leakage from the single row of their DC tables. signoff's logic and arcs checks run `benches/rails.sp` on them instead, which prints the DC current from VDD to VSS, bounded by two rows of `[[spec]]` at 1 pA. The extracted netlists of both cells hold only a capacitor between the rails, so the current is zero.
+HV_TIEHI and HV_TIELO have one output and no input. Their Liberty holds the area, the output's constant function and the leakage from the single row of their DC tables, and their Verilog has no `specify` block. HV_TAP and HV_FILL have no signal pin. Their Liberty holds the area, `dont_touch`, `dont_use`, the rail pins and the leakage from the single row of their DC tables. signoff's logic and arcs checks run `benches/rails.sp` on them instead, which prints the DC current from VDD to VSS, bounded by two rows of `[[spec]]` at 1 pA. The extracted netlists of both cells hold only a capacitor between the rails, so the current is zero.
 
 ## Results
 
-From `make grids` in the work tree of the CI-cost issue, and from `make sides` on BPC51_X1 and `make lib` in the work tree of the critical-charge issue, whose change of BPC51_X1 needed a new search, on an 8-core AMD EPYC at 2445 MHz. `make lib` ran alone:
+The rows of HV_AND2_X1 and HV_BUF_X2 come from `python -m jigsaw.search` on the two cells and from `make update-views` in the work tree of the small-cells issue, in which `make lib` took 25.4 core-minutes for the nine cells (264 s of wall time, with other work on the machine). The tie cells have no input, so the search has nothing to search on them, and their Liberty comes from their DC tables alone. The other rows come from `make grids` in the work tree of the CI-cost issue, and from `make sides` on BPC51_X1 and `make lib` in the work tree of the critical-charge issue, whose change of BPC51_X1 needed a new search, on an 8-core AMD EPYC at 2445 MHz. `make lib` ran alone:
 
 | cell | side states searched | kept | grids | grid search at three corners, core-min | `make lib`, core-min (tt, ss, ff) |
 |---|---|---|---|---|---|
 | HV_INV_X1 | 1 | 1 | 10 x 11 | 0.3 | 0.01, 0.01, 0.02 |
 | CMP42_X1 | 80 | 22 | 4 x 4 to 7 x 4 | 25.6 | 1.69, 1.54, 1.76 |
 | BPC51_X1 | 960 | 49 | 4 x 5 to 7 x 5 | 117.2 | 7.39, 6.09, 7.18 |
+| HV_AND2_X1 | 2 | 2 | 8 x 6 and 9 x 7 | 0.7 | 0.06, 0.04, 0.06 |
+| HV_BUF_X2 | 1 | 1 | 8 x 5 | 0.2 | 0.02, 0.02, 0.02 |
 
 `make lib` took 25.0 core-minutes of ngspice CPU for the five cells at three corners (225 s of wall time), against a budget of 30 on the slowest machine. BPC51_X1 simulates 578, 559 and 623 side-state segments at tt, ss and ff. Its search timed the twelve places in 129.8 core-minutes and chose the grids in 117.2 more (2778 s of wall time for `make sides` on the one cell).
 

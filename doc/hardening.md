@@ -46,6 +46,6 @@ Records in `qcrit/`, from `make qcrit-screen` in the work tree of the critical-c
 | HV_TIEHI | 2 | 2 | 94 | HI (94); lo holds 1024 | 0.0 |
 | HV_TIELO | 2 | 2 | 106.92 | LO (106.92); hi holds 1024 | 0.0 |
 
-`make qcrit-screen` wrote the same three records again in 263 s of wall time and 13.3 core-minutes, the first run of the records' make target. In the clean-clone CI run of the critical-charge issue on 8 cores, the three bracket benches took 34.7 s of wall time and 1.15 core-minutes inside signoff, against the budget of 10.
+`make qcrit-screen` wrote the same three records again in 263 s of wall time and 13.3 core-minutes, the first run of the records' make target. In the clean-clone CI run of the critical-charge issue on 8 cores, the three bracket benches took 34.7 s of wall time and 1.15 core-minutes inside signoff, against the budget of 10. In the clean clone of the small-cells issue on the same kind of processor, the seven bracket benches took 40.7 s of wall time and 1.53 core-minutes.
 
 Six nodes of BPC51_X1 and two of CMP42_X1 held 1024 fC. The weakest nodes are the inverter inputs of the outputs and the lines of R, each held through one transmission gate or a PMOS stack. BPC51_X1 as first drawn had five nodes under 50 fC (r0 at 26 fC), and its R rotator and s0 NOR were widened for it (`doc/cells.md`, "Critical charge").

@@ -10,7 +10,7 @@ On a fresh machine with the kit under `$PDK_ROOT` and OpenROAD-flow-scripts unde
 
 ```
 make          # local venv with what the project imports, then every view
-make test     # unit tests, the rebuild and signoff run
+make test     # the mapping proof, unit tests, the rebuild and signoff run
 make compare  # HV_INV_X1, HV_AND2_X1, HV_BUF_X2 and the tie cells against their kit cells, and the counters against kit cells, written to doc/compare.md
 make mapping  # the 6x6 multiplier's mapping onto the cells, proven over all 4096 operand pairs from the cells' [logic]
 make dc         # every legal input state of every cell solved once at tt, ss and ff, into build/dc

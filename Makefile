@@ -24,7 +24,7 @@ include $(DESIGN_CONFIG)
 BLOCK_OUT := $(ROOT)/build/block/$(DESIGN_NAME)
 export ROOT PLATFORM_DIR BLOCK_OUT
 
-.PHONY: all venv views extract dc sides grids options lib leakage fullswing onehot update-views compare mapping qcrit-screen datasheets flow block \
+.PHONY: all venv views extract dc sides grids pin-capacitance options lib leakage fullswing onehot update-views compare mapping qcrit-screen datasheets flow block \
 	bench-rtl block-checked update-block unit signoff test clean
 
 all: lib
@@ -57,6 +57,12 @@ sides: dc
 # grid rules changed; outside CI, commit sides/
 grids: dc
 	$(STAGE) grids $(PY) -m jigsaw.search $(filter $(CELLS),$(LOGIC_CELLS)) --regrid --corners $(call listed,$(CORNERS)) --out sides
+	$(PY) -m jigsaw.sides sides/*.toml --doc doc/sides.md
+
+# the side states that draw the most charge on each pin searched again for the committed records, where only the
+# capacitance search changed; outside CI, commit sides/
+pin-capacitance: dc
+	$(STAGE) pin-capacitance $(PY) -m jigsaw.search $(filter $(CELLS),$(LOGIC_CELLS)) --capacitance-only --corners $(call listed,$(CORNERS)) --out sides
 	$(PY) -m jigsaw.sides sides/*.toml --doc doc/sides.md
 
 # the transient options against the present ones on a fixed set of arcs, outside CI; see doc/characterisation.md

@@ -152,5 +152,10 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - medium
      - U and V arcs are paired moves between legal states, one line falling as another rises, measured with skew in both orders, and each related pin gets the worst delay of its own edge.
      - rule in ``doc/cells.md``; ``plan:FA_1H``
+   * - SR-3
+     - CMP42_X1's X3 and CI drew 1.5 to 2 times their Liberty capacitance in side states that no timing arc keeps.
+     - medium
+     - Pin capacitance is the largest over every legal side state, which ``make sides`` searches.
+     - ``tests/test_pin_capacitance.py``
 
 SR-1 and SR-2 come from a second reading of the plan. Nothing was simulated for them, because neither cell is drawn yet.

@@ -69,6 +69,13 @@ def sensitising(spec, pin):
             if state in found]
 
 
+def legal_sides(spec, pin):
+    """Every side state of the pin that is legal at both levels of the pin, in binary order."""
+    others = [name for name in spec.inputs if name != pin]
+    return [tuple(state.items()) for state in logic.states(others)
+            if spec.legal is None or all(spec.legal({**state, pin: level}) for level in (0, 1))]
+
+
 # SWEEPS
 @dataclass
 class Context:
@@ -147,12 +154,17 @@ def run_sweeps(sweeps, contexts, workers=None, joblist=None):
 
 
 def collect(context, plans, sweeps, outcomes):
+    """Measured of finished sweeps. A sweep may hold segments that its plan does not: their charges count and
+    their timings are dropped."""
+    timed = {pin: {(side, slew, loads[k]) for k, found in enumerate(per_load) for side, slew in found}
+             for pin, (_, loads, per_load) in plans.items()}
     measured = Measured({}, {}, {}, [])
     for item, (timings, charges, hazards) in zip(sweeps, outcomes):
         measured.charges.setdefault(item.pin, []).extend(charges)
         measured.hazards += hazards
         for timing in timings:
-            measured.timings.setdefault((item.pin, timing.output), []).append(timing)
+            if (timing.side, timing.slew, timing.load) in timed[item.pin]:
+                measured.timings.setdefault((item.pin, timing.output), []).append(timing)
     for arc, timings in measured.timings.items():
         slews, loads, _ = plans[arc[0]]
         measured.points.update(points_of({arc: timings}, slews, loads, f"{context.spec.name}/{context.corner.name}"))
@@ -184,6 +196,20 @@ def points_by_state(timings_by_arc, slews, loads, where):
             split.setdefault((pin, output, timing.side), []).append(timing)
     return {key: points_of({key[:2]: found}, slews, loads, f"{where} in {sweep.side_text(key[2])}")[key[:2]]
             for key, found in split.items()}
+
+
+def with_capacitance(plans, record):
+    """The plans with the side states that draw the most charge on each pin added to the middle entry of its
+    grid, where the search measured every legal side state."""
+    out = {}
+    for pin, (slews, loads, per_load) in plans.items():
+        slew, load = sides.middle(slews, loads)
+        per_load = list(per_load)
+        k = loads.index(load)
+        per_load[k] = per_load[k] + [(side, slew) for side in record.grid(pin).capacitance
+                                     if (side, slew) not in per_load[k]]
+        out[pin] = (slews, loads, per_load)
+    return out
 
 
 def read_leakage(contexts, folder):
@@ -426,8 +452,9 @@ def leakage_rows(context):
 
 
 def pin_capacitance(context, charges, slews, loads):
-    """Largest charge over the pin's states at the middle of its grid, over the swing; pF for rise and fall."""
-    slew, load = slews[len(slews) // 2], loads[len(loads) // 2]
+    """Largest charge over the pin's simulated states at the middle of its grid, over the swing; pF for rise and
+    fall."""
+    slew, load = sides.middle(slews, loads)
     picked = {edge: [c.charge for c in charges if c.slew == slew and c.load == load and c.edge == edge]
               for edge in ("rise", "fall")}
     if not picked["rise"] or not picked["fall"]:
@@ -504,22 +531,29 @@ def characterise_cell(spec, netlist, area, corners, run_dir, workers, joblist, l
     missing = sorted({pin for pin, _ in arcs} - {grid.pin for grid in record.pins})
     if missing:
         raise CharacteriseError(f"{spec.name}: {record.path} gives no grid for {', '.join(missing)}; run make sides")
+    for grid in record.pins:
+        if grid.capacitance_searched != len(legal_sides(spec, grid.pin)):
+            raise CharacteriseError(f"{spec.name}: {record.path} gives {grid.pin}'s capacitance from "
+                                    f"{grid.capacitance_searched} side states, and the pin has "
+                                    f"{len(legal_sides(spec, grid.pin))} legal ones; run make sides")
     grids = {grid.pin: (grid.slews, grid.loads) for grid in record.pins}
     note = record.errors.get("tt", "interpolation error between points at tt: not recorded")
     # every corner in one pool, so that the processes of all pins and corners overlap
-    plans, prepared = {}, {}
+    plans, simulated, prepared = {}, {}, {}
     for name, context in contexts.items():
         plans[name] = {grid.pin: (grid.slews, grid.loads, [grid.needed(name, k) for k in range(len(grid.loads))])
                        for grid in record.pins}
-        prepared[name] = prepare(context, plans[name], "table", reltol=record.reltol)
+        simulated[name] = with_capacitance(plans[name], record)
+        prepared[name] = prepare(context, simulated[name], "table", reltol=record.reltol)
     every = [item for name in contexts for item in prepared[name]]
     outcomes = dict(zip(map(id, every), run_sweeps(every, contexts, workers, joblist)))
     for name, context in contexts.items():
         measured = collect(context, plans[name], prepared[name], [outcomes[id(item)] for item in prepared[name]])
         cells[name] = library_cell(context, area, arcs, measured, grids, note)
-        segments = sum(len(found) for plan in plans[name].values() for found in plan[2])
-        log(f"{spec.name}/{name}: {segments} side-state segments over {len(plans[name])} pins, "
-            f"ngspice CPU {context.cpu / 60:.2f} core-min")
+        count = lambda found: sum(len(segments) for plan in found.values() for segments in plan[2])
+        segments, extra = count(plans[name]), count(simulated[name]) - count(plans[name])
+        log(f"{spec.name}/{name}: {segments} side-state segments over {len(plans[name])} pins and {extra} more for "
+            f"the pin capacitance, ngspice CPU {context.cpu / 60:.2f} core-min")
     return cells, note
 
 

@@ -207,7 +207,8 @@ def search_cell(spec, netlist, corners, run_dir, workers, joblist, log, dc_table
     record.hazards = {arc: len(found) for arc, found in sorted(hazards.items())}
     record.cpu = cpu
     searched = {pin: len(found) for pin, found in candidates.items()}
-    return grid_cell(record, spec, contexts, searched, run_dir, workers, joblist, log, reuse)
+    record = grid_cell(record, spec, contexts, searched, run_dir, workers, joblist, log, reuse)
+    return capacitance_cell(record, spec, contexts, workers, joblist, log)
 
 
 def grid_cell(record, spec, contexts, searched, run_dir, workers, joblist, log, reuse=False):
@@ -254,6 +255,48 @@ def grid_cell(record, spec, contexts, searched, run_dir, workers, joblist, log, 
     return record
 
 
+# PIN CAPACITANCE
+def largest_charges(charges, where):
+    """The side states that draw the most charge on each edge; of equal charges the first measured stays."""
+    chosen = []
+    for edge in sides.EDGES:
+        found = [charge for charge in charges if charge.edge == edge]
+        if not found:
+            raise ch.CharacteriseError(f"{where}: no {edge} charge was measured")
+        side = max(found, key=lambda charge: charge.charge).side
+        if side not in chosen:
+            chosen.append(side)
+    return chosen
+
+
+def capacitance_cell(record, spec, contexts, workers, joblist, log):
+    """Every legal side state of each pin at the middle entry of its grid at every corner. The states that draw
+    the most charge on either edge at any corner go into the record, and make lib simulates them again."""
+    plans = {}
+    for grid in record.pins:
+        slew, load = grid.middle()
+        plans[grid.pin] = ([slew], [load], [[(side, slew) for side in ch.legal_sides(spec, grid.pin)]])
+    before = sum(context.cpu for context in contexts.values())
+    prepared = {name: ch.prepare(context, plans, "capacitance", reltol=record.reltol)
+                for name, context in contexts.items()}
+    every = [item for found in prepared.values() for item in found]
+    charges = {}
+    for item, (_, found, _) in zip(every, ch.run_sweeps(every, contexts, workers, joblist)):
+        charges.setdefault(item.pin, {})[item.corner.name] = found
+    for grid in record.pins:
+        grid.capacitance, grid.capacitance_searched = [], len(plans[grid.pin][2][0])
+        for name, found in charges[grid.pin].items():
+            for side in largest_charges(found, f"{spec.name}/{name} {grid.pin}"):
+                if side not in grid.capacitance:
+                    grid.capacitance.append(side)
+            most = {edge: max(c.charge for c in found if c.edge == edge) / contexts[name].corner.vdd * 1000
+                    for edge in sides.EDGES}
+            log(f"{spec.name}/{name} {grid.pin}: {most['rise']:.4g} fF rising and {most['fall']:.4g} fF falling, "
+                f"the most of {grid.capacitance_searched} side states")
+    record.cpu["capacitance"] = sum(context.cpu for context in contexts.values()) - before
+    return record
+
+
 def measure_corners(contexts, sides_by_pin, slews, loads, label, workers, joblist, reltol):
     """ch.measure at every corner in one pool; {corner: Measured}."""
     plans = ch.every_point(sides_by_pin, slews, loads)
@@ -269,7 +312,8 @@ def regrid_cell(spec, netlist, corners, run_dir, workers, joblist, log, dc_table
     """A new grid for the kept states of the committed record, which must have been searched on this netlist."""
     contexts = ch.contexts_of(spec, netlist, corners, run_dir, dc_tables)
     try:
-        record = sides.read(Path(records) / f"{spec.name}.toml", spec.name, netlist, spec.inputs, spec.outputs)
+        record = sides.read(Path(records) / f"{spec.name}.toml", spec.name, netlist, spec.inputs, spec.outputs,
+                            capacitance=False)
     except sides.SidesError as error:
         raise ch.CharacteriseError(str(error)) from error
     searched = {grid.pin: grid.searched for grid in record.pins}
@@ -277,7 +321,19 @@ def regrid_cell(spec, netlist, corners, run_dir, workers, joblist, log, dc_table
     if missing:
         raise ch.CharacteriseError(f"{spec.name}: {record.path} gives no searched count for {', '.join(missing)}")
     record.errors = {name: text for name, text in record.errors.items() if name == "reltol"}
-    return grid_cell(record, spec, contexts, searched, run_dir, workers, joblist, log, reuse)
+    record = grid_cell(record, spec, contexts, searched, run_dir, workers, joblist, log, reuse)
+    return capacitance_cell(record, spec, contexts, workers, joblist, log)
+
+
+def recapacitance_cell(spec, netlist, corners, run_dir, workers, joblist, log, dc_tables, records):
+    """The committed record, searched on this netlist, with the states of its pin capacitance searched again."""
+    contexts = ch.contexts_of(spec, netlist, corners, run_dir, dc_tables)
+    try:
+        record = sides.read(Path(records) / f"{spec.name}.toml", spec.name, netlist, spec.inputs, spec.outputs,
+                            list(contexts), capacitance=False)
+    except sides.SidesError as error:
+        raise ch.CharacteriseError(str(error)) from error
+    return capacitance_cell(record, spec, contexts, workers, joblist, log)
 
 
 def grid_settings():
@@ -330,6 +386,9 @@ def main(argv=None):
     parser.add_argument("--regrid", action="store_true",
                         help="keep the side states of the committed record, which must match the netlist, and "
                              "choose only the grids again")
+    parser.add_argument("--capacitance-only", action="store_true",
+                        help="keep the committed record, which must match the netlist, and search only the side "
+                             "states of each pin's capacitance again")
     parser.add_argument("--reuse-search", action="store_true",
                         help="take the search, the grids and the covers that an earlier run left in the run "
                              "folder, where they were made from the same netlist and settings")
@@ -358,7 +417,10 @@ def main(argv=None):
                 log(f"{name}: constant outputs and no input, so no arc and no side-state record")
                 continue
             netlist = Path(args.extracted) / f"{name}.spice"
-            if args.regrid:
+            if args.capacitance_only:
+                record = recapacitance_cell(spec, netlist, corners, run_dir, args.workers, joblist, log, args.dc,
+                                            args.out)
+            elif args.regrid:
                 record = regrid_cell(spec, netlist, corners, run_dir, args.workers, joblist, log, args.dc,
                                      args.out, args.reuse_search)
             else:

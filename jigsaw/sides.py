@@ -40,6 +40,11 @@ class PinGrid:
     errors: dict = field(default_factory=dict)        # corner -> worst interpolation error, in words
     searched: int = 0              # side states of the pin timed at the corners of the grid
     ratios: dict = field(default_factory=dict)        # corner -> worst interpolation error over its allowance
+    capacitance: list = field(default_factory=list)   # side states that draw the most charge at the middle entry
+    capacitance_searched: int = 0  # legal side states whose charge was measured there
+
+    def middle(self):
+        return middle(self.slews, self.loads)
 
     def needed(self, corner, load_index):
         """Segments of one load: each state with the slews at which it is among the slowest, state by state."""
@@ -73,6 +78,11 @@ class Sides:
             if arc.pin == pin:
                 found += [kept.side for kept in arc.kept if kept.side not in found]
         return found
+
+
+def middle(slews, loads):
+    """(slew, load) of the grid entry that gives a pin's capacitance."""
+    return slews[len(slews) // 2], loads[len(loads) // 2]
 
 
 def side_text(side):
@@ -117,7 +127,9 @@ def write(record, path, source):
         lines += ["", "[[pin]]", f"name = {quoted(grid.pin)}", f"searched = {grid.searched}",
                   f"slews = {numbers(grid.slews)}",
                   f"loads = {numbers(grid.loads)}",
-                  "states = [" + ", ".join(quoted(side_text(side)) for side in grid.states) + "]"]
+                  "states = [" + ", ".join(quoted(side_text(side)) for side in grid.states) + "]",
+                  f"capacitance_searched = {grid.capacitance_searched}",
+                  "capacitance = [" + ", ".join(quoted(side_text(side)) for side in grid.capacitance) + "]"]
         lines += ["[pin.errors]"] + [f"{corner} = {quoted(text)}" for corner, text in grid.errors.items()]
         lines += ["[pin.ratios]"] + [f"{corner} = {ratio!r}" for corner, ratio in grid.ratios.items()]
         lines.append("[pin.cover]")
@@ -143,12 +155,13 @@ def axis(values, label, where):
     return found
 
 
-def read(path, cell, netlist=None, inputs=None, outputs=None, corners=None):
+def read(path, cell, netlist=None, inputs=None, outputs=None, corners=None, capacitance=True):
     """The record of one cell, refused with the cell's name when it is missing, garbled or stale.
 
     With netlist given, its sha256 must be the one the search ran on. With inputs and outputs
     given, every pin, arc and side state must name them. With corners given, each pin must say
-    which states to simulate at each of them.
+    which states to simulate at each of them. Without capacitance, the states of the pin
+    capacitance are not read, for a search that replaces them.
     """
     path = Path(path)
     if not path.is_file():
@@ -169,7 +182,9 @@ def read(path, cell, netlist=None, inputs=None, outputs=None, corners=None):
                            [parse_side(text, name) for text in entry["states"]],
                            {corner: rows for corner, rows in entry["cover"].items()}, dict(entry.get("errors", {})),
                            int(entry["searched"]),
-                           {corner: float(ratio) for corner, ratio in entry.get("ratios", {}).items()})
+                           {corner: float(ratio) for corner, ratio in entry.get("ratios", {}).items()},
+                           [parse_side(text, name) for text in entry["capacitance"]] if capacitance else [],
+                           int(entry["capacitance_searched"]) if capacitance else 0)
             record.pins.append(grid)
         for entry in data["arc"]:
             kept = [Kept(parse_side(item["side"], where), list(item["slowest"])) for item in entry["kept"]]
@@ -183,7 +198,7 @@ def read(path, cell, netlist=None, inputs=None, outputs=None, corners=None):
     if not record.pins or not record.arcs:
         raise SidesError(f"{where} holds no pin or no arc")
     for grid in record.pins:
-        check_grid(grid, f"{where}: pin {grid.pin}", inputs, corners)
+        check_grid(grid, f"{where}: pin {grid.pin}", inputs, corners, capacitance)
     for arc in record.arcs:
         name = f"{where}: arc {arc.pin} to {arc.output} {arc.edge}"
         if arc.edge not in EDGES:
@@ -212,12 +227,17 @@ def check_side(side, pin, inputs, where):
         raise SidesError(f"{where}: side state {side_text(side)} does not set every other input")
 
 
-def check_grid(grid, where, inputs, corners):
+def check_grid(grid, where, inputs, corners, capacitance=True):
     if inputs is not None and grid.pin not in inputs:
         raise SidesError(f"{where} is not an input of the cell")
     if not grid.states or grid.searched < len(grid.states):
         raise SidesError(f"{where} keeps {len(grid.states)} of {grid.searched} side states")
     for side in grid.states:
+        check_side(side, grid.pin, inputs, where)
+    if capacitance and (not grid.capacitance or grid.capacitance_searched < len(grid.capacitance)):
+        raise SidesError(f"{where} gives its capacitance from {len(grid.capacitance)} of "
+                         f"{grid.capacitance_searched} side states; run make sides")
+    for side in grid.capacitance:
         check_side(side, grid.pin, inputs, where)
     for corner in corners or []:
         if corner not in grid.cover:
@@ -255,7 +275,9 @@ def document(records):
            "A place is a process corner with an input slew (ns) and a load (pF) at a corner of the grid. A kept "
            "state is listed with every place where its delay lies within 1% of the slowest searched state. The "
            "segments are the side states and slews that `make lib` simulates at each corner, summed over the "
-           "loads of each pin.", ""]
+           "loads of each pin. The capacitance states are those of every legal side state that draw the most "
+           "charge on a rising or a falling edge of the pin at the middle entry of its grid at any corner, and "
+           "`make lib` simulates them there as well.", ""]
     for record in records:
         out += [f"## {record.cell}", "",
                 f"Netlist sha256 `{record.netlist_sha256[:16]}`. {record.errors.get('reltol', '')}.", "",
@@ -267,13 +289,16 @@ def document(records):
         out += [f"| total | {sum(record.cpu.values()) / 60:.2f} |", ""]
         corners = list(record.pins[0].cover) if record.pins else []
         out += ["| pin | grid (slews x loads) | kept states | " + " | ".join(f"segments {c}" for c in corners)
-                + " | " + " | ".join(f"error {c}" for c in corners) + " |",
-                "|---|---|---|" + "---|" * (2 * len(corners))]
+                + " | " + " | ".join(f"error {c}" for c in corners) + " | capacitance states |",
+                "|---|---|---|" + "---|" * (2 * len(corners)) + "---|"]
         for grid in record.pins:
             counts = [str(sum(len(entry) for row in grid.cover[c] for entry in row)) for c in corners]
             ratios = [f"{grid.ratios[c]:.2f}" if c in grid.ratios else "not measured" for c in corners]
+            slew, load = grid.middle()
+            chosen = "; ".join(side_text(side) for side in grid.capacitance)
             out.append(f"| {grid.pin} | {len(grid.slews)} x {len(grid.loads)} | {len(grid.states)} | "
-                       + " | ".join(counts) + " | " + " | ".join(ratios) + " |")
+                       + " | ".join(counts) + " | " + " | ".join(ratios)
+                       + f" | {chosen} (of {grid.capacitance_searched}, {slew:g} ns, {load:g} pF) |")
         out += ["", "The errors are the worst interpolation error between grid points over its allowance (5% or "
                 "2 ps, whichever is larger). The worst of each corner:", ""]
         out += [f"- {corner}: {record.errors.get(corner, 'not measured').split(': ', 1)[-1]}" for corner in corners]

@@ -295,12 +295,12 @@ def table_delay(library, cell, output, related, kind, slew, load):
 
 
 # Listed misses: since BPC51_X1 was widened for critical charge, OpenSTA gives counter_0/Yi to C below the
-# lookup at 41 fF, past the 0.5% bar. With the input cells placed, it is 0.491 ns at tt (0.90% under) and
-# 0.766 ns at ss (0.60% under). OpenSTA reduces the routed RC net to an effective load, which the lookup at the
+# lookup at 41 fF, past the 0.5% bar. With the input cells placed, it is 0.493 ns at tt (0.76% under) and
+# 0.768 ns at ss (0.54% under). OpenSTA reduces the routed RC net to an effective load, which the lookup at the
 # total load does not, and the bar stays.
-YI_TO_C_MISS_TT = pytest.mark.xfail(reason="OpenSTA's counter_0/Yi to C at tt is 0.90% under the lookup (listed miss)",
+YI_TO_C_MISS_TT = pytest.mark.xfail(reason="OpenSTA's counter_0/Yi to C at tt is 0.76% under the lookup (listed miss)",
                                     strict=False)
-YI_TO_C_MISS_SS = pytest.mark.xfail(reason="OpenSTA's counter_0/Yi to C at ss is 0.60% under the lookup (listed miss)",
+YI_TO_C_MISS_SS = pytest.mark.xfail(reason="OpenSTA's counter_0/Yi to C at ss is 0.54% under the lookup (listed miss)",
                                     strict=False)
 
 

@@ -182,6 +182,9 @@ def committed_record():
     (lambda text: text.replace("netlist_sha256 = \"", "netlist_sha256 = \"0"), "HV_INV_X1: .* is stale"),
     (lambda text: text.replace("[[arc]]", "[[arc]"), "HV_INV_X1: cannot read"),
     (lambda text: text.replace("edge = ", "side_edge = "), "HV_INV_X1: .* is garbled"),
+    (lambda text: text.replace('capacitance = ["-"]', "capacitance = []"), "HV_INV_X1: .* capacitance from 0 of 1"),
+    (lambda text: text.replace("capacitance_searched = 1", "capacitance_searched = 2"),
+     "HV_INV_X1: .* A's capacitance from 2 side states, and the pin has 1 legal ones; run make sides"),
 ])
 def test_characterisation_refuses_a_bad_record_with_the_cell_name(tmp_path, change, message):
     text = None if change is None else change(committed_record())

@@ -64,6 +64,13 @@ def test_xor2_searches_both_side_states(xor2, pin):
 
 
 @pytest.mark.parametrize("pin", ["A", "B"])
+def test_xor2_capacitance_states_come_from_both_side_states(xor2, pin):
+    grid = xor2.record.grid(pin)
+    assert grid.capacitance_searched == 2
+    assert grid.capacitance and set(grid.capacitance) <= {((OTHER[pin], 0),), ((OTHER[pin], 1),)}
+
+
+@pytest.mark.parametrize("pin", ["A", "B"])
 def test_xor2_has_one_non_unate_arc_a_pin(xor2, pin):
     found = timings(xor2.cell, pin)
     assert [(timing.sense, timing.when) for timing in found] == [("non_unate", "")]

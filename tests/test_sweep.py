@@ -254,7 +254,7 @@ def record(netlist_hash):
     cover = [[[0], [0, 1]], [[1], [0]], [[0], [1]]]
     grid = sides.PinGrid("A", [0.02, 0.5, 2.5], [0.001, 0.25], [P, Q], {"tt": cover, "ss": cover},
                          {"tt": "worst 0.5 of the allowance", "ss": "worst 0.7 of the allowance"}, 4,
-                         {"tt": 0.5, "ss": 0.7})
+                         {"tt": 0.5, "ss": 0.7}, [R], 4)
     return sides.Sides("AND3", netlist_hash, [grid], [arc, other], 1e-4, {"tt": "worst 0.5 of the allowance"},
                        {"A to Y": 1}, {"search_tt": 12.0})
 
@@ -270,6 +270,7 @@ def test_record_reads_back(tmp_path):
     assert grid.slews == [0.02, 0.5, 2.5] and grid.loads == [0.001, 0.25] and grid.states == [P, Q]
     assert grid.ratios == {"tt": 0.5, "ss": 0.7}
     assert found.hazards == {"A to Y": 1} and found.cpu == {"search_tt": 12.0}
+    assert grid.capacitance == [R] and grid.capacitance_searched == 4 and grid.middle() == (0.5, 0.25)
     # state by state, each with the slews at which it is among the slowest at that load
     assert grid.needed("tt", 0) == [(P, 0.02), (P, 2.5), (Q, 0.5)]
     assert grid.needed("tt", 1) == [(P, 0.02), (P, 0.5), (Q, 0.02), (Q, 2.5)]
@@ -299,6 +300,9 @@ def test_missing_record_fails_with_the_cell_name(tmp_path):
     (lambda text: text.replace('tt = [[[0], [0, 1]], ', 'tt = ['), "cover is not 3 x 2"),
     (lambda text: text.replace('reltol = 0.0001', 'reltol = 0.01'), "reltol 0.01"),
     (lambda text: text.replace('cell = "AND3"', 'cell = "AND2"'), "holds the side states of AND2"),
+    (lambda text: text.replace('capacitance = ["B=0,C=0"]\n', ""), "garbled: KeyError"),
+    (lambda text: text.replace('capacitance = ["B=0,C=0"]', "capacitance = []"), "capacitance from 0 of 4"),
+    (lambda text: text.replace("capacitance_searched = 4", "capacitance_searched = 0"), "capacitance from 1 of 0"),
 ])
 def test_garbled_record_fails_with_the_cell_name(tmp_path, change, message):
     path = tmp_path / "AND3.toml"
@@ -313,6 +317,74 @@ def test_record_naming_a_foreign_pin_fails(tmp_path):
     sides.write(record("0" * 64), path, "AND3.spice")
     with pytest.raises(sides.SidesError, match="does not set every other input"):
         sides.read(path, "AND3", None, ["A", "B", "D"], ["Y"])
+
+
+def test_capacitance_state_naming_too_few_pins_fails(tmp_path):
+    path = tmp_path / "AND3.toml"
+    sides.write(record("0" * 64), path, "AND3.spice")
+    path.write_text(path.read_text().replace('capacitance = ["B=0,C=0"]', 'capacitance = ["B=0"]'))
+    with pytest.raises(sides.SidesError, match="side state B=0 does not set every other input"):
+        sides.read(path, "AND3", None, ["A", "B", "C"], ["Y"])
+
+
+def test_a_search_that_replaces_the_capacitance_states_reads_a_record_without_them(tmp_path):
+    path = tmp_path / "AND3.toml"
+    sides.write(record("0" * 64), path, "AND3.spice")
+    path.write_text(path.read_text().replace('capacitance = ["B=0,C=0"]\n', ""))
+    assert sides.read(path, "AND3", capacitance=False).grid("A").capacitance == []
+
+
+# PIN CAPACITANCE
+def charge(side, edge, value):
+    return sweep.PinCharge(side, 0.5, 0.02, edge, value)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_largest_charge_of_each_edge_is_kept_in_either_order(order):
+    charges = [charge(P, "rise", 0.10), charge(Q, "rise", 0.20), charge(R, "rise", 0.15),
+               charge(P, "fall", 0.30), charge(Q, "fall", 0.05), charge(R, "fall", 0.29)][::order]
+    assert search.largest_charges(charges, "AND3") == [Q, P]
+
+
+def test_of_equal_charges_the_first_measured_stays():
+    charges = [charge(P, "rise", 0.2), charge(Q, "rise", 0.2), charge(Q, "fall", 0.1), charge(P, "fall", 0.1)]
+    assert search.largest_charges(charges, "AND3") == [P, Q]
+
+
+def test_an_edge_with_no_charge_fails():
+    with pytest.raises(ch.CharacteriseError, match="AND3: no fall charge was measured"):
+        search.largest_charges([charge(P, "rise", 0.2)], "AND3")
+
+
+def test_legal_sides_leave_out_a_state_illegal_at_either_level_of_the_pin():
+    spec = CellSpec("NAND2", "core", {"A": "input", "B": "input", "Y": "output"}, {"Y": logic.Expression("!(A&B)")},
+                    logic.Expression("!(A&B)"))
+    assert ch.legal_sides(spec, "A") == [(("B", 0),)]
+    assert ch.legal_sides(AND2, "A") == [(("B", 0),), (("B", 1),)]
+
+
+def test_capacitance_states_join_the_middle_entry_once():
+    grid = sides.PinGrid("A", [0.02, 0.5, 2.5], [0.001, 0.25], [P], {}, capacitance=[P, R])
+    found = sides.Sides("AND3", "0" * 64, [grid], [])
+    plans = {"A": ([0.02, 0.5, 2.5], [0.001, 0.25], [[(P, 0.02)], [(P, 0.5)]])}
+    assert ch.with_capacitance(plans, found) == {"A": ([0.02, 0.5, 2.5], [0.001, 0.25],
+                                                       [[(P, 0.02)], [(P, 0.5), (R, 0.5)]])}
+    assert plans["A"][2][1] == [(P, 0.5)]
+
+
+def test_timings_of_states_outside_the_plan_are_dropped_and_their_charges_kept():
+    context = ch.Context(AND2, ["A", "B", "Y"], Path("none"), spice.corner("tt"), Path("none"))
+    side, other = (("B", 1),), (("B", 0),)
+    plans = {"A": ([0.5], [0.02], [[(side, 0.5)]])}
+    timings = [sweep.Timing(found, 0.5, 0.02, "Y", edge, edge, delay, 0.1, 0.0)
+               for found, delay in ((side, 0.2), (other, 0.9)) for edge in ("rise", "fall")]
+    charges = [sweep.PinCharge(found, 0.5, 0.02, edge, value)
+               for found, value in ((side, 0.01), (other, 0.03)) for edge in ("rise", "fall")]
+    item = sweep.Sweep(AND2, context.corner, "A", [], [0.02], None)
+    measured = ch.collect(context, plans, [item], [(timings, charges, [])])
+    assert {t.side for t in measured.timings[("A", "Y")]} == {side}
+    assert measured.points[("A", "Y")][(0.5, 0.02)].delay_rise == 0.2
+    assert ch.pin_capacitance(context, measured.charges["A"], [0.5], [0.02]) == pytest.approx((0.03 / 3.3,) * 2)
 
 
 def test_record_without_a_corner_fails(tmp_path):

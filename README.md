@@ -16,6 +16,7 @@ make mapping  # the 6x6 multiplier's mapping onto the cells, proven over all 409
 make dc         # every legal input state of every cell solved once at tt, ss and ff, into build/dc
 make sides      # the side-state search and the grid of each pin, outside CI, into sides/ and doc/sides.md
 make grids      # the grids of the committed side states chosen again at tt, ss and ff, outside CI
+make pin-capacitance  # the side states that draw the most charge on each pin searched again at tt, ss and ff, outside CI
 make options    # the transient options against the present ones on a fixed set of arcs, outside CI
 make fullswing  # FS.1 on every extracted cell with logic, judged on the DC tables at tt and ss
 make onehot     # the 1-hot groups and outputs of every cell with [onehot], from the DC tables at tt and ss
@@ -60,7 +61,7 @@ All nine are placed and routed in `central_block`, whose DRC and LVS pass in sig
 | `lef/` | committed LEF views | `make update-views` |
 | `lib/` | committed Liberty, one file a corner | `make update-views` |
 | `verilog/` | committed Verilog models | `make update-views` |
-| `sides/` | kept side states, grid and simulated states of each pin, with the netlist's sha256 | `make sides` |
+| `sides/` | kept side states, grid, simulated states and the states of the pin capacitance of each pin, with the netlist's sha256 | `make sides` |
 | `benches/` | the rail bench of the cells with no logic | written directly |
 | `block/` | central_block netlist, constraints, testbench, and its report and timing report | netlist and bench written directly, reports by `make update-block` |
 | `platform/jigsaw_hv/` | the OpenROAD platform of the library | written directly |

@@ -20,9 +20,9 @@ Inputs are driven by HV_INV_X1 and every output carries 26.7 fF, with a virtual 
 
 | corner | slack (ns) | arrival (ns) | from | to | through |
 |---|---|---|---|---|---|
-| tt | 5.940 | 4.060 | a1_1 | cmp_ca | counter_1/Yo fall, counter_0/C fall, compressor/CA rise |
-| ss | 3.553 | 6.447 | a1_1 | cmp_ca | counter_1/Yo fall, counter_0/C fall, compressor/CA rise |
-| ff | 7.192 | 2.808 | a1_1 | cmp_ca | counter_1/Yo fall, counter_0/C fall, compressor/CA rise |
+| tt | 5.922 | 4.078 | a1_1 | cmp_ca | counter_1/Yo fall, counter_0/C fall, compressor/CA rise |
+| ss | 3.527 | 6.473 | a1_1 | cmp_ca | counter_1/Yo fall, counter_0/C fall, compressor/CA rise |
+| ff | 7.179 | 2.821 | a1_1 | cmp_ca | counter_1/Yo fall, counter_0/C fall, compressor/CA rise |
 
 ## Testbench
 

@@ -94,7 +94,7 @@ The FS.1 test judges the DC tables of the netlist that `signoff extract` writes 
 
 ### Characterisation
 
-CMP42_X1 is characterised at tt, ss and ff (`doc/characterisation.md`). Each of its 13 arcs is one timing group with no `when`, `non_unate` for S and for X1 to X3 to CA, and `positive_unate` for X4 and CI to CA and for every pin to CO. The search of `make sides` timed the 16 side states of each pin at the twelve places and kept 22 (`doc/sides.md`). Its grids, chosen at tt, ss and ff together, run from 4 x 4 (X1) to 7 x 4 (CI), and the worst interpolation error is 0.90 of the allowance (X3 at ff). In the work tree of the CI-cost issue, `make lib` simulated 362, 345 and 374 side-state segments at tt, ss and ff in 5.0 core-minutes. Its worst delay at tt with 0.1 ns inputs and 10 fF on each output is 1.20 ns, from X3 to S (`doc/compare.md`).
+CMP42_X1 is characterised at tt, ss and ff (`doc/characterisation.md`). Each of its 13 arcs is one timing group with no `when`, `non_unate` for S and for X1 to X3 to CA, and `positive_unate` for X4 and CI to CA and for every pin to CO. The search of `make sides` timed the 16 side states of each pin at the twelve places and kept 22 (`doc/sides.md`). Its grids, chosen at tt, ss and ff together, run from 4 x 4 (X1) to 7 x 4 (CI), and the worst interpolation error is 0.90 of the allowance (X3 at ff). In the work tree of the pin-capacitance issue, `make lib` simulated 362, 345 and 374 side-state segments at tt, ss and ff for the tables and 13, 13 and 15 more for the pin capacitance, in 6.8 core-minutes. Its worst delay at tt with 0.1 ns inputs and 10 fF on each output is 1.20 ns, from X3 to S (`doc/compare.md`).
 
 CA glitches through VDD/2 and back when X4 changes with X1 to X3 and CI low (eight side states and edges at tt). The XOR4 select and the mux data change together in these states, and the function holds CA at 0.
 
@@ -159,7 +159,7 @@ The first screen of the cell as drawn with NMOS w = 0.6 um and PMOS w = 1.2 um t
 | r3 | 11100000 | 48 | R rotator w doubled | 63 |
 | s0b | 00000000 before, 01111101 after | 49 | s0 NOR PMOS w = 2.0 um | 70 |
 
-The widths were chosen on copies of the extracted netlist with scaled devices before the layout was changed. The R rotator at NMOS w = 1.2 um and PMOS w = 2.0 um alone left r0 at 40 fC, and a 1.2 um MOS capacitor on r0 at 49 fC. The cell grew from 88.80 um to 93.60 um, its worst delay at tt (`doc/compare.md`) from 1.94 ns to 1.99 ns, and its mean leakage at tt from 16.1 pW to 18.1 pW. The wider gates of the R rotator raised the pin capacitance of A4 at tt from 31.1 fF to 44.5 fF, and A1, which feeds the rotators through their pass devices, from 66.3 fF to 75.6 fF. The R rotator is placed in four stages (r0, then the A4 inverter with r1, then r2, then r3), because z3 gave no answer within its resource limit on the stages of two lines with the wider devices.
+The widths were chosen on copies of the extracted netlist with scaled devices before the layout was changed. The R rotator at NMOS w = 1.2 um and PMOS w = 2.0 um alone left r0 at 40 fC, and a 1.2 um MOS capacitor on r0 at 49 fC. The cell grew from 88.80 um to 93.60 um, its worst delay at tt (`doc/compare.md`) from 1.94 ns to 1.99 ns, and its mean leakage at tt from 16.1 pW to 18.1 pW. The wider gates of the R rotator raised the pin capacitance of A4 at tt by 43%, and that of A1, which feeds the rotators through their pass devices, by 14%, both taken over the kept side states. The R rotator is placed in four stages (r0, then the A4 inverter with r1, then r2, then r3), because z3 gave no answer within its resource limit on the stages of two lines with the wider devices.
 
 ### 1-hot groups and sensitive pairs
 
@@ -209,11 +209,11 @@ Since the CI-cost issue, every check below except the symmetry test judges the D
 
 ### Characterisation
 
-BPC51_X1 is characterised at tt, ss and ff. Its 23 arcs are timing groups with no `when`, `non_unate` for Xo, Yo, S and Yi to C, and `positive_unate` for A1 to A5 and Zi to C. The search timed 960 side states (128 a pin, 64 for Zi) at the twelve places in 129.8 core-minutes, and kept 49. Its grids, chosen at tt, ss and ff together, hold 4 x 5 to 7 x 5 points (`doc/sides.md`), and the worst interpolation error is 0.96 of the allowance (6.25 ps, 4.8%, in a rise transition of A5 to C at ss). `make lib` simulates 578, 559 and 623 side-state segments at tt, ss and ff, 20.7 core-minutes in the work tree of the critical-charge issue. The worst delay at tt with 0.1 ns inputs and 10 fF on each output is 1.99 ns, from A2 to S (`doc/compare.md`).
+BPC51_X1 is characterised at tt, ss and ff. Its 23 arcs are timing groups with no `when`, `non_unate` for Xo, Yo, S and Yi to C, and `positive_unate` for A1 to A5 and Zi to C. The search timed 960 side states (128 a pin, 64 for Zi) at the twelve places in 129.8 core-minutes, and kept 49. Its grids, chosen at tt, ss and ff together, hold 4 x 5 to 7 x 5 points (`doc/sides.md`), and the worst interpolation error is 0.96 of the allowance (6.25 ps, 4.8%, in a rise transition of A5 to C at ss). `make lib` simulates 578, 559 and 623 side-state segments at tt, ss and ff for the tables and 35, 36 and 37 more for the pin capacitance, 28.7 core-minutes in the work tree of the pin-capacitance issue. The worst delay at tt with 0.1 ns inputs and 10 fF on each output is 1.99 ns, from A2 to S (`doc/compare.md`).
 
 Hazards were seen at tt on C, S and Yo when A1, A3 or A4 changes in some side states (40 side states and edges in all, listed by arc in `doc/sides.md`). Each glitch crosses VDD/2 and returns, or crosses more than once before the output settles, and each output settles at its function's level within the window.
 
-A1 has a pin capacitance of 66 fF at tt, four times that of A2, because A1 also drives the source of the h2 transmission gate and charges the 1-hot lines through it (SR-1 in `doc/design_review.rst`).
+A1 has a pin capacitance of 77.6 fF at tt, 4.8 times A2's 16.2 fF, because A1 also drives the source of the h2 transmission gate and charges the 1-hot lines through it (SR-1 in `doc/design_review.rst`).
 
 ## HV_AND2_X1, HV_BUF_X2 and the tie cells
 

@@ -18,7 +18,7 @@ One ngspice session times one input pin of one cell at one corner, on a single c
 - Every output must be within 1% of the rail that the function gives when the window ends (12 ns after each ramp), and an output that must move has to end on a crossing in its own direction. Otherwise the build stops and names the cell, corner, pin, edge, side state, slew and load.
 - An output that the function holds but that crosses VDD/2 and returns, or a moving output that crosses more than once, is a hazard. Hazards are listed by the search and counted in `doc/sides.md`, and they do not stop the build. CMP42_X1 has one kind: CA glitches when X4 changes with X1 to X3 low and CI low, because the mux select and the data change together.
 - The internal energy of an edge is VDD times the charge drawn from VDD over the edge's window, less the leakage of the state after the edge and less C·VDD² of each output that rises. It is split evenly among the outputs that switch, so that the arcs of one edge add up to the energy of that edge.
-- Pin capacitance is the charge drawn from the pin's source over the edge's window, divided by VDD, at the middle entry of the pin's grid, the largest over the simulated side states.
+- Pin capacitance is the charge drawn from the pin's source over the edge's window, divided by VDD, at the middle entry of the pin's grid, the largest over every legal side state of the pin. A pin can draw much more in a state that no timing arc keeps, where it charges internal nodes through transmission gates or meets a channel with both terminals low, so `make sides` measures every legal side state there at tt, ss and ff and records, for each pin, the states that draw the most on either edge at any corner. `make lib` simulates those states at that entry beside the kept ones, after the table segments of the same transient, and uses their charges but not their timings. `tests/test_pin_capacitance.py` measures CMP42_X1's X3 and CI in two such states and fails where the tt Liberty lies more than 5% under them.
 
 Time steps are left to ngspice's truncation-error control at reltol 1e-4 with `trtol=1` and a step ceiling of 0.5 ns, because PWL corners are breakpoints. On eight side states of CMP42_X1 (pin X1, slews of 0.02 and 2.5 ns, loads of 1 fF and 0.25 pF), this kept every delay within 1% and every transition within 2 ps of reltol 1e-5 with a 10 ps ceiling, at a sixth of the run time. reltol 1e-3 was tried on every cell as the plan allows, and `make sides` records the comparison: it was 53% off on a transition of CMP42_X1 and 64% on one of BPC51_X1, so every cell uses 1e-4.
 
@@ -49,7 +49,7 @@ For each arc, the side states are the levels of the other inputs under which the
 
 The order of side states can change across the grid and across process corners. `make sides` (`python -m jigsaw.search`) therefore times every sensitising side state of every pin at the four corners of the grid (0.02 and 2.5 ns, 1 fF and 0.25 pF) at tt, ss and ff. It keeps, for each pin, the fewest states that bring every arc and edge within 1% of its slowest state at all twelve places, taking the state that was swept first among equals, so that near-equal delays do not inflate the set. The search is run outside CI whenever an extracted netlist changes, and its result is committed as `sides/NAME.toml` with the sha256 of the netlist. Its run folder `build/sides/` keeps the measurements of each step, and `python -m jigsaw.search NAME --reuse-search` takes them again where they were made from the same netlist and settings, adding their CPU time as first spent. `make lib` refuses a record that is missing, garbled or made from another netlist, and names the cell.
 
-The grid of each pin is then chosen at tt, ss and ff on its kept states (below). Each grid point of each pin at each process corner also gets the fewest kept states that bring every arc and edge of the pin within 1% of its slowest kept state there, and only those are simulated in CI. `make lib` thus simulates a few states at each entry of each pin, and every entry is the largest over them. `doc/sides.md`, which `make sides` writes from the records, lists for each cell the states searched, the states kept for each arc with the places where each is within 1% of the slowest, the grid of each pin and the core-minutes of each step.
+The grid of each pin is then chosen at tt, ss and ff on its kept states (below). Each grid point of each pin at each process corner also gets the fewest kept states that bring every arc and edge of the pin within 1% of its slowest kept state there, and only those are simulated in CI. `make lib` thus simulates a few states at each entry of each pin, and every entry is the largest over them. Last, every legal side state of each pin is measured at the middle entry of its grid for the pin capacitance (above). `make grids` and `make pin-capacitance` (`--capacitance-only`) repeat that step, the second on the committed record alone. `doc/sides.md`, which `make sides` writes from the records, lists for each cell the states searched, the states kept for each arc with the places where each is within 1% of the slowest, the grid of each pin and the core-minutes of each step.
 
 ## Grid
 

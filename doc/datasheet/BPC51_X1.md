@@ -8,13 +8,13 @@ BPC51_X1 is a 5_1 borrow parallel counter that counts A1+A2+A3+A4+2·A5 with a 1
 
 | pin | direction | function | capacitance at tt (fF) |
 |---|---|---|---|
-| A1 | input |  | 75.6 |
+| A1 | input |  | 77.6 |
 | A2 | input |  | 16.2 |
 | A3 | input |  | 22.9 |
 | A4 | input |  | 44.5 |
 | A5 | input |  | 16.1 |
 | Xi | input |  | 12.3 |
-| Yi | input |  | 15.7 |
+| Yi | input |  | 17.5 |
 | Zi | input |  | 5.49 |
 | Xo | output | `A1^A2^A3^A4` |  |
 | Yo | output | `Xi^A5^(A1&A2)^(A1&A3)^(A1&A4)^(A2&A3)^(A2&A4)^(A3&A4)` |  |

@@ -8,11 +8,11 @@ CMP42_X1 is a 4-2 compressor built from two XOR-XNOR modules and four transmissi
 
 | pin | direction | function | capacitance at tt (fF) |
 |---|---|---|---|
-| X1 | input |  | 33.3 |
+| X1 | input |  | 34.4 |
 | X2 | input |  | 32.2 |
-| X3 | input |  | 42.6 |
-| X4 | input |  | 64.6 |
-| CI | input |  | 7.50 |
+| X3 | input |  | 63.8 |
+| X4 | input |  | 66.0 |
+| CI | input |  | 11.4 |
 | S | output | `X1^X2^X3^X4^CI` |  |
 | CA | output | `(X1^X2^X3^X4)&CI \| !(X1^X2^X3^X4)&X4` |  |
 | CO | output | `(X1^X2)&X3 \| !(X1^X2)&X1` |  |

@@ -315,3 +315,23 @@ def test_tie_cell_state_is_a_dash():
         qcrit.parse_state("-", "record.toml", ["A"])
     with pytest.raises(qcrit.QcritError, match="does not give the inputs"):
         qcrit.parse_state("A=1", "record.toml", [])
+
+
+# A STATE THAT THE SCREEN DID NOT BISECT
+# yib pulled low with Yi low turns off MNSB, which holds sb at qb = 0, and turns on MPSA, which drives q = 1
+# into sb, so the data levels of that mux decide the contention.
+COUNTER_STATE = (("A1", 1), ("A2", 1), ("A3", 0), ("A4", 0), ("A5", 1), ("Xi", 0), ("Yi", 0), ("Zi", 0))
+
+
+def test_recorded_charge_of_yib_holds_with_yib_high_and_yi_low(counter_setup, tmp_path):
+    spec = counter_setup.spec
+    record = qcrit.read(ROOT / "qcrit" / "BPC51_X1.toml", "BPC51_X1", spec.inputs)
+    node = next(node for node in record.nodes if node.name == "yib")
+    table = qcrit.dc.load(ROOT / "build" / "dc", spec, spice.corner("tt"), EXTRACTED / "BPC51_X1.spice")
+    assert table.volts(dict(COUNTER_STATE), "yib") > 3.0, "yib is not high in the struck state"
+    includes = [(EXTRACTED / "BPC51_X1.spice").resolve(), (EXTRACTED / f"{INVERTER}.spice").resolve()]
+    strike = qcrit.Strike("yib", False, node.held_fc)
+    responses, _ = qcrit.session(counter_setup, COUNTER_STATE, [strike], tmp_path / "yib", includes,
+                                 spice.header(spice.corner("tt"), reltol=sweep.PRESENT.reltol))
+    assert not responses[0].upset, (f"yib is recorded to hold {node.held_fc:g} fC in {qcrit.dc.state_text(node.state)}, "
+                                    f"and that charge upsets the cell in {qcrit.dc.state_text(COUNTER_STATE)}")

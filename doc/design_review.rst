@@ -157,5 +157,10 @@ The plan was read against its budgets, its limits and ordinary operation, and ea
      - medium
      - Pin capacitance is the largest over every legal side state, which ``make sides`` searches.
      - ``tests/test_pin_capacitance.py``
+   * - SR-4
+     - The critical-charge screen bisected each node in one state, and BPC51_X1's yib, recorded at 1024 fC, upset near 110 fC with other mux data.
+     - medium
+     - Every sensitised class is bisected, its key holding nearby levels, and the least kept.
+     - ``tests/test_qcrit.py``
 
 SR-1 and SR-2 come from a second reading of the plan. Nothing was simulated for them, because neither cell is drawn yet.

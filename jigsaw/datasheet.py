@@ -391,8 +391,12 @@ def charge_part(spec, found, hints_path):
     path, record = found
     lines += [f"Each node was struck at {qcrit.CORNER} by a double-exponential current with time constants of "
               f"{qcrit.RISE_PS:g} ps (rise) and {qcrit.FALL_PS:g} ps (fall), with {qcrit.LOADS} {qcrit.LOAD_CELL} "
-              f"inputs on each output, in the input state where the node is weakest. The node holds the held charge "
-              f"and upsets at the upset charge. The weakest node comes first.", ""]
+              f"inputs on each output. Its legal input states are grouped into classes by the node's level, the "
+              f"devices on it, the levels and devices of the nets next to it and of each mux that it selects, and "
+              f"whether forcing it to the other level moves an output or breaks a 1-hot group. The charge was bisected in one state of every class of the "
+              f"last kind and in the state that a 50 fC screen found weakest, and the state given is the one that "
+              f"upsets at the least charge. The node holds the held charge and upsets at the upset charge there. The "
+              f"weakest node comes first.", ""]
     rows = [(node.name, str(node.level), dc.state_text(node.state), f"{node.held_fc:g}",
              "none" if node.upset_fc is None else f"{node.upset_fc:g}")
             for node in weakest_first(record.nodes)]

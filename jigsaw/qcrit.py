@@ -314,10 +314,13 @@ def switch_levels(circuit, fixed, start, limit=64):
 
 def node_classes(setup, circuit, table, states, nodes):
     """(node, state) -> class key: the node's level, the on and off pattern of the devices on its drain or
-    source, and whether forcing it to the other level moves an output or breaks a 1-hot group."""
+    source, the level and device pattern of every net across a channel from it and of the nets on either side
+    of every pass device that it gates, and whether forcing it to the other level moves an output or breaks a
+    1-hot group."""
     vdd = setup.corner.vdd
     supplies = {"vdd": True, "vss": False}
     devices = [element for element in circuit.elements if element.kind in ("nmos", "pmos")]
+    near = nearby_nets(circuit, nodes)
     classes = {}
     for state in states:
         start = {net: table.volts(state, circuit.spelling[net]) > vdd / 2 for net in circuit.spelling}
@@ -342,11 +345,30 @@ def node_classes(setup, circuit, table, states, nodes):
             for lines in setup.groups.values() if moved is not None else ():
                 hot = [moved[line.lower()] for line in lines]
                 sensitised |= None in hot or sum(hot) != 1
-            pattern = tuple(
-                (device.name, (device.kind == "nmos") == start[device.gate])
-                for device in devices if key in (device.nodes[0], device.nodes[2]))
-            classes[(node, state)] = (start[key], pattern, sensitised)
+            pattern = lambda net: tuple((device.name, (device.kind == "nmos") == start[device.gate])
+                                        for device in devices if net in (device.nodes[0], device.nodes[2]))
+            # A flipped select turns on the other leg of its mux, and the data levels and how strongly each
+            # leg is driven decide whether the held level wins that contention. A net across a channel
+            # restores the node or fights the strike, as its own drive allows.
+            nearby = tuple(sorted((net, start[net], pattern(net)) for net in near[key]))
+            classes[(node, state)] = (start[key], pattern(key), nearby, sensitised)
     return classes
+
+
+def nearby_nets(circuit, nodes):
+    """node -> the nets across a channel from it and on either side of every pass device that it gates, the
+    supplies and the node itself aside."""
+    supplies = {"vdd", "vss"}
+    found = {node.lower(): set() for node in nodes}
+    for device in circuit.elements:
+        if device.kind not in ("nmos", "pmos"):
+            continue
+        ends = {device.nodes[0], device.nodes[2]}
+        for end in ends & set(found):
+            found[end] |= ends
+        if device.gate in found and not ends & supplies:
+            found[device.gate] |= ends
+    return {node: nets - supplies - {node} for node, nets in found.items()}
 
 
 def representatives(classes, states, nodes):
@@ -386,6 +408,7 @@ class Node:
     held_fc: float                 # the node holds this charge
     upset_fc: float | None         # and this charge upsets it; None when no charge up to TOP_FC does
     classes: int = 0               # classes screened
+    bisected: int = 0              # classes bisected, of which the state is the least
 
 
 @dataclass
@@ -415,7 +438,8 @@ def write(record, path):
              f'load = "{record.load}"', f"loads = {LOADS}", f"rise_ps = {RISE_PS:g}", f"fall_ps = {FALL_PS:g}"]
     for node in record.nodes:
         lines += ["", "[[node]]", f'name = "{node.name}"', f'state = "{state_words(node.state)}"',
-                  f"level = {node.level}", f"classes = {node.classes}", f"held_fc = {node.held_fc:g}"]
+                  f"level = {node.level}", f"classes = {node.classes}", f"bisected = {node.bisected}",
+                  f"held_fc = {node.held_fc:g}"]
         if node.upset_fc is not None:
             lines.append(f"upset_fc = {node.upset_fc:g}")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
@@ -447,7 +471,8 @@ def read(path, cell, inputs=None):
             if row["level"] not in (0, 1) or held < 0 or (upset is not None and upset <= held) \
                     or (upset is None and held < TOP_FC):
                 raise QcritError(f"{path}: node {row['name']} has a garbled level or interval")
-            nodes.append(Node(str(row["name"]), state, row["level"], held, upset, int(row.get("classes", 0))))
+            nodes.append(Node(str(row["name"]), state, row["level"], held, upset, int(row.get("classes", 0)),
+                              int(row.get("bisected", 0))))
         if not nodes or len({node.name for node in nodes}) != len(nodes):
             raise QcritError(f"{path}: no node, or a node given twice")
         return Record(cell, CORNER, str(data["netlist"]), str(data["load"]), nodes)
@@ -529,22 +554,23 @@ def screen_cell(name, out, cells_dir, extracted, dc_dir, workers, log):
     log(f"{name}: {len(nodes)} nodes, {sum(count.values())} classes, screen of {strikes} strikes in {len(runs)} "
         f"input states")
 
-    # bisection in each node's weakest state, the nodes of one state in one transient a step
-    worst = {node: weakest(screened[node])[0] for node in nodes}
-    groups = {}
-    for node in nodes:
-        groups.setdefault(worst[node], []).append(node)
-    into = {node: not level[(node, worst[node])] for node in nodes}
-    low, high, seconds = bisect(setup, groups, into, includes, header_text, run_dir, workers)
+    # bisection in every class in which a forced flip moves an output or breaks a 1-hot group, and in the
+    # weakest screened state, the nodes of one state in one transient a step; each node keeps its least
+    targets = bisection_targets(classes, chosen, {node: weakest(screened[node])[0] for node in nodes})
+    into = {(node, state): not level[(node, state)] for state, group in targets.items() for node in group}
+    low, high, seconds = bisect(setup, targets, into, includes, header_text, run_dir, workers)
     cpu += seconds
-    log(f"{name}: bisection done")
+    bisected = sum(len(group) for group in targets.values())
+    log(f"{name}: bisection of {bisected} classes done")
 
     record = Record(name, CORNER, subckt_hash(netlist_path, name), subckt_hash(load_path, LOAD_CELL), [],
                     source=f"{relative(netlist_path)} and {relative(load_path)}")
     for node in nodes:
-        state = worst[node]
-        held = TOP_FC if high[node] is None else low[node]
-        record.nodes.append(Node(node, state, int(level[(node, state)]), held, high[node], count[node]))
+        states = [state for state, group in targets.items() if node in group]
+        state = least_state(node, states, low, high)
+        held = TOP_FC if high[(node, state)] is None else low[(node, state)]
+        record.nodes.append(Node(node, state, int(level[(node, state)]), held, high[(node, state)], count[node],
+                                 len(states)))
 
     # A strike that needs hundreds of fC moves the outputs by about 1.5 mV a fC, which is the size of the
     # differences between one deck and another, so each bracket is confirmed in the deck that CI runs and
@@ -570,6 +596,32 @@ def screen_cell(name, out, cells_dir, extracted, dc_dir, workers, log):
     return record, cpu
 
 
+def bisection_targets(classes, chosen, weakest_states):
+    """state -> nodes to bisect in it: the state chosen for each class of a node in which the node is
+    sensitised, and the node's weakest screened state, in the order of chosen."""
+    targets = {}
+    for state, struck in chosen.items():
+        for node in struck:
+            if classes[(node, state)][-1]:
+                targets.setdefault(state, []).append(node)
+    for node, state in weakest_states.items():
+        if node not in targets.get(state, []):
+            targets.setdefault(state, []).append(node)
+    return targets
+
+
+def least_state(node, states, low, high):
+    """Of the states in which the node was bisected, the one that upsets at the least charge, then the one
+    that holds the least; the first of equals stays. low and high are keyed by (node, state)."""
+    if not states:
+        raise QcritError(f"{node} was bisected in no state")
+
+    def charge(state):
+        upset = high[(node, state)]
+        return (upset is None, TOP_FC if upset is None else upset, low[(node, state)])
+    return min(states, key=charge)
+
+
 def widen(node, broken, by):
     if node.name not in broken.nodes:
         return node
@@ -591,26 +643,27 @@ def with_margin(node):
 
 
 def bisect(setup, groups, into, includes, header_text, folder, workers=None):
-    """(held, upset, ngspice CPU s): each node of groups (state -> nodes) struck at TOP_FC, then STEPS
-    halvings of its interval; a node that holds TOP_FC has no upset charge (None)."""
-    nodes = [node for group in groups.values() for node in group]
-    low = {node: 0.0 for node in nodes}
-    high = {node: None for node in nodes}
-    charge = {node: TOP_FC for node in nodes}
+    """(held, upset, ngspice CPU s), each keyed by (node, state): each node of groups (state -> nodes) struck
+    at TOP_FC in that state, then STEPS halvings of its interval; a node that holds TOP_FC has no upset
+    charge (None). into is keyed by (node, state) too."""
+    keys = [(node, state) for state, group in groups.items() for node in group]
+    low = {key: 0.0 for key in keys}
+    high = {key: None for key in keys}
+    charge = {key: TOP_FC for key in keys}
     cpu = 0.0
     for step in range(STEPS + 1):
-        runs = [Run(state, [Strike(node, into[node], charge[node]) for node in group],
+        runs = [Run(state, [Strike(node, into[(node, state)], charge[(node, state)]) for node in group],
                     Path(folder) / f"bisect_{index}_{step}") for index, (state, group) in enumerate(groups.items())]
         run_all(setup, runs, includes, header_text, workers)
         cpu += sum(run.cpu for run in runs)
         for run in runs:
             for strike, response in zip(run.strikes, run.responses):
                 if response.upset:
-                    high[strike.node] = strike.charge_fc
+                    high[(strike.node, run.state)] = strike.charge_fc
                 else:
-                    low[strike.node] = strike.charge_fc
-        charge = {node: (low[node] + high[node]) / 2 for node in nodes if high[node] is not None}
-        groups = {state: [node for node in group if node in charge] for state, group in groups.items()}
+                    low[(strike.node, run.state)] = strike.charge_fc
+        charge = {key: (low[key] + high[key]) / 2 for key in keys if high[key] is not None}
+        groups = {state: [node for node in group if (node, state) in charge] for state, group in groups.items()}
         groups = {state: group for state, group in groups.items() if group}
         if not groups:
             break

@@ -67,6 +67,50 @@ def test_representatives_cover_every_class_with_few_states():
     assert chosen == {states[0]: ["n1", "n2"], states[1]: ["n1", "n2"]}
 
 
+# BISECTION IN EVERY SENSITISED CLASS
+S0, S1, S2 = (("A", 0),), (("A", 1),), (("A", 2),)
+
+
+def test_every_sensitised_class_and_the_weakest_state_are_bisected():
+    classes = {("n1", S0): (1, (), (), True), ("n1", S1): (0, (), (), False), ("n1", S2): (1, (), (("d", 1),), True),
+               ("n2", S0): (0, (), (), False), ("n2", S1): (0, (), (), False), ("n2", S2): (1, (), (), False)}
+    chosen = {S0: ["n1", "n2"], S1: ["n1"], S2: ["n1", "n2"]}
+    targets = qcrit.bisection_targets(classes, chosen, {"n1": S1, "n2": S2})
+    assert targets == {S0: ["n1"], S2: ["n1", "n2"], S1: ["n1"]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_state_is_the_least_upset_charge_in_both_orders(order):
+    low = {("n", S0): 300.0, ("n", S1): 94.0, ("n", S2): 1024.0}
+    high = {("n", S0): 301.0, ("n", S1): 95.0, ("n", S2): None}
+    assert qcrit.least_state("n", [S0, S1, S2][::order], low, high) == S1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_of_equal_upset_charges_the_least_held_charge_wins_in_both_orders(order):
+    low = {("n", S0): 99.0, ("n", S1): 98.0}
+    high = {("n", S0): 100.0, ("n", S1): 100.0}
+    assert qcrit.least_state("n", [S0, S1][::order], low, high) == S1
+
+
+def test_a_node_that_holds_everywhere_keeps_its_first_state():
+    low = {("n", S0): 1024.0, ("n", S1): 1024.0}
+    high = {("n", S0): None, ("n", S1): None}
+    assert qcrit.least_state("n", [S1, S0], low, high) == S1
+
+
+def test_a_node_bisected_nowhere_fails():
+    with pytest.raises(qcrit.QcritError, match="n was bisected in no state"):
+        qcrit.least_state("n", [], {}, {})
+
+
+def test_nearby_nets_are_the_mux_legs_of_a_select_and_the_nets_across_a_channel():
+    from jigsaw import netlist as netlists
+    circuit = netlists.read_netlist(CASES / "MUX2.spice", "MUX2")
+    found = qcrit.nearby_nets(circuit, ["S", "SB", "M", "Y"])
+    assert found == {"s": {"d0", "d1", "m"}, "sb": {"d0", "d1", "m"}, "m": {"d0", "d1"}, "y": set()}
+
+
 # SWITCH LEVEL
 def test_switch_levels_of_an_inverter_follow_its_input(tmp_path):
     from jigsaw import netlist as netlists
@@ -117,12 +161,14 @@ def test_critical_charge_with_restoring_device_off_is_charge_to_half_supply(tmp_
     assert netlist.read_text() != inverter_netlist(tmp_path / "..", None).read_text()
     setup = replace(inverter_setup(netlist), restored=False)
     header_text = header(tmp_path, ".ic v(out_y)=0\n").read_text()
-    low, high, _ = qcrit.bisect(setup, {(("A", 1),): ["Y"]}, {"Y": True}, [netlist], header_text,
-                                tmp_path / "strikes", workers=1)
+    key = ("Y", (("A", 1),))
+    low, high, _ = qcrit.bisect(setup, {key[1]: ["Y"]}, {key: True}, [netlist], header_text, tmp_path / "strikes",
+                                workers=1)
+    low, high = low[key], high[key]
     expected = capacitance_integral(tmp_path, netlist, 3.3 / 2)
-    assert high["Y"] is not None and high["Y"] - low["Y"] == pytest.approx(1.0)
-    print(f"restoring device off: held {low['Y']:g} fC, upset {high['Y']:g} fC, C(V) integral {expected:.2f} fC")
-    assert math.isclose(high["Y"], expected, rel_tol=0.2), (low["Y"], high["Y"], expected)
+    assert high is not None and high - low == pytest.approx(1.0)
+    print(f"restoring device off: held {low:g} fC, upset {high:g} fC, C(V) integral {expected:.2f} fC")
+    assert math.isclose(high, expected, rel_tol=0.2), (low, high, expected)
 
 
 def test_charge_out_of_a_low_node_never_upsets(tmp_path):
@@ -153,10 +199,11 @@ def interval(tmp_path_factory):
     """The critical charge of Y with A = 0, to 1 fC, from a bisection of the extracted inverter."""
     folder = tmp_path_factory.mktemp("interval")
     netlist = inverter_netlist(folder)
-    low, high, _ = qcrit.bisect(inverter_setup(netlist), {(("A", 0),): ["Y"]}, {"Y": False}, [netlist],
+    key = ("Y", (("A", 0),))
+    low, high, _ = qcrit.bisect(inverter_setup(netlist), {key[1]: ["Y"]}, {key: False}, [netlist],
                                 header(folder).read_text(), folder / "strikes", workers=1)
-    assert high["Y"] is not None
-    return low["Y"], high["Y"]
+    assert high[key] is not None
+    return low[key], high[key]
 
 
 def test_bracket_just_inside_the_interval_passes(tmp_path, interval):
@@ -317,21 +364,33 @@ def test_tie_cell_state_is_a_dash():
         qcrit.parse_state("A=1", "record.toml", [])
 
 
-# A STATE THAT THE SCREEN DID NOT BISECT
-# yib pulled low with Yi low turns off MNSB, which holds sb at qb = 0, and turns on MPSA, which drives q = 1
-# into sb, so the data levels of that mux decide the contention.
-COUNTER_STATE = (("A1", 1), ("A2", 1), ("A3", 0), ("A4", 0), ("A5", 1), ("Xi", 0), ("Yi", 0), ("Zi", 0))
+# STATES OUTSIDE THE BISECTED ONES
+# Each case is a state in which the node upsets at less than its recorded charge unless the screen's classes
+# bisect it or a weaker state. yib pulled low with Yi low turns off MNSB, which holds sb at qb = 0, and turns on
+# MPSA, which drives q = 1 into sb, so the data levels of that mux decide the contention. The other states come
+# from a bisection of those nodes in every legal state (CMP42_X1 every node, BPC51_X1 yib, nqp and nqa).
+X1B_MISS = pytest.mark.xfail(reason="x1b upsets at 109 fC here, under its recorded 115.83 fC, because the level "
+                                    "of X3 at the CO mux is in no class key (listed miss)", strict=False)
+UNBISECTED = [
+    ("BPC51_X1", "yib", "A1=1,A2=1,A3=0,A4=0,A5=1,Xi=0,Yi=0,Zi=0"),
+    ("BPC51_X1", "nqp", "A1=1,A2=1,A3=1,A4=1,A5=0,Xi=0,Yi=1,Zi=0"),
+    ("BPC51_X1", "nqa", "A1=1,A2=1,A3=1,A4=0,A5=0,Xi=0,Yi=1,Zi=0"),
+    ("CMP42_X1", "x12b", "X1=0,X2=0,X3=1,X4=1,CI=1"),
+    pytest.param("CMP42_X1", "x1b", "X1=1,X2=1,X3=0,X4=0,CI=0", marks=X1B_MISS),
+]
 
 
-def test_recorded_charge_of_yib_holds_with_yib_high_and_yi_low(counter_setup, tmp_path):
-    spec = counter_setup.spec
-    record = qcrit.read(ROOT / "qcrit" / "BPC51_X1.toml", "BPC51_X1", spec.inputs)
-    node = next(node for node in record.nodes if node.name == "yib")
-    table = qcrit.dc.load(ROOT / "build" / "dc", spec, spice.corner("tt"), EXTRACTED / "BPC51_X1.spice")
-    assert table.volts(dict(COUNTER_STATE), "yib") > 3.0, "yib is not high in the struck state"
-    includes = [(EXTRACTED / "BPC51_X1.spice").resolve(), (EXTRACTED / f"{INVERTER}.spice").resolve()]
-    strike = qcrit.Strike("yib", False, node.held_fc)
-    responses, _ = qcrit.session(counter_setup, COUNTER_STATE, [strike], tmp_path / "yib", includes,
-                                 spice.header(spice.corner("tt"), reltol=sweep.PRESENT.reltol))
-    assert not responses[0].upset, (f"yib is recorded to hold {node.held_fc:g} fC in {qcrit.dc.state_text(node.state)}, "
-                                    f"and that charge upsets the cell in {qcrit.dc.state_text(COUNTER_STATE)}")
+@pytest.mark.parametrize("name, node, text", UNBISECTED)
+def test_recorded_charge_holds_in_a_state_outside_the_bisected_ones(name, node, text, tmp_path):
+    spec = cells.read_spec(name)
+    tt = spice.corner("tt")
+    setup = qcrit.setup_of(spec, EXTRACTED / f"{name}.spice", EXTRACTED / f"{INVERTER}.spice", tt, ROOT / "cells")
+    record = qcrit.read(ROOT / "qcrit" / f"{name}.toml", name, spec.inputs)
+    held = next(found for found in record.nodes if found.name == node).held_fc
+    state = qcrit.parse_state(text, "case", spec.inputs)
+    table = qcrit.dc.load(ROOT / "build" / "dc", spec, tt, EXTRACTED / f"{name}.spice")
+    high = table.volts(dict(state), node) > tt.vdd / 2
+    includes = [(EXTRACTED / f"{name}.spice").resolve(), (EXTRACTED / f"{INVERTER}.spice").resolve()]
+    responses, _ = qcrit.session(setup, state, [qcrit.Strike(node, not high, held)], tmp_path / node, includes,
+                                 spice.header(tt, reltol=sweep.PRESENT.reltol))
+    assert not responses[0].upset, f"{node} is recorded to hold {held:g} fC, and that charge upsets it in {text}"

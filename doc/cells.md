@@ -151,13 +151,13 @@ Against the paper, the 18 PMOS beside the encoder's pass devices are the FS.1 co
 
 The first screen of the cell as drawn with NMOS w = 0.6 um and PMOS w = 1.2 um throughout (`make qcrit-screen`, 184 classes of 38 nodes, bench of `doc/hardening.md`) found five nodes under the 50 fC limit. Each hot line of R is held only through a transmission gate from a line of k, so a strike that drains it meets the small capacitance of the line and one gate's resistance. r0 drives no gate and had the least capacitance of all. The NOR of s0 is held high through two stacked PMOS.
 
-| node | weakest state (A1..A5, Xi, Yi, Zi) | held before (fC) | change | held after (fC) |
+| node | weakest state before (A1..A5, Xi, Yi, Zi) | held before (fC) | change | held after (fC) |
 |---|---|---|---|---|
 | r0 | 00000000 | 26 | R rotator w doubled (PMOS 2.0 um), r0's devices twice | 68 |
 | r2 | 11000000 | 41 | R rotator w doubled | 57 |
 | r1 | 00101010 | 42 | R rotator w doubled | 60 |
 | r3 | 11100000 | 48 | R rotator w doubled | 63 |
-| s0b | 00000000 before, 01111101 after | 49 | s0 NOR PMOS w = 2.0 um | 70 |
+| s0b | 00000000 | 49 | s0 NOR PMOS w = 2.0 um | 69 |
 
 The widths were chosen on copies of the extracted netlist with scaled devices before the layout was changed. The R rotator at NMOS w = 1.2 um and PMOS w = 2.0 um alone left r0 at 40 fC, and a 1.2 um MOS capacitor on r0 at 49 fC. The cell grew from 88.80 um to 93.60 um, its worst delay at tt (`doc/compare.md`) from 1.94 ns to 1.99 ns, and its mean leakage at tt from 16.1 pW to 18.1 pW. The wider gates of the R rotator raised the pin capacitance of A4 at tt by 43%, and that of A1, which feeds the rotators through their pass devices, by 14%, both taken over the kept side states. The R rotator is placed in four stages (r0, then the A4 inverter with r1, then r2, then r3), because z3 gave no answer within its resource limit on the stages of two lines with the wider devices.
 
@@ -226,7 +226,7 @@ A tie output is driven through a channel, never straight from a rail, and no gat
 | cell | transistors | area (um2) | worst delay at tt (ps) | leakage at tt, least and greatest (pW) | leakage at ss (pW) | least held charge (fC) |
 |---|---|---|---|---|---|---|
 | HV_AND2_X1 | 6 | 39.9 | 249, B to X falling | 0.965, 1.57 | 127, 177 | 62, node nb |
-| HV_BUF_X2 | 6 | 35.5 | 183, A to X falling | 1.65, 2.15 | 170, 261 | 94, node ab |
+| HV_BUF_X2 | 6 | 35.5 | 183, A to X falling | 1.65, 2.15 | 170, 261 | 93, node ab |
 | HV_TIEHI | 3 | 31.0 | none | 0 | 0 | 94, HI |
 | HV_TIELO | 3 | 26.6 | none | 0 | 0 | 106.92, LO |
 

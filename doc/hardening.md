@@ -16,13 +16,13 @@ A 1 pC strike pulls a small node far past the rails (a floating stack node of BP
 
 `make qcrit-screen` (`python -m jigsaw.qcrit screen`) runs outside CI, whenever an extracted netlist changes.
 
-- The legal states of each node are grouped into classes by the node's level, the on and off pattern of the devices on its drain or source, and whether forcing the node to the other level moves an output or breaks a 1-hot group. The last is found by a switch-level evaluation of the extracted netlist, which must agree with the DC table in every state. A forced level that keeps a pass-gate loop from settling counts as sensitised.
-- One state represents each class. The states are chosen greedily, the state that covers most classes not yet covered first, so that the screen of BPC51_X1 runs its 184 classes in 20 input states.
+- The legal states of each node are grouped into classes by the node's level, the on and off pattern of the devices on its drain or source, the level and device pattern of every net across a channel from it and of the nets on either side of every pass device that it gates, and whether forcing the node to the other level moves an output or breaks a 1-hot group. The last is found by a switch-level evaluation of the extracted netlist, which must agree with the DC table in every state. A forced level that keeps a pass-gate loop from settling counts as sensitised. The data levels matter at a mux select: a flipped select turns on the other leg of its mux, and whether the held level wins that contention depends on the data and on how strongly each leg is driven (BPC51_X1's yib pulled low with Yi low turns off MNSB, which holds sb at qb = 0, and turns on MPSA, which drives q = 1 into sb).
+- One state represents each class. The states are chosen greedily, the state that covers most classes not yet covered first.
 - Each class is struck with 50 fC. The weakest class of a node has the largest move of a watched net (its peak, as a share of VDD/2, capped at one), and among upsets the largest integral of that move.
-- The bisection runs in the weakest state: 1024 fC first (the quiet stretch is the 0 fC end), then ten halvings to 1 fC. A node that holds 1024 fC is recorded as such.
+- The bisection runs in the state of every sensitised class of the node and in its weakest state: 1024 fC first (the quiet stretch is the 0 fC end), then ten halvings to 1 fC. The node keeps the state that upsets at the least charge, then the one that holds the least. A node that holds 1024 fC in each is recorded as such.
 - Each bracket is then struck again in the deck that CI runs. A strike of hundreds of fC moves the outputs by about 1.5 mV a fC, which is the size of the difference between one deck and another, so a bracket that breaks there is widened at the end that broke (1 fC, then twice as much each time). The record keeps 1 fC or 1% beyond each confirmed end, whichever is larger, and the recorded brackets must hold in a last run.
 
-`qcrit/NAME.toml` records, for each node, its weakest state, its level, the number of classes, the charge it holds (`held_fc`) and the charge that upsets it (`upset_fc`), and the sha256 of the cell's subckt and of the load inverter's.
+`qcrit/NAME.toml` records, for each node, its least state, its level, the number of classes screened and bisected, the charge it holds (`held_fc`) and the charge that upsets it (`upset_fc`), and the sha256 of the cell's subckt and of the load inverter's.
 
 ### Sign-off
 
@@ -34,18 +34,18 @@ Signoff runs `python -m jigsaw.qcrit check NAME` as a bench of each cell at tt (
 
 ### Results
 
-Records in `qcrit/`, from `make qcrit-screen` in the work tree of the critical-charge issue (AMD EPYC at 2445 MHz, 8 workers), and for HV_AND2_X1, HV_BUF_X2 and the tie cells from `python -m jigsaw.qcrit screen` with 3 workers in the work tree of the small-cells issue. A tie cell has no input, so each node is struck in its one state. A held charge with two decimals is a bracket above 100 fC, kept 1% beyond the confirmed end.
+Records in `qcrit/`, from `python -m jigsaw.qcrit screen` on all seven cells with 8 workers in the work tree of the issue that bisects every sensitised class (AMD EPYC at 2445 MHz, 854 s of wall time and 105 core-minutes in all). A tie cell has no input, so each node is struck in its one state. A held charge with two decimals is a bracket above 100 fC, kept 1% beyond the confirmed end.
 
-| cell | nodes | classes | least held (fC) | weakest nodes (held fC) | screen (core-min of ngspice) |
-|---|---|---|---|---|---|
-| HV_INV_X1 | 1 | 2 | 88 | Y (88) | 0.0 |
-| CMP42_X1 | 16 | 88 | 60 | cob (60), cab (61), sb (61), x4b (80), CO (90) | 1.9 |
-| BPC51_X1 | 38 | 184 | 57 | r2 (57), cb (58), r1 (60), h0 (61), r3 (63) | 12.3 |
-| HV_AND2_X1 | 3 | 10 | 62 | nb (62), ns (70), X (89) | 0.1 |
-| HV_BUF_X2 | 2 | 4 | 94 | ab (94), X (129.69) | 0.1 |
-| HV_TIEHI | 2 | 2 | 94 | HI (94); lo holds 1024 | 0.0 |
-| HV_TIELO | 2 | 2 | 106.92 | LO (106.92); hi holds 1024 | 0.0 |
+| cell | nodes | classes screened | classes bisected | least held (fC) | weakest nodes (held fC) | screen (core-min of ngspice) |
+|---|---|---|---|---|---|---|
+| HV_INV_X1 | 1 | 2 | 2 | 88 | Y (88) | 0.1 |
+| CMP42_X1 | 16 | 204 | 178 | 60 | cob (60), cab (61), sb (61), x4b (80), CO (90) | 11.7 |
+| BPC51_X1 | 38 | 579 | 558 | 57 | r2 (57), cb (58), h0 (60), r1 (60), r3 (63) | 93.1 |
+| HV_AND2_X1 | 3 | 10 | 8 | 62 | nb (62), ns (70), X (89) | 0.2 |
+| HV_BUF_X2 | 2 | 4 | 4 | 93 | ab (93), X (129.69) | 0.1 |
+| HV_TIEHI | 2 | 2 | 2 | 94 | HI (94); lo holds 1024 | 0.0 |
+| HV_TIELO | 2 | 2 | 2 | 106.92 | LO (106.92); hi holds 1024 | 0.0 |
 
-`make qcrit-screen` wrote the same three records again in 263 s of wall time and 13.3 core-minutes, the first run of the records' make target. In the clean-clone CI run of the critical-charge issue on 8 cores, the three bracket benches took 34.7 s of wall time and 1.15 core-minutes inside signoff, against the budget of 10. In the clean clone of the small-cells issue on the same kind of processor, the seven bracket benches took 40.7 s of wall time and 1.53 core-minutes.
+One node of BPC51_X1 (a5b) holds 1024 fC in every class bisected. The weakest nodes are the inverter inputs of the outputs and the lines of R, each held through one transmission gate or a PMOS stack. BPC51_X1 as first drawn had five nodes under 50 fC (r0 at 26 fC), and its R rotator and s0 NOR were widened for it (`doc/cells.md`, "Critical charge").
 
-Six nodes of BPC51_X1 and two of CMP42_X1 held 1024 fC. The weakest nodes are the inverter inputs of the outputs and the lines of R, each held through one transmission gate or a PMOS stack. BPC51_X1 as first drawn had five nodes under 50 fC (r0 at 26 fC), and its R rotator and s0 NOR were widened for it (`doc/cells.md`, "Critical charge").
+A bisection of every node of CMP42_X1 in each of its 32 states, and of BPC51_X1's yib, nqp and nqa in each of its 256, was run once in the same work tree, by a script that is not part of the project, to see how far the state bisected for a class can stand from the least of the class. It took 28.0 and 65.4 core-minutes. Every record lies at or under the least found there, but for CMP42_X1's x1b: it upsets at 109 fC with X1 = X2 = 1 and the other inputs low, under its recorded 115.83 fC, because the level of X3 at the CO mux, two stages on, is in no class key. That state is a listed miss in `tests/test_qcrit.py`.

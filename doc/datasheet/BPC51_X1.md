@@ -70,48 +70,48 @@ Source: `make dc` from `build/extracted/BPC51_X1.spice`, sha256 46f9ccd5610f…
 
 ## Critical charge
 
-Each node was struck at tt by a double-exponential current with time constants of 5 ps (rise) and 50 ps (fall), with 4 HV_INV_X1 inputs on each output, in the input state where the node is weakest. The node holds the held charge and upsets at the upset charge. The weakest node comes first.
+Each node was struck at tt by a double-exponential current with time constants of 5 ps (rise) and 50 ps (fall), with 4 HV_INV_X1 inputs on each output. Its legal input states are grouped into classes by the node's level, the devices on it, the levels and devices of the nets next to it and of each mux that it selects, and whether forcing it to the other level moves an output or breaks a 1-hot group. The charge was bisected in one state of every class of the last kind and in the state that a 50 fC screen found weakest, and the state given is the one that upsets at the least charge. The node holds the held charge and upsets at the upset charge there. The weakest node comes first.
 
 | node | level | state | held (fC) | upset (fC) |
 |---|---|---|---|---|
-| r2 | 1 | A1=1,A2=1,A3=0,A4=0,A5=0,Xi=0,Yi=0,Zi=0 | 57 | 60 |
+| r2 | 1 | A1=1,A2=1,A3=0,A4=0,A5=1,Xi=0,Yi=1,Zi=0 | 57 | 60 |
 | cb | 0 | A1=0,A2=1,A3=1,A4=1,A5=1,Xi=1,Yi=0,Zi=1 | 58 | 61 |
+| h0 | 1 | A1=0,A2=0,A3=0,A4=1,A5=0,Xi=1,Yi=1,Zi=0 | 60 | 63 |
 | r1 | 1 | A1=0,A2=0,A3=1,A4=0,A5=1,Xi=0,Yi=1,Zi=0 | 60 | 63 |
-| h0 | 1 | A1=0,A2=0,A3=0,A4=0,A5=0,Xi=0,Yi=0,Zi=0 | 61 | 64 |
-| r3 | 1 | A1=1,A2=1,A3=1,A4=0,A5=0,Xi=0,Yi=0,Zi=0 | 63 | 66 |
-| h1 | 1 | A1=0,A2=1,A3=0,A4=0,A5=1,Xi=0,Yi=0,Zi=0 | 65 | 68 |
+| r3 | 1 | A1=1,A2=1,A3=1,A4=0,A5=0,Xi=0,Yi=1,Zi=1 | 63 | 66 |
+| yob | 0 | A1=0,A2=0,A3=1,A4=0,A5=1,Xi=0,Yi=1,Zi=0 | 64 | 67 |
+| h1 | 1 | A1=0,A2=1,A3=0,A4=0,A5=1,Xi=1,Yi=0,Zi=0 | 65 | 68 |
 | sb | 0 | A1=0,A2=0,A3=1,A4=0,A5=1,Xi=0,Yi=1,Zi=0 | 65 | 68 |
-| yob | 0 | A1=0,A2=1,A3=1,A4=1,A5=1,Xi=1,Yi=0,Zi=1 | 65 | 68 |
-| h2 | 1 | A1=1,A2=1,A3=0,A4=0,A5=0,Xi=0,Yi=0,Zi=0 | 68 | 71 |
+| h2 | 1 | A1=1,A2=1,A3=0,A4=0,A5=1,Xi=0,Yi=1,Zi=0 | 68 | 71 |
 | r0 | 1 | A1=0,A2=0,A3=0,A4=0,A5=0,Xi=0,Yi=0,Zi=0 | 68 | 71 |
-| s0b | 0 | A1=0,A2=1,A3=1,A4=1,A5=1,Xi=1,Yi=0,Zi=1 | 70 | 73 |
+| s0b | 1 | A1=0,A2=0,A3=0,A4=0,A5=0,Xi=0,Yi=0,Zi=0 | 69 | 72 |
 | zib | 0 | A1=0,A2=1,A3=1,A4=1,A5=1,Xi=1,Yi=0,Zi=1 | 76 | 79 |
 | k0 | 1 | A1=0,A2=0,A3=0,A4=1,A5=0,Xi=1,Yi=1,Zi=0 | 78 | 81 |
-| k2 | 1 | A1=1,A2=1,A3=0,A4=0,A5=0,Xi=0,Yi=0,Zi=0 | 79 | 82 |
-| k1 | 1 | A1=0,A2=0,A3=1,A4=1,A5=0,Xi=0,Yi=1,Zi=0 | 84 | 87 |
+| k2 | 1 | A1=1,A2=1,A3=0,A4=0,A5=1,Xi=0,Yi=1,Zi=0 | 79 | 82 |
+| k1 | 1 | A1=0,A2=1,A3=0,A4=0,A5=1,Xi=1,Yi=0,Zi=0 | 82 | 85 |
+| s1b | 1 | A1=0,A2=0,A3=0,A4=1,A5=0,Xi=1,Yi=1,Zi=0 | 83 | 86 |
 | C | 1 | A1=0,A2=1,A3=1,A4=1,A5=1,Xi=1,Yi=0,Zi=1 | 90 | 93 |
 | S | 1 | A1=0,A2=1,A3=1,A4=1,A5=1,Xi=1,Yi=0,Zi=1 | 90 | 93 |
 | Xo | 1 | A1=0,A2=1,A3=1,A4=1,A5=1,Xi=1,Yi=0,Zi=1 | 90 | 93 |
 | Yo | 1 | A1=0,A2=1,A3=1,A4=1,A5=1,Xi=1,Yi=0,Zi=1 | 90 | 93 |
-| k3 | 1 | A1=1,A2=1,A3=1,A4=0,A5=0,Xi=0,Yi=0,Zi=0 | 92 | 95 |
+| k3 | 1 | A1=1,A2=1,A3=1,A4=0,A5=0,Xi=0,Yi=1,Zi=1 | 92 | 95 |
 | ns0 | 0 | A1=0,A2=0,A3=1,A4=0,A5=1,Xi=0,Yi=1,Zi=0 | 92 | 95 |
+| s1pb | 1 | A1=0,A2=1,A3=0,A4=0,A5=1,Xi=1,Yi=0,Zi=0 | 93 | 96 |
+| a2b | 1 | A1=1,A2=0,A3=0,A4=1,A5=0,Xi=1,Yi=0,Zi=0 | 94 | 97 |
+| a1b | 0 | A1=1,A2=0,A3=1,A4=0,A5=0,Xi=0,Yi=1,Zi=0 | 95 | 98 |
 | s1 | 0 | A1=0,A2=1,A3=1,A4=1,A5=1,Xi=1,Yi=0,Zi=1 | 96 | 99 |
-| a1b | 1 | A1=0,A2=0,A3=0,A4=0,A5=0,Xi=0,Yi=0,Zi=0 | 97 | 100 |
-| a2b | 0 | A1=0,A2=1,A3=1,A4=1,A5=1,Xi=1,Yi=0,Zi=1 | 99.99 | 103.02 |
+| yib | 1 | A1=1,A2=1,A3=1,A4=1,A5=0,Xi=0,Yi=0,Zi=0 | 100.98 | 104.03 |
 | q | 0 | A1=0,A2=0,A3=1,A4=0,A5=1,Xi=0,Yi=1,Zi=0 | 103.95 | 107.06 |
-| qb | 0 | A1=1,A2=0,A3=1,A4=0,A5=1,Xi=0,Yi=1,Zi=0 | 104.94 | 108.07 |
-| s1b | 0 | A1=0,A2=0,A3=1,A4=0,A5=1,Xi=0,Yi=1,Zi=0 | 110.88 | 114.13 |
-| a3b | 0 | A1=0,A2=1,A3=1,A4=1,A5=1,Xi=1,Yi=0,Zi=1 | 133.65 | 137.36 |
-| a4b | 1 | A1=0,A2=0,A3=0,A4=0,A5=0,Xi=0,Yi=0,Zi=0 | 157.41 | 161.6 |
+| qb | 0 | A1=1,A2=1,A3=0,A4=0,A5=1,Xi=0,Yi=1,Zi=0 | 104.94 | 108.07 |
+| a4b | 0 | A1=0,A2=0,A3=0,A4=1,A5=0,Xi=1,Yi=1,Zi=0 | 117.81 | 121.2 |
+| a3b | 0 | A1=1,A2=1,A3=1,A4=0,A5=0,Xi=0,Yi=1,Zi=1 | 125.73 | 129.28 |
+| s1p | 1 | A1=1,A2=1,A3=1,A4=0,A5=1,Xi=1,Yi=0,Zi=1 | 136.62 | 140.39 |
+| nqp | 0 | A1=1,A2=1,A3=1,A4=1,A5=0,Xi=0,Yi=1,Zi=0 | 139.59 | 143.42 |
+| xib | 1 | A1=0,A2=0,A3=1,A4=0,A5=1,Xi=0,Yi=1,Zi=0 | 139.59 | 143.42 |
+| nqa | 1 | A1=1,A2=1,A3=1,A4=0,A5=0,Xi=0,Yi=1,Zi=1 | 206.91 | 212.1 |
 | nqc | 1 | A1=0,A2=0,A3=1,A4=0,A5=1,Xi=0,Yi=1,Zi=0 | 234.63 | 240.38 |
-| nqa | 1 | A1=1,A2=1,A3=1,A4=0,A5=0,Xi=0,Yi=0,Zi=0 | 237.6 | 243.41 |
 | ns1 | 0 | A1=1,A2=0,A3=0,A4=1,A5=0,Xi=1,Yi=0,Zi=0 | 483.12 | 493.89 |
 | a5b | 1 | A1=0,A2=0,A3=0,A4=0,A5=0,Xi=0,Yi=0,Zi=0 | 1024 | none |
-| nqp | 1 | A1=0,A2=1,A3=1,A4=1,A5=1,Xi=1,Yi=0,Zi=1 | 1024 | none |
-| s1p | 1 | A1=1,A2=1,A3=0,A4=0,A5=0,Xi=0,Yi=0,Zi=0 | 1024 | none |
-| s1pb | 1 | A1=0,A2=0,A3=1,A4=0,A5=1,Xi=0,Yi=1,Zi=0 | 1024 | none |
-| xib | 0 | A1=0,A2=1,A3=1,A4=1,A5=1,Xi=1,Yi=0,Zi=1 | 1024 | none |
-| yib | 0 | A1=0,A2=0,A3=1,A4=0,A5=1,Xi=0,Yi=1,Zi=0 | 1024 | none |
 
 Source: `make qcrit-screen`, record `qcrit/BPC51_X1.toml` on the netlist with sha256 287573d0d13c…
 

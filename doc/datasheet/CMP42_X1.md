@@ -68,7 +68,7 @@ Source: `make dc` from `build/extracted/CMP42_X1.spice`, sha256 f644a97b6606…
 
 ## Critical charge
 
-Each node was struck at tt by a double-exponential current with time constants of 5 ps (rise) and 50 ps (fall), with 4 HV_INV_X1 inputs on each output, in the input state where the node is weakest. The node holds the held charge and upsets at the upset charge. The weakest node comes first.
+Each node was struck at tt by a double-exponential current with time constants of 5 ps (rise) and 50 ps (fall), with 4 HV_INV_X1 inputs on each output. Its legal input states are grouped into classes by the node's level, the devices on it, the levels and devices of the nets next to it and of each mux that it selects, and whether forcing it to the other level moves an output or breaks a 1-hot group. The charge was bisected in one state of every class of the last kind and in the state that a 50 fC screen found weakest, and the state given is the one that upsets at the least charge. The node holds the held charge and upsets at the upset charge there. The weakest node comes first.
 
 | node | level | state | held (fC) | upset (fC) |
 |---|---|---|---|---|
@@ -79,15 +79,15 @@ Each node was struck at tt by a double-exponential current with time constants o
 | CO | 1 | X1=1,X2=1,X3=1,X4=1,CI=1 | 90 | 93 |
 | S | 1 | X1=1,X2=1,X3=1,X4=1,CI=1 | 90 | 93 |
 | CA | 1 | X1=1,X2=1,X3=1,X4=1,CI=1 | 91 | 94 |
+| x | 1 | X1=0,X2=1,X3=0,X4=0,CI=0 | 103.95 | 107.06 |
 | cib | 0 | X1=1,X2=0,X3=1,X4=1,CI=1 | 105.93 | 109.08 |
 | xb | 0 | X1=0,X2=1,X3=0,X4=0,CI=0 | 107.91 | 111.1 |
-| x | 0 | X1=1,X2=1,X3=1,X4=1,CI=1 | 110.88 | 114.13 |
-| x1b | 0 | X1=1,X2=1,X3=1,X4=1,CI=1 | 122.76 | 126.25 |
-| x3b | 0 | X1=0,X2=1,X3=1,X4=0,CI=1 | 131.67 | 135.34 |
-| x34b | 0 | X1=0,X2=1,X3=1,X4=0,CI=1 | 344.52 | 352.49 |
-| x12 | 0 | X1=1,X2=1,X3=0,X4=1,CI=0 | 415.8 | 425.21 |
-| x12b | 1 | X1=1,X2=1,X3=1,X4=1,CI=1 | 1024 | none |
-| x34 | 0 | X1=1,X2=0,X3=1,X4=1,CI=1 | 1024 | none |
+| x1b | 1 | X1=0,X2=0,X3=0,X4=1,CI=0 | 115.83 | 119.18 |
+| x3b | 0 | X1=1,X2=0,X3=1,X4=1,CI=1 | 119.79 | 123.22 |
+| x34b | 1 | X1=0,X2=1,X3=0,X4=0,CI=0 | 137.61 | 141.4 |
+| x34 | 0 | X1=0,X2=0,X3=1,X4=1,CI=0 | 144.54 | 148.47 |
+| x12b | 1 | X1=0,X2=0,X3=1,X4=1,CI=1 | 170.28 | 174.73 |
+| x12 | 0 | X1=0,X2=0,X3=1,X4=0,CI=0 | 409.86 | 419.15 |
 
 Source: `make qcrit-screen`, record `qcrit/CMP42_X1.toml` on the netlist with sha256 a7382b4809ed…
 

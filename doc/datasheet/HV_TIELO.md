@@ -47,7 +47,7 @@ Source: `make dc` from `build/extracted/HV_TIELO.spice`, sha256 c5035756f3d5…
 
 ## Critical charge
 
-Each node was struck at tt by a double-exponential current with time constants of 5 ps (rise) and 50 ps (fall), with 4 HV_INV_X1 inputs on each output, in the input state where the node is weakest. The node holds the held charge and upsets at the upset charge. The weakest node comes first.
+Each node was struck at tt by a double-exponential current with time constants of 5 ps (rise) and 50 ps (fall), with 4 HV_INV_X1 inputs on each output. Its legal input states are grouped into classes by the node's level, the devices on it, the levels and devices of the nets next to it and of each mux that it selects, and whether forcing it to the other level moves an output or breaks a 1-hot group. The charge was bisected in one state of every class of the last kind and in the state that a 50 fC screen found weakest, and the state given is the one that upsets at the least charge. The node holds the held charge and upsets at the upset charge there. The weakest node comes first.
 
 | node | level | state | held (fC) | upset (fC) |
 |---|---|---|---|---|

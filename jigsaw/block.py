@@ -253,6 +253,8 @@ def report(flow, paths, leakage, benches, die, core):
         f"| wire | {flow.wire_um} um, {flow.vias} vias |",
         f"| violations after each detailed routing iteration | {', '.join(map(str, flow.violations))} |",
         f"| leakage at tt (OpenSTA) | {leakage * 1e12:.1f} pW |", "",
+        "The leakage is the power drawn from VDD. CMP42_X1 (X1 to X4) and BPC51_X1 (A1) also draw current from the "
+        "drivers of these inputs through channels, which these figures leave out.", "",
         "## Worst path at each corner", "",
         "Inputs are driven by HV_INV_X1 and every output carries 26.7 fF, with a virtual clock of 10 ns.", "",
         "| corner | slack (ns) | arrival (ns) | from | to | through |", "|---|---|---|---|---|---|",

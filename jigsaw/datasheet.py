@@ -222,6 +222,13 @@ def transistor_count(name, table, where, cells_dir):
     return counted(table, sum(device.m for device in circuit.devices), where, schematic)
 
 
+def channel_inputs(spec, cells_dir):
+    """Inputs that reach the drain or source of a device in the schematic, in the order of the ports."""
+    circuit = cdl.read(Path(cells_dir) / f"{spec.name}.cdl", spec.name)
+    ends = {net for device in circuit.devices for net in (device.drain, device.source)}
+    return [pin for pin in spec.inputs if pin in ends]
+
+
 def leakage(table):
     """(least state, pW), (greatest state, pW) and the mean over every state of a DC table."""
     return extremes({state: table.leakage_pw(state) for state in table.rows})
@@ -366,14 +373,17 @@ def state_words(state):
     return dc.state_text(state) if state else "no input"
 
 
-def leakage_part(tables, netlist):
+def leakage_part(tables, netlist, fed=()):
     rows = []
     for corner, table in tables.items():
         (least_state, least), (greatest_state, greatest), mean = leakage(table)
         rows.append((corner, str(len(table.rows)), significant(least), state_words(least_state), significant(mean),
                      significant(greatest), state_words(greatest_state)))
-    lines = ["## Standby leakage", "",
-             "The power drawn from VDD in every legal input state, with the states of the least and the greatest.", ""]
+    text = "The power drawn from VDD in every legal input state, with the states of the least and the greatest."
+    if fed:
+        text += (" CMP42_X1 (X1 to X4) and BPC51_X1 (A1) also draw current from the drivers of these inputs through "
+                 "channels, which these figures leave out.")
+    lines = ["## Standby leakage", "", text, ""]
     lines += table_lines(("corner", "states", "least (pW)", "in state", "mean (pW)", "greatest (pW)", "in state"),
                          rows)
     if any(table.leakage_pw(state) == 0 for table in tables.values() for state in table.rows):
@@ -479,7 +489,7 @@ def sheet(name, sources, folder):
     # DC tables and the critical-charge record
     netlist = sources.extracted / f"{name}.spice"
     tables = {corner: dc.load(sources.dc, spec, spice.corner(corner), netlist) for corner in LEAKAGE_CORNERS}
-    lines += leakage_part(tables, netlist)
+    lines += leakage_part(tables, netlist, channel_inputs(spec, sources.cells))
     found = charge_record(spec, sources.qcrit, netlist) if spec.functions else None
     lines += charge_part(spec, found, hints_path)
 

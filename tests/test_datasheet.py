@@ -157,3 +157,9 @@ def test_committed_sheets_match_the_build(tmp_path):
         assert (tmp_path / f"{name}.md").read_text() == committed.read_text(), \
             f"doc/datasheet/{name}.md is stale; run make datasheets and commit doc/datasheet"
         assert committed.with_suffix(".png").stat().st_size <= 100_000
+
+
+@pytest.mark.parametrize("name, fed", [("CMP42_X1", ["X1", "X2", "X3", "X4"]), ("BPC51_X1", ["A1"]),
+                                       ("HV_INV_X1", []), ("HV_AND2_X1", [])])
+def test_inputs_on_a_channel_are_found_in_the_schematic(name, fed):
+    assert datasheet.channel_inputs(cells.read_spec(name), ROOT / "cells") == fed

@@ -14,6 +14,8 @@ Three BPC51_X1 counters with their embedded full adders, a CMP42_X1, an HV_INV_X
 | violations after each detailed routing iteration | 1, 1, 0 |
 | leakage at tt (OpenSTA) | 67.2 pW |
 
+The leakage is the power drawn from VDD. CMP42_X1 (X1 to X4) and BPC51_X1 (A1) also draw current from the drivers of these inputs through channels, which these figures leave out.
+
 ## Worst path at each corner
 
 Inputs are driven by HV_INV_X1 and every output carries 26.7 fF, with a virtual clock of 10 ns.

@@ -67,6 +67,6 @@ The full flow of OpenROAD-flow-scripts was not run on this platform. The buffer 
 Three of these comparisons are listed misses on the last `make block`:
 
 - counter_0's Yi to C delay is 0.76% under the lookup at tt and 0.54% under at ss, because OpenSTA reduces the routed net to an effective load.
-- The leakage from OpenSTA is 67.2 pW against 65.8 pW in the plain sum of `cell_leakage_power` (2.2%, bar 1%), because `cell_leakage_power` is the mean over the input states and OpenSTA weighs each state by its probability: the AND output puts counter_0's A1 at 0.25, and the ties hold counter_2's A5 at 1 and the compressor's X4 at 0. A second sum that weighs the `leakage_power` groups by the state probabilities, propagated through the cells' `[logic]` functions from inputs at 0.5, agrees with OpenSTA within 1e-5.
+- The leakage from OpenSTA is 67.2 pW against 65.8 pW in the plain sum of `cell_leakage_power` (2.2%, bar 1%), because `cell_leakage_power` is the mean over the input states and OpenSTA weighs each state by its probability: the AND output puts counter_0's A1 at 0.25, and the ties hold counter_2's A5 at 1 and the compressor's X4 at 0. A second sum that weighs the `leakage_power` groups by the state probabilities, propagated through the cells' `[logic]` functions from inputs at 0.5, agrees with OpenSTA within 1e-5. CMP42_X1 (X1 to X4) and BPC51_X1 (A1) also draw current from the drivers of these inputs through channels, which these figures leave out.
 
 Not checked here: antennas and metal density, which signoff's routed check notes as left out, and hold, which a block with no register does not have.

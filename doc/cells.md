@@ -205,7 +205,7 @@ Since the CI-cost issue, every check below except the symmetry test judges the D
 - FS.1 (`make fullswing`, `tests/test_fullswing.py`): every node that drives a gate settles within 10% of a rail in all 256 states at tt and ss. The worst node in the same run was r3 in the same state, at 0.0000 V.
 - Logic: the 1-hot run also compares Xo, Yo, S and C with the functions of `[logic]` in every state. No output was more than 10% of VDD from its level.
 - Symmetry: `tests/test_symmetry.py` moves every device terminal on A1 to A2 and back in a copy of the schematic, rebuilds and extracts the copy, solves its states at tt and ss, and finds every output the same as in the DC tables of the original in all 256 states at tt and ss. The run of the BPC51_X1 issue found no output changed in any of the 512 state and corner pairs.
-- Leakage at tt (`make leakage`): the mean over the 256 states is 16.1 pW. The best state is A1 = A5 = Yi = 1 with the other inputs low (12.5 pW) and the worst is A2 = A3 = A4 = A5 = Yi = 1 with the other inputs low (19.3 pW). As a hand estimate, HV_INV_X1 leaks 0.39 pW through its off NMOS (w = 1.0 um) and 0.88 pW through its off PMOS (w = 2.0 um), so about 26 off NMOS of 0.6 um and 25 off PMOS of 1.2 um would leak about 6 + 13 = 19 pW. The DC tables of the CI-cost issue gave the same mean, best and worst to four digits.
+- Leakage at tt (`make leakage`): the mean over the 256 states is 18.1 pW. The best state is A1 = A5 = Yi = 1 with the other inputs low (14.2 pW) and the worst is A2 = A3 = A4 = A5 = Yi = 1 with the other inputs low (21.8 pW). As a hand estimate, HV_INV_X1 leaks 0.39 pW through its off NMOS (w = 1.0 um) and 0.88 pW through its off PMOS (w = 2.0 um), so about 26 off NMOS of 0.6 um and 25 off PMOS of 1.2 um would leak about 6 + 13 = 19 pW.
 
 ### Characterisation
 

@@ -61,7 +61,7 @@ The grid of a pin is chosen at tt, ss and ff together: at every iteration each p
 
 ## Leakage and Verilog
 
-- `leakage_power` of every legal input state is VDD times the current that the cell draws from VDD in that state's row of the DC table (below), and `cell_leakage_power` is their mean. The characteriser refuses a table in which an output lies further than 10% of VDD from the level that the cell's function gives.
+- `leakage_power` of every legal input state is VDD times the current that the cell draws from VDD in that state's row of the DC table (below), and `cell_leakage_power` is their mean. CMP42_X1 (X1 to X4) and BPC51_X1 (A1) also draw current from the drivers of these inputs through channels, which these figures leave out. The characteriser refuses a table in which an output lies further than 10% of VDD from the level that the cell's function gives.
 - The Verilog `specify` delays are the tt `cell_rise` and `cell_fall` entries at the middle index of each axis of the arc's own grid (`index_1[n/2]`, `index_2[m/2]`), named in a comment above each path.
 
 HV_TIEHI and HV_TIELO have one output and no input. Their Liberty holds the area, the output's constant function and the leakage from the single row of their DC tables, and their Verilog has no `specify` block. HV_TAP and HV_FILL have no signal pin. Their Liberty holds the area, `dont_touch`, `dont_use`, the rail pins and the leakage from the single row of their DC tables. signoff's logic and arcs checks run `benches/rails.sp` on them instead, which prints the DC current from VDD to VSS, bounded by two rows of `[[spec]]` at 1 pA. The extracted netlists of both cells hold only a capacitor between the rails, so the current is zero.

@@ -59,7 +59,7 @@ Source: `make lib`, Liberty `lib/jigsaw_hv_tt_3p30V_25C.lib`, `lib/jigsaw_hv_ss_
 
 ## Standby leakage
 
-The power drawn from VDD in every legal input state, with the states of the least and the greatest.
+The power drawn from VDD in every legal input state, with the states of the least and the greatest. CMP42_X1 (X1 to X4) and BPC51_X1 (A1) also draw current from the drivers of these inputs through channels, which these figures leave out.
 
 | corner | states | least (pW) | in state | mean (pW) | greatest (pW) | in state |
 |---|---|---|---|---|---|---|

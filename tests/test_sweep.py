@@ -319,18 +319,21 @@ def test_record_naming_a_foreign_pin_fails(tmp_path):
         sides.read(path, "AND3", None, ["A", "B", "D"], ["Y"])
 
 
-def test_capacitance_state_naming_too_few_pins_fails(tmp_path):
+def record_with(tmp_path, old, new):
     path = tmp_path / "AND3.toml"
     sides.write(record("0" * 64), path, "AND3.spice")
-    path.write_text(path.read_text().replace('capacitance = ["B=0,C=0"]', 'capacitance = ["B=0"]'))
+    path.write_text(path.read_text().replace(old, new))
+    return path
+
+
+def test_capacitance_state_naming_too_few_pins_fails(tmp_path):
+    path = record_with(tmp_path, 'capacitance = ["B=0,C=0"]', 'capacitance = ["B=0"]')
     with pytest.raises(sides.SidesError, match="side state B=0 does not set every other input"):
         sides.read(path, "AND3", None, ["A", "B", "C"], ["Y"])
 
 
 def test_a_search_that_replaces_the_capacitance_states_reads_a_record_without_them(tmp_path):
-    path = tmp_path / "AND3.toml"
-    sides.write(record("0" * 64), path, "AND3.spice")
-    path.write_text(path.read_text().replace('capacitance = ["B=0,C=0"]\n', ""))
+    path = record_with(tmp_path, 'capacitance = ["B=0,C=0"]\n', "")
     assert sides.read(path, "AND3", capacitance=False).grid("A").capacitance == []
 
 

@@ -46,6 +46,8 @@ Records in `qcrit/`, from `python -m jigsaw.qcrit screen` on all seven cells wit
 | HV_TIEHI | 2 | 2 | 2 | 94 | HI (94); lo holds 1024 | 0.0 |
 | HV_TIELO | 2 | 2 | 2 | 106.92 | LO (106.92); hi holds 1024 | 0.0 |
 
+The records still hold one state a node, so the bracket check costs what it did: in the clean clone of the same work on 8 cores the seven bracket benches took 39.7 s of wall time and 1.59 core-minutes inside signoff, against the budget of 10.
+
 One node of BPC51_X1 (a5b) holds 1024 fC in every class bisected. The weakest nodes are the inverter inputs of the outputs and the lines of R, each held through one transmission gate or a PMOS stack. BPC51_X1 as first drawn had five nodes under 50 fC (r0 at 26 fC), and its R rotator and s0 NOR were widened for it (`doc/cells.md`, "Critical charge").
 
 A bisection of every node of CMP42_X1 in each of its 32 states, and of BPC51_X1's yib, nqp and nqa in each of its 256, was run once in the same work tree, by a script that is not part of the project, to see how far the state bisected for a class can stand from the least of the class. It took 28.0 and 65.4 core-minutes. Every record lies at or under the least found there, but for CMP42_X1's x1b: it upsets at 109 fC with X1 = X2 = 1 and the other inputs low, under its recorded 115.83 fC, because the level of X3 at the CO mux, two stages on, is in no class key. That state is a listed miss in `tests/test_qcrit.py`.

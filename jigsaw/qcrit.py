@@ -324,6 +324,8 @@ def node_classes(setup, circuit, table, states, nodes):
     classes = {}
     for state in states:
         start = {net: table.volts(state, circuit.spelling[net]) > vdd / 2 for net in circuit.spelling}
+        pattern = lambda net: tuple((device.name, (device.kind == "nmos") == start[device.gate])
+                                    for device in devices if net in (device.nodes[0], device.nodes[2]))
         fixed = dict(supplies)
         fixed.update({pin.lower(): bool(level) for pin, level in state})
         settled = switch_levels(circuit, fixed, start)
@@ -345,8 +347,6 @@ def node_classes(setup, circuit, table, states, nodes):
             for lines in setup.groups.values() if moved is not None else ():
                 hot = [moved[line.lower()] for line in lines]
                 sensitised |= None in hot or sum(hot) != 1
-            pattern = lambda net: tuple((device.name, (device.kind == "nmos") == start[device.gate])
-                                        for device in devices if net in (device.nodes[0], device.nodes[2]))
             # A flipped select turns on the other leg of its mux, and the data levels and how strongly each
             # leg is driven decide whether the held level wins that contention. A net across a channel
             # restores the node or fights the strike, as its own drive allows.

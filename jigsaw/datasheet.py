@@ -403,10 +403,10 @@ def charge_part(spec, found, hints_path):
               f"{qcrit.RISE_PS:g} ps (rise) and {qcrit.FALL_PS:g} ps (fall), with {qcrit.LOADS} {qcrit.LOAD_CELL} "
               f"inputs on each output. Its legal input states are grouped into classes by the node's level, the "
               f"devices on it, the levels and devices of the nets next to it and of each mux that it selects, and "
-              f"whether forcing it to the other level moves an output or breaks a 1-hot group. The charge was bisected in one state of every class of the "
-              f"last kind and in the state that a 50 fC screen found weakest, and the state given is the one that "
-              f"upsets at the least charge. The node holds the held charge and upsets at the upset charge there. The "
-              f"weakest node comes first.", ""]
+              f"whether forcing it to the other level moves an output or breaks a 1-hot group. The charge was "
+              f"bisected in one state of every class of the last kind and in the state that a 50 fC screen found "
+              f"weakest, and the state given is the one that upsets at the least charge. The node holds the held "
+              f"charge and upsets at the upset charge there. The weakest node comes first.", ""]
     rows = [(node.name, str(node.level), dc.state_text(node.state), f"{node.held_fc:g}",
              "none" if node.upset_fc is None else f"{node.upset_fc:g}")
             for node in weakest_first(record.nodes)]
